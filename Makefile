@@ -1,0 +1,34 @@
+# Rouqa build and verification
+
+PYTHON ?= python3
+CORNER ?= tt
+BENCHES := bias pfd chargepump vco calpath divider ilfd outbuf
+
+.PHONY: setup test check signoff loop plots benches $(addprefix bench-,$(BENCHES)) clean
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# measurement tests, then the whole sign-off run
+test: check signoff
+
+check:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/rouqa.toml
+
+# closed loop on transistors at one corner, with its plot
+loop:
+	$(PYTHON) benches/loop/run.py --corner $(CORNER) --plot doc/lock_transient.png
+
+plots:
+	$(PYTHON) scripts/plot_vco.py
+
+benches: $(addprefix bench-,$(BENCHES))
+
+$(addprefix bench-,$(BENCHES)): bench-%:
+	$(PYTHON) benches/$*/run.py --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,59 @@
+import numpy as np
+import pytest
+
+from rouqabench import loopmodel
+from rouqabench.sim import SimError
+
+PLAN = dict(r=7.5e3, c1=32e-12, c2=0.8e-12, icp=30e-6, kvco=2.9e9, n=16)
+
+
+def test_plan_filter():
+    # the equations give 9.33 MHz here, a little under the 9.6 MHz quoted for this filter
+    bw, peaking = loopmodel.response(**PLAN)
+    assert bw == pytest.approx(9.335e6, rel=0.01)
+    assert peaking == pytest.approx(0.73, abs=0.02)
+
+
+def test_second_order_closed_form():
+    # with C2 negligible and no delay: wn^2 = Icp Kvco / (N C1), 2 zeta wn = wn^2 R C1
+    r, c1, icp, kvco, n = 5e3, 40e-12, 30e-6, 2.9e9, 16
+    wn = np.sqrt(icp * kvco / (n * c1))
+    zeta = wn * r * c1 / 2
+    a = 1 + 2 * zeta**2
+    expected = wn * np.sqrt(a + np.sqrt(a**2 + 1)) / (2 * np.pi)
+    bw, _ = loopmodel.response(r, c1, c1 * 1e-6, icp, kvco, n, delay=0)
+    assert bw == pytest.approx(expected, rel=0.005)
+
+
+def test_delay_and_gain_direction():
+    _, without = loopmodel.response(**PLAN, delay=0)
+    _, with_delay = loopmodel.response(**PLAN)
+    assert with_delay > without + 0.01
+    low_bw, _ = loopmodel.response(**{**PLAN, "icp": 21e-6})
+    high_bw, _ = loopmodel.response(**{**PLAN, "icp": 40.5e-6})
+    assert low_bw < 7.5e6 < 11.5e6 < high_bw
+
+
+def test_spread_of_plan_filter():
+    low, high, worst = loopmodel.spread(**PLAN)
+    assert low == pytest.approx(6.22e6, rel=0.02)
+    assert high == pytest.approx(13.3e6, rel=0.02)
+    assert worst == pytest.approx(1.33, abs=0.03)
+    low, high, worst = loopmodel.spread(**PLAN, icp_tracks_r=False)
+    assert low < 5e6 and high > 15e6 and worst > 1.5
+
+
+def test_search_meets_its_limits():
+    found = loopmodel.search(2.9e9, 16)
+    assert found["bw"] == pytest.approx(9.6e6, rel=0.04)
+    assert found["peaking"] <= 0.8
+    assert 5e6 <= found["bw_min"] and found["bw_max"] <= 15e6 and found["peaking_max"] <= 1.5
+
+
+def test_bad_parameters_fail():
+    with pytest.raises(SimError):
+        loopmodel.response(**{**PLAN, "c1": 0})
+    with pytest.raises(SimError):
+        loopmodel.response(**{**PLAN, "kvco": float("nan")})
+    with pytest.raises(SimError):
+        loopmodel.search(2.9e9, 16, icp_codes=[0], r_max=2.1e3)
