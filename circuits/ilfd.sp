@@ -2,35 +2,39 @@
 .subckt ilfd vp vn dac5 dac4 dac3 dac2 dac1 dac0 en ib ip in qp qn vdd vss
 
 * reference from the bias block
-Nref ib ib vdd vdd pmos_lvt l=40n nfin=2 $ diode for the 20 uA sink, long for matching
-Ncopy ncopy ib vdd vdd pmos_lvt l=40n nfin=2 $ 1:1 copy of the reference
-Nenable ncopy en nbias vss nmos_lvt l=20n nfin=2 $ cuts the DAC reference when en is low
-Nndiode nbias nbias vss vss nmos_lvt l=40n nfin=12 $ 12 fins so one DAC fin carries 1/12 of the reference
-* Bypass both mirror gates: without them ring ripple reaches the tail through the header and the
-* mirror gates, and the bare gate nodes are stiff enough to stall the transient.
+Nref ib ib vdd vdd pmos_lvt l=40n nfin=4 $ 5 uA a fin, the density of every DAC leg
+Npullup ib en vdd vdd pmos_lvt l=20n nfin=2 $ pulls every leg gate up while en is low
 Cib ib vdd {20f*cscale}
-Cnbias nbias vss {20f*cscale}
 
-* tail DAC, binary legs plus an offset leg
-Nleg5 x5 nbias vss vss nmos_lvt l=40n nfin=32 $ weight 32
-Nleg4 x4 nbias vss vss nmos_lvt l=40n nfin=16 $ weight 16
-Nleg3 x3 nbias vss vss nmos_lvt l=40n nfin=8 $ weight 8
-Nleg2 x2 nbias vss vss nmos_lvt l=40n nfin=4 $ weight 4
-Nleg1 x1 nbias vss vss nmos_lvt l=40n nfin=2 $ weight 2
-Nleg0 x0 nbias vss vss nmos_lvt l=40n nfin=1 $ weight 1
-Nlego pbias nbias vss vss nmos_lvt l=40n nfin=5 $ offset, keeps code 0 below the fastest lower lock edge
-Nsw5 pbias dac5 x5 vss nmos_lvt l=20n nfin=16 $ switches sized for a small drop at full leg current
-Nsw4 pbias dac4 x4 vss nmos_lvt l=20n nfin=8 $ as above
-Nsw3 pbias dac3 x3 vss nmos_lvt l=20n nfin=4 $ as above
-Nsw2 pbias dac2 x2 vss nmos_lvt l=20n nfin=2 $ as above
-Nsw1 pbias dac1 x1 vss nmos_lvt l=20n nfin=1 $ as above
-Nsw0 pbias dac0 x0 vss nmos_lvt l=20n nfin=1 $ as above
-
-* ring supply, DAC current times 8
-Npdiode pbias pbias vdd vdd pmos_lvt l=40n nfin=12 $ wide so the legs keep headroom at code 63
-Nheader vtop pbias vdd vdd pmos_lvt l=40n nfin=96 $ ratio 8 to the diode
-Npullup pbias en vdd vdd pmos_lvt l=20n nfin=2 $ holds the header off while en is low
-Cpbias pbias vdd {50f*cscale}
+* tail DAC, PMOS legs mirrored straight from ib into the ring supply
+* Each leg gate is switched between ib and vdd, so no switch sits in series with the ring current and
+* every leg runs at the density of the diode at any code. A cascaded NMOS DAC and PMOS mirror lost
+* half the code range to the mirror's Vds mismatch.
+Nlego vtop ib vdd vdd pmos_lvt l=40n nfin=6 $ offset of 3 units, keeps the ring running at code 0
+Nleg5 vtop g5 vdd vdd pmos_lvt l=40n nfin=64 $ weight 32, 2 fins a unit
+Nleg4 vtop g4 vdd vdd pmos_lvt l=40n nfin=32 $ weight 16
+Nleg3 vtop g3 vdd vdd pmos_lvt l=40n nfin=16 $ weight 8
+Nleg2 vtop g2 vdd vdd pmos_lvt l=40n nfin=8 $ weight 4
+Nleg1 vtop g1 vdd vdd pmos_lvt l=40n nfin=4 $ weight 2
+Nleg0 vtop g0 vdd vdd pmos_lvt l=40n nfin=2 $ weight 1
+Npass5 g5 dac5 ib vss nmos_lvt l=20n nfin=1 $ carries only gate charge
+Npass4 g4 dac4 ib vss nmos_lvt l=20n nfin=1 $ as above
+Npass3 g3 dac3 ib vss nmos_lvt l=20n nfin=1 $ as above
+Npass2 g2 dac2 ib vss nmos_lvt l=20n nfin=1 $ as above
+Npass1 g1 dac1 ib vss nmos_lvt l=20n nfin=1 $ as above
+Npass0 g0 dac0 ib vss nmos_lvt l=20n nfin=1 $ as above
+Noff5 g5 dac5 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, static
+Noff4 g4 dac4 vdd vdd pmos_lvt l=20n nfin=1 $ as above
+Noff3 g3 dac3 vdd vdd pmos_lvt l=20n nfin=1 $ as above
+Noff2 g2 dac2 vdd vdd pmos_lvt l=20n nfin=1 $ as above
+Noff1 g1 dac1 vdd vdd pmos_lvt l=20n nfin=1 $ as above
+Noff0 g0 dac0 vdd vdd pmos_lvt l=20n nfin=1 $ as above
+Nen5 g5 en vdd vdd pmos_lvt l=20n nfin=1 $ the pass device alone would leave the gate a Vt below vdd
+Nen4 g4 en vdd vdd pmos_lvt l=20n nfin=1 $ as above
+Nen3 g3 en vdd vdd pmos_lvt l=20n nfin=1 $ as above
+Nen2 g2 en vdd vdd pmos_lvt l=20n nfin=1 $ as above
+Nen1 g1 en vdd vdd pmos_lvt l=20n nfin=1 $ as above
+Nen0 g0 en vdd vdd pmos_lvt l=20n nfin=1 $ as above
 Ctop vtop vss {20f*cscale}
 
 * stage I, driven by Q
@@ -54,14 +58,14 @@ Nlq_p2 qn qp vtop vdd pmos_lvt l=40n nfin=32 $ as stage I
 Nlq_n2 qn qp vss vss nmos_lvt l=40n nfin=32 $ as stage I
 
 * injection across each stage, opposite VCO phases
-Ninj_i ip vp in vss nmos_lvt l=20n nfin=2 $ sets the lock range, about -20% to +15% at tt
+Ninj_i ip vp in vss nmos_lvt l=20n nfin=2 $ sets the lock range, narrowest at ss
 Ninj_q qp vn qn vss nmos_lvt l=20n nfin=2 $ as above
 
 * output node load
-Cip ip vss {32f*cscale}
-Cin in vss {32f*cscale}
-Cqp qp vss {32f*cscale}
-Cqn qn vss {32f*cscale}
+Cip ip vss {12f*cscale}
+Cin in vss {12f*cscale}
+Cqp qp vss {12f*cscale}
+Cqn qn vss {12f*cscale}
 
 * wire
 Cw_vp vp vss {cwire*wire_div}
@@ -74,15 +78,12 @@ Cw_dac2 dac2 vss {cwire*wire_div}
 Cw_dac1 dac1 vss {cwire*wire_div}
 Cw_dac0 dac0 vss {cwire*wire_div}
 Cw_ib ib vss {cwire*wire_div}
-Cw_ncopy ncopy vss {cwire*wire_div}
-Cw_nbias nbias vss {cwire*wire_div}
-Cw_pbias pbias vss {cwire*wire_div}
-Cw_x5 x5 vss {cwire*wire_div}
-Cw_x4 x4 vss {cwire*wire_div}
-Cw_x3 x3 vss {cwire*wire_div}
-Cw_x2 x2 vss {cwire*wire_div}
-Cw_x1 x1 vss {cwire*wire_div}
-Cw_x0 x0 vss {cwire*wire_div}
+Cw_g5 g5 vss {cwire*wire_div}
+Cw_g4 g4 vss {cwire*wire_div}
+Cw_g3 g3 vss {cwire*wire_div}
+Cw_g2 g2 vss {cwire*wire_div}
+Cw_g1 g1 vss {cwire*wire_div}
+Cw_g0 g0 vss {cwire*wire_div}
 Cw_vtop vtop vss {cwire*wire_div}
 Cw_ip ip vss {cwire*wire_div}
 Cw_in in vss {cwire*wire_div}

@@ -22,9 +22,9 @@ Nxn_p cn cp vdd vdd pmos_lvt l=20n nfin=2 $ latch
 Nxn_n cn cp vss vss nmos_lvt l=20n nfin=2 $ latch
 
 * output driver and its mirror-image dummy
-Nout_p out cn vdd vdd pmos_lvt l=20n nfin=6 $ 20 fF load at 3.2 GHz
-Nout_n out cn vss vss nmos_lvt l=20n nfin=6 $ as above
-Ndum_p dummy cp vdd vdd pmos_lvt l=20n nfin=6 $ balances the load on cp against cn
+Nout_p out cn vdd vdd pmos_lvt l=20n nfin=7 $ one fin over the NMOS centres the duty for 20 fF at 3.2 GHz
+Nout_n out cn vss vss nmos_lvt l=20n nfin=6 $ 20 fF load at 3.2 GHz
+Ndum_p dummy cp vdd vdd pmos_lvt l=20n nfin=7 $ balances the load on cp against cn
 Ndum_n dummy cp vss vss nmos_lvt l=20n nfin=6 $ as above
 
 * wire

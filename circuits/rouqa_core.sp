@@ -1,18 +1,18 @@
 * Rouqa loop top: the leaf cells wired into the PLL, outputs ungated
 
-.subckt rouqa_core ref en band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0
+.subckt rouqa_core ref en_bias en_vco en_ilfd band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0
 + icp3 icp2 icp1 icp0 msel1 msel0 cal_sel cal_en hold preset rst
 + clk_i clk_ib clk_q clk_qb fb slip vctrl vdd vss
 
 * reference and loop
-xbias en ibcp ibdiv vmid vdd vss bias
+xbias en_bias ibcp ibdiv vmid vdd vss bias
 xpfd ref fb up upb dn dnb slip vdd vss pfd
 xpump up upb dn dnb icp3 icp2 icp1 icp0 hold preset vmid ibcp vctrl vc1 vdd vss chargepump
 xfilter vctrl vc1 vss loopfilter
-xvco vctrl band3 band2 band1 band0 en vp vn vdd vss vco
+xvco vctrl band3 band2 band1 band0 en_vco vp vn vdd vss vco
 
 * quadrature divider and buffers
-xilfd vp vn dac5 dac4 dac3 dac2 dac1 dac0 en ibdiv ip in qp qn vdd vss ilfd
+xilfd vp vn dac5 dac4 dac3 dac2 dac1 dac0 en_ilfd ibdiv ip in qp qn vdd vss ilfd
 xbuf_i ip in clk_i vdd vss outbuf
 xbuf_ib in ip clk_ib vdd vss outbuf
 xbuf_q qp qn clk_q vdd vss outbuf
@@ -21,7 +21,8 @@ xbuf_qb qn qp clk_qb vdd vss outbuf
 * The divider's own buffer taps I. One dummy on Q gives every ILFD output the same three buffer inputs.
 xbuf_tap ip in i_tap vdd vss outbuf
 xbuf_dummy qp qn q_dummy vdd vss outbuf
-c_dummy q_dummy vss {2f*cscale}
+* stands for the calibration path's i_tap input
+c_dummy q_dummy vss {0.25f*cscale}
 
 * feedback
 xcal vp vn i_tap cal_sel cal_en div_in vdd vss calpath

@@ -5,8 +5,11 @@
 .param inj_nfin=2 rx_nfin=2
 
 * bank ratio per code step and unit capacitance
-.param ratio=1.077 cunit=190f cfix=106f rbias=200k
-.param g0={ratio-1} g1={ratio**2-1} g2={ratio**4-1} g3={ratio**8-1}
+* Each bit has its own step ratio, trimmed on the ss tuning table so that every code step is about
+* 8.3%. The small bit loses part of its cell to the switch node parasitics, and the large bits
+* gain because the swing grows as the ring slows.
+.param ratio0=1.088 ratio1=1.0797 ratio2=1.0763 ratio3=1.0748 cunit=190f cfix=106f rbias=20k
+.param g0={ratio0-1} g1={ratio1**2-1} g2={ratio2**4-1} g3={ratio3**8-1}
 
 .subckt vco_stage ip in op on vs vdd vss
 Nnp op ip vs vss nmos_lvt l=20n nfin=288 $ ring stays ahead of the footer so vs sits near 0.25 V
@@ -87,9 +90,11 @@ Nsp3210 p3210 b0 p321 vss nmos_lvt l=20n nfin=1 $ as Ns3
 Nsn3210 n3210 b0 n321 vss nmos_lvt l=20n nfin=1 $ as Ns3
 
 * node bias
-* Every switch node is biased through a large resistor from the complement of its own bit. An off
-* node then sits near vdd, so its switch stays off when the ring's common mode falls at start-up.
-* Biased to vss instead, off nodes swung below ground and half-connected their cells for tens of ns.
+* Every switch node is biased through a resistor from the complement of its own bit, so an off
+* node rests near vdd and its switch stays off when the ring's common mode falls at start-up.
+* The resistor grows tenfold with depth in the tree. When a parent switch is off and a child's
+* bit is on, the connected group then still sits near vdd instead of near vss, where the ring
+* swing pulled it below ground and leaked the parent's cells into the band.
 Rp3 p3 c3 {rbias*rscale}
 Rn3 n3 c3 {rbias*rscale}
 Rp2 p2 c2 {rbias*rscale}
@@ -98,28 +103,28 @@ Rp1 p1 c1 {rbias*rscale}
 Rn1 n1 c1 {rbias*rscale}
 Rp0 p0 c0 {rbias*rscale}
 Rn0 n0 c0 {rbias*rscale}
-Rp32 p32 c2 {rbias*rscale}
-Rn32 n32 c2 {rbias*rscale}
-Rp31 p31 c1 {rbias*rscale}
-Rn31 n31 c1 {rbias*rscale}
-Rp30 p30 c0 {rbias*rscale}
-Rn30 n30 c0 {rbias*rscale}
-Rp21 p21 c1 {rbias*rscale}
-Rn21 n21 c1 {rbias*rscale}
-Rp20 p20 c0 {rbias*rscale}
-Rn20 n20 c0 {rbias*rscale}
-Rp10 p10 c0 {rbias*rscale}
-Rn10 n10 c0 {rbias*rscale}
-Rp321 p321 c1 {rbias*rscale}
-Rn321 n321 c1 {rbias*rscale}
-Rp320 p320 c0 {rbias*rscale}
-Rn320 n320 c0 {rbias*rscale}
-Rp310 p310 c0 {rbias*rscale}
-Rn310 n310 c0 {rbias*rscale}
-Rp210 p210 c0 {rbias*rscale}
-Rn210 n210 c0 {rbias*rscale}
-Rp3210 p3210 c0 {rbias*rscale}
-Rn3210 n3210 c0 {rbias*rscale}
+Rp32 p32 c2 {rbias*10*rscale}
+Rn32 n32 c2 {rbias*10*rscale}
+Rp31 p31 c1 {rbias*10*rscale}
+Rn31 n31 c1 {rbias*10*rscale}
+Rp30 p30 c0 {rbias*10*rscale}
+Rn30 n30 c0 {rbias*10*rscale}
+Rp21 p21 c1 {rbias*10*rscale}
+Rn21 n21 c1 {rbias*10*rscale}
+Rp20 p20 c0 {rbias*10*rscale}
+Rn20 n20 c0 {rbias*10*rscale}
+Rp10 p10 c0 {rbias*10*rscale}
+Rn10 n10 c0 {rbias*10*rscale}
+Rp321 p321 c1 {rbias*100*rscale}
+Rn321 n321 c1 {rbias*100*rscale}
+Rp320 p320 c0 {rbias*100*rscale}
+Rn320 n320 c0 {rbias*100*rscale}
+Rp310 p310 c0 {rbias*100*rscale}
+Rn310 n310 c0 {rbias*100*rscale}
+Rp210 p210 c0 {rbias*100*rscale}
+Rn210 n210 c0 {rbias*100*rscale}
+Rp3210 p3210 c0 {rbias*1000*rscale}
+Rn3210 n3210 c0 {rbias*1000*rscale}
 
 * wire load
 Cwp3 p3 vss {cwire}
@@ -195,13 +200,14 @@ Nrnb2 rxbn bn vss vss nmos_lvt l=20n nfin={rx_nfin} $ as Nrna1
 Nrpb2 rxbn bn vdd vdd pmos_lvt l=20n nfin={rx_nfin} $ as Nrna1
 
 * footer
-* The ring current is the fixed mirror plus Nctl minus Nptl. Nptl carries the slope at low vctrl
-* and Nctl at high vctrl, so together they hold Kvco flat where either alone would fade.
-Nfix vs vb vf vss nmos_slvt l=40n nfin=600 $ 60x mirror of Ndio, about 70% of the ring current
+* The ring current is the fixed mirror plus Nctl and Nctr minus Nptl. Nptl carries the slope at low
+* vctrl, Nctl at mid-range and the rvt Nctr at the top, where Nctl falls into triode.
+Nfix vs vb vf vss nmos_slvt l=40n nfin=600 $ 60x mirror of Ndio, most of the ring current
 Ndio vb vb vf vss nmos_slvt l=40n nfin=10 $ V/R reference whose current rises with temperature
 Rfix vdd vb {3k*rscale}
-Nctl vs vctrl vf vss nmos_lvt l=40n nfin=50 $ fine path, upper half of the control range
-Nptl vs vctrl vdd vdd pmos_lvt l=40n nfin=50 $ fine path, lower half, subtracts from the ring
+Nctl vs vctrl vf vss nmos_lvt l=40n nfin=50 $ fine path, middle of the control range
+Nctr vs vctrl vf vss nmos_rvt l=40n nfin=30 $ fine path, top of the range, higher threshold
+Nptl vs vctrl vdd vdd pmos_lvt l=40n nfin=60 $ fine path, low end, subtracts from the ring
 Nen vf en vss vss nmos_lvt l=20n nfin=1000 $ enable, under 30 mV drop at full current
 Cdec vs vss {0.5p*cscale}
 

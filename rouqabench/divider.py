@@ -149,9 +149,10 @@ def differential_edges(run, plus="v(ip)", minus="v(in)", start=SETTLE_S):
 
 
 def free_running_hz(where, folder, code):
-    run = run_divider(where, folder, code, RATES_HZ[0], inject=False, stop=SETTLE_S + 4e-9)
+    # The window reaches down to about 0.25 GHz, which code 0 needs at ss.
+    run = run_divider(where, folder, code, RATES_HZ[0], inject=False, stop=SETTLE_S + 6e-9)
     data = run.wave("wave")
-    return wave.frequency(data["time"], data["v(ip)"] - data["v(in)"], 0.0, start=SETTLE_S - 2e-9)
+    return wave.frequency(data["time"], data["v(ip)"] - data["v(in)"], 0.0, start=SETTLE_S / 2)
 
 
 def is_locked(where, folder, code, injection_hz):
@@ -209,3 +210,32 @@ def search_edge_outward(where, folder, injection_hz, start_code, end_code):
         return end_code, False
     edge, resolved = search_edge(where, folder, injection_hz, start_code, end_code)
     return edge, resolved
+
+
+def search_range(where, folder, code, injection_hz, sign, widest_pct=64.0, steps=6):
+    """Widest locked injection offset on one side, in percent, by a fixed number of halvings.
+
+    Returns (offset, capped): capped is True when the widest offset tried still locks.
+    """
+    def locked_at(percent, name):
+        return is_locked(where, Path(folder) / name, code, injection_hz * (1 + sign * percent / 100))
+
+    if locked_at(widest_pct, "widest"):
+        return sign * widest_pct, True
+    good, bad = 0.0, widest_pct
+    for step in range(steps):
+        middle = (good + bad) / 2
+        if locked_at(middle, f"s{step}"):
+            good = middle
+        else:
+            bad = middle
+    return sign * good, False
+
+
+def lock_range(where, folder, code, injection_hz):
+    """Lock range in percent of the injection frequency below and above it, both sides in parallel."""
+    folder = Path(folder)
+    with ThreadPoolExecutor(2) as pool:
+        low = pool.submit(search_range, where, folder / "low", code, injection_hz, -1)
+        high = pool.submit(search_range, where, folder / "high", code, injection_hz, +1)
+        return low.result(), high.result()

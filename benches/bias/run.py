@@ -12,7 +12,7 @@ from rouqabench.pump import settle_time
 
 EN_AT = 5e-9
 STOP = 300e-9
-FILTER_R = 8.5e3
+FILTER_R = 8.9e3
 
 DECK = """* bias bench, start-up from en and the pump at code 5
 {header}

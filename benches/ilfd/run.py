@@ -4,7 +4,6 @@
 import argparse
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
@@ -14,8 +13,6 @@ import numpy as np
 from rouqabench import divider, quadrature, sim
 
 FREE_CODES = (0, 16, 32, 48, 63)
-# Injection offsets for the lock range at the centre code, in percent of the nominal rate.
-OFFSETS_PCT = (5, 10, 12, 15, 20, 25, 30)
 
 
 def main():
@@ -53,25 +50,10 @@ def main():
     rate = divider.RATES_HZ[0]
     middle = sum(edges[rate]) // 2
     print(f"free_mid_ghz = {divider.free_running_hz(where, build / 'freemid', middle) / 1e9:.4f}")
-    offsets = [-value for value in OFFSETS_PCT] + list(OFFSETS_PCT)
-
-    def check(offset):
-        return divider.is_locked(where, build / f"range{offset:+d}", middle, rate * (1 + offset / 100))
-
-    with ThreadPoolExecutor(2) as pool:
-        state = dict(zip(offsets, pool.map(check, offsets)))
-    low_pct = high_pct = 0
-    for value in OFFSETS_PCT:
-        if not state[-value]:
-            break
-        low_pct = -value
-    for value in OFFSETS_PCT:
-        if not state[value]:
-            break
-        high_pct = value
-    print(f"lock_range_lo_pct = {low_pct}")
-    print(f"lock_range_hi_pct = {high_pct}")
-    print(f"lock_range_capped = {int(state[-OFFSETS_PCT[-1]] or state[OFFSETS_PCT[-1]])}")
+    (low_pct, low_capped), (high_pct, high_capped) = divider.lock_range(where, build / "range", middle, rate)
+    print(f"lock_range_lo_pct = {low_pct:.1f}")
+    print(f"lock_range_hi_pct = {high_pct:.1f}")
+    print(f"lock_range_capped = {int(low_capped or high_capped)}")
 
     # power and lock state at the centre code
     run = divider.run_divider(where, build / "power", middle, rate)

@@ -17,9 +17,8 @@ from rouqabench import sim, vco, wave
 ROOT = Path(__file__).resolve().parents[2]
 BANDS = range(16)
 POINTS = 9
-START = 2.0e-9
-DWELL = 1.6e-9
 SETTLE = 0.3e-9
+RAMP = 20e-12
 TARGETS = {"6g4": 6.4e9, "5g6": 5.6e9, "4g8": 4.8e9}
 
 
@@ -27,12 +26,29 @@ def control_levels(corner):
     return np.linspace(0.15, corner.vdd - 0.15, POINTS)
 
 
+def timing(band, corner):
+    """Start-up time, dwell per control level and time step for one band.
+
+    Both scale with the nominal period of the band (about 8% a code), so every band sees about
+    the same number of steps a cycle and at least three cycles a window at ss. That keeps the
+    step ratios free of a time-step bias.
+    """
+    scale = 1.078 ** (band - max(BANDS))
+    start = max(1.2e-9, 2.0e-9 * scale)
+    dwell = SETTLE + 1.65e-9 * scale
+    # At ff the calibration divider aborted on "Timestep too small" with steps of 3.9 ps and
+    # above, so the cap there is 3 ps.
+    cap = 3e-12 if corner.process == "ff" else 6e-12
+    step = min(max(9e-12 * scale, 2.5e-12), cap)
+    return start, dwell, step
+
+
 def testbench(corner, vctrl_source, band_values):
     """Deck body around one VCO with its tap loads; band bits come in as parameters b3..b0."""
     lines = [
         "* VCO testbench",
         sim.header(corner),
-        sim.netlist(["vco"]),
+        sim.netlist(["vco", "calpath"]),
         f".param b3={band_values[0]} b2={band_values[1]} b1={band_values[2]} b0={band_values[3]}",
         "vdd vdd 0 {vdd}",
         "vdrv vdrv 0 {vdd}",
@@ -52,21 +68,22 @@ def testbench(corner, vctrl_source, band_values):
         "Rb1 b1s band1 10k",
         "Rb0 b0s band0 10k",
         vctrl_source,
-        "Rctrl vcs vctrl 1k",
+        "Rctrl vcs vctrl 100",
         "",
         "xvco vctrl band3 band2 band1 band0 en vp vn vdd 0 vco",
         "",
-        "* tap loads: ILFD injection gates and calibration receivers",
-        "Ninjp injp vp 0 0 nmos_lvt l=20n nfin=4",
-        "Ninjn injn vn 0 0 nmos_lvt l=20n nfin=4",
+        "* tap loads: ILFD injection gates and the calibration path",
+        "Ninjp injp vp 0 0 nmos_lvt l=20n nfin=2",
+        "Ninjn injn vn 0 0 nmos_lvt l=20n nfin=2",
         "Rinjp kick injp 1k",
         "Rinjn injn 0 1k",
-        "Nrxnp rxp vp 0 0 nmos_lvt l=20n nfin=2",
-        "Nrxpp rxp vp vdd vdd pmos_lvt l=20n nfin=2",
-        "Nrxnn rxn vn 0 0 nmos_lvt l=20n nfin=2",
-        "Nrxpn rxn vn vdd vdd pmos_lvt l=20n nfin=2",
-        "Crxp rxp 0 1f",
-        "Crxn rxn 0 1f",
+        "Rcalen vdrv calen 10k",
+        "Rcalsel vdrv calsel 10k",
+        "Ritap itap 0 10k",
+        "xcal vp vn itap calsel calen divin vdrv 0 calpath",
+        "Ndivn divout divin 0 0 nmos_rvt l=20n nfin=3",
+        "Ndivp divout divin vdrv vdrv pmos_rvt l=20n nfin=3",
+        "Cdiv divout 0 1f",
         "",
         "* The ring has a balanced operating point, so a step on the drain of one injection load",
         "* kicks it through the overlap capacitance. The load is unchanged after it.",
@@ -80,41 +97,48 @@ def bits(band):
 
 
 def tuning_deck(corner, bands):
+    # vctrl steps are written in the parameters start and dwell, so each band sets its own pace
     levels = control_levels(corner)
     points = [f"0 {levels[0]:.4f}"]
-    time = START + DWELL
-    for level in levels[1:]:
-        points += [f"{time:.4e} {points[-1].split()[1]}", f"{time + 20e-12:.4e} {level:.4f}"]
-        time += DWELL
-    stop = time
-    source = f"vctrl vcs 0 pwl({' '.join(points)})"
+    for index, level in enumerate(levels[1:], start=1):
+        points += [f"{{start+{index}*dwell}} {levels[index - 1]:.4f}",
+                   f"{{start+{index}*dwell+{RAMP:g}}} {level:.4f}"]
+    source = f".param start=2n dwell=1n\nvctrl vcs 0 pwl({' '.join(points)})"
     body = testbench(corner, source, bits(bands[0]))
     steps = []
     for band in bands:
+        start, dwell, step = timing(band, corner)
+        stop = start + POINTS * dwell
         steps += [f"alterparam b{bit}={value}" for bit, value in zip((3, 2, 1, 0), bits(band))]
-        steps += ["reset", f"tran 3p {stop:.4e} 0 3p", f"wrdata band{band}.txt v(vp)", "destroy all"]
+        steps += [f"alterparam start={start:.4e}", f"alterparam dwell={dwell:.4e}", "reset",
+                  f"tran {step:.3e} {stop:.4e} 0 {step:.3e}", f"wrdata band{band}.txt v(vp)", "destroy all"]
     return body + sim.control(*steps) + ".end\n"
 
 
-def window_frequencies(wave_data, corner):
-    """Frequency of vp in the settled part of each vctrl step, after the start-up time."""
+def window_frequencies(wave_data, corner, band):
+    """Frequency of vp in the settled part of each vctrl level, after the start-up time."""
     time, value = wave_data["time"], wave_data["v(vp)"]
     level = corner.vdd / 2 + 0.05
+    start, dwell, _ = timing(band, corner)
+    if time[-1] < start + POINTS * dwell - dwell / 2:
+        raise sim.SimError(f"band {band}: the run stopped at {time[-1] * 1e9:.2f} ns")
     result = []
     for index in range(POINTS):
-        begin = START + index * DWELL + SETTLE
-        result.append(wave.frequency(time, value, level, begin, begin - SETTLE + DWELL, least=2))
+        begin = start + index * dwell
+        result.append(wave.frequency(time, value, level, begin + SETTLE + (RAMP if index else 0),
+                                     begin + dwell, least=2))
     return result
 
 
 def run_tuning(corner, folder):
-    groups = [list(BANDS)[:8], list(BANDS)[8:]]
+    groups = [[band for band in BANDS if band % 2 == 0], [band for band in BANDS if band % 2]]
 
     def one(group):
         deck = tuning_deck(corner, group)
         place = folder / f"tuning{group[0]}"
         sim.run(deck, place, "tuning")
-        return {band: window_frequencies(sim.read_wrdata(place / f"band{band}.txt"), corner) for band in group}
+        return {band: window_frequencies(sim.read_wrdata(place / f"band{band}.txt"), corner, band)
+                for band in group}
 
     rows = {}
     with ThreadPoolExecutor(2) as pool:
@@ -123,16 +147,16 @@ def run_tuning(corner, folder):
     return vco.Table(control_levels(corner), list(BANDS), [rows[band] for band in BANDS])
 
 
-def fixed_deck(corner, band, level, stop, waves):
+def fixed_deck(corner, band, level, stop, waves, step):
     body = testbench(corner, f"vctrl vcs 0 {level:.4f}", bits(band))
-    steps = [f"tran 1p {stop:.4e} 0 1p",
+    steps = [f"tran {step:g} {stop:.4e} 0 {step:g}",
              f"meas tran supply avg i(vdd) from={stop - 2e-9:.4e} to={stop:.4e}",
              f"wrdata tap.txt {waves}"]
     return body + sim.control(*steps) + ".end\n"
 
 
-def run_fixed(corner, band, level, folder, name, stop=4e-9):
-    done = sim.run(fixed_deck(corner, band, level, stop, "v(vp) v(vn)"), folder / name, name)
+def run_fixed(corner, band, level, folder, name, step, stop=4e-9):
+    done = sim.run(fixed_deck(corner, band, level, stop, "v(vp) v(vn)", step), folder / name, name)
     data = done.wave("tap")
     begin = stop - 2e-9
     return done, data, wave.frequency(data["time"], data["v(vp)"], corner.vdd / 2, begin, stop)
@@ -204,11 +228,12 @@ def main():
 
     # power, skew and drift in the 6.4 GHz band
     band, volt = landings["6g4"]
-    jobs = [(corner, volt, "tap"),
-            (sim.corner(args.corner, {"temp": -40}), mid, "cold"),
-            (sim.corner(args.corner, {"temp": 110}), mid, "hot")]
+    # the skew run takes a fine step for its edges, the drift runs only count cycles
+    jobs = [(corner, volt, "tap", 1e-12),
+            (sim.corner(args.corner, {"temp": -40}), mid, "cold", 3e-12),
+            (sim.corner(args.corner, {"temp": 110}), mid, "hot", 3e-12)]
     with ThreadPoolExecutor(2) as pool:
-        results = list(pool.map(lambda job: run_fixed(job[0], band, job[1], folder, job[2]), jobs))
+        results = list(pool.map(lambda job: run_fixed(job[0], band, job[1], folder, job[2], job[3]), jobs))
     done, data, frequency = results[0]
     figures["f_tap_ghz"] = frequency / 1e9
     figures["power_mw"] = -done["supply"] * corner.vdd * 1e3
