@@ -24,11 +24,12 @@ ICP_CODE = 3
 MSEL = 2
 LOOP_CELLS = ["bias", "pfd", "chargepump", "loopfilter"]
 ALL_CELLS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "calpath", "ilfd", "outbuf", "divider"]
-ILFD_SCAN = (2, 10, 18, 26, 34, 42, 50, 58)
+ILFD_SCAN = tuple(range(1, 64, 6))
 ILFD_HALVINGS = 3
 ILFD_STOP = 10e-9
 ILFD_WINDOW = 4e-9
 RESTART = 10e-9
+VCTRL_TRIMS = 2
 # the reference inverter's delay from the source's mid-swing, so the first ref edge lands where asked
 DRIVER_DELAY = 20e-12
 SETTLE_SHIFT = 150e-12
@@ -288,20 +289,28 @@ def core_run(where, preset, state, folder, shift, cycles, max_step):
     finds its first fb edge, which does not depend on ref while the pump holds. The second run puts
     the first ref edge shift ahead of that fb edge and releases the pump at RESTART.
     """
-    probe = sim.run(core_deck(where, preset, state, None, None, RESTART + 3 * PERIOD, max_step),
-                    folder / "probe", "core")
-    data = probe.wave("core")
-    fb_rises = edges(data["time"], data["v(fb)"], where)
-    fb_rises = fb_rises[fb_rises > RESTART]
-    if fb_rises.size < 3:
-        raise SimError("probe run: fb does not run after the divider restart")
-    period = float(np.mean(np.diff(fb_rises)))
-    if abs(period / PERIOD - 1) > 0.02:
-        raise SimError(f"probe run: fb period is {period * 1e9:.4f} ns, so the chain is not at N = {N}")
+    # The VCO testbench loads the tap with the calibration path running, and the loop top does not,
+    # so the preset from the tuning sweep can be a percent fast. Probe runs trim vctrl by the local
+    # Kvco until the loop top's VCO is within 0.1 % of 6.4 GHz.
+    for trim in range(VCTRL_TRIMS + 1):
+        probe = sim.run(core_deck(where, preset, state, None, None, RESTART + 3 * PERIOD, max_step),
+                        folder / f"probe{trim}", "core")
+        data = probe.wave("core")
+        fb_rises = edges(data["time"], data["v(fb)"], where)
+        fb_rises = fb_rises[fb_rises > RESTART]
+        if fb_rises.size < 3:
+            raise SimError("probe run: fb does not run after the divider restart")
+        period = float(np.mean(np.diff(fb_rises)))
+        if abs(period / PERIOD - 1) > 0.05:
+            raise SimError(f"probe run: fb period is {period * 1e9:.4f} ns, so the chain is not at N = {N}")
+        vco_hz = wave.frequency(data["time"], data["v(xcore.vp)"] - data["v(xcore.vn)"], 0.0, RESTART)
+        if abs(vco_hz / F_VCO - 1) < 1e-3 or trim == VCTRL_TRIMS:
+            break
+        preset = replace(preset, vctrl=preset.vctrl - (vco_hz - F_VCO) / preset.kvco)
     target = float(fb_rises[0]) - shift
     stop = target + (cycles + 0.6) * PERIOD
     run = sim.run(core_deck(where, preset, state, target, RESTART, stop, max_step), folder, "core")
-    return run.wave("core"), RESTART
+    return run.wave("core"), RESTART, preset, vco_hz
 
 
 def core_figures(where, data, release, cycles):
@@ -386,8 +395,10 @@ def main():
 
         began = cpu()
         if args.form == "full":
-            data, release = core_run(where, preset, state, folder / "full", SETTLE_SHIFT,
-                                     int(args.stop / PERIOD), 2e-12)
+            data, release, trimmed, vco_hz = core_run(where, preset, state, folder / "full", SETTLE_SHIFT,
+                                                      int(args.stop / PERIOD), 2e-12)
+            print(f"vctrl_start_v = {trimmed.vctrl:.4f}")
+            print(f"vco_start_ghz = {vco_hz / 1e9:.4f}")
             spent["full"] = cpu() - began
             result, trace = core_figures(where, data, release, loop.LOCK_CYCLES)
             print("# every figure below is from the whole transistor loop (schematic)")
@@ -395,8 +406,8 @@ def main():
                 print(f"{key} = {result[key]:.4g}")
             title = f"Transistor loop, {where.name}, 3.2 GHz"
         else:
-            data, release = core_run(where, preset, state, folder / "transistors", TRANSISTOR_SHIFT,
-                                     TRANSISTOR_CYCLES, 2e-12)
+            data, release, trimmed, vco_hz = core_run(where, preset, state, folder / "transistors",
+                                                      TRANSISTOR_SHIFT, TRANSISTOR_CYCLES, 2e-12)
             spent["transistors"] = cpu() - began
             core, _ = core_figures(where, data, release, TRANSISTOR_CYCLES)
             print("# settling run: transistor bias, pfd, chargepump and loopfilter around the oscillator and")
@@ -408,6 +419,8 @@ def main():
             print(f"settle_correction_sign = {settle['correction_sign']}")
             print(f"# transistor run: every block on transistors, {TRANSISTOR_CYCLES} reference cycles from "
                   f"lock with fb {-TRANSISTOR_SHIFT * 1e12:.0f} ps ahead of ref (schematic)")
+            print(f"vctrl_start_v = {trimmed.vctrl:.4f}")
+            print(f"vco_start_ghz = {vco_hz / 1e9:.4f}")
             print(f"count_error = {core['count_error']}")
             print(f"transistor_correction_sign = {core['correction_sign']}")
             print(f"transistor_start_error_ps = {core['start_error_ps']:.4g}")

@@ -40,7 +40,11 @@ joined through a shared tree of switches, 26 switches a stage. A higher band cod
 
 The VCO tap (vp, vn) drives the ILFD injectors and the calibration path, and the other two stages carry
 equal dummy loads. Note that the tap swings from the starved ground, about 0.25 V at tt, to vdd, not
-rail to rail. The ILFD must be characterised with this drive (see below).
+rail to rail. The ILFD must be characterised with this drive (see below). The VCO in the loop top runs
+about 1.1 % faster than in its testbench at the same vctrl (6.47 against 6.40 GHz at 0.282 V, tt). The
+tap loads differ in two ways: the testbench runs the calibration divider and grounds the injector
+channels, while the loop stops the divider and the injectors sit across the ILFD outputs. Which of the
+two accounts for the offset was not measured. The loop testbench trims its preset vctrl in place.
 
 ### ILFD and output buffers
 
@@ -49,9 +53,13 @@ header that the 6-bit tail DAC controls. An NMOS across each stage's outputs inj
 two stages are driven by opposite tap phases. The DAC reference arrives from the bias cell as a current
 sunk from a diode at `ib`.
 
-The loop testbench finds the lock edges with the transistor VCO driving the ILFD inside the loop top. At
-tt the window is codes 7 to 24 under the VCO drive, against 19 to 36 with the rail-to-rail drive of the
-ILFD testbench, because the injector never turns fully off under a tap that sits at 0.25 V.
+The loop testbench finds the lock edges with the transistor VCO driving the ILFD inside the loop top,
+because the injector never turns fully off under a tap that sits at 0.25 V. With the first ILFD cut this
+moved the window far enough that the testbench's centre code did not lock in the loop. With the present
+cell the two agree closely at tt: codes 5 to 21 under the VCO drive (loop testbench) against 5 to 19
+with the rail-to-rail drive of the ILFD testbench. The lock range at the centre code is −48 % to +34 % at
+tt and −18 % to +11 % at ss. At ff it passes ±64 %, the end of the search, because the ring current at
+the centre code is small and the injection dominates.
 
 Each output buffer AC-couples its inputs into self-biased inverters, so each input sits at its own
 threshold and the first stage cancels its own offset. A 15 mV offset on one input device moved that

@@ -18,7 +18,7 @@ free-running frequency and lock window move down in code. Code 27 sat outside th
 ## Fix
 
 The loop testbench finds the lock edges with the transistor VCO driving the ILFD inside the loop top,
-with the pump held (coarse scan of eight codes, then three halvings per edge). With the VCO drive, codes
+with the pump held (a coarse scan every sixth code, then three halvings per edge). With the VCO drive, codes
 14 and 20 lock and 27 does not. The ILFD testbench's own drive is still rail to rail, so its edges are
 not the loop's. It stands on the pending list until its drive copies the VCO tap.
 
