@@ -8,6 +8,7 @@ header is written here from the corner table of signoff/rouqa.limits.toml.
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -190,3 +191,17 @@ def control(*lines):
     """A control block that always runs single-threaded and writes waveforms with one time column."""
     body = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *lines]
     return ".control\n" + "\n".join(body) + "\n.endc\n"
+
+
+def print_figures(figures, digits=4):
+    for key, value in figures.items():
+        print(f"{key} = {value:.{digits}g}")
+
+
+def bench_main(main):
+    """Run a testbench's main; a SimError becomes a message on stderr and exit code 1."""
+    try:
+        return main() or 0
+    except SimError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1

@@ -88,12 +88,8 @@ def main():
         "power_mw": -result["i_bias"] * where.vdd * 1e3,
         "power_off_uw": -result["i_off"] * where.vdd * 1e6,
     }
-    for key, value in figures.items():
-        print(f"{key} = {value:.4g}")
+    sim.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except sim.SimError as error:
-        sys.exit(f"bias bench failed: {error}")
+    sys.exit(sim.bench_main(main))

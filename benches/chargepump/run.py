@@ -149,12 +149,8 @@ def main():
     for start_v, label in ((0.0, "from0"), (where.vdd, "fromvdd")):
         figures.update(run_preset(where, start_v, label, folder))
 
-    for key, value in figures.items():
-        print(f"{key} = {value:.4g}")
+    sim.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except sim.SimError as error:
-        sys.exit(f"chargepump bench failed: {error}")
+    sys.exit(sim.bench_main(main))

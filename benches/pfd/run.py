@@ -112,7 +112,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except sim.SimError as error:
-        sys.exit(f"pfd bench failed: {error}")
+    sys.exit(sim.bench_main(main))

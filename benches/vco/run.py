@@ -250,8 +250,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except sim.SimError as error:
-        print(f"vco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(sim.bench_main(main))
