@@ -86,8 +86,9 @@ def ilfd_locked(where, preset, state, code, folder):
     injector never turns fully off, and the lock range differs from a rail-to-rail drive. The
     edges are therefore found with the real VCO.
     """
-    deck = core_deck(where, replace(preset, code=code), state, None, None, ILFD_STOP, 2e-12)
-    data = sim.run(deck, folder, "core").wave("core")
+    trial = replace(preset, code=code)
+    data = simulate(lambda step: core_deck(where, trial, state, None, None, ILFD_STOP, step),
+                    folder, "core", 2e-12).wave("core")
     time = data["time"]
     start = ILFD_STOP - ILFD_WINDOW
     outputs = wave.window(crossings(time, data["v(xcore.ip)"] - data["v(xcore.in)"], 0.0, "rise"), start)
@@ -263,13 +264,27 @@ def core_deck(where, preset, state, first_ref, release, stop, max_step):
 
 # runs
 
+def simulate(deck, folder, name, max_step):
+    """Run deck(max_step); a run stalled on a tiny time step is run once more at half the step.
+
+    The OSDI devices now and then stall trap integration at the coarse step (seen at ff in the
+    ILFD probes), so one retry is allowed for that error alone.
+    """
+    try:
+        return sim.run(deck(max_step), folder, name)
+    except SimError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        return sim.run(deck(max_step / 2), folder, name)
+
+
 def edges(time, value, where):
     return crossings(time, value, where.vdd / 2, "rise")
 
 
 def settling_run(where, preset, folder, stop, max_step):
     """Phase settling with the fitted oscillator; gives the lock and start errors."""
-    run = sim.run(settling_deck(where, preset, stop, max_step), folder, "loop")
+    run = simulate(lambda step: settling_deck(where, preset, stop, step), folder, "loop", max_step)
     data = run.wave("loop")
     time = data["time"]
     result = loop.figures(time, data["v(ref)"], data["v(fb)"], data["v(vco)"], data["i(vsense)"],
@@ -293,8 +308,8 @@ def core_run(where, preset, state, folder, shift, cycles, max_step):
     # so the preset from the tuning sweep can be a percent fast. Probe runs trim vctrl by the local
     # Kvco until the loop top's VCO is within 0.1 % of 6.4 GHz.
     for trim in range(VCTRL_TRIMS + 1):
-        probe = sim.run(core_deck(where, preset, state, None, None, RESTART + 3 * PERIOD, max_step),
-                        folder / f"probe{trim}", "core")
+        probe = simulate(lambda step: core_deck(where, preset, state, None, None, RESTART + 3 * PERIOD, step),
+                         folder / f"probe{trim}", "core", max_step)
         data = probe.wave("core")
         fb_rises = edges(data["time"], data["v(fb)"], where)
         fb_rises = fb_rises[fb_rises > RESTART]
@@ -309,7 +324,8 @@ def core_run(where, preset, state, folder, shift, cycles, max_step):
         preset = replace(preset, vctrl=preset.vctrl - (vco_hz - F_VCO) / preset.kvco)
     target = float(fb_rises[0]) - shift
     stop = target + (cycles + 0.6) * PERIOD
-    run = sim.run(core_deck(where, preset, state, target, RESTART, stop, max_step), folder, "core")
+    run = simulate(lambda step: core_deck(where, preset, state, target, RESTART, stop, step), folder, "core",
+                   max_step)
     return run.wave("core"), RESTART, preset, vco_hz
 
 
@@ -348,8 +364,14 @@ def plot(trace, path, title):
     top.set_ylabel("t(fb) - t(ref) (ps)")
     top.grid(True, alpha=0.3)
     top.set_title(title)
-    bottom.plot(time * 1e9, vctrl * 1e3)
-    bottom.set_ylabel("vctrl (mV)")
+    # one point a reference cycle, so the pump ripple does not hide the settling
+    bins = np.floor(time / PERIOD).astype(int)
+    counts = np.bincount(bins)
+    keep = counts > 0
+    mean_time = np.bincount(bins, time)[keep] / counts[keep]
+    mean_vctrl = np.bincount(bins, vctrl)[keep] / counts[keep]
+    bottom.plot(mean_time * 1e9, mean_vctrl * 1e3)
+    bottom.set_ylabel("vctrl, cycle mean (mV)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(True, alpha=0.3)
     figure.tight_layout()
