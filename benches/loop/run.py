@@ -33,7 +33,9 @@ VCTRL_TRIMS = 2
 # the reference inverter's delay from the source's mid-swing, so the first ref edge lands where asked
 DRIVER_DELAY = 20e-12
 SETTLE_SHIFT = 150e-12
-TRANSISTOR_SHIFT = -120e-12
+# Kept under half a VCO period, so the correction within ten cycles cannot move a VCO edge across a
+# reference edge and show up as a count of 15 or 17.
+TRANSISTOR_SHIFT = -40e-12
 TRANSISTOR_CYCLES = 10
 
 # Dynamic TSPC and PFD nodes have no DC path, so every deck with them carries a shunt. Breakpoints

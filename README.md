@@ -28,7 +28,28 @@ Every figure below names the run that made it. "Schematic" means transistor-leve
 pre-layout netlist with the corner's wire load; "fitted model" means a behavioural block fitted to a
 transistor testbench at the same corner.
 
-RESULTS_TABLE
+| Figure | tt | ss | ff | Limit | Run and source |
+| --- | --- | --- | --- | --- | --- |
+| Settled phase error, last 20 cycles (ps) | LE_TT | LE_SS | LE_FF | ≤ 25 | settling run of the loop bench (transistor pump, fitted oscillator) |
+| Phase error at the start (ps) | SE_TT | SE_SS | SE_FF | ≥ 100 | settling run of the loop bench |
+| Settling to within 2 ps (ns) | ST_TT | ST_SS | ST_FF | | settling run of the loop bench |
+| VCO cycles per reference cycle minus 16 | CE_TT | CE_SS | CE_FF | 0 | transistor run of the loop bench (schematic) |
+| Pump charge opposes the error (1 if so) | CS_TT | CS_SS | CS_FF | 1 | both runs of the loop bench |
+| Supply power at 3.2 GHz (mW) | PW_TT | PW_SS | PW_FF | ≤ 24 at tt | transistor run of the loop bench (schematic) |
+| Settled phase error, divider wire load doubled (ps) | LE_W2 | | | ≤ 25 | settling run of the loop bench at wire_div = 2 |
+| Lowest VCO frequency (GHz) | 2.84 | 1.84 | 4.56 | ≤ 4.8 | `benches/vco/run.py` (schematic) |
+| Highest VCO frequency (GHz) | 10.53 | 6.94 | 16.18 | ≥ 6.4 | `benches/vco/run.py` (schematic) |
+| Least overlap of adjacent bands (%) | 11.7 | 6.4 | 18.3 | ≥ 0.1 | `benches/vco/run.py` (schematic) |
+| Largest band step over smallest fine range | 0.44 | 0.62 | 0.32 | ≤ 0.67 (plan) | `benches/vco/run.py` (schematic) |
+| Local Kvco over its mid value, every band | 0.89 to 1.09 | 0.88 to 1.10 | 0.79 to 1.19 | 0.7 to 1.3 (plan) | `benches/vco/run.py` (schematic) |
+| Drift from −40 to 110 °C at fixed vctrl (%) | −3.65 | −4.85 | −4.67 | 4 (plan) | `benches/vco/run.py` (schematic) |
+| ILFD lock edges at 6.4 GHz, VCO drive (code) | 5 to 21 | 13 to 30 | 1 to 16 | inside 0 to 63 | loop bench characterisation (schematic) |
+| ILFD lock range at the centre code (%) | −48 / +34 | −18 / +11 | beyond ±64 | beyond ±10 (plan) | `benches/ilfd/run.py --all-rates` (schematic, rail-to-rail drive) |
+| Output duty, all four phases (%) | 50.26 | 49.23 | 50.53 | 47 to 53 | `benches/outbuf/run.py` (schematic, no mismatch) |
+| Edge shift from 15 mV on one buffer input device (ps) | −0.47 | −0.45 | −0.33 | | `benches/outbuf/run.py` (schematic) |
+| Icp·R at pump code 5 (V) | 0.279 | | | | `benches/bias/run.py` (schematic) |
+| Closed-loop bandwidth and peaking, nominal | 9.5 MHz, 0.74 dB | | | 5 to 15 MHz, ≤ 1.5 dB | `benches/loop/design.py` (linear model with measured Kvco) |
+
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -45,7 +66,8 @@ and the tests, which run the measurement tests and then the whole sign-off, with
     make setup test
 
 `bash .ci/run` does the second after installing what it needs. Single block testbenches run as
-`make bench-vco CORNER=ss` and so on.
+`make bench-vco CORNER=ss` and so on. The lock transient plot (`doc/lock_transient.png`) is made by
+`make loop`, and the tuning curves (`doc/vco_tuning.png`) by `make bench-vco plots`.
 
 ## Sign-off
 
@@ -56,7 +78,28 @@ expected verdict for this revision.
 
 ## Closed-loop run time
 
-FORM_PARAGRAPH
+The whole transistor loop holds about 450 BSIM-CMG devices, and ngspice spends about 16 ms of CPU a
+time step on it at tt (trap integration, 2 ps maximum step, one thread). A probe of 17.5 ns took 140 to
+160 s. Settling from the 150 ps step takes about 550 ns, so the all-transistor settling run
+(`python3 benches/loop/run.py --corner tt --form full --stop 0.6e-6`) FULL_RESULT
+That is far over the 25 minutes a corner allowed in CI, so the signoff bench `loop` uses the
+specification's two-run form at every corner. Each figure of the bench names its run:
+
+- The settling run keeps the bias, PFD, pump and filter on transistors and replaces the VCO, ILFD,
+  buffers, calibration path and divider by one phase integrator whose frequency follows the VCO
+  testbench's tuning row for the chosen band at that corner. It starts at the locked vctrl with fb
+  150 ps behind ref and runs 0.8 µs. `lock_error_ps` and `start_error_ps` come from it. At tt it took
+  about 11 CPU minutes.
+- The transistor run puts every block on transistors in the loop top, trims vctrl in place until the
+  VCO is within 0.1 % of 6.4 GHz, and runs ten reference cycles from lock with fb 40 ps ahead of ref.
+  `count_error`, `power_mw` and the transistor half of `correction_sign` come from it. At tt it took
+  about 7 CPU minutes.
+
+Both runs start from presets found at the corner by the block testbenches: the band and vctrl from the
+VCO tuning sweep, and the ILFD code centred between the lock edges found with the transistor VCO
+driving the ILFD. A whole loop bench took about 40 CPU minutes and 21 minutes of wall time at each corner
+on this machine.
+
 
 ## Repository
 
