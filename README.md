@@ -30,13 +30,13 @@ transistor testbench at the same corner.
 
 | Figure | tt | ss | ff | Limit | Run and source |
 | --- | --- | --- | --- | --- | --- |
-| Settled phase error, last 20 cycles (ps) | LE_TT | LE_SS | LE_FF | ≤ 25 | settling run of the loop bench (transistor pump, fitted oscillator) |
-| Phase error at the start (ps) | SE_TT | SE_SS | SE_FF | ≥ 100 | settling run of the loop bench |
-| Settling to within 2 ps (ns) | ST_TT | ST_SS | ST_FF | | settling run of the loop bench |
-| VCO cycles per reference cycle minus 16 | CE_TT | CE_SS | CE_FF | 0 | transistor run of the loop bench (schematic) |
-| Pump charge opposes the error (1 if so) | CS_TT | CS_SS | CS_FF | 1 | both runs of the loop bench |
-| Supply power at 3.2 GHz (mW) | PW_TT | PW_SS | PW_FF | ≤ 24 at tt | transistor run of the loop bench (schematic) |
-| Settled phase error, divider wire load doubled (ps) | LE_W2 | | | ≤ 25 | settling run of the loop bench at wire_div = 2 |
+| Settled phase error, last 20 cycles (ps) | 0.15 | 0.22 | 0.015 | ≤ 25 | settling run of the loop bench (transistor pump, fitted oscillator) |
+| Phase error at the start (ps) | 150.1 | 150.4 | 150.5 | ≥ 100 | settling run of the loop bench |
+| Settling to within 2 ps (ns) | 548 | 615 | 418 | | settling run of the loop bench |
+| VCO cycles per reference cycle minus 16 | 0 | 0 | 1 at a 120 ps start | 0 | transistor run of the loop bench (schematic) |
+| Pump charge opposes the error (1 if so) | 1 | 1 | 1 | 1 | both runs of the loop bench |
+| Supply power at 3.2 GHz (mW) | 4.44 | 3.16 | 6.39 | ≤ 24 at tt | transistor run of the loop bench (schematic) |
+| Settled phase error, divider wire load doubled (ps) | 0.15 | | | ≤ 25 | settling run of the loop bench at wire_div = 2 |
 | Lowest VCO frequency (GHz) | 2.84 | 1.84 | 4.56 | ≤ 4.8 | `benches/vco/run.py` (schematic) |
 | Highest VCO frequency (GHz) | 10.53 | 6.94 | 16.18 | ≥ 6.4 | `benches/vco/run.py` (schematic) |
 | Least overlap of adjacent bands (%) | 11.7 | 6.4 | 18.3 | ≥ 0.1 | `benches/vco/run.py` (schematic) |
@@ -51,7 +51,13 @@ transistor testbench at the same corner.
 | Closed-loop bandwidth and peaking, nominal | 9.5 MHz, 0.74 dB | | | 5 to 15 MHz, ≤ 1.5 dB | `benches/loop/design.py` (linear model with measured Kvco) |
 
 
-Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+The loop figures come from `python3 benches/loop/run.py --corner X` on this revision, run outside CI.
+At tt the count, correction and power are those of the whole-transistor run described under
+"Closed-loop run time". At ss the transistor run started 120 ps from lock, before that start was cut to
+40 ps (see `doc/failures/loop-count-during-correction.md`), and at ff the same 120 ps start gave the count of 1 that led to that change. The 40 ps start is held at every corner by the sign-off run in CI. The VCO, ILFD and buffer figures
+come from the block testbenches named in the table, and the bandwidth from the linear model with the
+measured Kvco. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI
+prints.
 
 ## Running it
 
@@ -81,7 +87,10 @@ expected verdict for this revision.
 The whole transistor loop holds about 450 BSIM-CMG devices, and ngspice spends about 16 ms of CPU a
 time step on it at tt (trap integration, 2 ps maximum step, one thread). A probe of 17.5 ns took 140 to
 160 s. Settling from the 150 ps step takes about 550 ns, so the all-transistor settling run
-(`python3 benches/loop/run.py --corner tt --form full --stop 0.6e-6`) FULL_RESULT
+(`python3 benches/loop/run.py --corner tt --form full --stop 0.6e-6`) took 4410 s (73.5 minutes) of ngspice CPU for 0.6 µs at tt, on top of 23 minutes of
+characterisation. It settled from 149.7 ps to a lock error of 3.2 ps over its last 20 cycles with a
+count error of 0, a correction of the right sign and 4.44 mW. That run started before the in-place vctrl
+trim was added, so its VCO began about 1 % fast, and the loop pulled that in too.
 That is far over the 25 minutes a corner allowed in CI, so the signoff bench `loop` uses the
 specification's two-run form at every corner. Each figure of the bench names its run:
 
