@@ -54,7 +54,7 @@ transistor testbench at the same corner.
 The loop figures come from `python3 benches/loop/run.py --corner X` on this revision, run outside CI.
 At tt the count, correction and power are those of the whole-transistor run described under
 "Closed-loop run time". At ss the transistor run started 120 ps from lock, before that start was cut to
-40 ps (see `doc/failures/loop-count-during-correction.md`), and at ff the same 120 ps start gave the count of 1 that led to that change. The 40 ps start is held at every corner by the sign-off run in CI. The VCO, ILFD and buffer figures
+40 ps (see `doc/failures/loop-count-during-correction.md`), and at ff the same 120 ps start gave the count of 1 that led to that change. The sign-off run in CI uses the 40 ps start at every corner. The VCO, ILFD and buffer figures
 come from the block testbenches named in the table, and the bandwidth from the linear model with the
 measured Kvco. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI
 prints.
