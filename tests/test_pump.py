@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from rouqabench.pump import settle_time, worst_mismatch
+from rouqabench.pump import (cell_text, compliance, cycle_offset, device_offset, idle_error, mismatched_copy,
+                             settle_time, spread, worst_mismatch)
 from rouqabench.sim import SimError
 
 
@@ -21,6 +22,111 @@ def test_mismatch_rejects_bad_sweeps():
         worst_mismatch([0.15], [np.nan], [1e-6])
     with pytest.raises(SimError):
         worst_mismatch([], [], [])
+
+
+def test_compliance_of_a_known_droop():
+    vctrl = np.array([0.15, 0.25, 0.35, 0.45, 0.55])
+    current = np.array([27e-6, 29e-6, 30e-6, 30.6e-6, 31.2e-6])
+    low, high = compliance(vctrl, current, 0.35)
+    assert (low, high) == pytest.approx((-10.0, 4.0))
+    # the same sweep in the other order, and a centre between points
+    assert compliance(vctrl[::-1], current[::-1], 0.35) == pytest.approx((-10.0, 4.0))
+    assert compliance(vctrl, current, 0.30)[0] == pytest.approx(100 * (27 / 29.5 - 1))
+
+
+def test_compliance_rejects_a_dead_or_short_sweep():
+    vctrl = [0.15, 0.35, 0.55]
+    with pytest.raises(SimError):
+        compliance(vctrl, [0.0, 0.0, 0.0], 0.35)
+    with pytest.raises(SimError):
+        compliance(vctrl, [1e-6, 1e-6, 1e-6], 0.6)
+    with pytest.raises(SimError):
+        compliance(vctrl, [1e-6, np.inf, 1e-6], 0.35)
+
+
+def test_idle_error_signed_worst_both_orders():
+    vctrl = np.array([0.15, 0.35, 0.55])
+    assert idle_error(vctrl, vctrl + [0.002, -0.005, 0.001]) == pytest.approx((-0.005, 0.35))
+    assert idle_error(vctrl, vctrl + [0.006, -0.005, 0.001]) == pytest.approx((0.006, 0.15))
+    assert idle_error(vctrl[::-1], (vctrl + [0.006, -0.005, 0.001])[::-1]) == pytest.approx((0.006, 0.15))
+    with pytest.raises(SimError):
+        idle_error(vctrl, [0.15, 0.35])
+
+
+def test_cycle_offset_scales_by_icp_and_keeps_the_sign():
+    # 24 uA for 2 ps is 48 aC
+    assert cycle_offset([40e-18, 47.9e-18, 48e-18], 24e-6, 0.2e-12) == pytest.approx(2e-12)
+    assert cycle_offset([-48e-18, -48e-18], 24e-6, 0.2e-12) == pytest.approx(-2e-12)
+    assert cycle_offset([48e-18, 48e-18], 48e-6, 0.2e-12) == pytest.approx(1e-12)
+
+
+def test_cycle_offset_refuses_a_drifting_or_garbled_run():
+    with pytest.raises(SimError):
+        cycle_offset([0.0, 24e-18], 24e-6, 0.2e-12)
+    with pytest.raises(SimError):
+        cycle_offset([48e-18], 24e-6, 0.2e-12)
+    with pytest.raises(SimError):
+        cycle_offset([48e-18, np.nan], 24e-6, 0.2e-12)
+    with pytest.raises(SimError):
+        cycle_offset([48e-18, 48e-18], 0.0, 0.2e-12)
+
+
+def test_spread_worst_keeps_sign_in_both_orders():
+    values = [1.0, -3.0, 2.0]
+    assert spread(values) == pytest.approx((1.0, -3.0, np.sqrt(14 / 3)))
+    assert spread(values[::-1])[1] == -3.0
+    assert spread([3.0, -1.0])[1] == 3.0
+    with pytest.raises(SimError):
+        spread([])
+    with pytest.raises(SimError):
+        spread([1.0, np.nan])
+
+
+CELL = """* a cell
+.subckt amp in out vdd vss
+N1 out in vss vss nmos_lvt l=20n nfin=2 $ pull-down
+N2 out in vdd vdd pmos_lvt l=20n nfin=2
+R1 out vss 1k
+.ends amp
+.subckt other a b
+N9 a b b b nmos_lvt l=20n nfin=1
+.ends other
+"""
+
+
+def test_mismatched_copy_offsets_every_transistor_of_the_cell_only():
+    text, offsets = mismatched_copy(CELL, "amp", "amp_s3", 3, 0.015)
+    assert text.splitlines()[0].startswith(".subckt amp_s3 in out vdd vss")
+    assert text.splitlines()[-1] == ".ends amp_s3"
+    assert set(offsets) == {"N1", "N2"}
+    assert "N9" not in text and "R1 out vss 1k" in text
+    assert f"delvtrand={offsets['N1']:.6g} $ pull-down" in text
+    assert offsets["N1"] == device_offset(3, 0.015, "amp/N1")
+    # fixed seeds: the same sample gives the same offsets, another sample others
+    assert mismatched_copy(CELL, "amp", "x", 3, 0.015)[1] == offsets
+    assert mismatched_copy(CELL, "amp", "x", 4, 0.015)[1] != offsets
+
+
+def test_device_offsets_have_the_asked_sigma():
+    values = np.array([device_offset(sample, 0.015, "amp/N1") for sample in range(2000)])
+    assert np.std(values) == pytest.approx(0.015, rel=0.08)
+    assert abs(np.mean(values)) < 0.002
+
+
+def test_cell_text_finds_the_pump_and_refuses_a_missing_cell(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert ".subckt chargepump " in cell_text("chargepump")
+    with pytest.raises(SimError):
+        cell_text("nokit")
+
+
+def test_mismatched_copy_refuses_missing_or_offset_cells():
+    with pytest.raises(SimError):
+        mismatched_copy(CELL, "nocell", "x", 0, 0.015)
+    with pytest.raises(SimError):
+        mismatched_copy(CELL.replace("nfin=2 $", "nfin=2 delvtrand=0.01 $"), "amp", "x", 0, 0.015)
+    with pytest.raises(SimError):
+        mismatched_copy(".subckt empty a\nR1 a 0 1k\n.ends empty\n", "empty", "x", 0, 0.015)
 
 
 def test_settle_time_of_known_exponential():
