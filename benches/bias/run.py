@@ -2,6 +2,7 @@
 """Bias bench: output currents, vmid, Icp times R, start-up from en and power."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -12,7 +13,6 @@ from rouqabench.pump import settle_time
 
 EN_AT = 5e-9
 STOP = 300e-9
-FILTER_R = 8.9e3
 
 DECK = """* bias bench, start-up from en and the pump at code 5
 {header}
@@ -27,10 +27,11 @@ Nenn en ens 0 0 nmos_rvt l=20n nfin=3
 
 Xbias en ibcp ibdiv vmid vddb 0 bias
 
-* pump as the ibcp and vmid load, sourcing up current into vdd/2
+* pump as the ibcp and vmid load, sinking down current from vdd/2
+* The up source holds its gate between pulses, so a steady up state has no defined current.
 Vmcp vdd vddp 0
 Vmib ibp ibcp 0
-Xpump vdd 0 0 vdd 0 vdd 0 vdd 0 0 vmid ibp vctrl vc1 vddp 0 chargepump
+Xpump 0 vdd vdd 0 0 vdd 0 vdd 0 0 vmid ibp vctrl vc1 vddp 0 chargepump
 Vctrl vctrl vx 0
 Vhalf vx 0 {half}
 Rc1 vc1 vctrl 7.5k
@@ -44,6 +45,15 @@ Nilfd ibdiv ibdiv vddi vddi pmos_lvt l=40n nfin=8
 {control}
 .end
 """
+
+
+def filter_r():
+    """R of the loop filter cell, from its netlist line, in ohms."""
+    text = (sim.ROOT / "circuits" / "loopfilter.sp").read_text()
+    found = re.search(r"^R1\s+\S+\s+\S+\s+\{([\d.]+)k\*rscale\}", text, re.M)
+    if not found:
+        raise sim.SimError("no R1 of the form {Nk*rscale} in circuits/loopfilter.sp")
+    return float(found.group(1)) * 1e3
 
 
 def main():
@@ -60,7 +70,7 @@ def main():
         f"meas tran i_bias avg i(vddb) from={end - 20e-9:g} to={end:g}",
         f"meas tran i_div find i(vmdiv) at={end:g}",
         f"meas tran i_cp find i(vmib) at={end:g}",
-        f"meas tran i_up find i(vctrl) at={end:g}",
+        f"meas tran i_dn find i(vctrl) at={end:g}",
         f"meas tran v_mid find v(vmid) at={end:g}",
         "wrdata start.txt i(vmdiv) v(vmid) i(vctrl)",
     )
@@ -71,19 +81,22 @@ def main():
     time = wave["time"]
 
     i_div = result["i_div"]
-    i_up = result["i_up"]
+    # Vctrl carries the down current out of vdd/2 into the pump, so it reads negative
+    i_dn = -result["i_dn"]
+    if not i_dn > 0:
+        raise sim.SimError(f"down current of {i_dn * 1e6:.3g} uA: the pump does not sink from vctrl")
     v_mid = result["v_mid"]
     startup = max(settle_time(time, wave["i(vmdiv)"], i_div, 0.01 * abs(i_div), EN_AT),
-                  settle_time(time, wave["i(vctrl)"], i_up, 0.01 * abs(i_up), EN_AT),
+                  settle_time(time, -wave["i(vctrl)"], i_dn, 0.01 * i_dn, EN_AT),
                   settle_time(time, wave["v(vmid)"], v_mid, 5e-3, EN_AT))
 
     figures = {
         "i_cp_ua": result["i_cp"] * 1e6,
         "i_div_ua": i_div * 1e6,
-        "i_up_c5_ua": i_up * 1e6,
+        "i_dn_c5_ua": i_dn * 1e6,
         "vmid_v": v_mid,
         "vmid_err_mv": (v_mid - where.vdd / 2) * 1e3,
-        "icp_r_v": i_up * FILTER_R * where.rscale,
+        "icp_r_v": i_dn * filter_r() * where.rscale,
         "startup_ns": startup * 1e9,
         "power_mw": -result["i_bias"] * where.vdd * 1e3,
         "power_off_uw": -result["i_off"] * where.vdd * 1e6,
