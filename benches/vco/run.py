@@ -243,10 +243,10 @@ def main():
     figures["f_hot_ghz"] = hot / 1e9
     figures["drift_pct"] = 100 * (hot - cold) / cold
 
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = used.ru_utime + used.ru_stime
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU {used.ru_utime + used.ru_stime:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":
