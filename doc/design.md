@@ -48,23 +48,38 @@ two accounts for the offset was not measured. The loop testbench trims its prese
 
 ### ILFD and output buffers
 
-The divide-by-2 is a two-stage pseudo-differential inverter ring with latches, supplied through a PMOS
-header that the 6-bit tail DAC controls. An NMOS across each stage's outputs injects the VCO tap, and the
-two stages are driven by opposite tap phases. The DAC reference arrives from the bias cell as a current
-sunk from a diode at `ib`.
+The divide-by-2 is a two-stage pseudo-differential ring of 12-fin slvt inverters, and each stage carries
+a cross-coupled latch as strong as its forward pair. The ring supply is fed by a 6-bit DAC of binary
+resistor legs (2 kΩ unit) behind PMOS switches with the full supply on their gates, so a switch offset
+only changes its on-resistance. A 700 Ω bleeder to ground holds the low codes near the ring's threshold.
+The legs follow vdd/R like the bias reference, which arrives at `ib` as a current into a diode. Each
+output carries 350-fin NMOS and PMOS gate capacitors. Their capacitance moves against the device speed
+across corners, so at one supply the ring's frequency spreads only from about 0.84 (ss) to 1.15 (ff) of
+tt. A 5-fin lvt NMOS across each stage's outputs injects the VCO tap, and the two stages are driven by
+opposite phases.
 
-The loop testbench finds the lock edges with the transistor VCO driving the ILFD inside the loop top,
-because the injector never turns fully off under a tap that sits at 0.25 V. With the first ILFD cut this
-moved the window far enough that the testbench's centre code did not lock in the loop. With the present
-cell the two agree closely at tt: codes 5 to 21 under the VCO drive (loop testbench) against 5 to 19
-with the rail-to-rail drive of the ILFD testbench. The lock range at the centre code is −48 % to +34 % at
-tt and −18 % to +11 % at ss. At ff it passes ±64 %, the end of the search, because the ring current at
-the centre code is small and the injection dominates.
+Under the ILFD testbench's copy of the VCO tap (from its low level, about 0.25 V at tt, to vdd) the lock
+windows are codes 5 to 19, 5 to 14 and 4 to 11 at tt for 6.4, 5.6 and 4.8 GHz, 5 to 45, 5 to 24 and
+4 to 15 at ss, and 5 to 13, 5 to 11 and 4 to 9 at ff. Codes above 45 are unused. At the 6.4 GHz
+centre code the lock range reaches −22.5 % at tt, −10.5 % at ss and −34.5 % at ff on the low side, and
+beyond +48 %, the end of the search, on the high side. The cell draws 0.83 mW at tt and swings 0.43 V.
+At tt the transistor VCO at 6.38 GHz agrees with the testbench at the low edge but does not lock code 19.
 
-Each output buffer AC-couples its inputs into self-biased inverters, so each input sits at its own
-threshold and the first stage cancels its own offset. A 15 mV offset on one input device moved that
-buffer's edge by 0.44 ps at tt. The divider taps I through a buffer of its own, and one dummy buffer on
-Q gives every ILFD output the same three buffer inputs.
+Under mismatch the cell is far from its budget. The root sum of 15 mV on every device in turn is 4.53°
+on one spacing at tt (4.08° at ss, 4.92° at ff), and the worst of 12 samples is 11.08° at tt. The
+ring's own offsets dominate, because its crossings sit near threshold at a 0.43 V swing and the injector
+corrects them only by about a tenth. Stronger injectors add their own offset and push the ss window off
+the top of the code range. The five designs tried are recorded in
+`doc/failures/ilfd-mismatch-budget.md`.
+
+Each output buffer AC-couples its two inputs into self-biased inverters (20 fF and 50 kΩ), so each
+input sits at its own threshold and the first stage cancels its own offset. Two merge stages with weak
+latches then average the edges of the two inputs, and a predriver and driver deliver the 20 fF load.
+The outbuf bench puts 15 mV on every device in turn and adds the edge shifts as a root sum. Driven from
+0.10 to 0.65 V it gives 0.47 ps on the rising and 0.48 ps on the falling edge at tt, 0.72 and 0.73 ps at
+ss and 0.37 and 0.35 ps at ff. Driven from the ILFD's own outputs at tt (0.03 to 0.42 V, 65 ps edges)
+the root sum is 1.03 ps, because the later stages see slower edges there. The divider taps I through a
+buffer of its own, and one dummy buffer on Q gives every ILFD output the same three buffer inputs.
 
 ### Calibration path and divider
 
@@ -81,10 +96,25 @@ nodes have no DC path and the operating point does not converge without it.
 
 The PFD is a dynamic three-state design with a NOR and two inverters in its reset path, one of them long
 for the dead-zone delay (37.5 ps minimum pulse at tt). Its slip flag is a level, set when an up or dn
-pulse outlasts an RC delay of about 100 ps. The pump steers mirrored DAC currents (15 µA + 3 µA × code)
-between vctrl and a replica-held idle node. Its preset closes transmission gates from vctrl and the C1
-node to vmid, which the bias cell drives from two followers. The bias cell holds vdd/2 across a resistor
-of the filter's type, so the pump and ILFD currents follow vdd/R.
+pulse outlasts an RC delay of about 100 ps.
+
+The pump steers two sources between vctrl and an idle node. The down source mirrors the code DAC
+(Icp = 15 µA + 3 µA × code) and sets Icp. An amplifier moves the gate of the up source until the idle
+node sits at vctrl, and the idle node only sits still when the up current equals the down current, so
+the two sources match at whatever vctrl the loop holds. Each switch pair has a latch, so that an idle
+switch opens only after its output switch has closed and the source nodes never float. In hold both
+pairs steer to the idle node and a diode copy of the up source drives its gate, so after a cold start
+the amplifier only trims. The pump makes its own switch complements, and `upb` and `dnb` stay in the
+port list unused. Its preset closes transmission gates from vctrl and the C1 node to vmid, which the
+bias cell drives from two followers. The bias cell holds vdd/2 across a resistor of the filter's type,
+so the pump and ILFD currents follow vdd/R.
+
+Over codes 0 to 15 and vctrl from 0.15 V to vdd − 0.15 V the chargepump bench gives a worst up/down
+mismatch of −0.17 % at tt, 0.99 % at ss and −0.35 % at ff, with the idle node within 1.8 mV of vctrl.
+The current itself still falls toward the ends of that range, by up to 9.7 % at code 5 at tt and
+16.9 % at code 15 at ss. With 15 mV on every device the DAC and its mirrors, which run in weak
+inversion, spread Icp at code 3 over 8.5 to 48 µA in twelve samples at tt, so the pump gain is not yet
+held under mismatch.
 
 ## Controller rules not built yet
 
