@@ -1,4 +1,8 @@
-"""Closed-loop figures from the waveforms of a loop run."""
+"""Closed-loop figures from the waveforms of a loop run.
+
+The phase error e_k is t(fb) - t(ref) at the k-th reference edge, positive when fb lags. Every figure
+below is defined so that a loop which stops correcting, or corrects only a little, fails it.
+"""
 
 import numpy as np
 
@@ -7,7 +11,14 @@ from .wave import crossings
 
 LOCK_CYCLES = 20
 CORRECTION_CYCLES = 4
+WINDOW_CYCLES = 10
 POWER_CYCLES = 10
+# The shares were set on the pump of the previous revision, which gave 27 to 67 % of Icp a picosecond
+# near lock at tt. A dead loop, a reversed pump or a charge of a few electrons fails them by far.
+CHARGE_SHARE = 0.3
+MOVE_SHARE = 0.1
+LEAST_OFFSET = 5e-12
+LEAST_SUPPLY_CURRENT = 1e-6
 
 
 def _checked(time, *values):
@@ -25,6 +36,15 @@ def _checked(time, *values):
             raise SimError("a waveform holds non-finite samples")
         arrays.append(value)
     return time, arrays
+
+
+def _errors(errors, least=1):
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < least:
+        raise SimError(f"only {errors.size} phase errors, {least} needed")
+    if not np.all(np.isfinite(errors)):
+        raise SimError("a phase error is not finite")
+    return errors
 
 
 def _period(ref_rises):
@@ -55,19 +75,71 @@ def phase_errors(ref_rises, fb_rises, stop=None):
 
 
 def lock_error_ps(errors, cycles=LOCK_CYCLES):
-    """Largest deviation of e_k from its mean over the last cycles, in ps."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.size < cycles:
-        raise SimError(f"only {errors.size} reference cycles, {cycles} needed for the lock error")
-    last = errors[-cycles:]
-    return float(np.max(np.abs(last - last.mean())) * 1e12)
+    """Largest |e_k| over the last cycles, in ps, static offset included.
+
+    A loop that holds fb at any fixed offset shows that offset here.
+    """
+    errors = _errors(errors, cycles)
+    return float(np.max(np.abs(errors[-cycles:])) * 1e12)
+
+
+def largest_error_ps(errors):
+    """Largest |e_k| over a whole run, in ps."""
+    return float(np.max(np.abs(_errors(errors))) * 1e12)
+
+
+def combined_lock_error_ps(settling_errors, transistor_errors, offset):
+    """The lock figure: the settling run's last-cycle error, and no less than the static offset or any
+    error of the transistor run, in ps."""
+    if not np.isfinite(offset):
+        raise SimError("the static offset is not finite")
+    return max(lock_error_ps(settling_errors), largest_error_ps(transistor_errors), abs(offset) * 1e12)
+
+
+def settled_error(errors, cycles=LOCK_CYCLES):
+    """Mean e_k over the last cycles, in s."""
+    return float(_errors(errors, cycles)[-cycles:].mean())
+
+
+def cycle_charges(time, current, ref_rises):
+    """Charge into vctrl in each reference cycle, a cycle being half a period either side of its ref edge.
+
+    The first cycle may begin before the waveform does and is then counted from its start.
+    """
+    time, (current,) = _checked(time, current)
+    ref_rises = np.asarray(ref_rises, dtype=float)
+    half = _period(ref_rises) / 2
+    if ref_rises[-1] + half > time[-1] or ref_rises[0] + half < time[0]:
+        raise SimError("the pump current does not span every reference cycle")
+    charges = []
+    for edge in ref_rises:
+        inside = (time >= edge - half) & (time <= edge + half)
+        charges.append(np.trapezoid(current[inside], time[inside]))
+    return np.asarray(charges)
+
+
+def zero_charge_error(errors, charges):
+    """The error at which the pump's net charge a cycle vanishes, in s: the loop's static offset.
+
+    A phase step leaves vctrl where it started, so the cycle charge must change sign while the loop
+    settles, and it does so where the error passes the static offset. The error is interpolated
+    linearly between the two cycles of the last sign change. The pump's gain near lock can be a small
+    share of Icp, so the charge is never scaled to an error by Icp.
+    """
+    errors = _errors(errors, 2)
+    charges = _errors(charges, 2)
+    if charges.size != errors.size:
+        raise SimError(f"{charges.size} cycle charges against {errors.size} phase errors")
+    turns = np.nonzero(charges[:-1] * charges[1:] < 0)[0]
+    if turns.size == 0:
+        raise SimError("the cycle charge never changes sign, so the run does not bracket its static offset")
+    index = turns[-1]
+    share = charges[index] / (charges[index] - charges[index + 1])
+    return float(errors[index] + share * (errors[index + 1] - errors[index]))
 
 
 def start_error_ps(errors):
-    errors = np.asarray(errors, dtype=float)
-    if errors.size == 0:
-        raise SimError("no reference cycle")
-    return float(abs(errors[0]) * 1e12)
+    return float(abs(_errors(errors)[0]) * 1e12)
 
 
 def vco_cycles(at, vco_rises):
@@ -76,77 +148,120 @@ def vco_cycles(at, vco_rises):
     vco_rises = np.asarray(vco_rises, dtype=float)
     index = np.searchsorted(vco_rises, at, side="right") - 1
     if vco_rises.size < 2 or np.any(index < 0) or np.any(index >= vco_rises.size - 1):
-        raise SimError("the VCO waveform does not span the counted reference cycles")
+        raise SimError("the VCO waveform does not span the counted fb edges")
     return index + (at - vco_rises[index]) / (vco_rises[index + 1] - vco_rises[index])
 
 
-def count_error(ref_rises, vco_rises, n, cycles=LOCK_CYCLES):
-    """Largest |VCO cycles in a reference cycle - n| over the last cycles.
+def fb_per_ref_error(ref_rises, fb_rises, stop):
+    """Largest |fb edges in a reference cycle - 1|, a cycle being half a period either side of its ref edge.
 
-    Cycles are counted by interpolating the VCO phase at each reference edge and rounding, so a
-    VCO edge that sits within a picosecond of a reference edge cannot flip a count between n - 1
-    and n + 1. A fractional excess that adds up to a whole cycle over the window counts as 1. The magnitude
-    is returned, so a missing VCO edge counts against a limit of zero as much as an extra one.
+    Only cycles that end before stop count. An fb edge a few ps either side of its ref edge then
+    falls in one cycle.
     """
     ref_rises = np.asarray(ref_rises, dtype=float)
-    if ref_rises.size < cycles + 1:
-        raise SimError(f"only {max(ref_rises.size - 1, 0)} whole reference cycles, {cycles} needed for the count")
-    phase = vco_cycles(ref_rises[-cycles - 1:], vco_rises)
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    period = _period(ref_rises)
+    if fb_rises.size == 0:
+        raise SimError("no fb rising edge")
+    whole = ref_rises[ref_rises + period / 2 <= stop]
+    if whole.size == 0:
+        raise SimError("no whole reference cycle before the end of the run")
+    low = np.searchsorted(fb_rises, whole - period / 2, side="left")
+    high = np.searchsorted(fb_rises, whole + period / 2, side="left")
+    return int(np.max(np.abs(high - low - 1)))
+
+
+def count_error(ref_rises, fb_rises, vco_rises, n, stop):
+    """Worst count fault: VCO cycles between consecutive fb edges against n, and fb edges per ref cycle.
+
+    The VCO phase is interpolated at each fb edge and each difference rounded, so a VCO edge within
+    a picosecond of an fb edge cannot flip a count. A fractional excess that adds up to a whole cycle
+    over the run counts as 1. The magnitude is returned, so a missing edge counts as much as an extra one.
+    """
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    fb_rises = fb_rises[fb_rises <= stop]
+    if fb_rises.size < 2:
+        raise SimError(f"only {fb_rises.size} fb edges, two or more needed for the count")
+    phase = vco_cycles(fb_rises, vco_rises)
     rounded = np.rint(np.diff(phase)).astype(int)
-    slipped = abs(int(np.rint(phase[-1] - phase[0])) - int(rounded.sum())) > 0
-    return int(max(np.max(np.abs(rounded - n)), int(slipped)))
+    slipped = int(abs(int(np.rint(phase[-1] - phase[0])) - int(rounded.sum())) > 0)
+    per_fb = int(np.max(np.abs(rounded - n)))
+    return max(per_fb, slipped, fb_per_ref_error(ref_rises, fb_rises, stop))
 
 
 def pump_charge(time, current, ref_rises, cycles=CORRECTION_CYCLES):
-    """Charge into vctrl from the start of the run to midway through the cycle after the first cycles."""
+    """Charge into vctrl over the first cycles, each cycle half a period either side of its ref edge."""
     time, (current,) = _checked(time, current)
     ref_rises = np.asarray(ref_rises, dtype=float)
     if ref_rises.size < cycles + 1:
         raise SimError(f"only {ref_rises.size} reference edges, {cycles + 1} needed for the pump charge")
-    stop = ref_rises[cycles] - _period(ref_rises) / 2
-    inside = time <= stop
+    half = _period(ref_rises) / 2
+    start, stop = ref_rises[0] - half, ref_rises[cycles] - half
+    if time[0] > start + half or time[-1] < stop:
+        raise SimError("the pump current does not span the first reference cycles")
+    inside = (time >= start) & (time <= stop)
     return float(np.trapezoid(current[inside], time[inside]))
 
 
-def correction_sign(charge, first_error):
-    """1 if the pump's net charge opposes the first phase error, else 0.
+def correction(time, current, ref_rises, errors, settled, icp, cycles=CORRECTION_CYCLES, window=WINDOW_CYCLES):
+    """Whether the pump corrects the error and the error follows, as correction_sign (1 or 0).
 
-    With fb lagging (error > 0) the VCO must speed up, which takes positive charge into vctrl.
+    With d_k = e_k - settled, an ideal pump of current icp delivers icp * (d_0 + ... + d_(cycles-1))
+    over the first cycles; the pump's own mismatch is what holds the loop at settled, so it drops
+    out. The sign is 1 only when the measured charge reaches CHARGE_SHARE of that (same sign
+    included) and d has closed by MOVE_SHARE of d_0 at the last cycle of the window.
     """
-    if not (np.isfinite(charge) and np.isfinite(first_error)):
-        raise SimError("non-finite charge or phase error")
-    if first_error == 0:
-        raise SimError("the run starts without a phase error, so no correction can be judged")
-    return int(charge * first_error > 0)
+    errors = _errors(errors, window)
+    if not (np.isfinite(settled) and np.isfinite(icp) and icp > 0):
+        raise SimError("settled error and pump current must be finite, and the current positive")
+    offset = errors - settled
+    if abs(offset[0]) < LEAST_OFFSET:
+        raise SimError(f"the run starts {offset[0] * 1e12:.3g} ps from its settled error, "
+                       f"under the {LEAST_OFFSET * 1e12:g} ps needed to judge a correction")
+    charge = pump_charge(time, current, ref_rises, cycles)
+    ideal = icp * float(offset[:cycles].sum())
+    if ideal * offset[0] <= 0:
+        raise SimError("the error crosses its settled value within the charge window")
+    charge_share = charge / ideal
+    move_share = float((offset[0] - offset[window - 1]) / offset[0])
+    sign = int(charge_share >= CHARGE_SHARE and move_share >= MOVE_SHARE)
+    return {"correction_sign": sign, "charge_share": charge_share, "move_share": move_share,
+            "charge_fc": charge * 1e15}
 
 
 def power_mw(time, current, supply, ref_rises, cycles=POWER_CYCLES):
     """Mean supply power over the last cycles, in mW.
 
-    current is the current that the supply delivers (positive); a negative mean means the
-    sign was given the wrong way round and fails.
+    current is the current that the supply delivers (positive). A mean under LEAST_SUPPLY_CURRENT
+    means the supply current is missing, zero or of the wrong sign, and fails.
     """
     time, (current,) = _checked(time, current)
     ref_rises = np.asarray(ref_rises, dtype=float)
     if ref_rises.size < cycles + 1:
         raise SimError(f"only {ref_rises.size} reference edges, {cycles + 1} needed for the power")
+    if not supply > 0:
+        raise SimError("the supply voltage must be positive")
     start, stop = ref_rises[-cycles - 1], ref_rises[-1]
     if time[0] > start or time[-1] < stop:
         raise SimError("the supply current does not span the power window")
     inside = (time >= start) & (time <= stop)
-    power = float(supply) * np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-    if not np.isfinite(power) or power < -1e-9:
-        raise SimError(f"supply power of {power * 1e3:.4g} mW: the supply current has the wrong sign")
-    return power * 1e3
+    mean = float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    if not mean >= LEAST_SUPPLY_CURRENT:
+        raise SimError(f"mean supply current of {mean * 1e6:.4g} uA: missing, zero or of the wrong sign")
+    return float(supply) * mean * 1e3
 
 
-def settling_ns(ref_rises, errors, tolerance=2e-12, cycles=LOCK_CYCLES):
-    """Time from the first reference edge until e_k stays within tolerance of its final mean, in ns."""
+def settling_ns(ref_rises, errors, tolerance=2e-12, cycles=LOCK_CYCLES, final=None):
+    """Time from the first reference edge until e_k stays within tolerance of final, in ns.
+
+    final is the mean of the last cycles unless given, for example as the static offset.
+    """
     ref_rises = np.asarray(ref_rises, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if ref_rises.size != errors.size or errors.size < cycles:
         raise SimError("settling needs one error per reference edge and enough cycles")
-    final = errors[-cycles:].mean()
+    if final is None:
+        final = errors[-cycles:].mean()
     outside = np.nonzero(np.abs(errors - final) > tolerance)[0]
     if outside.size and outside[-1] >= errors.size - cycles:
         raise SimError(f"the phase has not settled within {tolerance * 1e12:g} ps by the end of the run")
@@ -154,11 +269,44 @@ def settling_ns(ref_rises, errors, tolerance=2e-12, cycles=LOCK_CYCLES):
     return float((ref_rises[settled] - ref_rises[0]) * 1e9)
 
 
-def figures(time, ref, fb, vco, pump, supply_current, vdd, n, level=None):
-    """The closed-loop figures of one run.
+def frequency_trend(rises, span):
+    """Fractional frequency change per second, from a line through the periods of the last span of rising edges."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise SimError("edge times must be finite and rise strictly")
+    if rises.size == 0 or not span > 0:
+        raise SimError("no edges, or a span that is not positive")
+    rises = rises[rises >= rises[-1] - span]
+    if rises.size < 8:
+        raise SimError(f"only {rises.size} edges in the last {span * 1e9:g} ns, 8 needed for a trend")
+    periods = np.diff(rises)
+    slope = np.polyfit(rises[1:] - rises[-1], periods, 1)[0]
+    return float(-slope / periods.mean())
 
-    pump is the current into vctrl (through the sense source) and supply_current the current
-    that the supply delivers; vco is one VCO output, counted on its rising edges.
+
+def aitken(means, least=0.0):
+    """Where three equally spaced means of a settling quantity go: the last one plus its geometric remainder.
+
+    A mean whose steps are least or less, or turn back, is taken as it is, and the remainder is
+    capped at nine steps.
+    """
+    means = np.asarray(means, dtype=float)
+    if means.shape != (3,) or not np.all(np.isfinite(means)):
+        raise SimError("three finite means are needed")
+    step, previous = means[2] - means[1], means[1] - means[0]
+    if min(abs(step), abs(previous)) <= least or previous * step <= 0:
+        return float(means[2])
+    ratio = min(step / previous, 0.9)
+    return float(means[2] + step * ratio / (1 - ratio))
+
+
+def figures(time, ref, fb, vco, pump, supply_current, vdd, n, level=None, icp=None):
+    """The closed-loop figures of one run that holds the whole loop.
+
+    pump is the current into vctrl and supply_current the current that the supply delivers; vco is
+    one VCO output, counted on its rising edges. Without icp the pump current is taken as the largest
+    pump current in the first reference cycle, which a start of 100 ps or more holds at its full value.
+    The correction is judged against the run's own zero-charge error.
     """
     time, (ref, fb, vco, pump, supply_current) = _checked(time, ref, fb, vco, pump, supply_current)
     level = vdd / 2 if level is None else level
@@ -166,14 +314,18 @@ def figures(time, ref, fb, vco, pump, supply_current, vdd, n, level=None):
     fb_rises = crossings(time, fb, level, "rise")
     vco_rises = crossings(time, vco, level, "rise")
     paired, errors = phase_errors(ref_rises, fb_rises, stop=time[-1])
-
-    charge = pump_charge(time, pump, paired)
-    return {
-        "lock_error_ps": lock_error_ps(errors),
+    if icp is None:
+        half = _period(paired) / 2
+        first = (time >= paired[0] - half) & (time <= paired[0] + half)
+        icp = float(np.max(np.abs(pump[first])))
+    settled = zero_charge_error(errors, cycle_charges(time, pump, paired))
+    result = {
+        "lock_error_ps": max(lock_error_ps(errors), abs(settled) * 1e12),
         "start_error_ps": start_error_ps(errors),
-        "count_error": count_error(paired, vco_rises, n),
-        "correction_sign": correction_sign(charge, errors[0]),
+        "count_error": count_error(paired, fb_rises, vco_rises, n, time[-1]),
         "power_mw": power_mw(time, supply_current, vdd, paired),
-        "correction_charge_fc": charge * 1e15,
-        "settled_error_ps": float(errors[-LOCK_CYCLES:].mean() * 1e12),
+        "settled_error_ps": settled * 1e12,
     }
+    result.update(correction(time, pump, paired, errors, settled, icp))
+    return result
+

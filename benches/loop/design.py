@@ -7,8 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from rouqabench import loopmodel
-from rouqabench.sim import SimError
+from rouqabench import loopmodel, sim
 
 
 def show(r, c1, c2, icp, kvco, n, icp_tracks_r=True):
@@ -41,18 +40,13 @@ def main():
     args = parser.parse_args()
     tracks = not args.icp_fixed
 
-    try:
-        if args.search:
-            found = loopmodel.search(args.kvco, args.n, icp_tracks_r=tracks)
-            print(f"icp_code = {found['icp_code']}")
-            show(found["r"], found["c1"], found["c2"], found["icp"], args.kvco, args.n, tracks)
-        else:
-            show(args.r, args.c1, args.c2, args.icp, args.kvco, args.n, tracks)
-    except SimError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    if args.search:
+        found = loopmodel.search(args.kvco, args.n, icp_tracks_r=tracks)
+        print(f"icp_code = {found['icp_code']}")
+        show(found["r"], found["c1"], found["c2"], found["icp"], args.kvco, args.n, tracks)
+    else:
+        show(args.r, args.c1, args.c2, args.icp, args.kvco, args.n, tracks)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(sim.bench_main(main))

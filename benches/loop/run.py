@@ -3,6 +3,8 @@
 
 import argparse
 import importlib.util
+import os
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -20,23 +22,59 @@ from rouqabench.wave import crossings
 PERIOD = 2.5e-9
 N = 16
 F_VCO = N / PERIOD
+BANDS = 16
+# pump code and divider select of the loop design (loopfilter)
 ICP_CODE = 3
 MSEL = 2
+
+# cells of each deck
 LOOP_CELLS = ["bias", "pfd", "chargepump", "loopfilter"]
+DRIVE_CELLS = ["bias", "vco", "calpath", "ilfd", "outbuf", "loopfilter"]
 ALL_CELLS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "calpath", "ilfd", "outbuf", "divider"]
-ILFD_SCAN = tuple(range(1, 64, 6))
-ILFD_HALVINGS = 3
-ILFD_STOP = 10e-9
-ILFD_WINDOW = 4e-9
-RESTART = 10e-9
-VCTRL_TRIMS = 2
+# The drive top is the loop top without these instances. It keeps the filter, because the ripple
+# that the VCO sees on vctrl moves its frequency by up to 0.035 % (ff) against a stiff source.
+DRIVE_DROPS = ("xpfd", "xpump", "xdivider")
+# The ILFD probes drop the calibration path as well and load each ILFD output with the input stages of
+# its three buffers alone, which holds about half the drive top's devices.
+PROBE_CELLS = ["bias", "vco", "ilfd", "loopfilter"]
+PROBE_DROPS = DRIVE_DROPS + ("xcal",)
+INPUT_NETS = {"inp", "inn", "ap", "an", "bp", "bn", "vdd", "vss"}
+
+# ILFD search, vctrl trim and settled start
+DRIVE_STOP = 3.5e-9
+DRIVE_WINDOW = 1.75e-9
+EDGE_RESOLUTION = 4
+TRIM_STOP = 5e-9
+TRIM_TRIES = 6
+TRIM_TOLERANCE = 2e-4
+SETTLE_CYCLES = 8
+# A run started from DC values moves the slow nodes by up to 0.1 V a window, and a full remainder of
+# such steps put band bank and buffer nodes past the rails, so each run carries them 0.1 V at most.
+EXTRAPOLATION_LIMIT = 0.1
+DRIFT_SPAN = 2.5e-9
+# largest VCO frequency change over the transistor window, projected from the trend before release
+DRIFT_LIMIT = 2e-4
+
+# settling run
+SETTLE_SHIFT = 120e-12
+SETTLE_STOP = 0.2e-6
+SETTLE_STEP = 2e-12
+
+# transistor run: the pump holds and the divider rests until RESTART, then the loop runs
+RESTART = 3e-9
+CLEAR = RESTART - 1e-9
+CLEAR_WIDTH = 300e-12
+START_OFFSET = 20e-12
+TRANSISTOR_CYCLES = 10
 # the reference inverter's delay from the source's mid-swing, so the first ref edge lands where asked
 DRIVER_DELAY = 20e-12
-SETTLE_SHIFT = 150e-12
-# Kept under half a VCO period, so the correction within ten cycles cannot move a VCO edge across a
-# reference edge and show up as a count of 15 or 17.
-TRANSISTOR_SHIFT = -40e-12
-TRANSISTOR_CYCLES = 10
+
+# Maximum steps of the decks that hold the VCO. At ff the drive top stops on a tiny step at 2 ps
+# (on a band input, at -40 C) and runs at 1.5 ps. The ILFD probes only decide lock and take a
+# quarter more, as the ILFD testbench does.
+CORE_STEP = {"ff": 1.5e-12}
+PROBE_STEP = 1.25
+JOBS = 2
 
 # Dynamic TSPC and PFD nodes have no DC path, so every deck with them carries a shunt. Breakpoints
 # closer than 10 fs are merged, because a rounding clash between two of them stalls the run.
@@ -53,117 +91,186 @@ def _load(name, path):
 vco_bench = _load("vco_bench", sim.ROOT / "benches" / "vco" / "run.py")
 
 
+def core_step(where):
+    return CORE_STEP.get(where.process, 2e-12)
+
+
 @dataclass
 class Preset:
     band: int
     vctrl: float
     kvco: float
-    code: int
-    edges: tuple
     volts: np.ndarray
     freqs: np.ndarray
+    code: int = 0
+    edges: tuple = (0, 0)
 
 
-def cpu():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+class Clock:
+    """CPU seconds of ngspice children, by part."""
+
+    def __init__(self):
+        self.parts = {}
+        self.mark = self.now()
+
+    @staticmethod
+    def now():
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return used.ru_utime + used.ru_stime
+
+    def book(self, part):
+        now = self.now()
+        self.parts[part] = self.parts.get(part, 0.0) + now - self.mark
+        self.mark = now
+
+
+def column(data, name):
+    if name not in data:
+        raise SimError(f"the run saved no vector {name}")
+    return data[name]
+
+
+# VCO band and tuning row
+
+def band_search(where, folder):
+    """Band codes either side of 6.4 GHz at mid-range vctrl, by a binary search on counted frequency.
+
+    Frequency falls as the code rises, so the search finds the last code still at or above 6.4 GHz.
+    Returns the codes that bracket 6.4 GHz (one of them may be off the table's end), the counts so
+    far and the counting function.
+    """
+    counted = {}
+
+    def count(band):
+        if band not in counted:
+            # the VCO testbench's own step for the band, which only counts cycles here
+            step = vco_bench.timing(band, where)[2]
+            _, _, counted[band] = vco_bench.run_fixed(where, band, where.vdd / 2, folder, f"band{band}", step)
+        return counted[band]
+
+    fast, slow = -1, BANDS
+    while slow - fast > 1:
+        middle = (fast + slow) // 2
+        if count(middle) >= F_VCO:
+            fast = middle
+        else:
+            slow = middle
+    return [band for band in (fast, slow) if 0 <= band < BANDS], counted, count
 
 
 def characterise_vco(where, folder):
-    """Band and control voltage for 6.4 GHz at this corner, from the VCO testbench's tuning sweep."""
-    table = vco_bench.run_tuning(where, folder / "vco")
-    band, volt, slope = vco.landing(table, F_VCO, where.vdd / 2)
-    return Preset(band, volt, slope, 0, (0, 0), np.asarray(table.volts), np.asarray(table.row(band)))
+    """Band and vctrl for 6.4 GHz from one tuning row of the VCO testbench.
 
-
-def characterise_ilfd(where, preset, state, folder):
-    """The preset with the ILFD code centred between its lock edges under the VCO's own drive."""
-    low, high = ilfd_window(where, preset, state, folder / "ilfd")
-    return replace(preset, code=(low + high) // 2, edges=(low, high))
-
-
-def ilfd_locked(where, preset, state, code, folder):
-    """Whether the ILFD locks to the transistor VCO at this code, in the loop top with the pump held.
-
-    The VCO tap swings from its starved ground (about 0.25 V) to vdd, not rail to rail, so the
-    injector never turns fully off, and the lock range differs from a rail-to-rail drive. The
-    edges are therefore found with the real VCO.
+    The band is the one of the bracketing pair whose count at mid-range vctrl is nearer 6.4 GHz on a
+    ratio scale, so its landing vctrl is the one nearer mid-range.
     """
-    trial = replace(preset, code=code)
-    data = simulate(lambda step: core_deck(where, trial, state, None, None, ILFD_STOP, step),
-                    folder, "core", 2e-12).wave("core")
+    bands, counted, count = band_search(where, folder)
+    for band in bands:
+        count(band)
+    band = min(bands, key=lambda code: abs(np.log(counted[code] / F_VCO)))
+    place = folder / f"row{band}"
+    sim.run(vco_bench.tuning_deck(where, [band]), place, "tuning")
+    row = np.asarray(vco_bench.window_frequencies(sim.read_wrdata(place / f"band{band}.txt"), where, band))
+    volts = np.asarray(vco_bench.control_levels(where))
+    if not np.all(np.diff(row) > 0):
+        raise SimError(f"band {band}: tuning is not monotonic")
+    if not row[0] <= F_VCO <= row[-1]:
+        raise SimError(f"band {band} tunes {row[0] / 1e9:.3f} to {row[-1] / 1e9:.3f} GHz, short of 6.4 GHz")
+    volt = float(np.interp(F_VCO, row, volts))
+    slope = float(np.interp(volt, volts, np.gradient(row, volts, edge_order=2)))
+    return Preset(band, volt, slope, volts, row), counted
+
+
+# pump current
+
+def pump_deck(where, preset):
+    """Bias and pump at the preset vctrl with static up and dn: held, up alone, then dn alone."""
+    vdd = f"{where.vdd:g}"
+    text = f"* pump current at the lock point, {where.name}\n" + sim.header(where) + sim.netlist(["bias", "chargepump"])
+    text += "Vdd vdd 0 {vdd}\n" + codes(preset)
+    text += "Vhold hold 0 {vdd}\nVup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
+    text += "Xbias en_bias ibcp ibdiv vmid vdd 0 bias\n"
+    text += "Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold preset vmid ibcp pumpout vctrl vdd 0 chargepump\n"
+    text += f"Vsense pumpout vctrl 0\nVctrl vctrl 0 {preset.vctrl:.5f}\n" + OPTIONS
+    steps = ["op", "print all",
+             "alter vhold 0", f"alter vup {vdd}", "alter vupb 0", "op", "let pump_up = i(vsense)", "print pump_up",
+             "alter vup 0", f"alter vupb {vdd}", f"alter vdn {vdd}", "alter vdnb 0", "op",
+             "let pump_dn = -i(vsense)", "print pump_dn"]
+    return text + sim.control(*steps) + ".end\n"
+
+
+def pump_state(where, preset, folder):
+    """Icp at the lock vctrl, the static up current, and the held pump's operating point.
+
+    Icp is the down current, which the pump's code sets. A pump that trims its up source to the down
+    source while idle has no static up current of meaning, so up is only printed.
+    """
+    run = sim.run(pump_deck(where, preset), folder, "pump")
+    up, down = run["pump_up"], run["pump_dn"]
+    if not (up > 0 and down > 0):
+        raise SimError(f"pump sources {up * 1e6:.3g} uA up and sinks {down * 1e6:.3g} uA down at the lock vctrl")
+    state = {"xcore." + name: value for name, value in run.figures.items() if name.startswith("xpump.")}
+    state["xcore.ibcp"] = run["ibcp"]
+    if len(state) < 10:
+        raise SimError("pump operating point: node voltages missing from the log")
+    return down, up, state
+
+
+# divider rest state
+
+def divider_state(where, clock_high, folder):
+    """The divider's nodes in rst with its clock running, at a point where div_in is high or low.
+
+    The counter's dynamic nodes have no DC value, and an operating point can leave fb high, which the
+    PFD takes for an edge. A short run of the divider alone in rst gives the rest state, taken in the
+    middle of the last clock phase that matches div_in at the start of the loop top.
+    """
+    text = f"* divider at rest, {where.name}\n" + sim.header(where) + sim.netlist(["divider"])
+    text += "Vdd vdd 0 {vdd}\nVbench bench 0 {vdd}\n" + level("msel1", MSEL >> 1 & 1) + level("msel0", MSEL & 1)
+    text += level("rst", 1)
+    # div_in at 3.2 GHz through a driver like the calibration path's output stage
+    clock = PERIOD / 8
+    text += (f"Vclk clksrc 0 pulse({{vdd}} 0 0 20p 20p {clock / 2 - 20e-12:.6e} {clock:.6e})\n"
+             "Nclkn div_in clksrc 0 0 nmos_lvt l=20n nfin=3\nNclkp div_in clksrc bench bench pmos_lvt l=20n nfin=3\n")
+    text += "Xdivider div_in msel1 msel0 rst fb vdd 0 divider\n" + OPTIONS
+    stop = 8 * clock
+    text += sim.control("save all", f"tran 1p {stop:.6e} 0 {core_step(where):g}", "wrdata rest.txt all") + ".end\n"
+    data = sim.run(text, folder, "rest").wave("rest")
     time = data["time"]
-    start = ILFD_STOP - ILFD_WINDOW
-    outputs = wave.window(crossings(time, data["v(xcore.ip)"] - data["v(xcore.in)"], 0.0, "rise"), start)
-    if outputs.size < 4:
-        return False
-    injection = wave.frequency(time, data["v(xcore.vp)"] - data["v(xcore.vn)"], 0.0, start)
-    return quadrature.lock_state(outputs, injection, least=4)["locked"]
-
-
-def ilfd_window(where, preset, state, folder):
-    """Low and high lock edges in tail code: a coarse scan, then a fixed number of halvings."""
-    def check(code):
-        return ilfd_locked(where, preset, state, code, folder / f"code{code}")
-
-    with ThreadPoolExecutor(2) as pool:
-        coarse = dict(zip(ILFD_SCAN, pool.map(check, ILFD_SCAN)))
-    locked = [code for code in ILFD_SCAN if coarse[code]]
-    if not locked:
-        raise SimError(f"the ILFD locks to the VCO at none of the codes {list(ILFD_SCAN)}")
-    low_good, high_good = min(locked), max(locked)
-    low_bad = max([code for code in ILFD_SCAN if code < low_good], default=None)
-    high_bad = min([code for code in ILFD_SCAN if code > high_good], default=None)
-    for _ in range(ILFD_HALVINGS):
-        trials = []
-        if low_bad is not None and low_good - low_bad > 1:
-            trials.append(("low", (low_good + low_bad) // 2))
-        if high_bad is not None and high_bad - high_good > 1:
-            trials.append(("high", (high_good + high_bad + 1) // 2))
-        if not trials:
-            break
-        with ThreadPoolExecutor(2) as pool:
-            answers = list(pool.map(lambda trial: check(trial[1]), trials))
-        for (side, code), good in zip(trials, answers):
-            if side == "low":
-                low_good, low_bad = (code, low_bad) if good else (low_good, code)
-            else:
-                high_good, high_bad = (code, high_bad) if good else (high_good, code)
-    return low_good, high_good
-
-
-def bias_state(where, folder):
-    """Operating point of the bias cell with its loads, as initial conditions for the loop top.
-
-    The whole loop has no operating point that ngspice can find (rings and dynamic nodes), so the
-    transistor run starts from initial conditions, and the bias cell would need 20 to 40 ns to
-    start up from zero on its own.
-    """
-    deck = (f"* bias operating point, {where.name}\n" + sim.header(where) + sim.netlist(["bias"])
-            + "Vdd vdd 0 {vdd}\n" + level("en", 1)
-            + "Xbias en ibcp ibdiv vmid vdd 0 bias\n"
-            + "Ncp ibcp ibcp vdd vdd pmos_lvt l=40n nfin=5\nNdiv ibdiv ibdiv vdd vdd pmos_lvt l=40n nfin=2\n"
-            + sim.control("op", "print all") + ".end\n")
-    run = sim.run(deck, folder, "bias")
-    state = {}
-    for name, value in run.figures.items():
-        if name.startswith("xbias."):
-            state["xcore." + name] = value
-        elif name in ("ibcp", "ibdiv", "vmid"):
-            state["xcore." + name] = value
-    if "xcore.xbias.vg" not in state or "xcore.vmid" not in state:
-        raise SimError("bias operating point: node voltages missing from the log")
+    # div_in is high in the first half of each clock period
+    centre = stop - clock + (0.27 if clock_high else 0.77) * clock
+    index = int(np.searchsorted(time, centre))
+    if (column(data, "div_in")[index] > where.vdd / 2) != clock_high:
+        raise SimError("divider rest run: div_in is not in the expected phase")
+    state = {("xcore." + name if name != "fb" else name): float(value[index]) for name, value in data.items()
+             if (name.startswith("xdivider.") and "#" not in name) or name == "fb"}
+    if not state.get("fb", where.vdd) < 0.1 * where.vdd:
+        raise SimError("the divider does not rest with fb low in rst")
     return state
 
 
 # deck parts
 
-def reference(first):
+def reference(first, clear=None):
     """400 MHz square through an inverter built like the kit's INVx1, on the bench supply.
 
-    ref stays low until its first rising edge at first, or for the whole run with None.
+    ref stays low until its first rising edge at first, or for the whole run with None. With clear,
+    one lone ref pulse rises at that time before the train.
     """
-    source = "{vdd}" if first is None else (
-        f"pulse({{vdd}} 0 {first - DRIVER_DELAY:.6e} 30p 30p {PERIOD / 2 - 30e-12:.6e} {PERIOD:.6e})")
+    if first is None and clear is None:
+        source = "{vdd}"
+    elif clear is None:
+        source = f"pulse({{vdd}} 0 {first - DRIVER_DELAY:.6e} 30p 30p {PERIOD / 2 - 30e-12:.6e} {PERIOD:.6e})"
+    else:
+        # the source is inverted by the driver, so it falls for each ref pulse
+        pulses = [(clear, CLEAR_WIDTH)]
+        if first is not None:
+            pulses += [(first + k * PERIOD, PERIOD / 2) for k in range(TRANSISTOR_CYCLES + 3)]
+        corners = [(0.0, 1)]
+        for edge, width in pulses:
+            start = edge - DRIVER_DELAY
+            corners += [(start, 1), (start + 30e-12, 0), (start + width, 0), (start + width + 30e-12, 1)]
+        source = "pwl(" + " ".join(f"{time:.6e} {'{vdd}' if high else 0}" for time, high in corners) + ")"
     return (f"Vrefsrc refsrc 0 {source}\n"
             "Nrefn ref refsrc 0 0 nmos_rvt l=20n nfin=3\n"
             "Nrefp ref refsrc bench bench pmos_rvt l=20n nfin=3\n")
@@ -194,6 +301,267 @@ def codes(preset):
     return text
 
 
+CORE_PORTS = ("Xcore ref en_bias en_vco en_ilfd band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0\n"
+              "+ icp3 icp2 icp1 icp0 msel1 msel0 cal_sel cal_en hold preset rst\n"
+              "+ clk_i clk_ib clk_q clk_qb fb slip vctrl vdd 0 {top}\n")
+LOADS = "".join(f"Cload_{name} {name} 0 20f\n" for name in ("clk_i", "clk_ib", "clk_q", "clk_qb"))
+
+
+def drive_top(drops=DRIVE_DROPS, name="rouqa_drive", buffer="outbuf"):
+    """The loop top without the instances drops, and the nets that only those instances drove.
+
+    Those nets float in the reduced top, so their values there are no starting state for the loop.
+    With another buffer subcircuit, every buffer instance loses its output and uses that one.
+    """
+    text = (sim.ROOT / "circuits" / "rouqa_core.sp").read_text()
+    kept, dropped, kept_nets, dropped_nets = [], set(), set(), set()
+    skipping = False
+    for line in text.splitlines():
+        words = line.split()
+        word = words[0].lower() if words else ""
+        if word.startswith("+"):
+            if not skipping:
+                kept.append(line)
+            continue
+        skipping = word in drops
+        if skipping:
+            dropped.add(word)
+            dropped_nets.update(words[1:-1])
+            continue
+        if word.startswith("x") and words[-1].lower() == "outbuf" and buffer != "outbuf":
+            dropped_nets.add(words[3])
+            words = words[:3] + words[4:-1] + [buffer]
+            line = " ".join(words)
+        if word.startswith("x"):
+            kept_nets.update(words[1:-1])
+        kept.append(line)
+    if dropped != set(drops):
+        raise SimError(f"the loop top lacks {', '.join(sorted(set(drops) - dropped))}")
+    body = "\n".join(kept)
+    body, count = re.subn(r"^\.subckt\s+rouqa_core\b", f".subckt {name}", body, flags=re.M | re.I)
+    body, ends = re.subn(r"^\.ends\s+rouqa_core\b", f".ends {name}", body, flags=re.M | re.I)
+    if count != 1 or ends != 1:
+        raise SimError("the loop top has no single rouqa_core subcircuit")
+    orphans = {f"xcore.{net.lower()}" for net in dropped_nets - kept_nets}
+    return body + "\n", orphans
+
+
+def buffer_inputs():
+    """The buffer's first stage alone, as the load that the ILFD sees, taken from the buffer cell."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    text = Path(given).read_text() if given else (sim.ROOT / "circuits" / "outbuf.sp").read_text()
+    found = re.search(r"^\.subckt\s+outbuf\s+(.*?)^\.ends", text, re.M | re.I | re.S)
+    if not found:
+        raise SimError("no outbuf subcircuit to take the ILFD load from")
+    lines = []
+    for line in found.group(1).splitlines()[1:]:
+        words = line.split()
+        if not words or words[0][0].lower() not in "ncr":
+            continue
+        nets = words[1:5] if words[0][0].lower() == "n" else words[1:3]
+        if set(net.lower() for net in nets) <= INPUT_NETS:
+            lines.append(line)
+    if sum(line[0].lower() == "n" for line in lines) < 4:
+        raise SimError("the buffer's first stage was not found")
+    return ".subckt outbuf_input inp inn vdd vss\n" + "\n".join(lines) + "\n.ends outbuf_input\n"
+
+
+def initial(values):
+    items = [f"v({node})={value:.7g}" for node, value in sorted(values.items())]
+    return "".join(".ic " + " ".join(items[index:index + 8]) + "\n" for index in range(0, len(items), 8))
+
+
+def drive_deck(where, preset, vctrl, stop, max_step, state=None, nodes=(), probe=False):
+    """VCO, ILFD, bias, calibration path, buffers and filter at a fixed vctrl, from an operating point.
+
+    Every node of state is held while the operating point is found. Without a state the two rings are
+    held off balance, so they start at once and every bias node starts at its DC value. With stop None
+    the deck prints the operating point alone.
+    """
+    text = f"* VCO driving the ILFD, {where.name}\n" + sim.header(where)
+    if probe:
+        text += sim.netlist(PROBE_CELLS) + buffer_inputs() + drive_top(PROBE_DROPS, buffer="outbuf_input")[0]
+    else:
+        text += sim.netlist(DRIVE_CELLS) + drive_top()[0]
+    text += "Vdd vdd 0 {vdd}\nVbench bench 0 {vdd}\n" + reference(None) + codes(preset)
+    text += level("en_vco", 1) + level("en_ilfd", 1) + level("hold", 1) + level("rst", 1)
+    # vctrl is held at DC only, and the filter sets its impedance as in the loop
+    text += f"Vctrl vctrlsrc 0 {vctrl:.6f}\nRctrl vctrlsrc vctrl 100k\n"
+    text += CORE_PORTS.format(top="rouqa_drive") + LOADS
+    start = state or {"xcore.vp": where.vdd, "xcore.vn": 0.0, "xcore.ip": where.vdd, "xcore.in": 0.0}
+    text += initial({**start, "vctrl": vctrl, "xcore.vc1": vctrl})
+    text += OPTIONS
+    if stop is None:
+        return text + sim.control("op", "print all") + ".end\n"
+    saved = " ".join(["v(xcore.vp) v(xcore.vn) v(xcore.ip) v(xcore.in)"]
+                     + [f"v({node})" for node in nodes if node not in RINGS])
+    steps = [f"save {saved}", f"tran 1p {stop:.6e} 0 {max_step:g}", f"wrdata drive.txt {saved}"]
+    return text + sim.control(*steps) + ".end\n"
+
+
+RINGS = ("xcore.vp", "xcore.vn", "xcore.ip", "xcore.in")
+
+
+def drive_nodes(where, preset, folder, probe=False):
+    """Nodes of the drive top (or the probe deck) that also start the loop top, from its operating point."""
+    run = sim.run(drive_deck(where, preset, preset.vctrl, None, core_step(where), probe=probe), folder, "nodes")
+    orphans = drive_top(PROBE_DROPS, buffer="outbuf_input")[1] if probe else drive_top()[1]
+    nodes = sorted(name for name in run.figures if name.startswith("xcore.") and name not in orphans)
+    if len(nodes) < 50 or not set(RINGS) <= set(nodes):
+        raise SimError("drive top operating point: node voltages missing from the log")
+    return nodes
+
+
+@dataclass
+class Drive:
+    locked: bool
+    vco_hz: float
+    settled_hz: float
+    trend: float
+    state: dict
+
+
+def extrapolated(data, rises, cycles, vdd):
+    """Node voltages at the end of a run, with the slow drift of every node carried to its end value.
+
+    Three windows of whole VCO cycles give three mean voltages a node, and a node that still moves by
+    more than 0.2 mV a window is shifted by the remainder of its steps, by EXTRAPOLATION_LIMIT at most
+    and never past the rails. The VCO band bank holds nodes that settle with time constants of 5 to
+    40 ns, so a run started from DC values drifts in frequency for about 60 ns (1.3 % at tt).
+    """
+    bounds = rises[-3 * cycles - 1::cycles]
+    if bounds.size != 4:
+        raise SimError("too few VCO cycles to carry the node drift forward")
+    time = data["time"]
+    spans = [(time >= begin) & (time <= end) for begin, end in zip(bounds[:-1], bounds[1:])]
+    state = {}
+    for name, value in data.items():
+        if name == "time":
+            continue
+        means = [np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]) for inside in spans]
+        shift = np.clip(loop.aitken(means, 2e-4) - means[2], -EXTRAPOLATION_LIMIT, EXTRAPOLATION_LIMIT)
+        state[name[2:-1]] = float(np.clip(value[-1] + shift, min(value[-1], 0.0), max(value[-1], vdd)))
+    rates = cycles / np.diff(bounds)
+    return state, loop.aitken(rates, 2e-5 * F_VCO)
+
+
+def drive_run(where, preset, vctrl, nodes, folder, stop=DRIVE_STOP, state=None, max_step=None, probe=False):
+    """The ILFD at the preset's code under transistor VCO drive: lock, VCO frequency and end state.
+
+    The VCO tap swings from its starved ground (about 0.25 V) to vdd, not rail to rail, so the
+    injector never turns fully off and the lock range differs from a rail-to-rail drive. The edges
+    are therefore found with the real VCO.
+    """
+    run = simulate(lambda step: drive_deck(where, preset, vctrl, stop, step, state, nodes, probe), folder, "drive",
+                   max_step or core_step(where))
+    data = run.wave("drive")
+    time = data["time"]
+    start = stop - DRIVE_WINDOW
+    rises = crossings(time, column(data, "v(xcore.vp)") - column(data, "v(xcore.vn)"), 0.0, "rise")
+    vco_hz = wave.frequency(time, data["v(xcore.vp)"] - data["v(xcore.vn)"], 0.0, start)
+    outputs = wave.window(crossings(time, column(data, "v(xcore.ip)") - column(data, "v(xcore.in)"), 0.0, "rise"),
+                          start)
+    locked = outputs.size >= 4 and quadrature.lock_state(outputs, vco_hz, least=4)["locked"]
+    cycles = min(SETTLE_CYCLES, (rises.size - 2) // 3)
+    end, settled_hz = extrapolated({name: column(data, name) for name in ["time"] + [f"v({node})" for node in nodes]},
+                                   rises, cycles, where.vdd)
+    return Drive(locked, vco_hz, settled_hz, loop.frequency_trend(rises, DRIFT_SPAN), end)
+
+
+def ilfd_window(where, preset, nodes, folder, jobs=JOBS):
+    """Low and high lock edges in tail code under VCO drive, each to within EDGE_RESOLUTION codes.
+
+    A binary search finds a locked code: an unlocked ILFD that runs fast needs a lower code. Each
+    edge is then halved between a locked and an unlocked code, the two edges side by side.
+    """
+    probes = {}
+
+    def check(codes_):
+        todo = [code for code in dict.fromkeys(codes_) if code not in probes]
+        with ThreadPoolExecutor(jobs) as pool:
+            found = pool.map(lambda code: drive_run(where, replace(preset, code=code), preset.vctrl, nodes,
+                                                    folder / f"code{code}", max_step=PROBE_STEP * core_step(where),
+                                                    probe=True),
+                             todo)
+            probes.update(zip(todo, found))
+
+    low, high = 0, 63
+    seed = None
+    while low <= high:
+        code = (low + high) // 2
+        check([code])
+        if probes[code].locked:
+            seed = code
+            break
+        if ilfd_fast(probes[code], where, folder / f"code{code}"):
+            high = code - 1
+        else:
+            low = code + 1
+    if seed is None:
+        raise SimError(f"the ILFD locks to the VCO at none of the codes {sorted(probes)}")
+
+    def bounds():
+        lower = max([code for code in probes if code < seed and not probes[code].locked], default=-1)
+        upper = min([code for code in probes if code > seed and not probes[code].locked], default=64)
+        low = min(code for code in probes if lower < code <= seed and probes[code].locked)
+        high = max(code for code in probes if seed <= code < upper and probes[code].locked)
+        return lower, low, high, upper
+
+    while True:
+        lower, low, high, upper = bounds()
+        trials = []
+        if low - lower > EDGE_RESOLUTION and low > 0:
+            trials.append((low + lower) // 2)
+        if upper - high > EDGE_RESOLUTION and high < 63:
+            trials.append((high + upper + 1) // 2)
+        trials = [code for code in trials if code not in probes]
+        if not trials:
+            break
+        check(trials)
+    lower, low, high, upper = bounds()
+    return low, high, probes
+
+
+def ilfd_fast(probe, where, folder):
+    """Whether an unlocked ILFD runs faster than half the VCO, from its saved outputs."""
+    data = sim.read_wrdata(folder / "drive.txt")
+    time = data["time"]
+    start = time[-1] - DRIVE_WINDOW
+    outputs = wave.window(crossings(time, data["v(xcore.ip)"] - data["v(xcore.in)"], 0.0, "rise"), start)
+    if outputs.size < 3:
+        raise SimError(f"the ILFD does not run at code probe {folder.name}")
+    return (outputs.size - 1) / (outputs[-1] - outputs[0]) > probe.vco_hz / 2
+
+
+def settle_and_trim(where, preset, nodes, start, folder):
+    """Settled VCO state and the vctrl that holds the drive top's VCO near 6.4 GHz.
+
+    Each run starts from the previous one's extrapolated end state (the first from start, an ILFD
+    probe), and vctrl takes a Newton step on the local Kvco toward the frequency the VCO is drifting
+    to. The trim is met when the frequency and where it drifts to are within half of TRIM_TOLERANCE,
+    which leaves the other half for the loop top, and the drift is under DRIFT_LIMIT.
+    """
+    vctrl = preset.vctrl - (start.settled_hz - F_VCO) / preset.kvco
+    state = start.state
+    for attempt in range(TRIM_TRIES):
+        found = drive_run(where, preset, vctrl, nodes, folder / f"trim{attempt}", TRIM_STOP, state)
+        if not found.locked:
+            raise SimError(f"the ILFD does not lock at code {preset.code} with vctrl {vctrl:.4f} V")
+        errors = (found.vco_hz / F_VCO - 1, found.settled_hz / F_VCO - 1)
+        drift = found.trend * TRANSISTOR_CYCLES * PERIOD
+        print(f"# trim {attempt}: vctrl {vctrl:.5f} V, VCO {found.vco_hz / 1e9:.5f} GHz, drifting to "
+              f"{found.settled_hz / 1e9:.5f} GHz, {drift * 100:+.4f} % over a window")
+        if max(abs(error) for error in errors) <= TRIM_TOLERANCE / 2 and abs(drift) <= DRIFT_LIMIT:
+            return replace(preset, vctrl=vctrl), found, attempt + 1
+        vctrl -= (found.settled_hz - F_VCO) / preset.kvco
+        state = found.state
+    raise SimError(f"vctrl trim left the VCO {errors[0] * 100:+.4f} % off 6.4 GHz, drifting to "
+                   f"{errors[1] * 100:+.4f} % and by {drift * 100:+.4f} % over a window, after {TRIM_TRIES} runs "
+                   f"(tolerance {TRIM_TOLERANCE * 50:g} %, {DRIFT_LIMIT * 100:g} %)")
+
+
+# settling run
+
 def oscillator(preset, phase):
     """VCO and the divide-by-16 chain as one phase integrator, fitted to the tuning row of the band.
 
@@ -205,9 +573,9 @@ def oscillator(preset, phase):
     return ("* oscillator and dividers fitted to the VCO testbench\n"
             f"Bfreq 0 excess I = 1e-9 * (pwl(v(vctrl), {table}) - {F_VCO:.6e}) * u(time - 1e-12)\n"
             "Cphase excess 0 1e-9\nRphase excess 0 1e12\n"
-            f"Bvco vco 0 V = 0.5 * {{vdd}} * (1 + tanh(4 * sin({theta})))\n"
-            f"Bfb fbsrc 0 V = 0.5 * {{vdd}} * (1 + tanh(20 * sin({theta} / {N} - {phase:.6f})))\n"
-            "Rfb fbsrc fb 1k\nCfb fb 0 1f\n")
+            f"Bfb fbsrc 0 V = 0.5 * {{vdd}} * (1 - tanh(20 * sin({theta} / {N} - {phase:.6f})))\n"
+            "* fb through the same driver as ref, so the PFD sees like edges on both inputs\n"
+            "Nfbn fb fbsrc 0 0 nmos_rvt l=20n nfin=3\nNfbp fb fbsrc bench bench pmos_rvt l=20n nfin=3\n")
 
 
 def settling_deck(where, preset, stop, max_step):
@@ -223,48 +591,16 @@ def settling_deck(where, preset, stop, max_step):
     text += "Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold preset vmid ibcp pumpout vc1 vdd 0 chargepump\n"
     text += "Vsense pumpout vctrl 0\n"
     text += "Xfilter vctrl vc1 0 loopfilter\n"
-    # the ILFD's tail-current diode as the ibdiv load
-    text += "Nibdiv ibdiv ibdiv vdd vdd pmos_lvt l=40n nfin=2\n"
     text += oscillator(preset, phase)
-    text += f".ic v(vctrl)={preset.vctrl:.5f} v(vc1)={preset.vctrl:.5f} v(up)=0 v(dn)=0 v(excess)=0\n"
+    # the PFD starts idle, both edges unseen
+    idle = {"vctrl": preset.vctrl, "vc1": preset.vctrl, "excess": 0.0, "up": 0.0, "dn": 0.0, "xpfd.bu": where.vdd,
+            "xpfd.bd": where.vdd}
+    text += initial(idle)
     text += OPTIONS + f".tran 1p {stop:.6e} 0 {max_step:g}\n"
-    saved = "v(ref) v(fb) v(vco) v(vctrl) i(vsense) i(vdd)"
-    text += sim.control(f"save {saved}", "run", f"wrdata loop.txt {saved}") + ".end\n"
+    saved = "v(ref) v(fb) v(vctrl) i(vsense)"
+    text += sim.control(f"save {saved}", "run", f"wrdata settling.txt {saved}") + ".end\n"
     return text
 
-
-def core_deck(where, preset, state, first_ref, release, stop, max_step):
-    """The whole transistor loop. The pump holds until release and rst frees the divider at RESTART.
-
-    The first ref edge comes at first_ref (none with None), and ref stays low before it.
-    """
-    text = f"* closed loop on transistors, {where.name}\n" + sim.header(where) + sim.netlist(ALL_CELLS)
-    text += sim.include("circuits/rouqa_core.sp")
-    text += "Vdd vdd 0 {vdd}\nVbench bench 0 {vdd}\n"
-    text += reference(first_ref)
-    text += codes(preset)
-    text += step("en_vco", 0, 1, 100e-12) + step("en_ilfd", 0, 1, 100e-12)
-    text += step("rst", 1, 0, RESTART)
-    text += step("hold", 1, 0, release) if release is not None else level("hold", 1)
-    text += ("Xcore ref en_bias en_vco en_ilfd band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0\n"
-             "+ icp3 icp2 icp1 icp0 msel1 msel0 cal_sel cal_en hold preset rst\n"
-             "+ clk_i clk_ib clk_q clk_qb fb slip vctrl vdd 0 rouqa_core\n")
-    text += "".join(f"Cload_{name} {name} 0 20f\n" for name in ("clk_i", "clk_ib", "clk_q", "clk_qb"))
-    # The run starts from initial conditions: the filter at the lock point, the bias cell at its
-    # operating point, the PFD idle, and each ring pushed off its balanced state.
-    start = {"vctrl": preset.vctrl, "xcore.vc1": preset.vctrl, "xcore.xpfd.bu": where.vdd,
-             "xcore.xpfd.bd": where.vdd, "xcore.vp": where.vdd, "xcore.vn": 0.0, "xcore.ip": where.vdd,
-             "xcore.in": 0.0, **state}
-    text += ".ic " + " ".join(f"v({node})={value:.5g}" for node, value in start.items()) + "\n"
-    text += OPTIONS + f".tran 1p {stop:.6e} 0 {max_step:g} uic\n"
-    # the pump current is what the filter capacitors take, since the VCO gate draws none
-    saved = ("v(ref) v(fb) v(xcore.vp) v(xcore.vn) v(xcore.ip) v(xcore.in) v(vctrl) i(vdd) v(clk_i) v(clk_q) "
-             "@c.xcore.xfilter.c1[i] @c.xcore.xfilter.c2[i]")
-    text += sim.control(f"save {saved}", "run", f"wrdata core.txt {saved}") + ".end\n"
-    return text
-
-
-# runs
 
 def simulate(deck, folder, name, max_step):
     """Run deck(max_step); a run stalled on a tiny time step is run once more at half the step.
@@ -284,75 +620,143 @@ def edges(time, value, where):
     return crossings(time, value, where.vdd / 2, "rise")
 
 
-def settling_run(where, preset, folder, stop, max_step):
-    """Phase settling with the fitted oscillator; gives the lock and start errors."""
-    run = simulate(lambda step: settling_deck(where, preset, stop, step), folder, "loop", max_step)
-    data = run.wave("loop")
+def settling_time(paired, errors, settled):
+    """Settling to within 2 ps of the static offset, or None when the run ends first; a figure of the
+    README, not of a row."""
+    try:
+        return loop.settling_ns(paired, errors, final=settled)
+    except SimError:
+        return None
+
+
+def settling_run(where, preset, icp, folder, stop):
+    run = simulate(lambda max_step: settling_deck(where, preset, stop, max_step), folder, "settling", SETTLE_STEP)
+    data = run.wave("settling")
     time = data["time"]
-    result = loop.figures(time, data["v(ref)"], data["v(fb)"], data["v(vco)"], data["i(vsense)"],
-                          -data["i(vdd)"], where.vdd, N)
-    paired, errors = loop.phase_errors(edges(time, data["v(ref)"], where), edges(time, data["v(fb)"], where),
-                                       time[-1])
-    result["settling_ns"] = loop.settling_ns(paired, errors)
-    return result, (paired, errors, time, data["v(vctrl)"])
+    ref_rises = edges(time, column(data, "v(ref)"), where)
+    fb_rises = edges(time, column(data, "v(fb)"), where)
+    paired, errors = loop.phase_errors(ref_rises, fb_rises, time[-1])
+    current = column(data, "i(vsense)")
+    charges = loop.cycle_charges(time, current, paired)
+    settled = loop.zero_charge_error(errors, charges)
+    result = {
+        "lock_error_ps": loop.lock_error_ps(errors),
+        "start_error_ps": loop.start_error_ps(errors),
+        "settled_error_ps": settled * 1e12,
+        "mean_error_ps": loop.settled_error(errors) * 1e12,
+        "settling_ns": settling_time(paired, errors, settled),
+        "fb_per_ref": loop.fb_per_ref_error(ref_rises, fb_rises, time[-1]),
+    }
+    result.update(loop.correction(time, current, paired, errors, settled, icp))
+    return result, errors, (paired, errors, time, column(data, "v(vctrl)"))
 
 
-def core_run(where, preset, state, folder, shift, cycles, max_step):
-    """The transistor loop released with fb off by shift from ref; returns the waveforms.
+# transistor run
 
-    Both PFD inputs stay quiet until the first pair, so the PFD starts idle and pairs each fb edge
-    with its own ref edge. A PFD that has seen a lone edge pairs every later fb edge with the wrong
-    ref edge. The divider leaves rst at RESTART, and a first run with the pump held and ref quiet
-    finds its first fb edge, which does not depend on ref while the pump holds. The second run puts
-    the first ref edge shift ahead of that fb edge and releases the pump at RESTART.
+def core_deck(where, preset, state, first_ref, stop, max_step, clear=None):
+    """The whole transistor loop from the drive top's operating point, the pump held until RESTART.
+
+    rst frees the divider at RESTART. The first ref edge comes at first_ref (none with None), and ref
+    stays low before it, so the PFD starts idle.
     """
-    # The VCO testbench loads the tap with the calibration path running, and the loop top does not,
-    # so the preset from the tuning sweep can be a percent fast. Probe runs trim vctrl by the local
-    # Kvco until the loop top's VCO is within 0.1 % of 6.4 GHz.
-    for trim in range(VCTRL_TRIMS + 1):
-        probe = simulate(lambda step: core_deck(where, preset, state, None, None, RESTART + 3 * PERIOD, step),
-                         folder / f"probe{trim}", "core", max_step)
+    text = f"* closed loop on transistors, {where.name}\n" + sim.header(where) + sim.netlist(ALL_CELLS)
+    text += sim.include("circuits/rouqa_core.sp")
+    text += "Vdd vdd 0 {vdd}\nVbench bench 0 {vdd}\n" + reference(first_ref, clear) + codes(preset)
+    text += level("en_vco", 1) + level("en_ilfd", 1)
+    text += step("rst", 1, 0, RESTART) + step("hold", 1, 0, RESTART)
+    text += CORE_PORTS.format(top="rouqa_core") + LOADS
+    start = {**state, "vctrl": preset.vctrl, "xcore.vc1": preset.vctrl, "xcore.xpfd.bu": where.vdd,
+             "xcore.xpfd.bd": where.vdd}
+    text += initial(start) + OPTIONS + f".tran 1p {stop:.6e} 0 {max_step:g}\n"
+    # the pump current is what the filter capacitors take, since the VCO gate draws none
+    saved = ("v(ref) v(fb) v(xcore.vp) v(xcore.vn) v(vctrl) i(vdd) @c.xcore.xfilter.c1[i] @c.xcore.xfilter.c2[i] "
+             "v(xcore.up) v(xcore.dn)")
+    text += sim.control(f"save {saved}", "run", f"wrdata core.txt {saved}") + ".end\n"
+    return text
+
+
+def vco_rises(data):
+    return crossings(data["time"], column(data, "v(xcore.vp)") - column(data, "v(xcore.vn)"), 0.0, "rise")
+
+
+def hold_figures(data):
+    """VCO frequency over the last DRIFT_SPAN before RESTART, with the pump held, and its projected drift."""
+    rises = wave.window(vco_rises(data), RESTART - DRIFT_SPAN, RESTART)
+    if rises.size < 8:
+        raise SimError("the VCO does not run before the divider restart")
+    vco_hz = (rises.size - 1) / (rises[-1] - rises[0])
+    return vco_hz, loop.frequency_trend(rises, DRIFT_SPAN) * TRANSISTOR_CYCLES * PERIOD
+
+
+def core_run(where, preset, state, settled, folder):
+    """The transistor loop released with fb START_OFFSET from its settled error, toward zero.
+
+    A first run with the pump held and ref quiet finds the first fb edge after the divider restart,
+    which does not depend on ref while the pump holds. The second run puts the first ref edge so that
+    this fb edge meets it at the wanted error. A PFD that has seen a lone edge pairs every later fb
+    edge with the wrong ref edge, so ref stays quiet until that first pair. The divider starts from
+    an operating point that can put an fb edge into the PFD before its reset takes hold; the first
+    run shows it as dn held high, and the second run then clears it with one ref pulse while the
+    pump still holds. A VCO outside TRIM_TOLERANCE in the first run gets one Newton step on vctrl.
+    """
+    for attempt in range(2):
+        # the divider's first edge comes about 0.5 ns after the restart at tt and ss
+        probe = simulate(lambda max_step: core_deck(where, preset, state, None, RESTART + PERIOD / 2, max_step),
+                         folder / f"hold{attempt}", "core", core_step(where))
         data = probe.wave("core")
-        fb_rises = edges(data["time"], data["v(fb)"], where)
-        fb_rises = fb_rises[fb_rises > RESTART]
-        if fb_rises.size < 3:
-            raise SimError("probe run: fb does not run after the divider restart")
-        period = float(np.mean(np.diff(fb_rises)))
-        if abs(period / PERIOD - 1) > 0.05:
-            raise SimError(f"probe run: fb period is {period * 1e9:.4f} ns, so the chain is not at N = {N}")
-        vco_hz = wave.frequency(data["time"], data["v(xcore.vp)"] - data["v(xcore.vn)"], 0.0, RESTART)
-        if abs(vco_hz / F_VCO - 1) < 1e-3 or trim == VCTRL_TRIMS:
+        vco_hz, drift = hold_figures(data)
+        print(f"# hold run {attempt}: vctrl {preset.vctrl:.5f} V, VCO {vco_hz / 1e9:.6f} GHz")
+        if abs(vco_hz / F_VCO - 1) <= TRIM_TOLERANCE:
             break
         preset = replace(preset, vctrl=preset.vctrl - (vco_hz - F_VCO) / preset.kvco)
-    target = float(fb_rises[0]) - shift
-    stop = target + (cycles + 0.6) * PERIOD
-    run = simulate(lambda step: core_deck(where, preset, state, target, RESTART, stop, step), folder, "core",
-                   max_step)
-    return run.wave("core"), RESTART, preset, vco_hz
+    if abs(vco_hz / F_VCO - 1) > TRIM_TOLERANCE or abs(drift) > DRIFT_LIMIT:
+        raise SimError(f"the loop top's VCO runs {(vco_hz / F_VCO - 1) * 100:+.4f} % off 6.4 GHz and drifts "
+                       f"{drift * 100:+.4f} % over the window before release, against {TRIM_TOLERANCE * 100:g} % "
+                       f"and {DRIFT_LIMIT * 100:g} %")
+    level = where.vdd / 2
+    up, down = (int(column(data, name)[np.searchsorted(data["time"], CLEAR)] > level)
+                for name in ("v(xcore.up)", "v(xcore.dn)"))
+    if up:
+        raise SimError("hold run: the PFD holds up high while ref is quiet")
+    fb_rises = edges(data["time"], column(data, "v(fb)"), where)
+    if np.any((fb_rises > CLEAR - PERIOD / 2) & (fb_rises <= RESTART)):
+        raise SimError("hold run: fb rises while the divider rests")
+    fb_rises = fb_rises[fb_rises > RESTART]
+    if fb_rises.size < 1:
+        raise SimError("hold run: fb does not rise within half a reference period of the divider restart")
+    wanted = settled - START_OFFSET * (1 if settled > 0 else -1)
+    first = float(fb_rises[0]) - wanted
+    stop = first + (TRANSISTOR_CYCLES + 0.6) * PERIOD
+    clear = CLEAR if down else None
+    run = simulate(lambda max_step: core_deck(where, preset, state, first, stop, max_step, clear), folder / "loop",
+                   "core", core_step(where))
+    data = run.wave("core")
+    at = np.searchsorted(data["time"], RESTART)
+    if column(data, "v(xcore.up)")[at] > level or column(data, "v(xcore.dn)")[at] > level:
+        raise SimError("the PFD is not idle when the pump is released")
+    return data, vco_hz, drift, wanted, clear is not None, preset
 
 
-def core_figures(where, data, release, cycles):
+def core_figures(where, data, settled, icp):
     time = data["time"]
-    ref_rises = edges(time, data["v(ref)"], where)
-    fb_rises = edges(time, data["v(fb)"], where)
-    vco_rises = crossings(time, data["v(xcore.vp)"] - data["v(xcore.vn)"], 0.0, "rise")
-    ref_rises = ref_rises[ref_rises > release]
+    # the pulse that clears the PFD comes before RESTART and belongs to no pair
+    ref_rises = edges(time, column(data, "v(ref)"), where)
+    ref_rises = ref_rises[ref_rises > RESTART]
+    fb_rises = edges(time, column(data, "v(fb)"), where)
+    fb_rises = fb_rises[fb_rises > RESTART]
     paired, errors = loop.phase_errors(ref_rises, fb_rises, time[-1])
-    current = data["@c.xcore.xfilter.c1[i]"] + data["@c.xcore.xfilter.c2[i]"]
-    keep = time >= release
-    charge = loop.pump_charge(time[keep], current[keep], paired)
+    if paired.size < TRANSISTOR_CYCLES + 1:
+        raise SimError(f"the transistor run holds {paired.size - 1} reference cycles, {TRANSISTOR_CYCLES} needed")
+    current = column(data, "@c.xcore.xfilter.c1[i]") + column(data, "@c.xcore.xfilter.c2[i]")
     result = {
-        "start_error_ps": loop.start_error_ps(errors),
-        "count_error": loop.count_error(paired, vco_rises, N, cycles=min(cycles, paired.size - 1)),
-        "correction_sign": loop.correction_sign(charge, errors[0]),
-        "correction_charge_fc": charge * 1e15,
-        "power_mw": loop.power_mw(time, -data["i(vdd)"], where.vdd, paired),
-        "first_error_ps": errors[0] * 1e12,
-        "last_error_ps": errors[-1] * 1e12,
+        "count_error": loop.count_error(ref_rises, fb_rises, vco_rises(data), N, time[-1]),
+        "power_mw": loop.power_mw(time, -column(data, "i(vdd)"), where.vdd, paired),
+        "largest_error_ps": loop.largest_error_ps(errors),
+        "start_error_ps": errors[0] * 1e12,
+        "end_error_ps": errors[-1] * 1e12,
     }
-    if paired.size > loop.LOCK_CYCLES:
-        result["lock_error_ps"] = loop.lock_error_ps(errors)
-    return result, (paired, errors, time, data["v(vctrl)"])
+    result.update(loop.correction(time, current, paired, errors, settled, icp))
+    return result, (paired, errors, time, column(data, "v(vctrl)"))
 
 
 def plot(trace, path, title):
@@ -380,87 +784,109 @@ def plot(trace, path, title):
     figure.savefig(path, dpi=90)
 
 
+def show(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="a corner of the limits file; signoff's when it runs the bench")
     parser.add_argument("--wire-div", type=float, help="override of the divider wire multiplier")
-    parser.add_argument("--form", choices=("two-run", "full"), default="two-run",
-                        help="two-run: settling on the fitted oscillator plus ten cycles on transistors; "
-                             "full: the whole transistor loop settling from the phase step")
-    parser.add_argument("--stop", type=float, default=0.8e-6, help="settling time simulated after the step")
-    parser.add_argument("--plot", help="PNG of the phase error and vctrl")
+    parser.add_argument("--stop", type=float, default=SETTLE_STOP, help="length of the settling run (s)")
+    parser.add_argument("--plot", help="PNG of the settling run's phase error and vctrl")
+    parser.add_argument("--jobs", type=int, choices=(1, 2), default=JOBS, help="ngspice runs at once")
+    parser.add_argument("--build", help="run folder under build/loop, by default the corner and wire multiplier")
     args = parser.parse_args()
 
-    try:
-        where = sim.corner(args.corner, {"wire_div": args.wire_div} if args.wire_div else None)
-        folder = sim.ROOT / "build" / "loop" / f"{where.name}_wire{where.wire_div:g}_{args.form}"
-        began = cpu()
-        preset = characterise_vco(where, folder / "character")
-        state = bias_state(where, folder / "character" / "bias")
-        spent = {"character_vco": cpu() - began}
+    where = sim.corner(args.corner, {"wire_div": args.wire_div} if args.wire_div else None)
+    folder = sim.ROOT / "build" / "loop" / (args.build or f"{where.name}_wire{where.wire_div:g}")
+    clock = Clock()
 
-        began = cpu()
-        with ThreadPoolExecutor(2) as pool:
-            # the settling run needs no ILFD code, so it runs beside the ILFD edge search
-            settling = None
-            if args.form == "two-run":
-                settling = pool.submit(settling_run, where, preset, folder / "settling", args.stop, 2e-12)
-            preset = characterise_ilfd(where, preset, state, folder / "character")
-            settle, trace = settling.result() if settling else (None, None)
-        spent["character_ilfd_and_settling"] = cpu() - began
-        print(f"# preset from the block testbenches: band {preset.band}, vctrl {preset.vctrl:.4f} V, "
-              f"ILFD code {preset.code} (lock edges {preset.edges[0]} to {preset.edges[1]} under VCO drive)")
-        print(f"band = {preset.band}")
-        print(f"vctrl_preset_v = {preset.vctrl:.4f}")
-        print(f"kvco_ghz_per_v = {preset.kvco / 1e9:.4f}")
-        print(f"ilfd_code = {preset.code}")
-        print(f"ilfd_lock_low_code = {preset.edges[0]}")
-        print(f"ilfd_lock_high_code = {preset.edges[1]}")
+    # characterisation
+    preset, counted = characterise_vco(where, folder / "vco")
+    clock.book("vco")
+    nodes = drive_nodes(where, preset, folder / "nodes")
+    probe_nodes = drive_nodes(where, preset, folder / "probe_nodes", probe=True)
+    low, high, probes = ilfd_window(where, preset, probe_nodes, folder / "ilfd", args.jobs)
+    preset = replace(preset, code=(low + high) // 2, edges=(low, high))
+    clock.book("ilfd")
+    start = probes[min(probes, key=lambda code: (not probes[code].locked, abs(code - preset.code)))]
+    trimmed, drive, runs = settle_and_trim(where, preset, nodes, start, folder / "trim")
+    clock.book("trim")
+    icp, pump_up, pump_ic = pump_state(where, trimmed, folder / "pump")
+    clock.book("pump")
+    # The tuning row of the VCO testbench is measured before the band bank settles, so the model is
+    # scaled to the settled drive top's 6.4 GHz at the trimmed vctrl. The pump then works at the
+    # transistor loop's own control voltage.
+    scale = F_VCO / float(np.interp(trimmed.vctrl, preset.volts, preset.freqs))
+    fitted = replace(trimmed, freqs=preset.freqs * scale, kvco=preset.kvco * scale)
 
-        began = cpu()
-        if args.form == "full":
-            data, release, trimmed, vco_hz = core_run(where, preset, state, folder / "full", SETTLE_SHIFT,
-                                                      int(args.stop / PERIOD), 2e-12)
-            print(f"vctrl_start_v = {trimmed.vctrl:.4f}")
-            print(f"vco_start_ghz = {vco_hz / 1e9:.4f}")
-            spent["full"] = cpu() - began
-            result, trace = core_figures(where, data, release, loop.LOCK_CYCLES)
-            print("# every figure below is from the whole transistor loop (schematic)")
-            for key in ("lock_error_ps", "start_error_ps", "count_error", "correction_sign", "power_mw"):
-                print(f"{key} = {result[key]:.4g}")
-            title = f"Transistor loop, {where.name}, 3.2 GHz"
-        else:
-            data, release, trimmed, vco_hz = core_run(where, preset, state, folder / "transistors",
-                                                      TRANSISTOR_SHIFT, TRANSISTOR_CYCLES, 2e-12)
-            spent["transistors"] = cpu() - began
-            core, _ = core_figures(where, data, release, TRANSISTOR_CYCLES)
-            print("# settling run: transistor bias, pfd, chargepump and loopfilter around the oscillator and")
-            print("# dividers fitted to the VCO testbench at this corner (schematic and fitted model)")
-            print(f"lock_error_ps = {settle['lock_error_ps']:.4g}")
-            print(f"start_error_ps = {settle['start_error_ps']:.4g}")
-            print(f"settling_ns = {settle['settling_ns']:.4g}")
-            print(f"settled_error_ps = {settle['settled_error_ps']:.4g}")
-            print(f"settle_correction_sign = {settle['correction_sign']}")
-            print(f"# transistor run: every block on transistors, {TRANSISTOR_CYCLES} reference cycles from "
-                  f"lock with fb {-TRANSISTOR_SHIFT * 1e12:.0f} ps ahead of ref (schematic)")
-            print(f"vctrl_start_v = {trimmed.vctrl:.4f}")
-            print(f"vco_start_ghz = {vco_hz / 1e9:.4f}")
-            print(f"count_error = {core['count_error']}")
-            print(f"transistor_correction_sign = {core['correction_sign']}")
-            print(f"transistor_start_error_ps = {core['start_error_ps']:.4g}")
-            print(f"transistor_last_error_ps = {core['last_error_ps']:.4g}")
-            print(f"correction_sign = {min(core['correction_sign'], settle['correction_sign'])}")
-            print(f"power_mw = {core['power_mw']:.4g}")
-            title = f"Settling run, {where.name}, 3.2 GHz (fitted oscillator, transistor pump)"
-        for key, value in spent.items():
-            print(f"cpu_{key}_s = {value:.0f}")
-        if args.plot:
-            plot(trace, args.plot, title)
-    except SimError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    print("# characterisation at this corner (schematic)")
+    print("# bands counted at mid-range vctrl (GHz): "
+          + ", ".join(f"{band}: {hz / 1e9:.4f}" for band, hz in sorted(counted.items())))
+    print(f"band = {preset.band}")
+    show("vctrl_preset_v", preset.vctrl)
+    show("kvco_ghz_per_v", preset.kvco / 1e9)
+    print("# ILFD probes under VCO drive (code: locked): "
+          + ", ".join(f"{code}: {int(probe.locked)}" for code, probe in sorted(probes.items())))
+    print(f"ilfd_code = {preset.code}")
+    print(f"ilfd_lock_low_code = {low}")
+    print(f"ilfd_lock_high_code = {high}")
+    show("vctrl_trimmed_v", trimmed.vctrl)
+    show("vco_drive_ghz", drive.vco_hz / 1e9, 7)
+    print(f"trim_runs = {runs}")
+    show("model_scale_pct", (scale - 1) * 100)
+    show("icp_ua", icp * 1e6)
+    show("pump_static_up_ua", pump_up * 1e6)
+
+    settle, settle_errors, trace = settling_run(where, fitted, icp, folder / "settling", args.stop)
+    clock.book("settling")
+    print("# settling run: transistor bias, pfd, chargepump and loopfilter around the oscillator and")
+    print("# dividers fitted to the VCO testbench at this corner (schematic and fitted model)")
+    show("settle_lock_error_ps", settle["lock_error_ps"])
+    show("start_error_ps", settle["start_error_ps"])
+    show("static_offset_ps", settle["settled_error_ps"])
+    show("mean_error_ps", settle["mean_error_ps"])
+    if settle["settling_ns"] is None:
+        print("# the settling run ends before the error stays within 2 ps of its static offset")
+    else:
+        show("settling_ns", settle["settling_ns"])
+    show("settle_charge_share", settle["charge_share"])
+    show("settle_move_share", settle["move_share"])
+    print(f"settle_correction_sign = {settle['correction_sign']}")
+
+    rest = divider_state(where, drive.state["xcore.div_in"] > where.vdd / 2, folder / "divider")
+    state = {**drive.state, **pump_ic, **rest}
+    settled = settle["settled_error_ps"] * 1e-12
+    data, vco_hz, drift, wanted, cleared, released = core_run(where, trimmed, state, settled,
+                                                              folder / "transistors")
+    clock.book("transistors")
+    core, (_, core_errors, _, _) = core_figures(where, data, settled, icp)
+    print(f"# transistor run: every block on transistors, {TRANSISTOR_CYCLES} reference cycles aimed to start at "
+          f"{wanted * 1e12:.1f} ps (schematic)")
+    show("vctrl_release_v", released.vctrl)
+    show("vco_hold_ghz", vco_hz / 1e9, 7)
+    show("vco_hold_drift_pct", drift * 100)
+    if cleared:
+        print("# the divider's start put an fb edge into the PFD in hold; one ref pulse cleared it before release")
+    print(f"count_error = {core['count_error']}")
+    show("transistor_start_error_ps", core["start_error_ps"])
+    show("transistor_end_error_ps", core["end_error_ps"])
+    show("transistor_largest_error_ps", core["largest_error_ps"])
+    show("transistor_charge_share", core["charge_share"])
+    show("transistor_move_share", core["move_share"])
+    print(f"transistor_correction_sign = {core['correction_sign']}")
+    show("power_mw", core["power_mw"])
+
+    print("# figures of the two runs together")
+    show("lock_error_ps", loop.combined_lock_error_ps(settle_errors, core_errors, settled))
+    print(f"correction_sign = {min(core['correction_sign'], settle['correction_sign'])}")
+    for part, seconds in clock.parts.items():
+        print(f"cpu_{part}_s = {seconds:.0f}")
+    print(f"cpu_s = {sum(clock.parts.values()):.0f}")
+    if args.plot:
+        plot(trace, args.plot, f"Settling run, {where.name}, 3.2 GHz (fitted oscillator, transistor pump)")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(sim.bench_main(main))

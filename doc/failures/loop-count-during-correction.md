@@ -14,9 +14,9 @@ pass half a VCO period (78 ps at 6.4 GHz), and the count then saw it.
 
 ## Fix
 
-The transistor run now starts 40 ps from lock, under half a VCO period even with the 0.1 % frequency
-trim tolerance added over ten cycles. The settling run still starts 150 ps from lock for the start-error
-row.
+The transistor run then started 40 ps from lock, under half a VCO period even with the 0.1 % frequency
+trim tolerance added over ten cycles. It now starts 20 ps from its static offset, with a 0.02 % trim
+tolerance. The settling run still starts more than 100 ps from lock for the start-error row.
 
 ## Run
 

@@ -1,0 +1,37 @@
+# Drive top and transistor loop stopped on a tiny step at ff
+
+## Symptom
+
+At ff every drive-top run of the loop testbench (VCO, ILFD, buffers, calibration path, bias and
+filter) stopped with "Timestep too small" at a 2 ps maximum step, on the band input band0, for example
+at 0.45 ns in the first trim run. The transistor run stopped the same way at 2.09 ns on ref. The
+runs went through on their retry at half the step, which doubled their CPU (the ff bench took 1481 s).
+
+## Cause
+
+Not traced to a circuit fault. A 1 kΩ or 100 Ω band source instead of 10 kΩ, or 20 fF on each band
+input, moved the stop later but did not remove it. A 1.5 ps step ran through (3343 time points for
+5 ns, against 5009 at 1 ps). The VCO testbench alone runs at ff with its own 3 ps cap.
+
+## Fix
+
+At ff the decks that hold the VCO run at 1.5 ps (the ILFD probes at 1.9 ps), and the retry at half
+the step stays for any other stop.
+
+## Run
+
+`python3 benches/loop/run.py --corner ff` on the cells of the last revision, and copies of its first
+trim deck at 2, 1.5 and 1 ps and with the band source changes (outside CI).
+
+## With the new charge pump
+
+On the cells with the new pump, the ff settling run stopped the same way at its 2 ps step, at 118.5 ns
+during a ref edge ("trouble with node ref", after 196 CPU seconds), and went through on its retry at
+1 ps. The transistor run stopped at 1.5 ps and went through at 0.75 ps. The whole ff bench then took
+2027 CPU seconds, 670 s of them in the settling run and 1025 s in the transistor run. A copy of the
+settling deck at 1.5 ps ran through in 393 s. The steps were not changed for the final runs, and the
+final ff run stalled in both places again (settling run 818 s, transistor run 1012 s, 2256 s in all),
+so a 1.5 ps settling step at ff is still to be tried in the bench itself.
+
+Run: `python3 benches/loop/run.py --corner ff` on the cells before the last ILFD revision and on the
+last cells, and copies of its settling deck at 2 and 1.5 ps (outside CI).
