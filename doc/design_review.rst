@@ -137,3 +137,112 @@ Findings of the second review
      - The fallback scans outward from the preset and the budget counts two windows for each unlocked
        code.
      - Open: model cold start with resistors crossed against transistors, held to 6 µs.
+
+Findings of the review of the first closed loop
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR-18
+     - With 15 mV σ on every device of the ILFD and eight buffers at tt, the worst I/Q spacing error over
+       12 seeds was 5.2° to 22.5° at the centre code, one seed gave 46.3 % and 55.4 % duty, and centring
+       did not help it. The ring switched near threshold and a 2-fin injector did not set the crossings.
+       At ff the low lock edge sat at code 1.
+     - high
+     - The ring was rebuilt twice (resistor-leg DAC with an lvt ring, then an slvt ring on gate-capacitance
+       loads) and the injector strength was swept, in five recorded designs
+       (``doc/failures/ilfd-mismatch-budget.md``). The injector corrects the ring's offsets only by about
+       a tenth, so the quadrature rows are not met. Under the testbench tap the windows are bracketed at
+       every corner, but under the replayed VCO tap at ss the window reaches code 63.
+     - ``divbuf`` bench at tt, ss and ff and at wire_div 2 (12 seeds, delvtrand on every transistor of the
+       bias cell, ILFD, calibration path and six buffers, replayed VCO tap, edges searched per sample),
+       with ``tests/test_divbuf.py``. Worst quadrature error 12.48°, 9.71° and 13.61° at tt, ss and ff,
+       12.07° at tt with wire_div 2, duty 47.54 % to 51.77 %. The ``ilfd`` bench prints the root sum of
+       15 mV on every device in turn (4.53° at tt). Open: quad_error, the duty rows at ss and their
+       wire2x rows stay pending.
+   * - DR-19
+     - Buffer offsets were only partly cancelled, about 1.8 ps an edge over all 16 devices, and the bench
+       offset only the best-cancelled device.
+     - high
+     - Output buffer rebuilt with an AC-coupled self-biased first stage, two latched merge stages, a
+       predriver and a driver.
+     - ``outbuf`` bench prints the edge shift of 15 mV on every device in turn and the root sum at every
+       corner (0.47, 0.72 and 0.37 ps on the rising edge at tt, ss and ff), with ``tests/test_buffer.py``.
+       In the ``divbuf`` bench the buffers alone give 1.95° on its worst sample at tt. Open at ss
+       (0.72 ps against 0.5 ps).
+   * - DR-20
+     - A dead loop held 150 ps late passed every loop row, a loop stopped 60 ps late gave 0.07 ps, and a
+       charge of 1e-21 C counted as a correction.
+     - high
+     - ``lock_error_ps`` is the largest absolute error over the last 20 cycles, static offset included.
+       ``correction_sign`` needs a stated share of the ideal charge and of the error closed.
+     - ``tests/test_loop.py``: ``test_dead_loop_held_late_fails_every_figure``,
+       ``test_loop_stopped_late_fails_lock``, ``test_tiny_correction_charge_fails``,
+       ``test_error_that_does_not_move_fails_correction`` and the ``test_zero_charge_error_*`` cases.
+       The loop bench now holds a static offset of +26.6 ps at tt, over the 25 ps row, and a
+       correction sign of 0 at every corner, both from the pump's low gain near lock
+       (``doc/failures/loop-pump-soft-zone.md``). Open: lock_typical, lock_corners, lock_wire2x and
+       correction_sign stay pending.
+   * - DR-21
+     - The doubled-wire lock figure could not differ from the tt figure.
+     - high
+     - The lock figure is the larger of the settling run's and the transistor run's, and the transistor
+       run holds the ILFD and buffers.
+     - Loop bench at tt with wire_div 2, where the transistor run's largest error (7.84 ps against
+       8.29 ps at wire_div 1) enters the figure, and ``test_lock_figure_takes_the_larger_part_in_both_orders``.
+       At tt the figure is still set by the static offset, which the doubled wire does not move.
+   * - DR-22
+     - A swallowed VCO pulse and a runt fb edge after every fb edge changed no count figure.
+     - medium
+     - VCO cycles are counted between consecutive fb edges, and every ref cycle needs exactly one fb edge.
+     - ``test_swallowed_vco_pulse_fails_count``, ``test_runt_fb_edge_fails_count``,
+       ``test_missing_fb_edge_fails_count``. The loop bench gives a count error of 0 at tt, ss, ff and
+       wire_div 2.
+   * - DR-23
+     - The ten transistor cycles showed no correction because the VCO was still settling, and the vctrl
+       trim stopped without meeting its tolerance.
+     - medium
+     - The transistor run is released only after a measured drift bound, starts near its settled error,
+       and fails when the trim misses its tolerance or the error does not move toward its settled value.
+     - Loop bench transistor run at every corner, which prints the trim runs, the VCO frequency and drift
+       in hold (−0.0082 % to +0.0039 % over the last 2.5 ns against 0.02 %) and the error closed in ten
+       cycles, with ``test_frequency_trend_known_and_signed`` and ``test_aitken_known_answers``.
+   * - DR-24
+     - Pump up/down mismatch reached +17.5 % and −14.3 % at code 5 at tt, and the replica idle node stopped
+       following vctrl below about 0.3 V.
+     - medium
+     - Pump rebuilt with an amplifier that holds the idle node at vctrl by trimming the up source, so up
+       matches down at the present vctrl.
+     - ``chargepump`` bench prints the mismatch and the idle-node error over 0.15 V to vdd − 0.15 V at
+       every code and corner. Open: the current's own fall at the ends of the range and its spread under
+       mismatch.
+   * - DR-25
+     - The VCO drifts −4.85 % from −40 to 110 °C at ss, more than a bracketing band leaves.
+     - medium
+     - Not fixed in this revision.
+     - ``vco`` bench prints ``drift_pct``. Open: the model's temperature ramp.
+   * - DR-26
+     - The loop bench used 58 CPU minutes at tt and CI took 3040 s with two benches.
+     - medium
+     - Every command bench prints ``cpu_s``, the loop bench characterises only what it needs, and the
+       divider edges are searched on the smallest deck with the real drive.
+     - Every command bench prints ``cpu_s``, and the README keeps the CPU table and the clean-clone CI
+       time. Open: the loop bench takes 1021 to 2256 s a corner against 900 s, and the divbuf bench
+       1201 to 1536 s against 600 s.
+   * - DR-27
+     - Supply sensitivity of the VCO is 9.8 GHz/V at tt, 3.1 times Kvco.
+     - low
+     - The jitter budget will include supply noise.
+     - Open: jitter bench.
+   * - DR-28
+     - With the passives crossed against the transistors the loop bandwidth reaches 5.4 to 19.3 MHz.
+     - high
+     - Not fixed in this revision.
+     - Open: model bench with R and C at the other extreme of their spread.

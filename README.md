@@ -4,9 +4,12 @@ Rouqa is a quadrature clock generator IP for the write-clock path of a wide stac
 on the ASAP7 FinFET PDK at 0.7 V. From a 400 MHz reference it delivers four phases (I, IB, Q, QB) at
 2.4, 2.8 or 3.2 GHz. It is an integer-N charge-pump PLL whose three-stage ring VCO runs at twice the
 output rate. An injection-locked two-stage ring divides the VCO by two and gives the quadrature phases
-directly, and its tail-current code is centred between its two lock edges. This revision is the first
-closed loop: every analog block exists as a transistor-level first cut and the loop locks at the typical
-corner. The controller, the real-number model, output gating and the noise budget come next.
+directly, and its tail-current code is centred between its two lock edges. This revision repairs what the review of the first
+closed loop found. The ILFD, the output buffers and the charge pump are rebuilt, the divider and its
+buffers have a mismatch bench of their own, and the loop bench uses figures that a loop which never
+corrects fails. The quadrature rows are not met under mismatch, and the rebuilt pump leaves the loop
+about 26 ps off at tt, so those rows stay open. The controller, the real-number model, output gating
+and the noise budget come next.
 
 ## Block diagram
 
@@ -25,39 +28,47 @@ device size beside it.
 ## Results
 
 Every figure below names the run that made it. "Schematic" means transistor-level ngspice on the
-pre-layout netlist with the corner's wire load; "fitted model" means a behavioural block fitted to a
-transistor testbench at the same corner.
+pre-layout netlist with the corner's wire load, and "fitted model" means a behavioural block fitted to
+a transistor testbench at the same corner. Mismatch figures put a seeded `delvtrand` of 15 mV on every
+transistor of the bench. All runs are of this revision, outside CI, with the command in the last column
+and `--corner tt`, `ss` or `ff`.
 
 | Figure | tt | ss | ff | Limit | Run and source |
 | --- | --- | --- | --- | --- | --- |
-| Settled phase error, last 20 cycles (ps) | 0.15 | 0.22 | 0.015 | ≤ 25 | settling run of the loop bench (transistor pump, fitted oscillator) |
-| Phase error at the start (ps) | 150.1 | 150.4 | 150.5 | ≥ 100 | settling run of the loop bench |
-| Settling to within 2 ps (ns) | 548 | 615 | 418 | | settling run of the loop bench |
-| VCO cycles per reference cycle minus 16 | 0 | 0 | 0 | 0 | transistor run of the loop bench (schematic) |
-| Pump charge opposes the error (1 if so) | 1 | 1 | 1 | 1 | both runs of the loop bench |
-| Supply power at 3.2 GHz (mW) | 4.44 | 3.16 | 6.39 | ≤ 24 at tt | transistor run of the loop bench (schematic) |
-| Settled phase error, divider wire load doubled (ps) | 0.15 | | | ≤ 25 | settling run of the loop bench at wire_div = 2 |
+| Loop lock figure (ps) | 26.62 | 19.22 | 18.89 | ≤ 25 | `benches/loop/run.py`, both runs |
+| Static offset, fb after ref (ps) | 26.62 | 18.52 | 18.89 | | settling run (transistor pump, fitted oscillator) |
+| Phase error at the start (ps) | 125.7 | 125.6 | 125.6 | ≥ 100 | settling run |
+| Count error against N = 16 | 0 | 0 | 0 | 0 | transistor run (schematic) |
+| Correction sign | 0 | 0 | 0 | 1 | both runs; the transistor run's charge share is 0.070, 0.061 and 0.221 against 0.3 |
+| Supply power at 3.2 GHz (mW) | 5.90 | 4.40 | 8.29 | ≤ 24 at tt | transistor run (schematic) |
+| Loop lock figure, divider wire doubled (ps) | 26.59 | | | ≤ 25 | `benches/loop/run.py --wire-div 2` |
+| Quadrature error, worst of 12 samples (°) | 12.48 | 9.71 | 13.61 | ≤ 4 | `benches/divbuf/run.py` (schematic, mismatch) |
+| Duty, lowest and highest of 12 samples (%) | 47.54 / 51.70 | 47.69 / 51.69 | 47.59 / 51.77 | 47 to 53 | `benches/divbuf/run.py` (schematic, mismatch) |
+| Quadrature error at the preset code (°) | 12.69 | 9.90 | 13.60 | reported | `benches/divbuf/run.py` (schematic, mismatch) |
+| Quadrature error, divider wire doubled (°) | 12.07 | | | ≤ 4 | `benches/divbuf/run.py --wire-div 2` |
+| ILFD lock edges at 6.4 GHz, replayed VCO tap (code) | 8 to 21 | 8 to 63 | 7 to 15 | inside 0 to 63 | `benches/divbuf/run.py`, no mismatch |
+| ILFD lock range at the centre code, replayed VCO tap (%) | −17.5 / +40 | −7.5 / +40 | −17.5 / +40 | beyond ±10 (plan) | `benches/divbuf/run.py`; +40 % is the end of its search |
+| ILFD lock edges at 6.4 / 5.6 / 4.8 GHz, testbench tap (code) | 5–19 / 5–14 / 4–11 | 5–45 / 5–24 / 4–15 | 5–13 / 5–11 / 4–9 | inside 0 to 63 | `benches/ilfd/run.py` (schematic) |
+| ILFD lock range at the centre code, low side (%) | −22.5 | −10.5 | −34.5 | beyond −10 (plan) | `benches/ilfd/run.py`; the high side passes +48 %, the end of its search |
+| ILFD spacing error, root sum of 15 mV on each device (°) | 4.53 | 4.08 | 4.92 | 0.7 (plan) | `benches/ilfd/run.py` (schematic) |
+| Buffer edge σ, root sum of 15 mV on each device, rise / fall (ps) | 0.47 / 0.48 | 0.72 / 0.73 | 0.37 / 0.35 | 0.5 (plan) | `benches/outbuf/run.py` (schematic) |
+| Buffer duty, no mismatch (%) | 50.00 | 50.03 | 50.02 | 47 to 53 | `benches/outbuf/run.py` (schematic) |
+| Pump up/down mismatch, codes 0 to 15, 0.15 V to vdd − 0.15 V (%) | −0.17 | 0.99 | −0.35 | 5 (plan) | `benches/chargepump/run.py` (schematic) |
+| Pump idle node from vctrl, same range (mV) | 1.4 | 1.8 | 1.4 | | `benches/chargepump/run.py` (schematic) |
+| Icp·R at pump code 5 (V) | 0.271 | 0.263 | 0.283 | | `benches/chargepump/run.py` (schematic) |
 | Lowest VCO frequency (GHz) | 2.84 | 1.84 | 4.56 | ≤ 4.8 | `benches/vco/run.py` (schematic) |
 | Highest VCO frequency (GHz) | 10.53 | 6.94 | 16.18 | ≥ 6.4 | `benches/vco/run.py` (schematic) |
 | Least overlap of adjacent bands (%) | 11.7 | 6.4 | 18.3 | ≥ 0.1 | `benches/vco/run.py` (schematic) |
 | Largest band step over smallest fine range | 0.44 | 0.62 | 0.32 | ≤ 0.67 (plan) | `benches/vco/run.py` (schematic) |
 | Local Kvco over its mid value, every band | 0.89 to 1.09 | 0.88 to 1.10 | 0.79 to 1.19 | 0.7 to 1.3 (plan) | `benches/vco/run.py` (schematic) |
 | Drift from −40 to 110 °C at fixed vctrl (%) | −3.65 | −4.85 | −4.67 | 4 (plan) | `benches/vco/run.py` (schematic) |
-| ILFD lock edges at 6.4 GHz, VCO drive (code) | 5 to 21 | 13 to 30 | 1 to 16 | inside 0 to 63 | loop bench characterisation (schematic) |
-| ILFD lock range at the centre code (%) | −48 / +34 | −18 / +11 | beyond ±64 | beyond ±10 (plan) | `benches/ilfd/run.py --all-rates` (schematic, rail-to-rail drive) |
-| Output duty, all four phases (%) | 50.26 | 49.23 | 50.53 | 47 to 53 | `benches/outbuf/run.py` (schematic, no mismatch) |
-| Edge shift from 15 mV on one buffer input device (ps) | −0.47 | −0.45 | −0.33 | | `benches/outbuf/run.py` (schematic) |
-| Icp·R at pump code 5 (V) | 0.279 | | | | `benches/bias/run.py` (schematic) |
 | Closed-loop bandwidth and peaking, nominal | 9.5 MHz, 0.74 dB | | | 5 to 15 MHz, ≤ 1.5 dB | `benches/loop/design.py` (linear model with measured Kvco) |
 
-
-The loop figures come from `python3 benches/loop/run.py --corner X` on this revision, run outside CI.
-At tt the count, correction and power are those of the whole-transistor run described under
-"Closed-loop run time". At ss the transistor run started 120 ps from lock, before that start was cut to
-40 ps (see `doc/failures/loop-count-during-correction.md`), and at ff the same 120 ps start gave a count of 1. The ff count of 0 is from the sign-off run of `bash .ci/run` in a clean clone, which used the 40 ps start at every corner and ended SIGNOFF OPEN with 10 of 34 rows passed, lock_typical among them. The VCO, ILFD and buffer figures
-come from the block testbenches named in the table, and the bandwidth from the linear model with the
-measured Kvco. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI
-prints.
+The VCO cell has not changed since the previous revision. Its tt rows were run again on this revision
+and gave the same figures, and its ss and ff rows are from the previous revision's runs. The lock
+transient plot (`doc/lock_transient.png`) is also from the previous revision's loop run and has not
+been made again. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which
+CI prints.
 
 ## Running it
 
@@ -82,33 +93,67 @@ at the corners of the locked limits file and judges every row. Only a last line 
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the
 expected verdict for this revision.
 
-## Closed-loop run time
+## Loop bench
 
-The whole transistor loop holds about 450 BSIM-CMG devices, and ngspice spends about 16 ms of CPU a
-time step on it at tt (trap integration, 2 ps maximum step, one thread). A probe of 17.5 ns took 140 to
-160 s. Settling from the 150 ps step takes about 550 ns, so the all-transistor settling run
-(`python3 benches/loop/run.py --corner tt --form full --stop 0.6e-6`) took 4410 s (73.5 minutes) of ngspice CPU for 0.6 µs at tt, on top of 23 minutes of
-characterisation. It settled from 149.7 ps to a lock error of 3.2 ps over its last 20 cycles with a
-count error of 0, a correction of the right sign and 4.44 mW. That run started before the in-place vctrl
-trim was added, so its VCO began about 1 % fast, and the loop pulled that in too.
-That is far over the 25 minutes a corner allowed in CI, so the signoff bench `loop` uses the
-specification's two-run form at every corner. Each figure of the bench names its run:
+The whole transistor loop holds about 450 BSIM-CMG devices, and an all-transistor settling run from a
+150 ps step took 4410 s of CPU at tt on the first closed loop. The signoff bench `loop` therefore uses
+the specification's two-run form at every corner:
 
-- The settling run keeps the bias, PFD, pump and filter on transistors and replaces the VCO, ILFD,
-  buffers, calibration path and divider by one phase integrator whose frequency follows the VCO
-  testbench's tuning row for the chosen band at that corner. It starts at the locked vctrl with fb
-  150 ps behind ref and runs 0.8 µs. `lock_error_ps` and `start_error_ps` come from it. At tt it took
-  about 11 CPU minutes.
-- The transistor run puts every block on transistors in the loop top, trims vctrl in place until the
-  VCO is within 0.1 % of 6.4 GHz, and runs ten reference cycles from lock with fb 40 ps ahead of ref.
-  `count_error`, `power_mw` and the transistor half of `correction_sign` come from it. At tt it took
-  about 7 CPU minutes.
+- The settling run keeps the bias, PFD, pump and filter on transistors around one phase integrator.
+  The integrator follows the VCO testbench's tuning row for the chosen band, scaled to the settled
+  6.4 GHz point of the loop top. The run starts with fb about 125 ps behind ref and lasts 0.2 µs.
+- The transistor run holds every block in the loop top for ten reference cycles. vctrl is first
+  trimmed in place until the VCO is within 0.01 % of 6.4 GHz, and the pump is released only when the
+  VCO, with the pump held, stays within 0.02 % over the last 2.5 ns and its projected drift over the
+  ten cycles is under 0.02 %. Otherwise the bench fails. The run starts 20 ps from the static offset,
+  toward zero.
 
-Both runs start from presets found at the corner by the block testbenches: the band and vctrl from the
-VCO tuning sweep, and the ILFD code centred between the lock edges found with the transistor VCO
-driving the ILFD. A whole loop bench took about 40 CPU minutes and 21 minutes of wall time at each corner
-on this machine.
+The figures are defined so that a loop which does not correct fails them:
 
+| Figure | Definition |
+| --- | --- |
+| `lock_error_ps` | largest \|t(fb) − t(ref)\| over the last 20 reference cycles of the settling run, and never less than the static offset or the largest error of the transistor run |
+| `static_offset_ps` | error at which the pump's net charge a reference cycle changes sign in the settling run, interpolated at the last sign change; a run whose charge never changes sign fails |
+| `count_error` | largest deviation from N = 16 of the VCO cycles between consecutive fb edges of the transistor run, and 1 or more when a reference cycle holds other than exactly one fb edge |
+| `correction_sign` | 1 only when in both runs the charge of the first four cycles opposes the error and reaches 30 % of Icp times the summed distance from the static offset, and the error has closed 10 % of its start distance by the tenth cycle |
+| `power_mw` | mean supply power over the last ten cycles of the transistor run; a mean current under 1 µA fails the bench |
+
+With the rebuilt pump the net charge a cycle vanishes with fb 25 ps late at tt, and within 20 ps of
+that point the pump gives only about 15 % of Icp a picosecond
+(`doc/failures/loop-pump-soft-zone.md`). The lock rows at tt and the correction sign fail on that.
+
+## Divider-and-buffer bench
+
+The signoff bench `divbuf` records the transistor VCO's tap at 6.4 GHz at the corner and replays it as
+ten harmonics through 50 Ω into the ILFD, whose tail current comes from the bias cell, with the six
+output buffers and their loads of the loop top. Every transistor of the bias cell, the ILFD, the
+calibration path and the six buffers carries its own seeded `delvtrand` of sigma_vt. The bench finds
+the sample-free lock edges and centre code, then each sample's edges around them (widened, and
+searched by halving over the rest of the code range when needed, as it prints), centres each sample,
+and reads the four spacings and duties at the buffer outputs. It prints the worst of all samples, the
+same at the sample-free centre code (what a preset table holds), the lock range at the centre code
+and `cpu_s`. A sample that is unlocked where it is measured fails the bench, and so does a sample-free
+window that reaches the end of the code range, after every figure has been printed. At ss the
+sample-free window runs from code 8 to code 63, so the bench fails there. Its worst sample at every
+corner is sample 1, and at tt the ILFD's own offsets give 11.4° of its 12.5° (7.1° from the forward
+devices and 3.5° from the latches), while its buffers alone give 2.0°.
+
+## CPU
+
+Every command bench prints the ngspice CPU of its children as `cpu_s`. Measured on this revision,
+outside CI, one thread an ngspice run:
+
+| Bench | Budget a corner (s) | tt | ss | ff | tt, wire_div 2 |
+| --- | --- | --- | --- | --- | --- |
+| `loop` (signoff) | 900 | 1169 | 1021 | 2256 | 1023 |
+| `divbuf` (signoff) | 600 | 1355 | 1201 | 1387 | 1536 |
+| `vco` (signoff) | 300 | 379 | | | |
+| `ilfd` | | 1077 with 12 seeds | 853 | 1304 | 811 |
+| `outbuf` | | 185 | 185 | 207 | |
+| `chargepump` | | 140 | 139 | 144 | |
+
+At ff both loop runs stalled on a tiny step and ran again at half the step
+(`doc/failures/loop-ff-timestep.md`).
 
 ## Repository
 
@@ -117,6 +162,7 @@ on this machine.
 | `circuits/` | one subcircuit a cell, and the loop top |
 | `benches/<cell>/run.py` | block testbenches, each printing its figures as `name = value` |
 | `benches/loop/run.py` | the closed loop (signoff bench `loop`) |
+| `benches/divbuf/` | the divider and output buffers under mismatch (signoff bench `divbuf`) |
 | `benches/loop/behavioural.py`, `standins.sp` | the first loop on behavioural stand-ins, used to settle the loop parameters |
 | `benches/loop/design.py` | loop filter from the linear model |
 | `rouqabench/` | simulation driver and measurement code |
