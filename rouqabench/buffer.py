@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 from . import sim
+from .divbuf import logical_lines
 from .sim import SimError
 
 DECK = sim.ROOT / "benches" / "outbuf" / "outbuf.sp"
@@ -16,24 +17,8 @@ FIGURES = ("delay_rise_ps", "delay_fall_ps", "period_ps", "duty_pct", "power_mw"
 RAIL_MARGIN = 0.1
 
 
-def _logical_lines(text):
-    """Lines with comments dropped and continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"\s[$;]", " " + raw, maxsplit=1)[0][1:].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise SimError("a netlist starts with a continuation line")
-            lines[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def _block(text, cell):
-    lines = _logical_lines(text)
+    lines = logical_lines(text)
     starts = [k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}(\s|$)", line, re.I)]
     if len(starts) != 1:
         raise SimError(f"{len(starts)} definitions of subckt {cell} in the netlist")

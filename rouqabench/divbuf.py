@@ -270,13 +270,7 @@ def duty_pct(rises, falls):
     falls = np.asarray(falls, dtype=float)
     if rises.size < 2:
         raise SimError("duty needs two or more rising edges")
-    highs = []
-    for first, second in zip(rises[:-1], rises[1:]):
-        inside = falls[(falls > first) & (falls < second)]
-        if inside.size != 1:
-            raise SimError("a period without exactly one falling edge")
-        highs.append(inside[0] - first)
-    return float(100.0 * np.mean(highs) / np.mean(np.diff(rises)))
+    return 100.0 * wave.high_fraction(rises, falls)
 
 
 def lock_test(figures, injection_hz, count, span=None):

@@ -49,6 +49,13 @@ def duty(time, value, level, start=None, stop=None, least=3):
     falls = window(crossings(time, value, level, "fall"), start, stop)
     if rises.size < least:
         raise SimError(f"only {rises.size} rising edges in the window, {least} needed")
+    return high_fraction(rises, falls)
+
+
+def high_fraction(rises, falls):
+    """Mean high time over mean period, from whole periods between consecutive rising edges."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
     highs = []
     for first, second in zip(rises[:-1], rises[1:]):
         inside = falls[(falls > first) & (falls < second)]
