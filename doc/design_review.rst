@@ -234,8 +234,8 @@ Findings of the review of the first closed loop
      - Every command bench prints ``cpu_s``, the loop bench characterises only what it needs, and the
        divider edges are searched on the smallest deck with the real drive.
      - Every command bench prints ``cpu_s``, and the README keeps the CPU table and the clean-clone CI
-       time. Open: the loop bench takes 1021 to 2256 s a corner against 900 s, and the divbuf bench
-       1201 to 1536 s against 600 s.
+       time. Open: in the clean-clone CI run the loop bench took 857 to 2017 s a corner against 900 s,
+       the divbuf bench 1170 to 1527 s against 600 s, and the whole run 3202 s against 35 minutes.
    * - DR-27
      - Supply sensitivity of the VCO is 9.8 GHz/V at tt, 3.1 times Kvco.
      - low

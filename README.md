@@ -45,7 +45,7 @@ and `--corner tt`, `ss` or `ff`.
 | Quadrature error, worst of 12 samples (°) | 12.48 | 9.71 | 13.61 | ≤ 4 | `benches/divbuf/run.py` (schematic, mismatch) |
 | Duty, lowest and highest of 12 samples (%) | 47.54 / 51.70 | 47.69 / 51.69 | 47.59 / 51.77 | 47 to 53 | `benches/divbuf/run.py` (schematic, mismatch) |
 | Quadrature error at the preset code (°) | 12.69 | 9.90 | 13.60 | reported | `benches/divbuf/run.py` (schematic, mismatch) |
-| Quadrature error, divider wire doubled (°) | 12.07 | | | ≤ 4 | `benches/divbuf/run.py --wire-div 2` |
+| Quadrature error, divider wire doubled (°) | 12.07 | 9.57 | 13.32 | ≤ 4 | `benches/divbuf/run.py --wire-div 2`; ss and ff from the CI run |
 | ILFD lock edges at 6.4 GHz, replayed VCO tap (code) | 8 to 21 | 8 to 63 | 7 to 15 | inside 0 to 63 | `benches/divbuf/run.py`, no mismatch |
 | ILFD lock range at the centre code, replayed VCO tap (%) | −17.5 / +40 | −7.5 / +40 | −17.5 / +40 | beyond ±10 (plan) | `benches/divbuf/run.py`; +40 % is the end of its search |
 | ILFD lock edges at 6.4 / 5.6 / 4.8 GHz, testbench tap (code) | 5–19 / 5–14 / 4–11 | 5–45 / 5–24 / 4–15 | 5–13 / 5–11 / 4–9 | inside 0 to 63 | `benches/ilfd/run.py` (schematic) |
@@ -140,20 +140,19 @@ devices and 3.5° from the latches), while its buffers alone give 2.0°.
 
 ## CPU
 
-Every command bench prints the ngspice CPU of its children as `cpu_s`. Measured on this revision,
-outside CI, one thread an ngspice run:
+Every command bench prints the ngspice CPU of its children as `cpu_s`, one thread an ngspice run. The
+signoff benches below are from the clean-clone run of `bash .ci/run` at commit 4438d20, which took
+3202 s of wall time on eight cores and ended SIGNOFF OPEN. That is over the 35 minutes of the plan.
 
-| Bench | Budget a corner (s) | tt | ss | ff | tt, wire_div 2 |
-| --- | --- | --- | --- | --- | --- |
-| `loop` (signoff) | 900 | 1169 | 1021 | 2256 | 1023 |
-| `divbuf` (signoff) | 600 | 1355 | 1201 | 1387 | 1536 |
-| `vco` (signoff) | 300 | 379 | | | |
-| `ilfd` | | 1077 with 12 seeds | 853 | 1304 | 811 |
-| `outbuf` | | 185 | 185 | 207 | |
-| `chargepump` | | 140 | 139 | 144 | |
+| Bench | Budget a corner (s) | tt | ss | ff | tt, wire_div 2 | ss, wire_div 2 | ff, wire_div 2 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| `loop` | 900 | 979 | 857 | 2017 | 859 | | |
+| `divbuf` | 600 | 1460 | 1261 | 1512 | 1527 | 1170 | 1408 |
+| `vco` | 300 | 437 | 358 | 582 | | | |
 
-At ff both loop runs stalled on a tiny step and ran again at half the step
-(`doc/failures/loop-ff-timestep.md`).
+The other block benches were run outside CI: `ilfd` took 1077 s at tt with 12 seeds, 853 s
+at ss and 1304 s at ff, `outbuf` 185, 185 and 207 s, and `chargepump` 140, 139 and 144 s. At ff both
+loop runs stall on a tiny step and run again at half the step (`doc/failures/loop-ff-timestep.md`).
 
 ## Repository
 
