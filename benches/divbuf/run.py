@@ -187,15 +187,10 @@ class Bench:
             return measured[band][0]
 
         # a higher band is slower; the end bands are run only when the search reaches them
-        fast, slow = 0, BANDS - 1
-        while slow - fast > 1:
-            band = (fast + slow) // 2
-            if at(band) >= F_VCO:
-                fast = band
-            else:
-                slow = band
-        if at(fast) < F_VCO or at(slow) > F_VCO:
+        fast, status = divbuf.find_edge(lambda band: at(band) >= F_VCO, 0, BANDS - 1)
+        if status != divbuf.Edge.FOUND:
             raise SimError(f"6.4 GHz lies outside bands 0 to {BANDS - 1} at vctrl {middle:.3f} V")
+        slow = fast + 1
         band = min((fast, slow), key=lambda code: abs(np.log(at(code) / F_VCO)))
         volts, freqs, run = [middle], [at(band)], measured[band][1]
         for trim in range(VCTRL_TRIMS + 1):
