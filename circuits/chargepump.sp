@@ -82,6 +82,12 @@ Nswupi vidle upidle su vdd pmos_slvt l=20n nfin=6 $ matches the output switch
 Nswdn vctrl dnout sd vss nmos_slvt l=20n nfin=6 $ code 15 at the bottom of the range
 Nswdni vidle dnidle sd vss nmos_slvt l=20n nfin=6 $ matches the output switch
 
+* idle node reservoir
+* For the one-sided part of each pulse the idle node takes one source alone. Left at its wiring
+* capacitance it swung 160 mV, put the down source in triode and cut the pump gain near lock to
+* 15 % of Icp a picosecond; 100 fF keeps 30 ps of error to 7 mV.
+Cidle vidle vss {100f*cscale}
+
 * idle-node amplifier
 * It moves vbp until the idle node sits at vctrl, and the idle node only sits still when the up
 * current equals the down current, so the two sources match at the present vctrl.

@@ -186,18 +186,19 @@ Findings of the review of the first closed loop
      - ``tests/test_loop.py``: ``test_dead_loop_held_late_fails_every_figure``,
        ``test_loop_stopped_late_fails_lock``, ``test_tiny_correction_charge_fails``,
        ``test_error_that_does_not_move_fails_correction`` and the ``test_zero_charge_error_*`` cases.
-       The loop bench now holds a static offset of +26.6 ps at tt, over the 25 ps row, and a
-       correction sign of 0 at every corner, both from the pump's low gain near lock
-       (``doc/failures/loop-pump-soft-zone.md``). Open: lock_typical, lock_corners, lock_wire2x and
-       correction_sign stay pending.
+       These figures first showed the pump's low gain near lock, a static offset of +26.6 ps at tt and
+       a correction sign of 0 at every corner (``doc/failures/loop-pump-soft-zone.md``). With the idle
+       node's capacitor the loop bench gives a lock figure of 13.54, 11.43 and 14.23 ps at tt, ss and
+       ff, 13.54 ps at tt with wire_div 2, and a correction sign of 1 at every corner.
    * - DR-21
      - The doubled-wire lock figure could not differ from the tt figure.
      - high
      - The lock figure is the larger of the settling run's and the transistor run's, and the transistor
        run holds the ILFD and buffers.
-     - Loop bench at tt with wire_div 2, where the transistor run's largest error (7.84 ps against
-       8.29 ps at wire_div 1) enters the figure, and ``test_lock_figure_takes_the_larger_part_in_both_orders``.
-       At tt the figure is still set by the static offset, which the doubled wire does not move.
+     - Loop bench at tt with wire_div 2 and ``test_lock_figure_takes_the_larger_part_in_both_orders``.
+       At tt both figures are now the transistor run's start error, 13.54 ps, because the run starts
+       20 ps from the static offset, which the doubled wire does not move. The doubled wire shows in the
+       run's end error, 0.47 ps against 0.74 ps.
    * - DR-22
      - A swallowed VCO pulse and a runt fb edge after every fb edge changed no count figure.
      - medium
@@ -219,10 +220,13 @@ Findings of the review of the first closed loop
        following vctrl below about 0.3 V.
      - medium
      - Pump rebuilt with an amplifier that holds the idle node at vctrl by trimming the up source, so up
-       matches down at the present vctrl.
+       matches down at the present vctrl. The idle node carries 100 fF, so that it stays near vctrl
+       through the one-sided part of each pulse.
      - ``chargepump`` bench prints the mismatch and the idle-node error over 0.15 V to vdd − 0.15 V at
-       every code and corner. Open: the current's own fall at the ends of the range and its spread under
-       mismatch.
+       every code and corner, and the offset of equal pulses (−4.4 to −5.6 ps at tt). A fixed-offset
+       deck of the bias, PFD and pump gave 102 %, 110 % and 102 % of Icp a picosecond from 0 to 20 ps of
+       error at tt, ss and ff (``doc/failures/loop-pump-soft-zone.md``). Open: the current's own fall
+       at the ends of the range and its spread under mismatch.
    * - DR-25
      - The VCO drifts −4.85 % from −40 to 110 °C at ss, more than a bracketing band leaves.
      - medium

@@ -35,13 +35,13 @@ and `--corner tt`, `ss` or `ff`.
 
 | Figure | tt | ss | ff | Limit | Run and source |
 | --- | --- | --- | --- | --- | --- |
-| Loop lock figure (ps) | 26.62 | 19.22 | 18.89 | ≤ 25 | `benches/loop/run.py`, both runs |
-| Static offset, fb after ref (ps) | 26.62 | 18.52 | 18.89 | | settling run (transistor pump, fitted oscillator) |
+| Loop lock figure (ps) | 13.54 | 11.43 | 14.23 | ≤ 25 | `benches/loop/run.py`, both runs |
+| Static offset, fb after ref (ps) | 6.77 | 9.23 | 5.60 | | settling run (transistor pump, fitted oscillator) |
 | Phase error at the start (ps) | 125.7 | 125.6 | 125.6 | ≥ 100 | settling run |
 | Count error against N = 16 | 0 | 0 | 0 | 0 | transistor run (schematic) |
-| Correction sign | 0 | 0 | 0 | 1 | both runs; the transistor run's charge share is 0.070, 0.061 and 0.221 against 0.3 |
+| Correction sign | 1 | 1 | 1 | 1 | both runs; the transistor run's charge share is 1.16, 0.79 and 1.03 against 0.3 |
 | Supply power at 3.2 GHz (mW) | 5.90 | 4.40 | 8.29 | ≤ 24 at tt | transistor run (schematic) |
-| Loop lock figure, divider wire doubled (ps) | 26.59 | | | ≤ 25 | `benches/loop/run.py --wire-div 2` |
+| Loop lock figure, divider wire doubled (ps) | 13.54 | | | ≤ 25 | `benches/loop/run.py --wire-div 2` |
 | Quadrature error, worst of 12 samples (°) | 12.48 | 9.71 | 13.61 | ≤ 4 | `benches/divbuf/run.py` (schematic, mismatch) |
 | Duty, lowest and highest of 12 samples (%) | 47.54 / 51.70 | 47.69 / 51.69 | 47.59 / 51.77 | 47 to 53 | `benches/divbuf/run.py` (schematic, mismatch) |
 | Quadrature error at the preset code (°) | 12.69 | 9.90 | 13.60 | reported | `benches/divbuf/run.py` (schematic, mismatch) |
@@ -66,8 +66,8 @@ and `--corner tt`, `ss` or `ff`.
 
 The VCO cell has not changed since the previous revision. Its tt rows were run again on this revision
 and gave the same figures, and its ss and ff rows are from the previous revision's runs. The lock
-transient plot (`doc/lock_transient.png`) is also from the previous revision's loop run and has not
-been made again. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which
+transient plot (`doc/lock_transient.png`) is the settling run of `benches/loop/run.py --corner tt` on
+this revision. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which
 CI prints.
 
 ## Running it
@@ -118,9 +118,11 @@ The figures are defined so that a loop which does not correct fails them:
 | `correction_sign` | 1 only when in both runs the charge of the first four cycles opposes the error and reaches 30 % of Icp times the summed distance from the static offset, and the error has closed 10 % of its start distance by the tenth cycle |
 | `power_mw` | mean supply power over the last ten cycles of the transistor run; a mean current under 1 µA fails the bench |
 
-With the rebuilt pump the net charge a cycle vanishes with fb 25 ps late at tt, and within 20 ps of
-that point the pump gives only about 15 % of Icp a picosecond
-(`doc/failures/loop-pump-soft-zone.md`). The lock rows at tt and the correction sign fail on that.
+Since the pump's idle node carries 100 fF, the pump gives 102 % of Icp a picosecond from 0 to 20 ps
+of error at tt, and the static offset is 5.6 to 9.2 ps over the corners. Before that the idle node
+swung far enough to take the down source out of saturation, and the loop settled 26.6 ps late at tt
+(`doc/failures/loop-pump-soft-zone.md`). The lock figure at every corner is now set by the transistor
+run's start, 20 ps from the static offset.
 
 ## Divider-and-buffer bench
 

@@ -104,7 +104,10 @@ node sits at vctrl, and the idle node only sits still when the up current equals
 the two sources match at whatever vctrl the loop holds. Each switch pair has a latch, so that an idle
 switch opens only after its output switch has closed and the source nodes never float. In hold both
 pairs steer to the idle node and a diode copy of the up source drives its gate, so after a cold start
-the amplifier only trims. The pump makes its own switch complements, and `upb` and `dnb` stay in the
+the amplifier only trims. During the one-sided part of each pulse the idle node takes one source alone,
+so it carries 100 fF. With only its wiring it swung 160 mV a pulse, and the down source left saturation,
+which cut the pump gain within 20 ps of lock to 15 % of Icp a picosecond (doc/failures/loop-pump-soft-zone.md).
+The pump makes its own switch complements, and `upb` and `dnb` stay in the
 port list unused. Its preset closes transmission gates from vctrl and the C1 node to vmid, which the
 bias cell drives from two followers. The bias cell holds vdd/2 across a resistor of the filter's type,
 so the pump and ILFD currents follow vdd/R.

@@ -27,7 +27,7 @@ The bench had taken the static offset as the mean of e − q/Icp over the last 2
 the full Icp a picosecond. With 15 % of that, the settling run was still crawling from −9 ps toward
 +25 ps at its end, and the estimate said −1.2 ps.
 
-## Fix
+## Fix in the bench
 
 The static offset is now the error at which the cycle charge of the settling run changes sign,
 interpolated between the two cycles around the last sign change. A phase step leaves vctrl where it
@@ -36,7 +36,7 @@ sign fails. The lock figure takes the magnitude of this offset as well as the er
 because the settling run ends long before the loop reaches it. The transistor run is aimed 20 ps from
 this offset, toward zero.
 
-The pump cell itself is not changed here. With the static offset read this way, the settling run
+With the static offset read this way and the pump not yet changed, the settling run
 at tt gave +26.6 ps, about 1.2 ps above the fixed-offset run, so the lock figure at tt is over its
 25 ps limit. A transistor run started 20 ps from the offset lies in the soft zone. In the final runs
 its charge share read 0.070 at tt, 0.061 at ss and 0.221 at ff against the 0.3 needed, and the error
@@ -48,8 +48,37 @@ settled value exactly. Against the fixed-offset runs it read 1.2 ps higher at tt
 25.4 ps), 1.0 ps lower at ss (18.5 against 19.5 ps) and 2.7 ps lower at ff (18.9 against 21.6 ps). A
 fixed-offset run in the bench itself would remove that spread for about 90 CPU seconds a corner.
 
+## Fix in the pump
+
+The idle node had only its wiring and switch capacitance. While one source alone feeds it, during
+the one-sided part of each pulse, it swings by Icp times the error over a few femtofarads. In the
+tt run at +20 ps it fell from 0.256 V to 0.095 V in each pulse, so the down source's drain went to
+0.14 V and that source left saturation. The idle node's charge balance over a cycle then no longer
+held the two sources to the charge that the PFD asked for, and most of that charge was lost.
+
+The pump now has 100 fF from the idle node to ground, which holds 30 ps of error to 7 mV. The same
+fixed-offset deck, with vctrl held by a source and six cycles an offset, gave:
+
+| Corner, vctrl | charge at 0 ps (fC) | at +20 ps | at +40 ps | gain from 0 to +20 ps | zero crossing |
+| --- | --- | --- | --- | --- | --- |
+| tt, 0.2553 V | −0.181 | +0.307 | +0.778 | 102 % of Icp | +7.4 ps |
+| ss, 0.2956 V | −0.215 | +0.212 | +0.618 | 110 % | +10.1 ps |
+| ff, 0.3294 V | −0.199 | +0.453 | +1.090 | 102 % | +6.1 ps |
+
+In a 40-cycle run at tt and +20 ps the amplifier's trim loop with the new capacitor settled in about
+60 ns, with a ripple that died away, and left the idle node within 0.3 mV of vctrl. The remaining
+offset of 6 to 10 ps has not been traced further. The chargepump bench at tt now reads −4.4 to −5.6 ps
+for equal pulses over the control range.
+
 ## Run
 
 `python3 benches/loop/run.py --corner tt` on the cells with the new pump, before and after the fix,
 and the final runs at tt, ss and ff after it (outside CI). The fixed-offset runs are copies of its
 settling deck with the oscillator replaced by a fixed fb source, at tt, ss and ff.
+
+After the pump fix: a deck of the bias cell, PFD and pump with vctrl and the C1 node held by sources
+and fb at fixed offsets from ref (six cycles an offset, forty at tt and +20 ps), and
+`python3 benches/loop/run.py --corner tt`, ss, ff and `--corner tt --wire-div 2` (outside CI). The
+loop runs gave a static offset of 6.77, 9.23 and 5.60 ps, a lock figure of 13.54, 11.43 and 14.23 ps
+(13.54 ps with wire_div 2), and a correction sign of 1, with charge shares of 1.16, 0.79 and 1.03 in
+the transistor run.
