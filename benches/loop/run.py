@@ -57,7 +57,7 @@ DRIFT_LIMIT = 2e-4
 
 # settling run
 SETTLE_SHIFT = 120e-12
-SETTLE_STOP = 0.2e-6
+SETTLE_STOP = 0.15e-6
 SETTLE_STEP = 2e-12
 
 # transistor run: the pump holds and the divider rests until RESTART, then the loop runs
@@ -73,6 +73,8 @@ DRIVER_DELAY = 20e-12
 # (on a band input, at -40 C) and runs at 1.5 ps. The ILFD probes only decide lock and take a
 # quarter more, as the ILFD testbench does.
 CORE_STEP = {"ff": 1.5e-12}
+# The ten-cycle run at ff stalled at 1.5 ps (at 0.28 ns, on ref) and ran through at 1.2 ps.
+LOOP_STEP = {"ff": 1.2e-12}
 PROBE_STEP = 1.25
 JOBS = 2
 
@@ -404,7 +406,15 @@ RINGS = ("xcore.vp", "xcore.vn", "xcore.ip", "xcore.in")
 
 def drive_nodes(where, preset, folder, probe=False):
     """Nodes of the drive top (or the probe deck) that also start the loop top, from its operating point."""
-    run = sim.run(drive_deck(where, preset, preset.vctrl, None, core_step(where), probe=probe), folder, "nodes")
+    deck = drive_deck(where, preset, preset.vctrl, None, core_step(where), probe=probe)
+    try:
+        run = sim.run(deck, folder, "nodes")
+    except SimError:
+        # With a 3-fin ILFD injector the ff operating point failed in every stepping method after
+        # the first Newton attempt, and went through when gmin stepping starts at once.
+        if "could not be simulated" not in (Path(folder) / "nodes.log").read_text():
+            raise
+        run = sim.run(deck.replace(OPTIONS, OPTIONS.rstrip() + " noopiter\n"), folder, "nodes")
     orphans = drive_top(PROBE_DROPS, buffer="outbuf_input")[1] if probe else drive_top()[1]
     nodes = sorted(name for name in run.figures if name.startswith("xcore.") and name not in orphans)
     if len(nodes) < 50 or not set(RINGS) <= set(nodes):
@@ -729,7 +739,7 @@ def core_run(where, preset, state, settled, folder):
     stop = first + (TRANSISTOR_CYCLES + 0.6) * PERIOD
     clear = CLEAR if down else None
     run = simulate(lambda max_step: core_deck(where, preset, state, first, stop, max_step, clear), folder / "loop",
-                   "core", core_step(where))
+                   "core", LOOP_STEP.get(where.process, core_step(where)))
     data = run.wave("core")
     at = np.searchsorted(data["time"], RESTART)
     if column(data, "v(xcore.up)")[at] > level or column(data, "v(xcore.dn)")[at] > level:

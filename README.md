@@ -101,7 +101,7 @@ the specification's two-run form at every corner:
 
 - The settling run keeps the bias, PFD, pump and filter on transistors around one phase integrator.
   The integrator follows the VCO testbench's tuning row for the chosen band, scaled to the settled
-  6.4 GHz point of the loop top. The run starts with fb about 125 ps behind ref and lasts 0.2 µs.
+  6.4 GHz point of the loop top. The run starts with fb about 125 ps behind ref and lasts 0.15 µs.
 - The transistor run holds every block in the loop top for ten reference cycles. vctrl is first
   trimmed in place until the VCO is within 0.01 % of 6.4 GHz, and the pump is released only when the
   VCO, with the pump held, stays within 0.02 % over the last 2.5 ns and its projected drift over the

@@ -30,6 +30,18 @@ at ff, where the settling and transistor runs both stalled and ran again at half
 transistor run are each bound by the maximum step, and what is left to cut is the length of the runs
 that the figures need.
 
+## With the pump's idle capacitor
+
+The pump now settles the loop within about 70 ns (`loop-pump-soft-zone.md`), so the settling run is
+0.15 µs long. Cut to 150 ns, the 0.2 µs runs at tt, ss and ff gave the same static offset, start error
+and correction figures, and their largest error over the last 20 cycles rose from 0.8 to 2.5 ps at
+tt, fell from 2.1 to 1.5 ps at ss and rose from 1.4 to 4.5 ps at ff, below the static offset or the
+transistor run's error at every corner, so no lock figure moved. The transistor run at ff uses a
+1.2 ps step, which avoids the stall at 1.5 ps and the retry at 0.75 ps (`loop-ff-timestep.md`). With
+both changes the ff bench took 1635 s (settling run 481 s, transistor run 742 s) beside about sixteen
+other ngspice runs on eight cores, against 1844 s (353 s and 1120 s) for the run before them, which
+had fewer runs beside it.
+
 ## Run
 
 `python3 benches/loop/run.py --corner tt` before and after the changes, and `--corner ss` after them,

@@ -35,3 +35,16 @@ so a 1.5 ps settling step at ff is still to be tried in the bench itself.
 
 Run: `python3 benches/loop/run.py --corner ff` on the cells before the last ILFD revision and on the
 last cells, and copies of its settling deck at 2 and 1.5 ps (outside CI).
+
+## With the pump's idle capacitor
+
+The ff settling run went through at 2 ps. The transistor run stalled again at 1.5 ps, at 0.28 ns on
+ref while ref was still quiet, and took 1120 s with its retry at 0.75 ps. With the same deck, 1 fF on
+ref did not move the stall, xmu = 0.4 moved it to 0.83 ns, and a 1.2 ps step ran the whole 30 ns in
+576 s. Its figures differed from the 0.75 ps run by 0.5 ps at the start (−13.73 against −14.23 ps)
+and 1.6 ps at the end (2.45 against 0.84 ps), with the same count, power and correction. The
+transistor run at ff now uses 1.2 ps, and the retry at half the step stays.
+
+Run: `python3 benches/loop/run.py --corner ff` on the cells with the idle capacitor, copies of its
+transistor deck run for 3 ns at 1.5, 1.2 and 1 ps and with the changes above, and the whole deck at
+1.2 ps (outside CI).
