@@ -415,15 +415,21 @@ def unbracketed(low, high, codes=CODES):
     return None
 
 
-def sample_edge(locked, nominal, inward, limit, span=2, widen=4, known=None, codes=CODES, note=print):
-    """A sample's lock edge: within nominal +-span, then in a window widened once by widen codes, then by
-    halving over the rest of the code range.
+# walk offsets from the sample-free edge
+WALK = (1, 2, 3, 5, 8, 13, 21, 34, 55)
 
-    inward is +1 for a low edge and -1 for a high edge. The widened window stops at limit, a code that
-    the search may take as locked (the sample's own low edge when the high edge is searched). The range
-    search starts from a locked code, found by probing limit and then every code coarse to fine, and
-    halves toward the nearest code known to be unlocked outside it, or toward the end of the range. A
-    window that reaches the end of the range has its edge there. A sample that locks at no code fails.
+
+def sample_edge(locked, nominal, inward, limit, known=None, codes=CODES, note=print, walk=WALK):
+    """A sample's lock edge, found by walking from the sample-free edge and halving the last step.
+
+    inward is +1 for a low edge and -1 for a high edge, and limit is the far end of an inward walk
+    (the sample's own low edge when the high edge is searched). The walk starts at the sample-free
+    edge and probes codes walk[k] away from it, outward while they lock and inward while they do
+    not, and the last step is halved. An edge is taken only between a locked and an unlocked code
+    that were both tested, or at the end of the range when the last code there locks. An inward walk
+    that reaches limit unlocked goes on from a locked code, found by probing limit and then every code
+    coarse to fine, and halves toward the nearest code known to be unlocked outside it. A sample that
+    locks at no code fails.
     """
     known = {} if known is None else known
     end = 0 if inward > 0 else codes - 1
@@ -445,44 +451,46 @@ def sample_edge(locked, nominal, inward, limit, span=2, widen=4, known=None, cod
             return end
         return edge
 
-    # window around the sample-free edge, widened once
-    inside, outside = clamp(nominal + inward * span, limit), clamp(nominal - inward * (span + 1))
-    # a limit beyond the window leaves nothing to search there
-    status = Edge.INSIDE_UNLOCKED
-    for attempt in range(2 if (inside - outside) * inward > 0 else 0):
-        edge, status = find_edge(test, inside, outside, known)
-        if status == Edge.FOUND:
-            return edge
-        if attempt or (status == Edge.OUTSIDE_LOCKED and outside == end) or \
-                (status == Edge.INSIDE_UNLOCKED and inside == limit):
+    start = clamp(nominal, limit)
+    last = start
+    if test(start):
+        # outward while locked; the last step reaches the end of the range
+        for step in (*walk, codes):
+            code = clamp(start - inward * step)
+            if code == last:
+                break
+            if not test(code):
+                return find_edge(test, last, code, known)[0]
+            last = code
+        return at_end(end, Edge.OUTSIDE_LOCKED)
+
+    # inward while unlocked, up to limit
+    for step in (*walk, codes):
+        code = clamp(start + inward * step, limit)
+        if code == last:
             break
-        if status == Edge.OUTSIDE_LOCKED:
-            inside, outside = outside, clamp(outside - inward * widen)
-        else:
-            inside, outside = clamp(inside + inward * widen, limit), inside
-        note(f"edge near code {nominal} lies outside +-{span} codes: window widened to {min(inside, outside)}"
-             f" to {max(inside, outside)}")
+        if test(code):
+            return find_edge(test, code, last, known)[0]
+        last = code
 
     # the rest of the code range by halving
-    if status == Edge.OUTSIDE_LOCKED:
-        note(f"edge near code {nominal} lies beyond code {outside}: halving toward code {end}")
-        return at_end(*find_edge(test, outside, end, known))
     anchor = first_locked(test, codes, (limit,))
     if anchor is None:
         raise SimError(f"no lock at any code from 0 to {codes - 1}")
     unlocked = [code for code, state in known.items() if not state and (code - anchor) * inward < 0]
     bound = (max(unlocked) if inward > 0 else min(unlocked)) if unlocked else end
-    note(f"edge near code {nominal} lies outside the widened window: halving from locked code {anchor} "
-         f"toward code {bound}")
+    note(f"no lock from code {start} to code {limit}: halving from locked code {anchor} toward code {bound}")
     return at_end(*find_edge(test, anchor, bound, known))
 
 
 def lock_range(locked_at, first, widest, halvings):
-    """Widest locked injection offset in percent on one side: first, then a fixed number of halvings.
+    """Widest locked injection offset in percent on one side, widest itself or one of a fixed grid.
 
-    The offset first is tried before anything else, and widest only when the halvings end next to
-    it. Returns (percent, capped): capped when widest itself still locks.
+    widest is tried first, and where it locks the range is capped there. Otherwise the offset first
+    is tried, then a fixed number of halvings between it and 0 or widest. Returns (percent, capped).
     """
+    if locked_at(widest):
+        return widest, True
     good, bad = (first, widest) if locked_at(first) else (0.0, first)
     for _ in range(halvings):
         middle = (good + bad) / 2
@@ -490,8 +498,6 @@ def lock_range(locked_at, first, widest, halvings):
             good = middle
         else:
             bad = middle
-    if bad == widest and locked_at(widest):
-        return widest, True
     return good, False
 
 

@@ -295,33 +295,63 @@ def quiet(text):
     pass
 
 
-def test_sample_edge_within_the_span():
+def test_sample_edge_near_the_sample_free_edge():
     for edge in range(3, 8):
         calls = []
         assert divbuf.sample_edge(window_lock(edge, 20, calls), 5, +1, 20, note=quiet) == edge
         assert len(calls) <= 4
     for edge in range(18, 23):
-        assert divbuf.sample_edge(window_lock(5, edge), 20, -1, 5, note=quiet) == edge
+        calls = []
+        assert divbuf.sample_edge(window_lock(5, edge, calls), 20, -1, 5, note=quiet) == edge
+        assert len(calls) <= 4
     # an edge that did not move takes two runs
     calls = []
     divbuf.sample_edge(window_lock(5, 20, calls), 5, +1, 20, note=quiet)
-    assert len(calls) == 2
+    assert sorted(calls) == [4, 5]
 
 
-def test_sample_edge_widens_once_and_says_so():
-    notes = []
-    assert divbuf.sample_edge(window_lock(5, 31), 20, -1, 5, widen=16, note=notes.append) == 31
-    assert len(notes) == 1 and "widened" in notes[0]
-    notes = []
-    assert divbuf.sample_edge(window_lock(10, 20), 5, +1, 20, widen=4, note=notes.append) == 10
-    assert len(notes) == 1
+def test_edge_taken_only_between_two_tested_codes():
+    for low in range(0, 30):
+        for high in (low, low + 1, low + 9, 63):
+            calls = []
+            known = {}
+            found = divbuf.sample_edge(window_lock(low, high, calls), 8, +1, 21, known, note=quiet)
+            assert found == low
+            assert low in calls and (low == 0 or low - 1 in calls)
+            found = divbuf.sample_edge(window_lock(low, high, calls), 21, -1, low, known, note=quiet)
+            assert found == high
+            assert high in calls and (high == 63 or high + 1 in calls)
+            assert len(calls) == len(set(calls))
 
 
-def test_inward_widening_stops_at_the_other_edge():
-    # the whole window moved down: the high edge is found between the sample's low edge and the span
+def test_walk_cost_grows_with_the_log_of_the_shift():
+    for shift in (4, 8, 16, 30):
+        calls = []
+        assert divbuf.sample_edge(window_lock(10 + shift, 60, calls), 10, +1, 60, note=quiet) == 10 + shift
+        assert len(calls) <= 2 * np.log2(shift) + 4
+        calls = []
+        assert divbuf.sample_edge(window_lock(2, 33 + shift, calls), 33, -1, 2, note=quiet) == 33 + shift
+        assert len(calls) <= 2 * np.log2(shift) + 4
+
+
+def test_inward_walk_stops_at_the_other_edge():
+    # the whole window moved down: the high edge is found between the sample's low edge and the start
     calls = []
-    assert divbuf.sample_edge(window_lock(3, 11, calls), 20, -1, 3, widen=16, note=quiet) == 11
-    assert max(calls) <= 23
+    assert divbuf.sample_edge(window_lock(3, 11, calls), 20, -1, 3, note=quiet) == 11
+    assert min(calls) >= 3 and max(calls) <= 20
+
+
+def test_walk_on_the_tt_edges():
+    # lock windows of the twelve tt samples around the sample-free window 8 to 21
+    windows = [(9, 24), (8, 22), (7, 27), (7, 22), (10, 23), (9, 19), (10, 25), (7, 26), (9, 21), (13, 22),
+               (11, 18), (11, 24)]
+    tests = 0
+    for low, high in windows:
+        known = {}
+        assert divbuf.sample_edge(window_lock(low, high), 8, +1, 21, known, note=quiet) == low
+        assert divbuf.sample_edge(window_lock(low, high), 21, -1, low, known, note=quiet) == high
+        tests += len(known)
+    assert tests == 92
 
 
 def test_probe_order_holds_every_code_once():
@@ -330,20 +360,16 @@ def test_probe_order_holds_every_code_once():
     assert sorted(order) == list(range(64))
 
 
-def test_edges_found_only_by_the_range_search():
-    # ss-like: the sample-free window is 17 to 51 and the sample's window moved far inside it
+def test_edges_beyond_the_other_sample_free_edge():
+    # the sample's window lies above the sample-free high edge: the range search finds it and says so
     notes = []
     known = {}
-    low = divbuf.sample_edge(window_lock(30, 40), 17, +1, 51, widen=8, known=known, note=notes.append)
+    low = divbuf.sample_edge(window_lock(30, 40), 5, +1, 20, known, note=notes.append)
     assert low == 30
     assert any("halving" in text for text in notes)
-    notes = []
-    assert divbuf.sample_edge(window_lock(30, 40), 51, -1, low, widen=8, known=known, note=notes.append) == 40
-    assert any("halving" in text for text in notes)
-    # a window moved outward beyond the widened one
-    notes = []
-    assert divbuf.sample_edge(window_lock(5, 60), 20, -1, 5, widen=4, note=notes.append) == 60
-    assert any("halving" in text for text in notes)
+    assert divbuf.sample_edge(window_lock(30, 40), 20, -1, low, known, note=quiet) == 40
+    # a window moved far outward
+    assert divbuf.sample_edge(window_lock(5, 60), 20, -1, 5, note=quiet) == 60
     # a window of one odd code far from the sample-free edges
     assert divbuf.sample_edge(window_lock(45, 45), 5, +1, 20, note=quiet) == 45
 
@@ -352,18 +378,21 @@ def test_range_search_takes_a_fixed_count_of_probes():
     for low, high in ((30, 40), (1, 3), (60, 62), (45, 45)):
         calls = []
         known = {}
-        found = divbuf.sample_edge(window_lock(low, high, calls), 17, +1, 51, widen=8, known=known, note=quiet)
+        found = divbuf.sample_edge(window_lock(low, high, calls), 17, +1, 21, known, note=quiet)
         assert found == low
-        assert divbuf.sample_edge(window_lock(low, high, calls), 51, -1, found, widen=8, known=known,
-                                  note=quiet) == high
+        assert divbuf.sample_edge(window_lock(low, high, calls), 21, -1, found, known, note=quiet) == high
         assert len(calls) == len(set(calls)) <= 64
 
 
 def test_window_at_the_end_of_the_code_range():
     notes = []
-    assert divbuf.sample_edge(window_lock(0, 20), 6, +1, 14, widen=2, note=notes.append) == 0
+    assert divbuf.sample_edge(window_lock(0, 20), 6, +1, 14, note=notes.append) == 0
     assert any("end of the code range" in text for text in notes)
-    assert divbuf.sample_edge(window_lock(30, 63), 51, -1, 30, note=quiet) == 63
+    notes = []
+    assert divbuf.sample_edge(window_lock(30, 63), 51, -1, 30, note=notes.append) == 63
+    assert any("end of the code range" in text for text in notes)
+    # the last code locks alone
+    assert divbuf.sample_edge(window_lock(63, 63), 51, -1, 63, note=quiet) == 63
 
 
 def test_no_lock_at_any_code_fails():
@@ -378,6 +407,22 @@ def test_lock_range_on_a_grid():
     assert divbuf.lock_range(lambda percent: percent <= 6, 10, 50, 2) == (5, False)
     assert divbuf.lock_range(lambda percent: True, 10, 50, 2) == (50, True)
     assert divbuf.lock_range(lambda percent: False, 10, 50, 2) == (0, False)
+    assert divbuf.lock_range(lambda percent: percent <= 49, 10, 50, 2) == (40, False)
+
+
+def test_lock_range_counts_its_probes():
+    calls = []
+
+    def locked_at(percent):
+        calls.append(percent)
+        return percent <= 17.5
+
+    assert divbuf.lock_range(locked_at, 10, 40, 2) == (17.5, False)
+    assert calls == [40, 10, 25, 17.5]
+    # a capped side takes one run
+    calls = []
+    assert divbuf.lock_range(lambda percent: calls.append(percent) or True, 10, 40, 2) == (40, True)
+    assert calls == [40]
 
 
 # VCO tap replay
@@ -431,3 +476,26 @@ def test_short_tap_record_fails():
         divbuf.tap_shape(time, plus, 0.9 - plus, 4, 64)
     with pytest.raises(SimError):
         divbuf.harmonics(np.zeros(16), 10)
+
+
+# run folders
+
+def load_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("divbuf_run", ROOT / "benches" / "divbuf" / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_build_folder_lies_under_build(monkeypatch):
+    from types import SimpleNamespace
+    bench = load_bench()
+    where = SimpleNamespace(name="tt", wire_div=2.0)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    folder = bench.run_folder(where, build="build/divbuf_cpu/x")
+    assert folder == (ROOT / "build" / "divbuf_cpu" / "x").resolve() / "tt_wire2"
+    assert bench.run_folder(where) == ROOT / "build" / "divbuf" / "tt_wire2"
+    for wrong in ("build", "circuits", "/tmp/x", "build/../doc"):
+        with pytest.raises(SimError, match="under build"):
+            bench.run_folder(where, build=wrong)

@@ -60,8 +60,6 @@ VCO_START = 0.5e-9
 
 # searches
 REACH = 16
-SPAN = 2
-WIDEN = 8
 RANGE_FIRST = 10.0
 RANGE_WIDEST = 40.0
 RANGE_HALVINGS = 2
@@ -75,10 +73,17 @@ HARMONICS = 10
 TAP_RESISTANCE = 50
 
 
-def run_folder(where, suffix=""):
-    """signoff's working folder when it runs the bench, else one under build/divbuf."""
+def run_folder(where, suffix="", build=None):
+    """The folder given by --build, else signoff's working folder when it runs the bench, else build/divbuf."""
+    name = f"{where.name}_wire{where.wire_div:g}{suffix}"
+    if build is not None:
+        folder = (sim.ROOT / build).resolve()
+        base = (sim.ROOT / "build").resolve()
+        if not folder.is_relative_to(base) or folder == base:
+            raise SimError(f"--build must name a folder under build/, not {build!r}")
+        return folder / name
     base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else sim.ROOT / "build"
-    return base / "divbuf" / f"{where.name}_wire{where.wire_div:g}{suffix}"
+    return base / "divbuf" / name
 
 
 def cpu():
@@ -329,12 +334,12 @@ def nominal(bench, pool, with_range=True, centre=None):
     return found
 
 
-def compare(where):
+def compare(where, build=None):
     """Sample-free edges and centre quadrature with the VCO cell driving the divider, against the replay.
 
     The replay runs at the frequency the VCO reached, so the two see the same injection.
     """
-    folder = run_folder(where, "_compare")
+    folder = run_folder(where, "_compare", build)
     replay = Bench(where, folder / "replay")
     band, vctrl, frequency = replay.find_vco()
     replay.frequency = frequency
@@ -382,8 +387,8 @@ def search(bench, index, edges):
         bench.note(f"# sample {index}: {text}")
 
     try:
-        result["low"] = divbuf.sample_edge(locked, edges["low"], +1, edges["high"], SPAN, WIDEN, known, note=note)
-        result["high"] = divbuf.sample_edge(locked, edges["high"], -1, result["low"], SPAN, WIDEN, known, note=note)
+        result["low"] = divbuf.sample_edge(locked, edges["low"], +1, edges["high"], known, note=note)
+        result["high"] = divbuf.sample_edge(locked, edges["high"], -1, result["low"], known, note=note)
     except SimError as error:
         result["failures"].append(str(error))
         note(f"failed: {error}")
@@ -431,14 +436,15 @@ def main():
     parser.add_argument("--wire-div", type=float, help="override of the divider wire multiplier")
     parser.add_argument("--samples", type=int, help="fewer samples than the corner's, for a quick look")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (one thread each)")
+    parser.add_argument("--build", help="run folder under build/, by default build/divbuf or signoff's")
     parser.add_argument("--compare-drive", action="store_true",
                         help="compare the replayed tap with the VCO cell driving the divider, sample-free")
     args = parser.parse_args()
     where = sim.corner(args.corner, {"wire_div": args.wire_div} if args.wire_div else None)
     if args.compare_drive:
-        return compare(where)
+        return compare(where, args.build)
     count = int(where.mismatch_samples) if args.samples is None else args.samples
-    folder = run_folder(where)
+    folder = run_folder(where, build=args.build)
     bench = Bench(where, folder)
     began = cpu()
 

@@ -130,8 +130,9 @@ The signoff bench `divbuf` records the transistor VCO's tap at 6.4 GHz at the co
 ten harmonics through 50 Ω into the ILFD, whose tail current comes from the bias cell, with the six
 output buffers and their loads of the loop top. Every transistor of the bias cell, the ILFD, the
 calibration path and the six buffers carries its own seeded `delvtrand` of sigma_vt. The bench finds
-the sample-free lock edges and centre code, then each sample's edges around them (widened, and
-searched by halving over the rest of the code range when needed, as it prints), centres each sample,
+the sample-free lock edges and centre code, then each sample's edges by walking 1, 2, 3, 5, 8 and more codes from the sample-free edges and
+halving the last step (and over the rest of the code range by halving when the walk finds no lock, as
+it prints), centres each sample,
 and reads the four spacings and duties at the buffer outputs. It prints the worst of all samples, the
 same at the sample-free centre code (what a preset table holds), the lock range at the centre code
 and `cpu_s`. A sample that is unlocked where it is measured fails the bench, and so does a sample-free
