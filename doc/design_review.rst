@@ -188,8 +188,9 @@ Findings of the review of the first closed loop
        ``test_error_that_does_not_move_fails_correction`` and the ``test_zero_charge_error_*`` cases.
        These figures first showed the pump's low gain near lock, a static offset of +26.6 ps at tt and
        a correction sign of 0 at every corner (``doc/failures/loop-pump-soft-zone.md``). With the idle
-       node's capacitor the loop bench gives a lock figure of 13.54, 11.43 and 14.23 ps at tt, ss and
-       ff, 13.54 ps at tt with wire_div 2, and a correction sign of 1 at every corner.
+       node's capacitor the loop bench in the clean-clone CI run at ff462d4 gives a lock figure of
+       13.54, 11.43 and 13.73 ps at tt, ss and ff, 13.54 ps at tt with wire_div 2, and a correction
+       sign of 1 at every corner.
    * - DR-21
      - The doubled-wire lock figure could not differ from the tt figure.
      - high
@@ -238,8 +239,9 @@ Findings of the review of the first closed loop
      - Every command bench prints ``cpu_s``, the loop bench characterises only what it needs, and the
        divider edges are searched on the smallest deck with the real drive.
      - Every command bench prints ``cpu_s``, and the README keeps the CPU table and the clean-clone CI
-       time. Open: in the clean-clone CI run the loop bench took 857 to 2017 s a corner against 900 s,
-       the divbuf bench 1170 to 1527 s against 600 s, and the whole run 3202 s against 35 minutes.
+       time. Open: in the clean-clone CI run at ff462d4 the loop bench took 878 to 1445 s a corner
+       against 900 s, the divbuf bench 1095 to 1606 s against 600 s, the vco bench 363 to 592 s
+       against 300 s, and the whole run 2595 s against 35 minutes (3202 s at 4438d20).
    * - DR-27
      - Supply sensitivity of the VCO is 9.8 GHz/V at tt, 3.1 times Kvco.
      - low

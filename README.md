@@ -30,12 +30,14 @@ device size beside it.
 Every figure below names the run that made it. "Schematic" means transistor-level ngspice on the
 pre-layout netlist with the corner's wire load, and "fitted model" means a behavioural block fitted to
 a transistor testbench at the same corner. Mismatch figures put a seeded `delvtrand` of 15 mV on every
-transistor of the bench. All runs are of this revision, outside CI, with the command in the last column
-and `--corner tt`, `ss` or `ff`.
+transistor of the bench. All runs are of this revision, with the command in the last column and
+`--corner tt`, `ss` or `ff`. The loop and divider-and-buffer rows are from the clean-clone CI run at
+ff462d4, and runs of the same commands outside CI gave the same figures, except 14.23 ps for the ff
+lock figure before its transistor run moved from a 0.75 ps to a 1.2 ps step.
 
 | Figure | tt | ss | ff | Limit | Run and source |
 | --- | --- | --- | --- | --- | --- |
-| Loop lock figure (ps) | 13.54 | 11.43 | 14.23 | ≤ 25 | `benches/loop/run.py`, both runs |
+| Loop lock figure (ps) | 13.54 | 11.43 | 13.73 | ≤ 25 | `benches/loop/run.py`, both runs |
 | Static offset, fb after ref (ps) | 6.77 | 9.23 | 5.60 | | settling run (transistor pump, fitted oscillator) |
 | Phase error at the start (ps) | 125.7 | 125.6 | 125.6 | ≥ 100 | settling run |
 | Count error against N = 16 | 0 | 0 | 0 | 0 | transistor run (schematic) |
@@ -144,18 +146,21 @@ devices and 3.5° from the latches), while its buffers alone give 2.0°.
 ## CPU
 
 Every command bench prints the ngspice CPU of its children as `cpu_s`, one thread an ngspice run. The
-signoff benches below are from the clean-clone run of `bash .ci/run` at commit 4438d20, which took
-3202 s of wall time on eight cores and ended SIGNOFF OPEN. That is over the 35 minutes of the plan.
+signoff benches below are from the clean-clone run of `bash .ci/run` at commit ff462d4, which took
+2595 s of wall time on eight cores and ended SIGNOFF OPEN. That is over the 35 minutes of the plan
+(the run before, at 4438d20, took 3202 s).
 
 | Bench | Budget a corner (s) | tt | ss | ff | tt, wire_div 2 | ss, wire_div 2 | ff, wire_div 2 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| `loop` | 900 | 979 | 857 | 2017 | 859 | | |
-| `divbuf` | 600 | 1460 | 1261 | 1512 | 1527 | 1170 | 1408 |
-| `vco` | 300 | 437 | 358 | 582 | | | |
+| `loop` | 900 | 1013 | 878 | 1445 | 1007 | | |
+| `divbuf` | 600 | 1404 | 1158 | 1606 | 1511 | 1095 | 1570 |
+| `vco` | 300 | 445 | 363 | 592 | | | |
 
 The other block benches were run outside CI: `ilfd` took 1077 s at tt with 12 seeds, 853 s
-at ss and 1304 s at ff, `outbuf` 185, 185 and 207 s, and `chargepump` 140, 139 and 144 s. At ff both
-loop runs stall on a tiny step and run again at half the step (`doc/failures/loop-ff-timestep.md`).
+at ss and 1304 s at ff, `outbuf` 185, 185 and 207 s, and `chargepump` 140, 139 and 144 s (127 s at tt
+on this revision). At ff the loop's transistor run uses a 1.2 ps step, because it stalls at 1.5 ps
+(`doc/failures/loop-ff-timestep.md`). Run alone, the vco bench took 433, 380 and 604 s, and the
+divbuf bench 1395 s at tt on a quiet machine.
 
 ## Repository
 

@@ -70,7 +70,9 @@ on one spacing at tt (4.08° at ss, 4.92° at ff), and the worst of 12 samples i
 ring's own offsets dominate, because its crossings sit near threshold at a 0.43 V swing and the injector
 corrects them only by about a tenth. Stronger injectors add their own offset and push the ss window off
 the top of the code range. The five designs tried are recorded in
-`doc/failures/ilfd-mismatch-budget.md`.
+`doc/failures/ilfd-mismatch-budget.md`. Under the VCO's own tap the ss window reaches code 63 even
+with this injector, and 4- and 3-fin injectors, which narrow it, still left samples there
+(`doc/failures/ilfd-ss-window-vco-tap.md`).
 
 Each output buffer AC-couples its two inputs into self-biased inverters (20 fF and 50 kΩ), so each
 input sits at its own threshold and the first stage cancels its own offset. Two merge stages with weak
