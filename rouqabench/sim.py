@@ -109,6 +109,15 @@ def netlist(cells):
     return "\n".join(lines) + "\n"
 
 
+def build_folder(name):
+    """A run folder named on a bench's command line, which must lie under build/."""
+    folder = (ROOT / name).resolve()
+    base = (ROOT / "build").resolve()
+    if not folder.is_relative_to(base) or folder == base:
+        raise SimError(f"--build must name a folder under build/, not {name!r}")
+    return folder
+
+
 def include(path):
     """A level above the leaf cells (the loop top), which signoff does not supply."""
     path = ROOT / path

@@ -97,7 +97,7 @@ def test_timing_scales_with_the_band():
 
 
 def test_build_folder_stays_under_build():
-    assert bench.build_folder("build/vco_cpu/run") == sim.ROOT / "build" / "vco_cpu" / "run"
+    assert sim.build_folder("build/vco_cpu/run") == sim.ROOT / "build" / "vco_cpu" / "run"
     for name in ("build", "build/../doc", "/tmp/vco", "doc"):
         with pytest.raises(SimError):
-            bench.build_folder(name)
+            sim.build_folder(name)

@@ -77,11 +77,7 @@ def run_folder(where, suffix="", build=None):
     """The folder given by --build, else signoff's working folder when it runs the bench, else build/divbuf."""
     name = f"{where.name}_wire{where.wire_div:g}{suffix}"
     if build is not None:
-        folder = (sim.ROOT / build).resolve()
-        base = (sim.ROOT / "build").resolve()
-        if not folder.is_relative_to(base) or folder == base:
-            raise SimError(f"--build must name a folder under build/, not {build!r}")
-        return folder / name
+        return sim.build_folder(build) / name
     base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else sim.ROOT / "build"
     return base / "divbuf" / name
 

@@ -185,20 +185,13 @@ def write_csv(table, folder):
                 writer.writerow([band, f"{volt:.4f}", f"{freq / 1e9:.5f}"])
 
 
-def build_folder(name):
-    folder = (ROOT / name).resolve()
-    if not folder.is_relative_to(ROOT / "build") or folder == ROOT / "build":
-        raise sim.SimError(f"--build must name a folder under build/, not {name!r}")
-    return folder
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=("tt", "ss", "ff"))
     parser.add_argument("--build", default="build/vco", help="run folder under build/")
     args = parser.parse_args()
     corner = sim.corner(args.corner)
-    folder = build_folder(args.build) / corner.name
+    folder = sim.build_folder(args.build) / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
     mid = corner.vdd / 2
