@@ -297,7 +297,7 @@ def start_code(codes, free_hz, target_hz):
 
 
 def free_curve(where, folder, codes):
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(sim.workers(2)) as pool:
         return list(pool.map(lambda code: free_running_hz(where, Path(folder) / f"free{code}", code), codes))
 
 
@@ -323,7 +323,7 @@ def lock_edges(where, folder, injection_hz, start_code):
     folder = Path(folder)
     if not is_locked(where, folder / "start", start_code, injection_hz):
         raise sim.SimError(f"start code {start_code} is not locked at {injection_hz / 1e9:g} GHz")
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(sim.workers(2)) as pool:
         low = pool.submit(search_edge_outward, where, folder / "low", injection_hz, start_code, 0)
         high = pool.submit(search_edge_outward, where, folder / "high", injection_hz, start_code, CODES - 1)
         return low.result(), high.result()
@@ -361,7 +361,7 @@ def search_range(where, folder, code, injection_hz, sign, widest_pct=64.0, steps
 def lock_range(where, folder, code, injection_hz):
     """Lock range in percent of the injection frequency below and above it, both sides in parallel."""
     folder = Path(folder)
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(sim.workers(2)) as pool:
         low = pool.submit(search_range, where, folder / "low", code, injection_hz, -1)
         high = pool.submit(search_range, where, folder / "high", code, injection_hz, +1)
         return low.result(), high.result()
@@ -370,7 +370,7 @@ def lock_range(where, folder, code, injection_hz):
 def lock_range_fast(where, folder, code, injection_hz, widest_pct=48.0, steps=5):
     """lock_range with a narrower first try and fewer halvings, for the testbench's default run."""
     folder = Path(folder)
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(sim.workers(2)) as pool:
         low = pool.submit(search_range, where, folder / "low", code, injection_hz, -1, widest_pct, steps)
         high = pool.submit(search_range, where, folder / "high", code, injection_hz, +1, widest_pct, steps)
         return low.result(), high.result()

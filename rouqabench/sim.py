@@ -109,6 +109,12 @@ def netlist(cells):
     return "\n".join(lines) + "\n"
 
 
+def workers(most=None):
+    """ngspice runs to keep side by side: one a core that this process may use."""
+    cores = len(os.sched_getaffinity(0))
+    return max(1, min(cores, most) if most else cores)
+
+
 def build_folder(name):
     """A run folder named on a bench's command line, which must lie under build/."""
     folder = (ROOT / name).resolve()

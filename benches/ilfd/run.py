@@ -49,7 +49,7 @@ def window(where, build, rate, free, ratios):
             break
     else:
         raise sim.SimError(f"no locked start code near {first} at {rate / 1e9:g} GHz")
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(sim.workers(2)) as pool:
         low = pool.submit(divider.find_edge, where, build / f"low{tag(rate)}", rate, code, round(low_guess), -1)
         high = pool.submit(divider.find_edge, where, build / f"high{tag(rate)}", rate, code, round(high_guess), +1)
         return low.result(), high.result()
@@ -68,7 +68,7 @@ def sensitivity(where, build, code, rate, devices, base, sign=1.0):
         run = divider.run_divider(where, folder, code, rate, cells_text=cells)
         return divider.spacings(run, rate), divider.buffer_spacings(run, rate)
 
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(sim.workers(2)) as pool:
         results = list(pool.map(one, devices))
     reference = divider.spacings(base, rate), divider.buffer_spacings(base, rate)
     moved = {device: result[0] - reference[0] for device, result in zip(devices, results)}
@@ -87,7 +87,7 @@ def seeds_worst(where, build, code, rate, count):
         return (quadrature.quadrature_error(*divider.phase_edges(run))[0],
                 quadrature.quadrature_error(*divider.buffer_edges(run))[0])
 
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(sim.workers(2)) as pool:
         return np.asarray(list(pool.map(one, range(1, count + 1))))
 
 
@@ -212,7 +212,7 @@ def main():
         band, vctrl = int(args.vco[0]), args.vco[1]
         low, high = edges[rate][:2]
         trials = [code for code in (low - 1, low, high, high + 1) if 0 <= code < divider.CODES]
-        with ThreadPoolExecutor(2) as pool:
+        with ThreadPoolExecutor(sim.workers(2)) as pool:
             answers = list(pool.map(lambda code: vco_locked(where, build / f"vco{code}", code, band, vctrl), trials))
         agree = all(locked == (low <= code <= high) for code, (locked, _) in zip(trials, answers))
         print(f"vco_injection_ghz = {answers[0][1] / 1e9:.4f}")

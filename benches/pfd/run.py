@@ -91,7 +91,7 @@ def main():
     where = sim.corner(args.corner)
     folder = sim.ROOT / "build" / "pfd" / where.name
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(sim.workers(2)) as pool:
         jobs = {error: pool.submit(run_error, where, error, folder) for error in ERRORS_PS}
     results = {error: job.result() for error, job in jobs.items()}
 
