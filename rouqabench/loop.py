@@ -17,8 +17,14 @@ POWER_CYCLES = 10
 # near lock at tt. A dead loop, a reversed pump or a charge of a few electrons fails them by far.
 CHARGE_SHARE = 0.3
 MOVE_SHARE = 0.1
+# share of the linear model's closure over the window that the transistor run must reach
+MODEL_SHARE = 0.5
 LEAST_OFFSET = 5e-12
 LEAST_SUPPLY_CURRENT = 1e-6
+# fb drift a reference cycle before release, as a share of the period (0.25 ps at 400 MHz)
+RELEASE_DRIFT = 1e-4
+# how far the transistor run's error may leave the span between its start and its settled error
+BAND_MARGIN = 5e-12
 
 
 def _checked(time, *values):
@@ -88,12 +94,19 @@ def largest_error_ps(errors):
     return float(np.max(np.abs(_errors(errors))) * 1e12)
 
 
-def combined_lock_error_ps(settling_errors, transistor_errors, offset):
-    """The lock figure: the settling run's last-cycle error, and no less than the static offset or any
-    error of the transistor run, in ps."""
+def lock_figure_ps(settling_errors, offset):
+    """The lock figure in ps: the settling run's largest |e_k| over its last cycles, or the static
+    offset where that is larger."""
     if not np.isfinite(offset):
         raise SimError("the static offset is not finite")
-    return max(lock_error_ps(settling_errors), largest_error_ps(transistor_errors), abs(offset) * 1e12)
+    return max(lock_error_ps(settling_errors), abs(offset) * 1e12)
+
+
+def residual_ps(errors, offset):
+    """How far the last error of a run still lies from the static offset, in ps."""
+    if not np.isfinite(offset):
+        raise SimError("the static offset is not finite")
+    return float((_errors(errors)[-1] - offset) * 1e12)
 
 
 def settled_error(errors, cycles=LOCK_CYCLES):
@@ -130,12 +143,18 @@ def zero_charge_error(errors, charges):
     charges = _errors(charges, 2)
     if charges.size != errors.size:
         raise SimError(f"{charges.size} cycle charges against {errors.size} phase errors")
+    index = last_sign_change(charges)
+    share = charges[index] / (charges[index] - charges[index + 1])
+    return float(errors[index] + share * (errors[index + 1] - errors[index]))
+
+
+def last_sign_change(charges):
+    """Index of the cycle after which the cycle charge last changes sign."""
+    charges = _errors(charges, 2)
     turns = np.nonzero(charges[:-1] * charges[1:] < 0)[0]
     if turns.size == 0:
         raise SimError("the cycle charge never changes sign, so the run does not bracket its static offset")
-    index = turns[-1]
-    share = charges[index] / (charges[index] - charges[index + 1])
-    return float(errors[index] + share * (errors[index + 1] - errors[index]))
+    return int(turns[-1])
 
 
 def start_error_ps(errors):
@@ -203,13 +222,18 @@ def pump_charge(time, current, ref_rises, cycles=CORRECTION_CYCLES):
     return float(np.trapezoid(current[inside], time[inside]))
 
 
-def correction(time, current, ref_rises, errors, settled, icp, cycles=CORRECTION_CYCLES, window=WINDOW_CYCLES):
+def correction(time, current, ref_rises, errors, settled, icp, predicted=None, drift=0.0, cycles=CORRECTION_CYCLES,
+               window=WINDOW_CYCLES):
     """Whether the pump corrects the error and the error follows, as correction_sign (1 or 0).
 
     With d_k = e_k - settled, an ideal pump of current icp delivers icp * (d_0 + ... + d_(cycles-1))
     over the first cycles; the pump's own mismatch is what holds the loop at settled, so it drops
-    out. The sign is 1 only when the measured charge reaches CHARGE_SHARE of that (same sign
-    included) and d has closed by MOVE_SHARE of d_0 at the last cycle of the window.
+    out. The charge must reach CHARGE_SHARE of that, same sign included.
+
+    Without predicted, d must also have closed by MOVE_SHARE of d_0 at the last cycle of the window.
+    With predicted, the linear model's d at that cycle from the same d_0, the closure counts only
+    what the VCO did not do by itself: drift, the change of e a cycle measured before release, is
+    taken out, and what is left must reach MODEL_SHARE of the model's closure.
     """
     errors = _errors(errors, window)
     if not (np.isfinite(settled) and np.isfinite(icp) and icp > 0):
@@ -224,9 +248,67 @@ def correction(time, current, ref_rises, errors, settled, icp, cycles=CORRECTION
         raise SimError("the error crosses its settled value within the charge window")
     charge_share = charge / ideal
     move_share = float((offset[0] - offset[window - 1]) / offset[0])
-    sign = int(charge_share >= CHARGE_SHARE and move_share >= MOVE_SHARE)
-    return {"correction_sign": sign, "charge_share": charge_share, "move_share": move_share,
-            "charge_fc": charge * 1e15}
+    result = {"charge_share": charge_share, "move_share": move_share, "charge_fc": charge * 1e15}
+    if predicted is None:
+        result["correction_sign"] = int(charge_share >= CHARGE_SHARE and move_share >= MOVE_SHARE)
+        return result
+
+    if not (np.isfinite(predicted) and np.isfinite(drift)):
+        raise SimError("the model's end error and the drift must be finite")
+    expected = offset[0] - predicted
+    if expected * offset[0] <= 0 or abs(expected) < 0.05 * abs(offset[0]):
+        raise SimError(f"the model closes {expected * 1e12:.3g} ps of a {offset[0] * 1e12:.3g} ps start, "
+                       "too little to judge the run against")
+    closed = offset[0] - (offset[window - 1] - drift * (window - 1))
+    result["model_share"] = float(closed / expected)
+    result["correction_sign"] = int(charge_share >= CHARGE_SHARE and result["model_share"] >= MODEL_SHARE)
+    return result
+
+
+def release_drift(vco_rises, release, span, n, period):
+    """Change of t(fb) - t(ref) a reference cycle that the VCO gives by itself, in s, from its rising
+    edges over the span before release.
+
+    n VCO cycles make one fb cycle, so a VCO that runs fast by a share x moves fb earlier by about
+    x times the period each cycle (a negative drift).
+    """
+    rises = np.asarray(vco_rises, dtype=float)
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise SimError("VCO edge times must be finite and rise strictly")
+    if not (span > 0 and n > 0 and period > 0):
+        raise SimError("span, n and period must be positive")
+    rises = rises[(rises >= release - span) & (rises <= release)]
+    if rises.size < 8:
+        raise SimError(f"only {rises.size} VCO edges in the {span * 1e9:g} ns before release, 8 needed")
+    if rises[-1] - rises[0] < span / 2:
+        raise SimError("the VCO edges cover under half the span before release")
+    vco_period = (rises[-1] - rises[0]) / (rises.size - 1)
+    return float(n * vco_period - period)
+
+
+def check_release_drift(drift, period, limit=RELEASE_DRIFT):
+    """Fails when fb drifts by more than limit of the period a cycle before release."""
+    if not (np.isfinite(drift) and period > 0):
+        raise SimError("the drift before release is not finite")
+    if abs(drift) > limit * period:
+        raise SimError(f"fb drifts {drift * 1e12:+.3f} ps a cycle before release ({drift / period * 100:+.4f} %), "
+                       f"over the {limit * period * 1e12:.3g} ps ({limit * 100:g} %) allowed")
+
+
+def check_transistor_run(count, errors, settled, margin=BAND_MARGIN):
+    """Fails on a lost count, or when an error leaves the span from the start to the settled error by
+    more than margin."""
+    errors = _errors(errors, 2)
+    if not np.isfinite(settled):
+        raise SimError("the settled error is not finite")
+    if count != 0:
+        raise SimError(f"the transistor run lost its count (count error {count})")
+    low, high = min(errors[0], settled) - margin, max(errors[0], settled) + margin
+    outside = np.nonzero((errors < low) | (errors > high))[0]
+    if outside.size:
+        index = outside[0]
+        raise SimError(f"the transistor run's error reaches {errors[index] * 1e12:.2f} ps at cycle {index}, outside "
+                       f"{low * 1e12:.2f} to {high * 1e12:.2f} ps (start and settled error, {margin * 1e12:g} ps margin)")
 
 
 def power_mw(time, current, supply, ref_rises, cycles=POWER_CYCLES):

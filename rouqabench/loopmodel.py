@@ -45,6 +45,39 @@ def response(r, c1, c2, icp, kvco, n, delay=REFERENCE_PERIOD / 2):
     return float(low), peaking
 
 
+def phase_step(r, c1, c2, icp, kvco, n, start, cycles, period=REFERENCE_PERIOD):
+    """Phase error t(fb) - t(ref) at each of the first cycles reference edges after a phase step, in s.
+
+    The loop starts at rest with fb start seconds from its settled error, the filter charged evenly
+    and the VCO on frequency. At each reference edge the pump puts icp times the error onto vctrl as
+    one charge packet, and between edges the filter and the VCO run as the linear model has them.
+    Kvco is in Hz/V, and the VCO runs at n / period.
+    """
+    values = (r, c1, c2, icp, kvco, n, period)
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise SimError(f"loop parameters must be positive and finite, not {values}")
+    if not np.isfinite(start) or int(cycles) != cycles or cycles < 1:
+        raise SimError(f"a phase step needs a finite start and a whole number of cycles, not {start}, {cycles}")
+
+    # vctrl splits into the charge-weighted mean of both capacitors and the difference across R
+    total = c1 + c2
+    rate = total / (r * c1 * c2)
+    decay = np.exp(-rate * period)
+    shift = kvco * period / n
+    mean = difference = 0.0
+    error = float(start)
+    errors = []
+    for _ in range(int(cycles)):
+        errors.append(error)
+        charge = icp * error
+        mean += charge / total
+        difference += charge / c2
+        area = mean * period + c1 / total * difference * (1 - decay) / rate
+        error -= shift * area
+        difference *= decay
+    return np.asarray(errors)
+
+
 def spread_cases(gains=(0.7, 1.0, 1.35), r_scales=(0.8, 1.0, 1.2), c_scales=(0.8, 1.0, 1.2), icp_tracks_r=True):
     """Loop gain, R scale, C scale and Icp scale of each case.
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rouqabench import loop, wave
+from rouqabench import loop, loopmodel, wave
 from rouqabench.sim import SimError, bench_main
 
 PERIOD = 2.5e-9
@@ -57,7 +57,9 @@ def pump_current(time, ref_rises, fb_rises, current, leak=0.0):
     value = np.full_like(time, leak)
     for ref_edge, fb_edge in zip(ref_rises, fb_rises):
         low, high = sorted((ref_edge, fb_edge))
-        value[(time >= low) & (time < high)] = current if fb_edge > ref_edge else -current
+        # each sample carries the share of its step that the pulse covers, so no width is rounded
+        cover = np.clip(np.minimum(time + STEP / 2, high) - np.maximum(time - STEP / 2, low), 0, None) / STEP
+        value += cover * (current if fb_edge > ref_edge else -current)
     return value
 
 
@@ -106,17 +108,32 @@ def test_lock_error_picks_largest_in_both_orders():
 
 def test_lock_figure_takes_the_larger_part_in_both_orders():
     settling_errors = settling(settled=-15e-12)
-    small = np.array([5e-12, 2e-12, -1e-12, -4e-12])
-    large = np.array([-31e-12, -28e-12, -25e-12, -22e-12])
-    assert loop.combined_lock_error_ps(settling_errors, small, 3e-12) == pytest.approx(15, abs=0.01)
-    assert loop.combined_lock_error_ps(settling_errors, large, 3e-12) == pytest.approx(31, abs=0.01)
-    assert loop.largest_error_ps(large[::-1]) == pytest.approx(31)
-    # a static offset beyond both runs, either sign, is the figure
+    assert loop.lock_figure_ps(settling_errors, 3e-12) == pytest.approx(15, abs=0.01)
+    # a static offset beyond the tail, either sign, is the figure
     for offset in (26e-12, -26e-12):
-        assert loop.combined_lock_error_ps(settling_errors, small, offset) == pytest.approx(26, abs=0.01)
-        assert loop.combined_lock_error_ps(small[::-1].repeat(5), settling_errors, offset) == pytest.approx(150, abs=0.01)
+        assert loop.lock_figure_ps(settling_errors, offset) == pytest.approx(26, abs=0.01)
+    # a tail that has not closed counts with its largest error, early or late in the last cycles
+    for where in (-20, -1):
+        tail = np.full(40, 2e-12)
+        tail[where] = -19e-12
+        assert loop.lock_figure_ps(tail, 7e-12) == pytest.approx(19, abs=0.01)
     with pytest.raises(SimError):
-        loop.combined_lock_error_ps(settling_errors, small, np.nan)
+        loop.lock_figure_ps(settling_errors, np.nan)
+    with pytest.raises(SimError):
+        loop.lock_figure_ps(settling_errors[:10], 3e-12)
+
+
+def test_lock_figure_is_not_the_transistor_start():
+    # The transistor run starts 20 ps from the offset by construction, so its errors are no part of
+    # the figure. A settling run that sits at 6.8 ps with a tail of 2.5 ps reads 6.8 ps.
+    tail = np.concatenate([settling(start=125e-12, settled=-2.5e-12, cycles=40, tau=5), np.full(20, -2.5e-12)])
+    assert loop.lock_figure_ps(tail, 6.8e-12) == pytest.approx(6.8, abs=0.01)
+    assert loop.residual_ps(tail, 6.8e-12) == pytest.approx(-9.3, abs=0.01)
+    assert loop.residual_ps(tail, -6.8e-12) == pytest.approx(4.3, abs=0.01)
+    with pytest.raises(SimError):
+        loop.residual_ps([], 6.8e-12)
+    with pytest.raises(SimError):
+        loop.residual_ps(tail, np.inf)
 
 
 def test_dead_loop_held_late_fails_every_figure():
@@ -235,6 +252,226 @@ def test_zero_charge_error_fails_without_a_sign_change():
     broken[7] = np.nan
     with pytest.raises(SimError):
         loop.zero_charge_error(good, broken)
+
+
+# fb leading ref near a sign change
+
+def led_current(time, ref_rises, fb_rises, offsets):
+    """Ideal pump pulses plus, in each cycle, the leak that holds the loop at that cycle's offset."""
+    current = pump_current(time, ref_rises, fb_rises, ICP)
+    for edge, offset in zip(ref_rises, offsets):
+        inside = (time >= edge - PERIOD / 2) & (time < edge + PERIOD / 2)
+        current[inside] -= ICP * offset / PERIOD
+    return current
+
+
+def check_cycle_charges_with_fb_leading():
+    # the run ends past a crossing of -15 ps near cycle 23 where fb leads by 11 to 25 ps
+    errors = ringing(start=150e-12, settled=-15e-12, cycles=30, tau=8, turn=7.7)
+    time, ref_rises, fb_rises, _, paired, found = measured(errors)
+    current = led_current(time, ref_rises, fb_rises, np.full(paired.size, -15e-12))
+    charges = loop.cycle_charges(time, current, paired)
+    assert np.all(found[-8:] < -10e-12)
+    assert charges[1:] == pytest.approx(ICP * (found[1:] + 15e-12), abs=ICP * 0.2e-12)
+    assert loop.zero_charge_error(found, charges) * 1e12 == pytest.approx(-15, abs=0.5)
+
+
+def check_pump_charge_with_fb_leading():
+    errors = settling(start=-40e-12, settled=-15e-12)
+    time, ref_rises, fb_rises, _, paired, found = measured(errors)
+    current = led_current(time, ref_rises, fb_rises, np.full(paired.size, -15e-12))
+    result = loop.correction(time, current, paired, found, -15e-12, ICP)
+    assert result["charge_fc"] == pytest.approx(ICP * (found[:4] + 15e-12).sum() * 1e15, rel=0.03)
+    assert result["charge_share"] == pytest.approx(1.0, abs=0.03)
+
+
+def check_offset_at_the_last_sign_change():
+    # the pump's own offset still moves from -27 to -15 ps while the loop rings, so the charge
+    # first changes sign near -19 ps and last near -15 ps, with fb leading at both
+    errors = ringing(start=150e-12, settled=-15e-12, cycles=40, tau=10, turn=6.3)
+    time, ref_rises, fb_rises, _, paired, found = measured(errors)
+    offsets = -15e-12 - 12e-12 * np.exp(-np.arange(paired.size) / 6)
+    charges = loop.cycle_charges(time, led_current(time, ref_rises, fb_rises, offsets), paired)
+    turns = np.nonzero(charges[:-1] * charges[1:] < 0)[0]
+    assert turns.size >= 3 and np.all(found[turns] < 0)
+    assert loop.zero_charge_error(found, charges) * 1e12 == pytest.approx(-15.1, abs=0.5)
+
+
+def test_cycle_charges_with_fb_leading():
+    check_cycle_charges_with_fb_leading()
+
+
+def test_pump_charge_with_fb_leading():
+    check_pump_charge_with_fb_leading()
+
+
+def test_offset_at_the_last_sign_change():
+    check_offset_at_the_last_sign_change()
+
+
+def test_cycle_charge_from_ref_to_ref_plus_period_is_caught(monkeypatch):
+    def slipped(time, current, ref_rises):
+        # deliberate test bug: each cycle counted from its ref edge to the next
+        period = 2 * loop._period(np.asarray(ref_rises)) / 2
+        return np.asarray([np.trapezoid(current[(time >= edge) & (time <= edge + period)],
+                                        time[(time >= edge) & (time <= edge + period)]) for edge in ref_rises])
+
+    monkeypatch.setattr(loop, "cycle_charges", slipped)
+    with pytest.raises(AssertionError):
+        check_cycle_charges_with_fb_leading()
+
+
+def test_correction_window_from_the_ref_edge_is_caught(monkeypatch):
+    def slipped(time, current, ref_rises, cycles=loop.CORRECTION_CYCLES):
+        # deliberate test bug: the charge window opens at the first ref edge
+        start, stop = ref_rises[0], ref_rises[cycles]
+        inside = (time >= start) & (time <= stop)
+        return float(np.trapezoid(current[inside], time[inside]))
+
+    monkeypatch.setattr(loop, "pump_charge", slipped)
+    with pytest.raises(AssertionError):
+        check_pump_charge_with_fb_leading()
+
+
+def test_offset_at_the_first_sign_change_is_caught(monkeypatch):
+    def slipped(errors, charges):
+        # deliberate test bug: the offset is read at the first sign change
+        errors, charges = np.asarray(errors), np.asarray(charges)
+        index = np.nonzero(charges[:-1] * charges[1:] < 0)[0][0]
+        share = charges[index] / (charges[index] - charges[index + 1])
+        return float(errors[index] + share * (errors[index + 1] - errors[index]))
+
+    monkeypatch.setattr(loop, "zero_charge_error", slipped)
+    with pytest.raises(AssertionError):
+        check_offset_at_the_last_sign_change()
+
+
+# transistor run: drift before release, closure against the model, count and band
+
+FILTER = dict(r=8.9e3, c1=26e-12, c2=0.65e-12, icp=ICP, kvco=3.16e9, n=16)
+
+
+def vco_edges(share, stop=3e-9):
+    """VCO rising edges from 0 to stop, running fast by share."""
+    return np.arange(0, stop, PERIOD / 16 / (1 + share))
+
+
+def test_release_drift_known_and_signed():
+    for share, expected in ((5e-4, -1.2494e-12), (-3e-4, 0.7502e-12), (0.0, 0.0)):
+        drift = loop.release_drift(vco_edges(share), 3e-9, 2.5e-9, 16, PERIOD)
+        assert drift == pytest.approx(expected, abs=0.002e-12)
+    # edges after release do not count
+    rises = np.concatenate([vco_edges(0.0), 3e-9 + np.arange(1, 20) * PERIOD / 16 / 1.01])
+    assert loop.release_drift(rises, 3e-9, 2.5e-9, 16, PERIOD) == pytest.approx(0.0, abs=0.002e-12)
+
+
+def test_drift_of_half_a_permille_at_release_fails():
+    for share in (5e-4, -5e-4):
+        with pytest.raises(SimError):
+            loop.check_release_drift(loop.release_drift(vco_edges(share), 3e-9, 2.5e-9, 16, PERIOD), PERIOD)
+    loop.check_release_drift(loop.release_drift(vco_edges(4e-5), 3e-9, 2.5e-9, 16, PERIOD), PERIOD)
+    loop.check_release_drift(-0.24e-12, PERIOD)
+    with pytest.raises(SimError):
+        loop.check_release_drift(0.26e-12, PERIOD)
+    with pytest.raises(SimError):
+        loop.check_release_drift(np.nan, PERIOD)
+
+
+def test_release_drift_garbled_edges_fail():
+    rises = vco_edges(0.0)
+    for broken in (rises[:5], rises[::-1], np.append(rises, np.nan), rises[rises < 1e-9]):
+        with pytest.raises(SimError):
+            loop.release_drift(broken, 3e-9, 2.5e-9, 16, PERIOD)
+
+
+def transistor_run(start, settled, share, follows):
+    """Ten cycles from start: the model's path when follows, or a VCO that ignores vctrl and runs
+    fast by share. The pump gives its ideal charge either way."""
+    drift = -share * PERIOD
+    if follows:
+        errors = settled + loopmodel.phase_step(**FILTER, start=start - settled, cycles=11) + drift * np.arange(11)
+    else:
+        errors = start + drift * np.arange(11)
+    time, ref_rises, fb_rises, _, paired, found = measured(errors)
+    current = led_current(time, ref_rises, fb_rises, np.full(paired.size, settled))
+    predicted = loopmodel.phase_step(**FILTER, start=found[0] - settled, cycles=10)[-1]
+    return loop.correction(time, current, paired, found, settled, ICP, predicted=predicted, drift=drift)
+
+
+def test_vco_that_ignores_vctrl_fails_correction():
+    # a fast VCO carries fb from +13.2 toward -6.8 ps by itself, a slow one from -13.2 toward +6.8
+    for start, settled, share in ((13.2e-12, -6.8e-12, 5e-4), (-13.2e-12, 6.8e-12, -5e-4),
+                                  (13.2e-12, -6.8e-12, 0.9e-4)):
+        result = transistor_run(start, settled, share, follows=False)
+        assert result["charge_share"] == pytest.approx(1.0, abs=0.05)
+        assert abs(result["model_share"]) < 0.05
+        assert result["correction_sign"] == 0
+    assert transistor_run(13.2e-12, -6.8e-12, 5e-4, follows=False)["move_share"] > 0.5
+    with pytest.raises(SimError):
+        loop.check_release_drift(-5e-4 * PERIOD, PERIOD)
+
+
+def test_loop_that_follows_the_model_passes_correction():
+    for start, settled, share in ((13.2e-12, -6.8e-12, 0.9e-4), (-13.2e-12, 6.8e-12, 0.9e-4),
+                                  (-13.2e-12, 6.8e-12, -0.9e-4)):
+        result = transistor_run(start, settled, share, follows=True)
+        assert result["model_share"] == pytest.approx(1.0, abs=0.05)
+        assert result["correction_sign"] == 1
+
+
+def test_correction_against_a_model_that_does_not_close_fails():
+    time, ref_rises, fb_rises, _, paired, errors = measured(settling(start=20e-12, settled=0.0))
+    current = pump_current(time, ref_rises, fb_rises, ICP)
+    for predicted in (20e-12, 25e-12, np.nan):
+        with pytest.raises(SimError):
+            loop.correction(time, current, paired, errors, 0.0, ICP, predicted=predicted)
+
+
+def test_lost_count_fails_the_transistor_run():
+    start = 1e-9
+    cycles = 12
+    time = np.arange(0, start + (cycles + 0.6) * PERIOD, STEP)
+    ref_rises = start + PERIOD * np.arange(cycles + 1)
+    vco_rises = start + PERIOD / 16 * np.arange(-8, 16 * (cycles + 1)) + 3e-12
+    fb_rises = ref_rises + 20e-12 - 2e-12 * np.arange(cycles + 1)
+    ref = clock(time, ref_rises, PERIOD / 2)
+    vco = clock(time, vco_rises, PERIOD / 40, rise=2e-12)
+    clean = clock(time, fb_rises, 0.3 * PERIOD)
+    swallowed = fb_rises.copy()
+    swallowed[6:] += PERIOD / 16
+    lost = clock(time, swallowed, 0.3 * PERIOD)
+    for fb, expected in ((clean, 0), (lost, 1)):
+        count = loop.count_error(edges(time, ref), edges(time, fb), edges(time, vco), 16, time[-1])
+        assert count == expected
+        _, errors = loop.phase_errors(edges(time, ref), edges(time, fb), time[-1])
+        if expected:
+            with pytest.raises(SimError):
+                loop.check_transistor_run(count, errors, 0.0)
+        else:
+            loop.check_transistor_run(count, errors, 0.0)
+
+
+def test_error_that_leaves_the_band_fails_the_transistor_run():
+    for start, settled in ((-13e-12, 7e-12), (13e-12, -7e-12)):
+        path = settled + (start - settled) * np.exp(-np.arange(11) / 3)
+        loop.check_transistor_run(0, path, settled)
+        beyond = np.sign(settled - start)
+        for cycle in (2, 9):
+            inside = path.copy()
+            inside[cycle] = settled + beyond * 4.5e-12
+            loop.check_transistor_run(0, inside, settled)
+            over = path.copy()
+            over[cycle] = settled + beyond * 5.5e-12
+            with pytest.raises(SimError):
+                loop.check_transistor_run(0, over, settled)
+            back = path.copy()
+            back[cycle] = start - beyond * 5.5e-12
+            with pytest.raises(SimError):
+                loop.check_transistor_run(0, back, settled)
+    with pytest.raises(SimError):
+        loop.check_transistor_run(0, [5e-12], 0.0)
+    with pytest.raises(SimError):
+        loop.check_transistor_run(0, [5e-12, 4e-12], np.nan)
 
 
 # count
@@ -496,3 +733,24 @@ def test_probe_load_is_the_buffer_first_stage(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(other))
     with pytest.raises(SimError):
         bench.buffer_inputs()
+
+
+def test_filter_values_from_the_cell(monkeypatch, tmp_path):
+    bench = load_bench()
+    from rouqabench import sim
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    where = sim.Corner("x", "tt", 0.7, 25, {"rscale": 0.8, "cscale": 1.2})
+    r, c1, c2 = bench.filter_values(where)
+    assert (r, c1, c2) == pytest.approx((8.9e3 * 0.8, 26e-12 * 1.2, 0.65e-12 * 1.2), rel=1e-9)
+    netlist = tmp_path / "netlist.sp"
+    good = (".subckt loopfilter vctrl vc1 vss\nR1 vctrl vc1 {2.5k*rscale}\nC1 vc1 vss {30p*cscale}\n"
+            "C2 vctrl vss {500f*cscale}\n.ends loopfilter\n")
+    netlist.write_text(good)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert bench.filter_values(where) == pytest.approx((2.0e3, 36e-12, 0.6e-12), rel=1e-9)
+    # a value it cannot read, a missing capacitor, a swapped scale or no cell at all fails
+    for text in (good.replace("{30p*cscale}", "30p"), good.replace("C2 vctrl vss {500f*cscale}\n", ""),
+                 good.replace("{2.5k*rscale}", "{2.5k*cscale}"), ".subckt vco a b\n.ends vco\n"):
+        netlist.write_text(text)
+        with pytest.raises(SimError):
+            bench.filter_values(where)

@@ -57,3 +57,42 @@ def test_bad_parameters_fail():
         loopmodel.response(**{**PLAN, "kvco": float("nan")})
     with pytest.raises(SimError):
         loopmodel.search(2.9e9, 16, icp_codes=[0], r_max=2.1e3)
+
+
+def test_phase_step_first_cycle():
+    # the first packet lifts vctrl by q/C2, which then shares into C1 through R
+    r, c1, c2, icp, kvco, n, period = 8.9e3, 26e-12, 0.65e-12, 24e-6, 3.16e9, 16, 2.5e-9
+    start = 20e-12
+    charge = icp * start
+    tau = r * c1 * c2 / (c1 + c2)
+    area = charge / (c1 + c2) * period + charge / c2 * c1 / (c1 + c2) * tau * (1 - np.exp(-period / tau))
+    expected = start - kvco * area / (n / period)
+    errors = loopmodel.phase_step(r, c1, c2, icp, kvco, n, start, 2, period)
+    assert errors[0] == start
+    assert errors[1] == pytest.approx(expected, rel=1e-9)
+    assert 0.95 * start < errors[1] < start
+
+
+def test_phase_step_follows_the_second_order_loop():
+    # with C2 negligible the sampled loop follows the continuous second-order answer while
+    # wn T is small: e(t) = e0 exp(-zeta wn t) (cos wd t - zeta / sqrt(1 - zeta^2) sin wd t)
+    r, c1, icp, kvco, n, period = 2e3, 40e-12, 30e-6, 2.9e9, 16, 2.5e-9
+    wn = np.sqrt(icp * kvco / (n * c1))
+    zeta = wn * r * c1 / 2
+    wd = wn * np.sqrt(1 - zeta**2)
+    time = period * np.arange(400)
+    expected = np.exp(-zeta * wn * time) * (np.cos(wd * time) - zeta / np.sqrt(1 - zeta**2) * np.sin(wd * time))
+    for start in (30e-12, -30e-12):
+        errors = loopmodel.phase_step(r, c1, c1 * 1e-4, icp, kvco, n, start, 400, period)
+        assert errors / start == pytest.approx(expected, abs=0.03)
+    # a pump of twice the current is caught
+    errors = loopmodel.phase_step(r, c1, c1 * 1e-4, 2 * icp, kvco, n, 30e-12, 400, period)
+    assert np.max(np.abs(errors / 30e-12 - expected)) > 0.1
+
+
+def test_phase_step_bad_parameters_fail():
+    good = dict(r=8.9e3, c1=26e-12, c2=0.65e-12, icp=24e-6, kvco=3.16e9, n=16, start=20e-12, cycles=10)
+    for key, value in (("c2", 0.0), ("icp", -24e-6), ("kvco", np.nan), ("start", np.inf), ("cycles", 0),
+                       ("cycles", 2.5)):
+        with pytest.raises(SimError):
+            loopmodel.phase_step(**{**good, key: value})

@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import numpy as np
 
-from rouqabench import loop, quadrature, sim, vco, wave
+from rouqabench import loop, loopmodel, quadrature, sim, vco, wave
 from rouqabench.sim import SimError
 from rouqabench.wave import crossings
 
@@ -46,22 +46,29 @@ DRIVE_WINDOW = 1.75e-9
 EDGE_RESOLUTION = 4
 TRIM_STOP = 5e-9
 TRIM_TRIES = 6
-TRIM_TOLERANCE = 2e-4
+# The trim aims inside this share of 6.4 GHz, which leaves room under the release limit of
+# loop.RELEASE_DRIFT for the loop top, whose VCO ran within 0.001 % of the drive top's.
+TRIM_TOLERANCE = 6e-5
 SETTLE_CYCLES = 8
 # A run started from DC values moves the slow nodes by up to 0.1 V a window, and a full remainder of
 # such steps put band bank and buffer nodes past the rails, so each run carries them 0.1 V at most.
 EXTRAPOLATION_LIMIT = 0.1
-DRIFT_SPAN = 2.5e-9
+DRIFT_SPAN = 1.5e-9
+# How much faster the settled drive top's VCO runs than the VCO testbench's tuning row at the same
+# vctrl (model_scale_pct of earlier runs). The trim starts there, and elsewhere from an ILFD probe.
+LOOP_TOP_OFFSET = {"tt": 1.25e-2, "ff": 0.18e-2}
 # largest VCO frequency change over the transistor window, projected from the trend before release
 DRIFT_LIMIT = 2e-4
 
 # settling run
 SETTLE_SHIFT = 120e-12
-SETTLE_STOP = 0.15e-6
+# The lock window must lie past the crossing of the static offset, which came 21 cycles after the
+# start at tt and 16 at ff. ss keeps the length of the earlier runs.
+SETTLE_STOP = {"ss": 150e-9}
 SETTLE_STEP = 2e-12
 
 # transistor run: the pump holds and the divider rests until RESTART, then the loop runs
-RESTART = 3e-9
+RESTART = 2e-9
 CLEAR = RESTART - 1e-9
 CLEAR_WIDTH = 300e-12
 START_OFFSET = 20e-12
@@ -69,14 +76,11 @@ TRANSISTOR_CYCLES = 10
 # the reference inverter's delay from the source's mid-swing, so the first ref edge lands where asked
 DRIVER_DELAY = 20e-12
 
-# Maximum steps of the decks that hold the VCO. At ff the drive top stops on a tiny step at 2 ps
-# (on a band input, at -40 C) and runs at 1.5 ps. The ILFD probes only decide lock and take a
-# quarter more, as the ILFD testbench does.
-CORE_STEP = {"ff": 1.5e-12}
-# The ten-cycle run at ff stalled at 1.5 ps (at 0.28 ns, on ref) and ran through at 1.2 ps.
-LOOP_STEP = {"ff": 1.2e-12}
-PROBE_STEP = 1.25
-JOBS = 2
+# Maximum steps of the decks that hold the VCO. At ff the drive top and the loop top stall on a
+# tiny step at 2 and at 1.5 ps (on a band input or on ref, at -40 C) and run through at 1.2 ps.
+# The ILFD probes only decide lock and run at 2.5 ps, and at 1.875 ps at ff.
+CORE_STEP = {"ff": 1.2e-12}
+PROBE_STEP = {"ff": 1.875e-12}
 
 # Dynamic TSPC and PFD nodes have no DC path, so every deck with them carries a shunt. Breakpoints
 # closer than 10 fs are merged, because a rounding clash between two of them stalls the run.
@@ -95,6 +99,10 @@ vco_bench = _load("vco_bench", sim.ROOT / "benches" / "vco" / "run.py")
 
 def core_step(where):
     return CORE_STEP.get(where.process, 2e-12)
+
+
+def probe_step(where):
+    return PROBE_STEP.get(where.process, 2.5e-12)
 
 
 @dataclass
@@ -478,7 +486,7 @@ def drive_run(where, preset, vctrl, nodes, folder, stop=DRIVE_STOP, state=None, 
     return Drive(locked, vco_hz, settled_hz, loop.frequency_trend(rises, DRIFT_SPAN), end)
 
 
-def ilfd_window(where, preset, nodes, folder, jobs=JOBS):
+def ilfd_window(where, preset, nodes, folder):
     """Low and high lock edges in tail code under VCO drive, each to within EDGE_RESOLUTION codes.
 
     A binary search finds a locked code: an unlocked ILFD that runs fast needs a lower code. Each
@@ -488,10 +496,9 @@ def ilfd_window(where, preset, nodes, folder, jobs=JOBS):
 
     def check(codes_):
         todo = [code for code in dict.fromkeys(codes_) if code not in probes]
-        with ThreadPoolExecutor(jobs) as pool:
+        with ThreadPoolExecutor(sim.workers(2)) as pool:
             found = pool.map(lambda code: drive_run(where, replace(preset, code=code), preset.vctrl, nodes,
-                                                    folder / f"code{code}", max_step=PROBE_STEP * core_step(where),
-                                                    probe=True),
+                                                    folder / f"code{code}", max_step=probe_step(where), probe=True),
                              todo)
             probes.update(zip(todo, found))
 
@@ -548,10 +555,14 @@ def settle_and_trim(where, preset, nodes, start, folder):
 
     Each run starts from the previous one's extrapolated end state (the first from start, an ILFD
     probe), and vctrl takes a Newton step on the local Kvco toward the frequency the VCO is drifting
-    to. The trim is met when the frequency and where it drifts to are within half of TRIM_TOLERANCE,
-    which leaves the other half for the loop top, and the drift is under DRIFT_LIMIT.
+    to. The first vctrl comes from the tuning row and the known offset of the loop top where there is
+    one, since the probe deck's lighter load and unsettled band bank put it 0.27 % off at tt. The trim is met when the frequency and where it drifts to are within TRIM_TOLERANCE and the
+    drift is under DRIFT_LIMIT.
     """
-    vctrl = preset.vctrl - (start.settled_hz - F_VCO) / preset.kvco
+    if where.process in LOOP_TOP_OFFSET:
+        vctrl = preset.vctrl - LOOP_TOP_OFFSET[where.process] * F_VCO / preset.kvco
+    else:
+        vctrl = preset.vctrl - (start.settled_hz - F_VCO) / preset.kvco
     state = start.state
     for attempt in range(TRIM_TRIES):
         found = drive_run(where, preset, vctrl, nodes, folder / f"trim{attempt}", TRIM_STOP, state)
@@ -561,13 +572,13 @@ def settle_and_trim(where, preset, nodes, start, folder):
         drift = found.trend * TRANSISTOR_CYCLES * PERIOD
         print(f"# trim {attempt}: vctrl {vctrl:.5f} V, VCO {found.vco_hz / 1e9:.5f} GHz, drifting to "
               f"{found.settled_hz / 1e9:.5f} GHz, {drift * 100:+.4f} % over a window")
-        if max(abs(error) for error in errors) <= TRIM_TOLERANCE / 2 and abs(drift) <= DRIFT_LIMIT:
+        if max(abs(error) for error in errors) <= TRIM_TOLERANCE and abs(drift) <= DRIFT_LIMIT:
             return replace(preset, vctrl=vctrl), found, attempt + 1
         vctrl -= (found.settled_hz - F_VCO) / preset.kvco
         state = found.state
     raise SimError(f"vctrl trim left the VCO {errors[0] * 100:+.4f} % off 6.4 GHz, drifting to "
                    f"{errors[1] * 100:+.4f} % and by {drift * 100:+.4f} % over a window, after {TRIM_TRIES} runs "
-                   f"(tolerance {TRIM_TOLERANCE * 50:g} %, {DRIFT_LIMIT * 100:g} %)")
+                   f"(tolerance {TRIM_TOLERANCE * 100:g} %, {DRIFT_LIMIT * 100:g} %)")
 
 
 # settling run
@@ -623,6 +634,10 @@ def simulate(deck, folder, name, max_step):
     except SimError as error:
         if "Timestep too small" not in str(error):
             raise
+        # A run started from a carried state can fail at its first time point when Newton's first
+        # operating point lands the free output nets badly. It runs through with gmin stepping.
+        if "initial timepoint" in (Path(folder) / f"{name}.log").read_text():
+            return sim.run(deck(max_step).replace(OPTIONS, OPTIONS.rstrip() + " noopiter\n"), folder, name)
         return sim.run(deck(max_step / 2), folder, name)
 
 
@@ -649,8 +664,14 @@ def settling_run(where, preset, icp, folder, stop):
     current = column(data, "i(vsense)")
     charges = loop.cycle_charges(time, current, paired)
     settled = loop.zero_charge_error(errors, charges)
+    turn = loop.last_sign_change(charges)
+    if turn >= errors.size - loop.LOCK_CYCLES:
+        raise SimError(f"the settling run crosses its static offset at cycle {turn + 1} of {errors.size}, so its "
+                       f"last {loop.LOCK_CYCLES} cycles do not lie past it: run it longer")
     result = {
-        "lock_error_ps": loop.lock_error_ps(errors),
+        "tail_error_ps": loop.lock_error_ps(errors),
+        "residual_ps": loop.residual_ps(errors, settled),
+        "crossing_cycle": turn + 1,
         "start_error_ps": loop.start_error_ps(errors),
         "settled_error_ps": settled * 1e12,
         "mean_error_ps": loop.settled_error(errors) * 1e12,
@@ -690,12 +711,12 @@ def vco_rises(data):
 
 
 def hold_figures(data):
-    """VCO frequency over the last DRIFT_SPAN before RESTART, with the pump held, and its projected drift."""
-    rises = wave.window(vco_rises(data), RESTART - DRIFT_SPAN, RESTART)
-    if rises.size < 8:
-        raise SimError("the VCO does not run before the divider restart")
-    vco_hz = (rises.size - 1) / (rises[-1] - rises[0])
-    return vco_hz, loop.frequency_trend(rises, DRIFT_SPAN) * TRANSISTOR_CYCLES * PERIOD
+    """fb drift a reference cycle over the last DRIFT_SPAN before RESTART, with the pump held, and the
+    VCO's projected frequency change over the window."""
+    rises = vco_rises(data)
+    drift = loop.release_drift(rises, RESTART, DRIFT_SPAN, N, PERIOD)
+    trend = loop.frequency_trend(wave.window(rises, RESTART - DRIFT_SPAN, RESTART), DRIFT_SPAN)
+    return drift, trend * TRANSISTOR_CYCLES * PERIOD
 
 
 def core_run(where, preset, state, settled, folder):
@@ -710,19 +731,18 @@ def core_run(where, preset, state, settled, folder):
     pump still holds. A VCO outside TRIM_TOLERANCE in the first run gets one Newton step on vctrl.
     """
     for attempt in range(2):
-        # the divider's first edge comes about 0.5 ns after the restart at tt and ss
+        # the divider's first edge comes 0.5 to 0.65 ns after the restart
         probe = simulate(lambda max_step: core_deck(where, preset, state, None, RESTART + PERIOD / 2, max_step),
                          folder / f"hold{attempt}", "core", core_step(where))
         data = probe.wave("core")
-        vco_hz, drift = hold_figures(data)
-        print(f"# hold run {attempt}: vctrl {preset.vctrl:.5f} V, VCO {vco_hz / 1e9:.6f} GHz")
-        if abs(vco_hz / F_VCO - 1) <= TRIM_TOLERANCE:
+        drift, trend = hold_figures(data)
+        print(f"# hold run {attempt}: vctrl {preset.vctrl:.5f} V, fb drift {drift * 1e12:+.4f} ps a cycle")
+        if abs(drift) <= TRIM_TOLERANCE * PERIOD:
             break
-        preset = replace(preset, vctrl=preset.vctrl - (vco_hz - F_VCO) / preset.kvco)
-    if abs(vco_hz / F_VCO - 1) > TRIM_TOLERANCE or abs(drift) > DRIFT_LIMIT:
-        raise SimError(f"the loop top's VCO runs {(vco_hz / F_VCO - 1) * 100:+.4f} % off 6.4 GHz and drifts "
-                       f"{drift * 100:+.4f} % over the window before release, against {TRIM_TOLERANCE * 100:g} % "
-                       f"and {DRIFT_LIMIT * 100:g} %")
+        preset = replace(preset, vctrl=preset.vctrl + drift / PERIOD * F_VCO / preset.kvco)
+    if abs(trend) > DRIFT_LIMIT:
+        raise SimError(f"the loop top's VCO moves {trend * 100:+.4f} % over the window before release, "
+                       f"against {DRIFT_LIMIT * 100:g} %")
     level = where.vdd / 2
     up, down = (int(column(data, name)[np.searchsorted(data["time"], CLEAR)] > level)
                 for name in ("v(xcore.up)", "v(xcore.dn)"))
@@ -739,16 +759,44 @@ def core_run(where, preset, state, settled, folder):
     stop = first + (TRANSISTOR_CYCLES + 0.6) * PERIOD
     clear = CLEAR if down else None
     run = simulate(lambda max_step: core_deck(where, preset, state, first, stop, max_step, clear), folder / "loop",
-                   "core", LOOP_STEP.get(where.process, core_step(where)))
+                   "core", core_step(where))
     data = run.wave("core")
     at = np.searchsorted(data["time"], RESTART)
     if column(data, "v(xcore.up)")[at] > level or column(data, "v(xcore.dn)")[at] > level:
         raise SimError("the PFD is not idle when the pump is released")
-    return data, vco_hz, drift, wanted, clear is not None, preset
+    return data, wanted, clear is not None, preset
 
 
-def core_figures(where, data, settled, icp):
+def filter_values(where):
+    """R, C1 and C2 of the loop filter cell at the corner, from the netlist that the bench simulates."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    text = Path(given).read_text() if given else (sim.ROOT / "circuits" / "loopfilter.sp").read_text()
+    found = re.search(r"^\.subckt\s+loopfilter\s+(.*?)^\.ends", text, re.M | re.I | re.S)
+    if not found:
+        raise SimError("no loopfilter subcircuit to read R, C1 and C2 from")
+    suffixes = {"": 1.0, "k": 1e3, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    values = {}
+    for line in found.group(1).splitlines():
+        words = line.split()
+        if len(words) != 4 or words[0].lower() not in ("r1", "c1", "c2"):
+            continue
+        value = re.fullmatch(r"\{([0-9.]+(?:e[-+]?\d+)?)(meg|[kmunpf]?)\*(rscale|cscale)\}", words[3].lower())
+        if not value or words[0].lower() in values:
+            raise SimError(f"loopfilter: cannot read {line.strip()!r}")
+        number, suffix, scale = value.groups()
+        if scale != ("rscale" if words[0].lower() == "r1" else "cscale"):
+            raise SimError(f"loopfilter: {words[0]} scales with {scale}")
+        values[words[0].lower()] = float(number) * suffixes[suffix] * float(getattr(where, scale))
+    if set(values) != {"r1", "c1", "c2"}:
+        raise SimError(f"loopfilter: R1, C1 and C2 not all found ({', '.join(sorted(values)) or 'none'})")
+    return values["r1"], values["c1"], values["c2"]
+
+
+def core_figures(where, data, settled, icp, loop_model):
+    """Figures of the transistor run; loop_model gives the linear model's error at each cycle from a start."""
     time = data["time"]
+    rises = vco_rises(data)
+    drift = loop.release_drift(rises, RESTART, DRIFT_SPAN, N, PERIOD)
     # the pulse that clears the PFD comes before RESTART and belongs to no pair
     ref_rises = edges(time, column(data, "v(ref)"), where)
     ref_rises = ref_rises[ref_rises > RESTART]
@@ -758,15 +806,18 @@ def core_figures(where, data, settled, icp):
     if paired.size < TRANSISTOR_CYCLES + 1:
         raise SimError(f"the transistor run holds {paired.size - 1} reference cycles, {TRANSISTOR_CYCLES} needed")
     current = column(data, "@c.xcore.xfilter.c1[i]") + column(data, "@c.xcore.xfilter.c2[i]")
+    window = loop.WINDOW_CYCLES
+    predicted = loop_model(errors[0] - settled, window)[-1]
     result = {
-        "count_error": loop.count_error(ref_rises, fb_rises, vco_rises(data), N, time[-1]),
+        "release_drift": drift,
+        "count_error": loop.count_error(ref_rises, fb_rises, rises, N, time[-1]),
         "power_mw": loop.power_mw(time, -column(data, "i(vdd)"), where.vdd, paired),
-        "largest_error_ps": loop.largest_error_ps(errors),
         "start_error_ps": errors[0] * 1e12,
-        "end_error_ps": errors[-1] * 1e12,
+        "end_error_ps": errors[window - 1] * 1e12,
+        "model_end_error_ps": (settled + predicted) * 1e12,
     }
-    result.update(loop.correction(time, current, paired, errors, settled, icp))
-    return result, (paired, errors, time, column(data, "v(vctrl)"))
+    result.update(loop.correction(time, current, paired, errors, settled, icp, predicted=predicted, drift=drift))
+    return result, errors
 
 
 def plot(trace, path, title):
@@ -802,14 +853,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="a corner of the limits file; signoff's when it runs the bench")
     parser.add_argument("--wire-div", type=float, help="override of the divider wire multiplier")
-    parser.add_argument("--stop", type=float, default=SETTLE_STOP, help="length of the settling run (s)")
+    parser.add_argument("--stop", type=float, help="length of the settling run (s), by default the corner's")
     parser.add_argument("--plot", help="PNG of the settling run's phase error and vctrl")
-    parser.add_argument("--jobs", type=int, choices=(1, 2), default=JOBS, help="ngspice runs at once")
     parser.add_argument("--build", help="run folder under build/loop, by default the corner and wire multiplier")
     args = parser.parse_args()
 
     where = sim.corner(args.corner, {"wire_div": args.wire_div} if args.wire_div else None)
     folder = sim.ROOT / "build" / "loop" / (args.build or f"{where.name}_wire{where.wire_div:g}")
+    stop = args.stop or SETTLE_STOP.get(where.process, 115e-9)
+    resistor, capacitor, shunt = filter_values(where)
     clock = Clock()
 
     # characterisation
@@ -817,7 +869,7 @@ def main():
     clock.book("vco")
     nodes = drive_nodes(where, preset, folder / "nodes")
     probe_nodes = drive_nodes(where, preset, folder / "probe_nodes", probe=True)
-    low, high, probes = ilfd_window(where, preset, probe_nodes, folder / "ilfd", args.jobs)
+    low, high, probes = ilfd_window(where, preset, probe_nodes, folder / "ilfd")
     preset = replace(preset, code=(low + high) // 2, edges=(low, high))
     clock.book("ilfd")
     start = probes[min(probes, key=lambda code: (not probes[code].locked, abs(code - preset.code)))]
@@ -827,9 +879,11 @@ def main():
     clock.book("pump")
     # The tuning row of the VCO testbench is measured before the band bank settles, so the model is
     # scaled to the settled drive top's 6.4 GHz at the trimmed vctrl. The pump then works at the
-    # transistor loop's own control voltage.
+    # transistor loop's own control voltage, and the linear model takes the local gain there.
     scale = F_VCO / float(np.interp(trimmed.vctrl, preset.volts, preset.freqs))
-    fitted = replace(trimmed, freqs=preset.freqs * scale, kvco=preset.kvco * scale)
+    slope = np.gradient(preset.freqs, preset.volts, edge_order=2)
+    kvco = scale * float(np.interp(trimmed.vctrl, preset.volts, slope))
+    fitted = replace(trimmed, freqs=preset.freqs * scale, kvco=kvco)
 
     print("# characterisation at this corner (schematic)")
     print("# bands counted at mid-range vctrl (GHz): "
@@ -846,17 +900,24 @@ def main():
     show("vco_drive_ghz", drive.vco_hz / 1e9, 7)
     print(f"trim_runs = {runs}")
     show("model_scale_pct", (scale - 1) * 100)
+    show("kvco_lock_ghz_per_v", kvco / 1e9)
     show("icp_ua", icp * 1e6)
     show("pump_static_up_ua", pump_up * 1e6)
+    show("filter_r_kohm", resistor / 1e3)
+    show("filter_c1_pf", capacitor * 1e12)
+    show("filter_c2_pf", shunt * 1e12)
 
-    settle, settle_errors, trace = settling_run(where, fitted, icp, folder / "settling", args.stop)
+    settle, settle_errors, trace = settling_run(where, fitted, icp, folder / "settling", stop)
     clock.book("settling")
-    print("# settling run: transistor bias, pfd, chargepump and loopfilter around the oscillator and")
-    print("# dividers fitted to the VCO testbench at this corner (schematic and fitted model)")
-    show("settle_lock_error_ps", settle["lock_error_ps"])
+    settled = settle["settled_error_ps"] * 1e-12
+    print(f"# settling run of {stop * 1e9:g} ns: transistor bias, pfd, chargepump and loopfilter around the")
+    print("# oscillator and dividers fitted to the VCO testbench at this corner (schematic and fitted model)")
     show("start_error_ps", settle["start_error_ps"])
     show("static_offset_ps", settle["settled_error_ps"])
+    print(f"settle_crossing_cycle = {settle['crossing_cycle']}")
+    show("settle_tail_error_ps", settle["tail_error_ps"])
     show("mean_error_ps", settle["mean_error_ps"])
+    show("settle_residual_ps", settle["residual_ps"])
     if settle["settling_ns"] is None:
         print("# the settling run ends before the error stays within 2 ps of its static offset")
     else:
@@ -867,35 +928,38 @@ def main():
 
     rest = divider_state(where, drive.state["xcore.div_in"] > where.vdd / 2, folder / "divider")
     state = {**drive.state, **pump_ic, **rest}
-    settled = settle["settled_error_ps"] * 1e-12
-    data, vco_hz, drift, wanted, cleared, released = core_run(where, trimmed, state, settled,
-                                                              folder / "transistors")
+    data, wanted, cleared, released = core_run(where, trimmed, state, settled, folder / "transistors")
     clock.book("transistors")
-    core, (_, core_errors, _, _) = core_figures(where, data, settled, icp)
+    loop_model = lambda offset, cycles: loopmodel.phase_step(resistor, capacitor, shunt, icp, kvco, N, offset,
+                                                             cycles, PERIOD)
+    core, core_errors = core_figures(where, data, settled, icp, loop_model)
     print(f"# transistor run: every block on transistors, {TRANSISTOR_CYCLES} reference cycles aimed to start at "
-          f"{wanted * 1e12:.1f} ps (schematic)")
+          f"{wanted * 1e12:.1f} ps (schematic); the model's end error is the linear model's from the same start")
     show("vctrl_release_v", released.vctrl)
-    show("vco_hold_ghz", vco_hz / 1e9, 7)
-    show("vco_hold_drift_pct", drift * 100)
+    show("release_drift_ps", core["release_drift"] * 1e12)
+    show("release_drift_pct", core["release_drift"] / PERIOD * 100)
     if cleared:
         print("# the divider's start put an fb edge into the PFD in hold; one ref pulse cleared it before release")
     print(f"count_error = {core['count_error']}")
     show("transistor_start_error_ps", core["start_error_ps"])
     show("transistor_end_error_ps", core["end_error_ps"])
-    show("transistor_largest_error_ps", core["largest_error_ps"])
+    show("model_end_error_ps", core["model_end_error_ps"])
     show("transistor_charge_share", core["charge_share"])
-    show("transistor_move_share", core["move_share"])
+    show("transistor_model_share", core["model_share"])
     print(f"transistor_correction_sign = {core['correction_sign']}")
     show("power_mw", core["power_mw"])
-
-    print("# figures of the two runs together")
-    show("lock_error_ps", loop.combined_lock_error_ps(settle_errors, core_errors, settled))
-    print(f"correction_sign = {min(core['correction_sign'], settle['correction_sign'])}")
     for part, seconds in clock.parts.items():
         print(f"cpu_{part}_s = {seconds:.0f}")
     print(f"cpu_s = {sum(clock.parts.values()):.0f}")
     if args.plot:
         plot(trace, args.plot, f"Settling run, {where.name}, 3.2 GHz (fitted oscillator, transistor pump)")
+
+    # the transistor run guards the lock figure
+    loop.check_release_drift(core["release_drift"], PERIOD)
+    loop.check_transistor_run(core["count_error"], core_errors, settled)
+    print("# figures of the two runs together")
+    show("lock_error_ps", loop.lock_figure_ps(settle_errors, settled))
+    print(f"correction_sign = {min(core['correction_sign'], settle['correction_sign'])}")
 
 
 if __name__ == "__main__":
