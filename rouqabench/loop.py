@@ -307,8 +307,9 @@ def check_transistor_run(count, errors, settled, margin=BAND_MARGIN):
     outside = np.nonzero((errors < low) | (errors > high))[0]
     if outside.size:
         index = outside[0]
-        raise SimError(f"the transistor run's error reaches {errors[index] * 1e12:.2f} ps at cycle {index}, outside "
-                       f"{low * 1e12:.2f} to {high * 1e12:.2f} ps (start and settled error, {margin * 1e12:g} ps margin)")
+        raise SimError(f"the transistor run's error reaches {errors[index] * 1e12:.2f} ps at cycle {index}, "
+                       f"outside {low * 1e12:.2f} to {high * 1e12:.2f} ps (start and settled error, "
+                       f"{margin * 1e12:g} ps margin)")
 
 
 def power_mw(time, current, supply, ref_rises, cycles=POWER_CYCLES):

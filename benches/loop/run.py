@@ -44,12 +44,12 @@ INPUT_NETS = {"inp", "inn", "ap", "an", "bp", "bn", "vdd", "vss"}
 DRIVE_STOP = 3.5e-9
 DRIVE_WINDOW = 1.75e-9
 EDGE_RESOLUTION = 4
-TRIM_STOP = 5e-9
+TRIM_STOP = 4e-9
 TRIM_TRIES = 6
 # The trim aims inside this share of 6.4 GHz, which leaves room under the release limit of
 # loop.RELEASE_DRIFT for the loop top, whose VCO ran within 0.001 % of the drive top's.
 TRIM_TOLERANCE = 6e-5
-SETTLE_CYCLES = 8
+SETTLE_CYCLES = 7
 # A run started from DC values moves the slow nodes by up to 0.1 V a window, and a full remainder of
 # such steps put band bank and buffer nodes past the rails, so each run carries them 0.1 V at most.
 EXTRAPOLATION_LIMIT = 0.1
@@ -63,7 +63,7 @@ DRIFT_LIMIT = 2e-4
 # settling run
 SETTLE_SHIFT = 120e-12
 # The lock window must lie past the crossing of the static offset, which came 21 cycles after the
-# start at tt and 16 at ff. ss keeps the length of the earlier runs.
+# start at tt and 17 at ff. ss keeps the length of the earlier runs.
 SETTLE_STOP = {"ss": 150e-9}
 SETTLE_STEP = 2e-12
 
@@ -556,8 +556,9 @@ def settle_and_trim(where, preset, nodes, start, folder):
     Each run starts from the previous one's extrapolated end state (the first from start, an ILFD
     probe), and vctrl takes a Newton step on the local Kvco toward the frequency the VCO is drifting
     to. The first vctrl comes from the tuning row and the known offset of the loop top where there is
-    one, since the probe deck's lighter load and unsettled band bank put it 0.27 % off at tt. The trim is met when the frequency and where it drifts to are within TRIM_TOLERANCE and the
-    drift is under DRIFT_LIMIT.
+    one, since the probe deck's lighter load and unsettled band bank put it 0.27 % off at tt. The trim
+    is met when the frequency and where it drifts to are within TRIM_TOLERANCE and the drift is under
+    DRIFT_LIMIT.
     """
     if where.process in LOOP_TOP_OFFSET:
         vctrl = preset.vctrl - LOOP_TOP_OFFSET[where.process] * F_VCO / preset.kvco
@@ -820,7 +821,7 @@ def core_figures(where, data, settled, icp, loop_model):
     return result, errors
 
 
-def plot(trace, path, title):
+def plot(trace, path, title, offset):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -828,6 +829,8 @@ def plot(trace, path, title):
     paired, errors, time, vctrl = trace
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     top.plot(paired * 1e9, errors * 1e12, ".-", markersize=3)
+    top.axhline(offset * 1e12, color="gray", linestyle="--", linewidth=1, label="static offset")
+    top.legend(loc="upper right")
     top.set_ylabel("t(fb) - t(ref) (ps)")
     top.grid(True, alpha=0.3)
     top.set_title(title)
@@ -952,7 +955,7 @@ def main():
         print(f"cpu_{part}_s = {seconds:.0f}")
     print(f"cpu_s = {sum(clock.parts.values()):.0f}")
     if args.plot:
-        plot(trace, args.plot, f"Settling run, {where.name}, 3.2 GHz (fitted oscillator, transistor pump)")
+        plot(trace, args.plot, f"Settling run, {where.name}, 3.2 GHz (fitted oscillator, transistor pump)", settled)
 
     # the transistor run guards the lock figure
     loop.check_release_drift(core["release_drift"], PERIOD)

@@ -48,3 +48,18 @@ transistor run at ff now uses 1.2 ps, and the retry at half the step stays.
 Run: `python3 benches/loop/run.py --corner ff` on the cells with the idle capacitor, copies of its
 transistor deck run for 3 ns at 1.5, 1.2 and 1 ps and with the changes above, and the whole deck at
 1.2 ps (outside CI).
+
+## Every deck with the VCO at 1.2 ps
+
+At ff the drive top's trim runs and the transistor run's hold run still stalled at 1.5 ps and each
+ran again at 0.75 ps, so every one of them cost two runs (the trim 108 CPU seconds for two runs, the
+hold run about 60 s). A copy of the first trim deck ran its 5 ns through at 1.2 ps in 21 s. Every deck
+that holds the VCO at ff (trim, hold and transistor runs, and the divider's rest run) now starts at
+1.2 ps, and the ILFD probes keep 1.875 ps. The trim, the hold run and the transistor run then also run
+at one step. The VCO's simulated frequency moves with the step: the hold run at 0.75 ps read
++0.0042 % while the transistor run at 1.2 ps, from the same state, read −0.0058 %.
+
+At tt a copy of the transistor run at 2.5 ps stalled at 0.15 ns on ref, so tt keeps 2 ps.
+
+Run: `python3 benches/loop/run.py --corner ff` before and after the change, a copy of its first trim
+deck at 1.2 ps, and a copy of the tt transistor deck at 2.5 ps (outside CI).
