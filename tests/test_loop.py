@@ -398,7 +398,7 @@ def transistor_run(start, settled, share, follows):
     return loop.correction(time, current, paired, found, settled, ICP, predicted=predicted, drift=drift)
 
 
-def test_vco_that_ignores_vctrl_fails_correction():
+def check_vco_that_ignores_vctrl():
     # a fast VCO carries fb from +13.2 toward -6.8 ps by itself, a slow one from -13.2 toward +6.8
     for start, settled, share in ((13.2e-12, -6.8e-12, 5e-4), (-13.2e-12, 6.8e-12, -5e-4),
                                   (13.2e-12, -6.8e-12, 0.9e-4)):
@@ -407,8 +407,24 @@ def test_vco_that_ignores_vctrl_fails_correction():
         assert abs(result["model_share"]) < 0.05
         assert result["correction_sign"] == 0
     assert transistor_run(13.2e-12, -6.8e-12, 5e-4, follows=False)["move_share"] > 0.5
+
+
+def test_vco_that_ignores_vctrl_fails_correction():
+    check_vco_that_ignores_vctrl()
     with pytest.raises(SimError):
         loop.check_release_drift(-5e-4 * PERIOD, PERIOD)
+
+
+def test_closure_with_the_drift_left_in_is_caught(monkeypatch):
+    correction = loop.correction
+
+    def slipped(*args, **options):
+        # deliberate test bug: the drift before release is not taken out of the closure
+        return correction(*args, **{**options, "drift": 0.0})
+
+    monkeypatch.setattr(loop, "correction", slipped)
+    with pytest.raises(AssertionError):
+        check_vco_that_ignores_vctrl()
 
 
 def test_loop_that_follows_the_model_passes_correction():
