@@ -56,15 +56,15 @@ EXTRAPOLATION_LIMIT = 0.1
 DRIFT_SPAN = 1.5e-9
 # How much faster the settled drive top's VCO runs than the VCO testbench's tuning row at the same
 # vctrl (model_scale_pct of earlier runs). The trim starts there, and elsewhere from an ILFD probe.
-LOOP_TOP_OFFSET = {"tt": 1.25e-2, "ff": 0.18e-2}
+LOOP_TOP_OFFSET = {"tt": 1.25e-2, "ss": 0.23e-2, "ff": 0.18e-2}
 # largest VCO frequency change over the transistor window, projected from the trend before release
 DRIFT_LIMIT = 2e-4
 
 # settling run
 SETTLE_SHIFT = 120e-12
 # The lock window must lie past the crossing of the static offset, which came 21 cycles after the
-# start at tt and 17 at ff. ss keeps the length of the earlier runs.
-SETTLE_STOP = {"ss": 150e-9}
+# start at tt, 17 at ff and 28 at ss. Each run leaves 6 to 7 cycles to spare at tt and ss.
+SETTLE_STOP = {"ss": 135e-9}
 SETTLE_STEP = 2e-12
 
 # transistor run: the pump holds and the divider rests until RESTART, then the loop runs
@@ -863,7 +863,7 @@ def main():
 
     where = sim.corner(args.corner, {"wire_div": args.wire_div} if args.wire_div else None)
     folder = sim.ROOT / "build" / "loop" / (args.build or f"{where.name}_wire{where.wire_div:g}")
-    stop = args.stop or SETTLE_STOP.get(where.process, 115e-9)
+    stop = args.stop or SETTLE_STOP.get(where.process, 120e-9)
     resistor, capacitor, shunt = filter_values(where)
     clock = Clock()
 

@@ -56,12 +56,12 @@ From the two-core runs of that revision:
 | VCO band counts and one tuning row | 3.7 to 4.9 / 3 | about 0.9 / 1.4 | 27 / 32 | four counts of 4 ns and one row |
 | ILFD probes and their operating points | 2.5 / 1.875 | 1.4 / 2.6 | 21 | six probes of 3.5 ns |
 | vctrl trim (drive top) | 2 / 1.2 | 3.9 / 4.2 | 16 / 12 | four runs of 4 ns at tt, three at ff |
-| settling run | 2 | 0.63 / 0.71 | 115 | crossing of the offset at cycle 21 (tt) and 17 (ff), then 20 cycles of lock window and 4 to spare |
+| settling run | 2 | 0.63 / 0.71 | 120 | crossing of the offset at cycle 21 (tt) and 17 (ff), then 20 cycles of lock window and 7 or more to spare |
 | hold run (loop top) | 2 / 1.2 | 4.0 / 6.3 | 3.25 | 1.5 ns of drift after 0.5 ns, then the first fb edge 0.5 to 0.65 ns after the restart |
 | transistor run (loop top) | 2 / 1.2 | 4.5 / 6.3 | 28.9 | 2 ns of hold, the first ref edge, then 10.5 periods |
 
-That is 26 + 29 + 62 + 72 + 13 + 130 = 332 s at tt and 42 + 54 + 50 + 82 + 20 + 182 = 430 s at ff,
-under the share on two cores as measured here, but about 830 and 1080 s with the CI's load factor of
+That is 26 + 29 + 62 + 76 + 13 + 130 = 336 s at tt and 42 + 54 + 50 + 85 + 20 + 182 = 433 s at ff,
+under the share on two cores as measured here, but about 840 and 1080 s with the CI's load factor of
 2.5. The transistor run alone needs 130 s at tt (330 s with that factor), so the share is not held in
 a CI run as loaded as the last one. What is left to cut is the ten-cycle transistor window, which the
 specification's two-run form requires, and its step, which stalls above 2 ps at tt and above 1.2 ps
@@ -70,16 +70,17 @@ at ff.
 The cuts, each of which keeps what its figure means:
 
 1. The trim starts from the tuning row, lowered by the loop top's known offset (1.25 % at tt,
-   0.18 % at ff), instead of from an ILFD probe, which put it 0.27 % off at tt. The runs are 4 ns
+   0.23 % at ss, 0.18 % at ff), instead of from an ILFD probe, which put it 0.27 % off at tt. The runs are 4 ns
    with extrapolation windows of seven VCO cycles. At tt this took four runs instead of five. The
    band bank sets the count rather than vctrl, because its nodes settle by about 0.1 V a run. Runs of
    4 ns needed as many runs as runs of 5 ns at tt and ff.
 2. At ff every deck that holds the VCO runs at 1.2 ps. At 1.5 ps both trim runs and the hold run
    stalled and ran again at 0.75 ps (`loop-ff-timestep.md`).
-3. The settling run lasts 115 ns at tt and ff (150 ns at ss, where no run of this revision was
-   made) and fails when its lock window reaches back to the crossing of the static offset. The
-   static offset, start error and charge share were the same as in the 150 ns runs, and the lock
-   figure is the offset at both corners.
+3. The settling run lasts 120 ns at tt and ff and 135 ns at ss, and fails when its lock window
+   reaches back to the crossing of the static offset. Runs of 115 ns at tt and ff gave the same
+   static offset, start error and charge share as the runs of 150 ns, and the lock figure is the
+   offset at every corner. At ss the crossing came at cycle 28, and the 150 ns run cut to 130 ns
+   gave the same offset and lock figure (9.23 ps) with a tail of 4.9 ps.
 4. The pump holds for 2 ns before release and the drift is read over its last 1.5 ns. The VCO period
    at tt was steady to 0.001 ps from the second cycle, and the drift read over 1.5 and 2.5 ns agreed
    within 0.001 ps a cycle at tt and ff.
@@ -93,6 +94,9 @@ The cuts, each of which keeps what its figure means:
 | tt before and after, side by side on one core each | 29 / 29 | 30 / 30 | 115 / 84 | 127 / 97 | 145 / 152 | 446 / 393 |
 | ff before, quiet machine | 42 | 54 | 108 | 107 | 259 | 571 |
 | ff with the cuts but trim runs of 5 ns, loaded machine | 35 | 44 | 69 | 78 | 267 | 493 |
+| tt, final, settling run of 120 ns, loaded machine | 40 | 44 | 83 | 102 | 188 | 458 |
+| ss, trim from the probe, settling run of 150 ns, loaded machine | 35 | 52 | 75 | 152 | 180 | 495 |
+| ss, final, settling run of 135 ns, loaded machine | 32 | 52 | 73 | 115 | 179 | 451 |
 | ff before and after, side by side on one core each | 35 / 28 | 44 / 36 | 93 / 63 | 139 / 75 | 407 / 327 | 719 / 529 |
 
 The CPU of one deck moved by up to 1.6 times with the load of the machine (the ff transistor run
@@ -108,4 +112,5 @@ on the cells before the last ILFD revision, and the final runs at tt, ss, ff and
 
 The cut toward 650 s: `python3 benches/loop/run.py --corner tt` and `--corner ff` on the revision
 before it and after it, each pinned to two cores, then both revisions side by side pinned to one
-core each, and the trim chain alone at tt and ff with 4 and 5 ns runs (outside CI).
+core each, the trim chain alone at tt and ff with 4 and 5 ns runs, and `--corner ss` and the final
+`--corner tt` after it (outside CI).

@@ -36,15 +36,25 @@ closes over the window, less the drift measured before release, at least half of
 model (`loopmodel.phase_step`, R, C1 and C2 from the filter cell, the measured Icp and the local Kvco
 at the trimmed vctrl) predicts from the same start.
 
-| Corner | Static offset (ps) | Settling tail (ps) | Residual at the end (ps) | Lock figure (ps) | Previous figure (ps) |
+| Corner, settling run | Static offset (ps) | Settling tail (ps) | Residual at the end (ps) | Lock figure (ps) | Previous figure (ps) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 6.77 | 2.51 | −8.93 | 6.77 | 13.54 |
-| ff | 5.60 | 5.32 | −9.38 | 5.60 | 13.73 |
+| tt, 120 ns | 6.77 | 2.50 | −8.77 | 6.77 | 13.54 |
+| ss, 135 ns | 9.23 | 3.66 | −8.52 | 9.23 | 11.43 |
+| ff, 115 ns | 5.60 | 5.32 | −9.38 | 5.60 | 13.73 |
 
 The figure moved because it no longer contains the transistor run's start. It is now the static
-offset at both corners, since the tail stays inside it. The offset itself is the pump's (see
+offset at every corner, since the tail stays inside it. The offset itself is the pump's (see
 `loop-pump-soft-zone.md`).
+
+The transistor runs closed like the linear model from their own starts:
+
+| Corner | Drift before release (ps a cycle) | Start (ps) | End (ps) | Model's end (ps) | Share of the model's closure | Charge share |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | +0.116 | −13.53 | +0.02 | −1.15 | 1.01 | 1.16 |
+| ss | +0.075 | −11.42 | −1.78 | −2.66 | 1.02 | 0.79 |
+| ff | +0.043 | −14.23 | +0.70 | +0.52 | 0.99 | 1.03 |
 
 ## Run
 
-`python3 benches/loop/run.py --corner tt` and `--corner ff` before and after the change (outside CI).
+`python3 benches/loop/run.py --corner tt` and `--corner ff` before and after the change, and
+`--corner ss` after it, where the previous figure is that of the last clean-clone CI (outside CI).
