@@ -97,6 +97,8 @@ The cuts, each of which keeps what its figure means:
 | tt, final, settling run of 120 ns, loaded machine | 40 | 44 | 83 | 102 | 188 | 458 |
 | ss, trim from the probe, settling run of 150 ns, loaded machine | 35 | 52 | 75 | 152 | 180 | 495 |
 | ss, final, settling run of 135 ns, loaded machine | 32 | 52 | 73 | 115 | 179 | 451 |
+| ff, final, settling run of 120 ns, loaded machine | 42 | 52 | 62 | 89 | 276 | 521 |
+| tt with wire_div 2, final, loaded machine | 36 | 40 | 55 | 90 | 174 | 395 |
 | ff before and after, side by side on one core each | 35 / 28 | 44 / 36 | 93 / 63 | 139 / 75 | 407 / 327 | 719 / 529 |
 
 The CPU of one deck moved by up to 1.6 times with the load of the machine (the ff transistor run
@@ -112,5 +114,5 @@ on the cells before the last ILFD revision, and the final runs at tt, ss, ff and
 
 The cut toward 650 s: `python3 benches/loop/run.py --corner tt` and `--corner ff` on the revision
 before it and after it, each pinned to two cores, then both revisions side by side pinned to one
-core each, the trim chain alone at tt and ff with 4 and 5 ns runs, and `--corner ss` and the final
-`--corner tt` after it (outside CI).
+core each, the trim chain alone at tt and ff with 4 and 5 ns runs, and `--corner ss`, `--corner tt --wire-div 2`
+and the final `--corner tt` and `--corner ff` after it (outside CI).

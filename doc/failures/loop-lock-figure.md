@@ -4,8 +4,8 @@
 
 The loop testbench read `lock_error_ps` = 13.54, 11.43 and 13.73 ps at tt, ss and ff, each equal to
 the transistor run's first error. That run is aimed 20 ps from the static offset, toward zero, so
-the figure was 20 ps minus the offset by construction (13.54 = 20 − 6.77 at tt), and a pump with no
-offset would have read 20 ps. Three more faults passed the transistor run:
+the figure was about 20 ps minus the offset by construction (aimed at −13.2 ps at tt, it started at
+−13.54 ps), and a pump with no offset would have read 20 ps. Three more faults passed the transistor run:
 
 - The run measures the frequency left at release as much as the loop. A VCO that ignores vctrl and
   runs 0.05 % fast moves fb by 1.25 ps a cycle, so from a start of +20 ps it reaches 8.75 ps in nine
@@ -40,11 +40,14 @@ at the trimmed vctrl) predicts from the same start.
 | --- | --- | --- | --- | --- | --- |
 | tt, 120 ns | 6.77 | 2.50 | −8.77 | 6.77 | 13.54 |
 | ss, 135 ns | 9.23 | 3.66 | −8.52 | 9.23 | 11.43 |
-| ff, 115 ns | 5.60 | 5.32 | −9.38 | 5.60 | 13.73 |
+| ff, 120 ns | 5.60 | 5.32 | −9.00 | 5.60 | 13.73 |
+| tt with wire_div 2, 120 ns | 6.77 | 2.50 | −8.77 | 6.77 | 13.54 |
 
 The figure moved because it no longer contains the transistor run's start. It is now the static
 offset at every corner, since the tail stays inside it. The offset itself is the pump's (see
-`loop-pump-soft-zone.md`).
+`loop-pump-soft-zone.md`). The settling run holds no ILFD or buffer, so the doubled wire reaches the
+lock figure only through the transistor run, which must pass its drift, count, band and correction
+checks for the figure to be printed.
 
 The transistor runs closed like the linear model from their own starts:
 
@@ -53,8 +56,10 @@ The transistor runs closed like the linear model from their own starts:
 | tt | +0.116 | −13.53 | +0.02 | −1.15 | 1.01 | 1.16 |
 | ss | +0.075 | −11.42 | −1.78 | −2.66 | 1.02 | 0.79 |
 | ff | +0.043 | −14.23 | +0.70 | +0.52 | 0.99 | 1.03 |
+| tt with wire_div 2 | +0.112 | −13.55 | +0.04 | −1.15 | 1.02 | 1.16 |
 
 ## Run
 
 `python3 benches/loop/run.py --corner tt` and `--corner ff` before and after the change, and
-`--corner ss` after it, where the previous figure is that of the last clean-clone CI (outside CI).
+`--corner ss` and `--corner tt --wire-div 2` after it, where the previous figures are those of the
+last clean-clone CI (outside CI).
