@@ -31,6 +31,38 @@ class Table:
         return list(zip(order[:-1], order[1:]))
 
 
+class Ends:
+    """Frequencies in Hz at the two ends of the control range, one pair per band code.
+
+    It answers row() and pairs() as a Table does, so overlaps_pct takes either.
+    """
+
+    def __init__(self, volts, bands, bottoms, tops):
+        self.volts = np.asarray(volts, dtype=float)
+        self.bands = [int(band) for band in bands]
+        self.bottoms = np.asarray(bottoms, dtype=float)
+        self.tops = np.asarray(tops, dtype=float)
+        if self.volts.shape != (2,) or not self.volts[1] > self.volts[0]:
+            raise SimError("band ends need a lower and a higher control voltage")
+        if len(self.bands) < 2 or sorted(self.bands) != list(range(min(self.bands), max(self.bands) + 1)):
+            raise SimError("band ends need two or more consecutive band codes")
+        if self.bottoms.shape != (len(self.bands),) or self.tops.shape != (len(self.bands),):
+            raise SimError("band ends need one bottom and one top frequency a band")
+        both = np.concatenate([self.bottoms, self.tops])
+        if not np.all(np.isfinite(both)) or np.any(both <= 0):
+            raise SimError("band ends hold a missing or non-positive frequency")
+        if np.any(self.tops <= self.bottoms):
+            raise SimError("a band's frequency does not rise with vctrl")
+
+    def row(self, band):
+        index = self.bands.index(band)
+        return np.array([self.bottoms[index], self.tops[index]])
+
+    def pairs(self):
+        order = sorted(self.bands)
+        return list(zip(order[:-1], order[1:]))
+
+
 def overlaps_pct(table):
     """Overlap of each adjacent pair (code, code+1) as a percent of the faster band's bottom.
 
@@ -103,24 +135,89 @@ def landing(table, target, mid):
     return band, volt, slope
 
 
-def skew(rises_p, falls_p, rises_n, falls_n, period):
-    """Worst skew between the complementary edges of vp and vn, signed, in the unit of the edges.
+def landing_guess(ends, target, mid):
+    """Band and control voltage of target from the band ends, taking each band as linear in vctrl.
 
-    Each vp rise is paired with the vn fall nearest to it, and each vp fall with the nearest vn
-    rise. The mean of each pairing is taken and the one of larger size is returned.
+    The band whose guess lies nearest mid wins, as in landing(). Raises when no band reaches target.
     """
-    means = []
-    for mine, theirs in ((rises_p, falls_n), (falls_p, rises_n)):
-        mine = np.asarray(mine, dtype=float)
-        theirs = np.asarray(theirs, dtype=float)
-        if mine.size < 2 or theirs.size < 2:
-            raise SimError("too few edges to measure skew")
-        shifts = []
+    best = None
+    for band in ends.bands:
+        bottom, top = ends.row(band)
+        if not bottom <= target <= top:
+            continue
+        volt = float(np.interp(target, [bottom, top], ends.volts))
+        if best is None or abs(volt - mid) < abs(best[1] - mid):
+            best = (band, volt)
+    if best is None:
+        raise SimError(f"no band reaches {target / 1e9:.3f} GHz")
+    return best
+
+
+def parabola_landing(volts, freqs, target):
+    """Control voltage of target on the parabola through three points of one band, and the slope there.
+
+    The target must lie between the first and last frequency, which must rise with vctrl.
+    """
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.shape != (3,) or freqs.shape != (3,):
+        raise SimError("a local landing needs three control voltages and three frequencies")
+    if not np.all(np.isfinite(freqs)) or not np.all(np.diff(volts) > 0):
+        raise SimError("a local landing needs finite frequencies at rising control voltages")
+    if not np.all(np.diff(freqs) > 0):
+        raise SimError("frequency does not rise with vctrl around the landing point")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise SimError(f"{target / 1e9:.4f} GHz lies outside {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz")
+    # fit around the middle point, in volts and GHz, to keep the roots well conditioned
+    shifted = volts - volts[1]
+    curve = np.polyfit(shifted, freqs / 1e9, 2)
+    roots = np.roots(curve - np.array([0.0, 0.0, target / 1e9]))
+    inside = [root.real for root in roots if abs(root.imag) < 1e-12 and
+              shifted[0] - 1e-12 <= root.real <= shifted[-1] + 1e-12]
+    if len(inside) != 1:
+        raise SimError("the parabola through the landing points does not cross the target once")
+    volt = inside[0]
+    slope = np.polyval(np.polyder(curve), volt) * 1e9
+    return float(volt + volts[1]), float(slope)
+
+
+def tap_timing(rises_p, falls_p, rises_n, falls_n):
+    """High times of vp and vn, and where vn's crossings sit against half a period after vp's.
+
+    Returns a dict in the unit of the edges: period (from vp), high_p, high_n, and offset_rise,
+    offset_fall and offset. Each vp rise is paired with the vn rise nearest half a period later, and
+    each vp fall with the vn fall nearest half a period later. offset is the mean of the two
+    pairings, so it moves with a delay of vn and not with a duty difference between the two, which
+    shows up as high_p - high_n.
+    """
+    rises_p, falls_p, rises_n, falls_n = (np.asarray(edges, dtype=float) for edges in
+                                          (rises_p, falls_p, rises_n, falls_n))
+    if min(rises_p.size, falls_p.size, rises_n.size, falls_n.size) < 2:
+        raise SimError("too few edges to measure the tap")
+    period = float(np.mean(np.diff(rises_p)))
+    if not period > 0:
+        raise SimError("vp rises are not in time order")
+
+    def high(rises, falls, name):
+        times = []
+        for first, second in zip(rises[:-1], rises[1:]):
+            inside = falls[(falls > first) & (falls < second)]
+            if inside.size != 1:
+                raise SimError(f"a period of {name} without exactly one falling edge")
+            times.append(inside[0] - first)
+        return float(np.mean(times))
+
+    def shift(mine, theirs):
+        result = []
         for edge in mine:
-            nearest = theirs[np.argmin(np.abs(theirs - edge))]
-            shift = nearest - edge
-            if abs(shift) > period / 4:
-                raise SimError("an edge of vp has no complementary vn edge within a quarter period")
-            shifts.append(shift)
-        means.append(float(np.mean(shifts)))
-    return max(means, key=abs)
+            wanted = edge + period / 2
+            nearest = theirs[np.argmin(np.abs(theirs - wanted))]
+            if abs(nearest - wanted) > period / 4:
+                raise SimError("a vp edge has no vn edge within a quarter period of half a period later")
+            result.append(nearest - wanted)
+        return float(np.mean(result))
+
+    offset_rise = shift(rises_p, rises_n)
+    offset_fall = shift(falls_p, falls_n)
+    return {"period": period, "high_p": high(rises_p, falls_p, "vp"), "high_n": high(rises_n, falls_n, "vn"),
+            "offset_rise": offset_rise, "offset_fall": offset_fall, "offset": (offset_rise + offset_fall) / 2}

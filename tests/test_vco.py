@@ -77,25 +77,100 @@ def test_landing_prefers_the_band_nearest_mid():
         vco.landing(table, 8e9, 0.35)
 
 
-def test_skew_sign_and_worst_pairing():
-    period = 200e-12
-    rises_p = np.arange(5) * period
-    falls_p = rises_p + period / 2
-    falls_n = rises_p + 2e-12
-    rises_n = falls_p - 5e-12
-    assert vco.skew(rises_p, falls_p, rises_n, falls_n, period) == pytest.approx(-5e-12)
-    assert vco.skew(falls_p, rises_p, falls_n, rises_n, period) == pytest.approx(-5e-12)
-    rises_n = falls_p + 1e-12
-    assert vco.skew(rises_p, falls_p, rises_n, falls_n, period) == pytest.approx(2e-12)
+def square_edges(period, count, high, delay=0.0):
+    """Rise and fall times of a square wave that rises at delay + k*period and stays high for high."""
+    rises = delay + np.arange(count) * period
+    return rises, rises + high
 
 
-def test_skew_without_partner_fails():
-    period = 200e-12
-    rises_p = np.arange(5) * period
+def complement(period, count, high_p, high_n, delay):
+    """vp, and a vn that rises half a period after vp's rise plus delay."""
+    rises_p, falls_p = square_edges(period, count, high_p)
+    rises_n, falls_n = square_edges(period, count + 1, high_n, period / 2 + delay - period)
+    return rises_p[1:-1], falls_p[1:-1], rises_n, falls_n
+
+
+def test_tap_timing_reads_a_known_delay_of_either_sign():
+    period = 156e-12
+    for delay in (3e-12, -2e-12):
+        found = vco.tap_timing(*complement(period, 12, period / 2, period / 2, delay))
+        assert found["offset"] == pytest.approx(delay, abs=1e-16)
+        assert found["offset_rise"] == pytest.approx(delay, abs=1e-16)
+        assert found["offset_fall"] == pytest.approx(delay, abs=1e-16)
+        assert found["high_p"] == pytest.approx(period / 2)
+        assert found["high_n"] == pytest.approx(period / 2)
+        assert found["period"] == pytest.approx(period)
+
+
+def test_tap_timing_reads_a_duty_difference_as_high_times_not_as_offset():
+    period = 156e-12
+    # vn high 4 ps longer, centred on the same point: its rise 2 ps early and its fall 2 ps late
+    found = vco.tap_timing(*complement(period, 12, period / 2, period / 2 + 4e-12, -2e-12))
+    assert found["high_n"] - found["high_p"] == pytest.approx(4e-12)
+    assert found["offset"] == pytest.approx(0.0, abs=1e-16)
+    assert found["offset_rise"] == pytest.approx(-2e-12)
+    assert found["offset_fall"] == pytest.approx(2e-12)
+    # vp high 3 ps longer by a late fall alone: its centre moves 1.5 ps, so vn sits 1.5 ps early
+    found = vco.tap_timing(*complement(period, 12, period / 2 + 3e-12, period / 2, 0.0))
+    assert found["high_p"] - found["high_n"] == pytest.approx(3e-12)
+    assert found["offset"] == pytest.approx(-1.5e-12)
+
+
+def test_tap_timing_fails_on_missing_or_unpaired_edges():
+    period = 156e-12
+    rises_p, falls_p, rises_n, falls_n = complement(period, 12, period / 2, period / 2, 0.0)
     with pytest.raises(SimError):
-        vco.skew(rises_p, rises_p + 100e-12, rises_p + 100e-12, rises_p + 90e-12, period)
+        vco.tap_timing(rises_p[:1], falls_p[:1], rises_n, falls_n)
     with pytest.raises(SimError):
-        vco.skew(rises_p[:1], rises_p[:1], rises_p, rises_p, period)
+        # vn in phase with vp has no edge near half a period later
+        vco.tap_timing(rises_p, falls_p, rises_p, falls_p)
+    with pytest.raises(SimError):
+        vco.tap_timing(rises_p, falls_p[::2], rises_n, falls_n)
+
+
+def test_ends_give_overlap_and_reject_a_falling_band():
+    ends = vco.Ends([0.15, 0.55], [0, 1, 2], [6.0e9, 5.0e9, 4.0e9], [7.2e9, 6.6e9, 5.05e9])
+    values = vco.overlaps_pct(ends)
+    assert values[(0, 1)] == pytest.approx(10.0)
+    assert values[(1, 2)] == pytest.approx(1.0)
+    with pytest.raises(SimError):
+        vco.Ends([0.15, 0.55], [0, 1], [6.0e9, 5.0e9], [5.9e9, 6.0e9])
+    with pytest.raises(SimError):
+        vco.Ends([0.15, 0.55], [0, 1], [6.0e9, np.nan], [7.0e9, 6.0e9])
+    with pytest.raises(SimError):
+        vco.Ends([0.15, 0.55], [0, 2], [6.0e9, 5.0e9], [7.0e9, 6.0e9])
+
+
+def test_landing_guess_prefers_the_band_nearest_mid():
+    ends = vco.Ends([0.15, 0.55], [0, 1, 2], [6.0e9, 5.6e9, 5.2e9], [7.2e9, 6.72e9, 6.24e9])
+    band, volt = vco.landing_guess(ends, 6.1e9, 0.35)
+    assert band == 1
+    assert volt == pytest.approx(0.15 + 0.4 * 0.5 / 1.12)
+    with pytest.raises(SimError):
+        vco.landing_guess(ends, 8e9, 0.35)
+
+
+def test_parabola_landing_known_root_and_slope():
+    volts = np.array([0.2, 0.25, 0.3])
+    freqs = 5e9 + 2e9 * (volts - 0.2) + 4e9 * (volts - 0.2) ** 2
+    volt, slope = vco.parabola_landing(volts, freqs, 5.06e9)
+    x = (-2 + np.sqrt(4 + 16 * 0.06)) / 8
+    assert volt == pytest.approx(0.2 + x, abs=1e-9)
+    assert slope == pytest.approx(2e9 + 8e9 * x, rel=1e-6)
+    # a straight row gives its own slope
+    volt, slope = vco.parabola_landing(volts, 6e9 + 3e9 * (volts - 0.25), 6.03e9)
+    assert volt == pytest.approx(0.26)
+    assert slope == pytest.approx(3e9)
+
+
+def test_parabola_landing_fails_outside_or_falling():
+    volts = [0.2, 0.25, 0.3]
+    with pytest.raises(SimError):
+        vco.parabola_landing(volts, [5.0e9, 5.1e9, 5.2e9], 5.3e9)
+    with pytest.raises(SimError):
+        vco.parabola_landing(volts, [5.2e9, 5.1e9, 5.0e9], 5.1e9)
+    with pytest.raises(SimError):
+        vco.parabola_landing(volts[:2], [5.0e9, 5.1e9], 5.05e9)
 
 
 def test_garbled_tables_fail():
