@@ -25,6 +25,17 @@ loop:
 plots:
 	$(PYTHON) scripts/plot_vco.py
 
+.PHONY: vco-sweep vco-mismatch
+
+# every VCO band over the whole control range, outside the sign-off, with its plot and record in doc/
+vco-sweep:
+	$(PYTHON) benches/vco/run.py --corner $(CORNER) --sweep --build build/vco_sweep
+	$(PYTHON) scripts/plot_vco.py
+
+# the VCO under its seeded mismatch samples, each landed at 6.4 GHz, outside the sign-off
+vco-mismatch:
+	$(PYTHON) benches/vco/run.py --corner $(CORNER) --mismatch --build build/vco_mismatch
+
 benches: $(addprefix bench-,$(BENCHES))
 
 $(addprefix bench-,$(BENCHES)): bench-%:
