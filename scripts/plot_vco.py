@@ -30,6 +30,9 @@ ROWS = [
     ("Band at 4.8 GHz", "band_4g8", 0),
     ("vctrl at 4.8 GHz (V)", "vctrl_4g8_v", 4),
     ("Kvco at 4.8 GHz (GHz/V)", "kvco_4g8_ghz_per_v", 3),
+    ("Frequency at mid control in the 6.4 GHz band, −40 °C (GHz)", "f_cold_ghz", 3),
+    ("Frequency at mid control in the 6.4 GHz band, 110 °C (GHz)", "f_hot_ghz", 3),
+    ("Drift from −40 to 110 °C at fixed vctrl (%)", "drift_pct", 2),
     ("ngspice CPU of the sweep (s)", "cpu_s", 0),
 ]
 

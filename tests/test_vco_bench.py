@@ -116,11 +116,11 @@ def test_ends_read_the_first_and_second_level():
 def test_ends_deck_follows_the_sweep_until_its_first_step(monkeypatch):
     monkeypatch.setattr(sim, "header", lambda where: "* corner\n")
     where = corner()
-    ends = bench.staircase_deck(where, [5], bench.end_levels(where), fast=True)
+    ends = bench.staircase_deck(where, [5], bench.end_levels(where), bench.FAST_OP)
     sweep = bench.tuning_deck(where, [5])
     assert "pwl(0 0.1500 {start+1*dwell} 0.1500 {start+1*dwell+2e-11} 0.5500)" in ends
     assert "pwl(0 0.1500 {start+1*dwell} 0.1500 {start+1*dwell+2e-11} 0.2000 " in sweep
-    assert bench.FAST_OP in ends and bench.FAST_OP not in sweep
+    assert f"reset\n{bench.FAST_OP}\ntran" in ends and bench.FAST_OP not in sweep
     start, dwell, step = bench.timing(5, where)
     assert f"tran {step:.3e} {start + 2 * dwell:.4e} 0 {step:.3e}" in ends
 
@@ -212,7 +212,7 @@ def model_vco(band, volt):
 def fake_landing(monkeypatch, where):
     decks = []
 
-    def deck(corner, bands, levels, fast=False, sample=None, waves="v(vp)"):
+    def deck(corner, bands, levels, op=None, sample=None, waves="v(vp)"):
         decks.append((bands[0], list(levels)))
         return ""
 
@@ -223,7 +223,7 @@ def fake_landing(monkeypatch, where):
         return data
 
     monkeypatch.setattr(bench, "staircase_deck", deck)
-    monkeypatch.setattr(bench, "simulate", lambda make, corner, folder, name: make(True))
+    monkeypatch.setattr(bench, "simulate", lambda make, corner, folder, name: make(bench.FAST_OP))
     monkeypatch.setattr(bench.sim, "read_wrdata", read)
     return decks
 
@@ -254,3 +254,27 @@ def test_run_landing_changes_band_at_either_end_of_the_range(monkeypatch, tmp_pa
     assert model_vco(found["band"], found["vctrl"]) == pytest.approx(6.4e9, rel=2e-4)
     with pytest.raises(SimError):
         bench.run_landing(where, tmp_path, 20e9, 0, 0.5)
+
+
+def test_simulate_tries_the_operating_point_options_in_order(monkeypatch, tmp_path):
+    tried = []
+
+    def run(deck, folder, name):
+        tried.append(deck)
+        if deck in failing:
+            raise SimError(f"{deck} failed")
+        return deck
+
+    monkeypatch.setattr(bench.sim, "run", run)
+    place = sim.ROOT / "build" / "test"
+    failing = {bench.FAST_OP}
+    assert bench.simulate(lambda op: op, corner(), place, "ends") is None
+    assert tried == [bench.FAST_OP, None]
+    tried.clear()
+    failing = {None}
+    cold = sim.Corner("ff", "ff", 0.735, -40.0, {})
+    assert bench.simulate(lambda op: op, cold, place, "ends") == bench.SHUNT_OP
+    assert tried == [None, bench.SHUNT_OP]
+    failing = {bench.FAST_OP, None, bench.SHUNT_OP}
+    with pytest.raises(SimError):
+        bench.simulate(lambda op: op, corner(), place, "ends")

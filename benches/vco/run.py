@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""VCO testbench: band ends, landing points, drift and power, with the full sweep and the mismatch samples on request."""
+"""VCO testbench: band ends, landing points and power, with the full sweep and the mismatch samples on request."""
 
 import argparse
 import csv
@@ -24,10 +24,13 @@ TARGETS = {"6g4": 6.4e9, "5g6": 5.6e9, "4g8": 4.8e9}
 TAP_STEP = 1e-12
 TAP_STOP = 4e-9
 
-# At tt and ss gmin stepping fails on every band after about 3000 iterations before source stepping
-# solves the operating point in about 200, so the ends and landing decks skip it there. At -40 C
-# source stepping alone fails, so cold runs keep the default order.
+# Operating-point options, tried in this order. At tt and ss gmin stepping fails on every band after
+# about 3000 iterations before source stepping solves the operating point in about 200, so the ends
+# and landing decks skip it there. At -40 C source stepping alone fails, so cold runs start with the
+# default order. Some ff mismatch samples fail every default method, and a 10 GOhm shunt on each
+# node lets Newton converge in about 1000 iterations while moving no node by more than a few mV.
 FAST_OP = "option gminsteps=0"
+SHUNT_OP = "option rshunt=1e10"
 
 
 def control_levels(corner):
@@ -129,7 +132,7 @@ def bits(band):
     return [(band >> shift) & 1 for shift in (3, 2, 1, 0)]
 
 
-def staircase_deck(corner, bands, levels, fast=False, sample=None, waves="v(vp)"):
+def staircase_deck(corner, bands, levels, op=None, sample=None, waves="v(vp)"):
     """One transient a band, each stepping vctrl through levels at the band's own pace."""
     points = [f"0 {levels[0]:.4f}"]
     for index, level in enumerate(levels[1:], start=1):
@@ -137,13 +140,15 @@ def staircase_deck(corner, bands, levels, fast=False, sample=None, waves="v(vp)"
                    f"{{start+{index}*dwell+{RAMP:g}}} {level:.4f}"]
     source = f".param start=2n dwell=1n\nvctrl vcs 0 pwl({' '.join(points)})"
     body = testbench(corner, source, bits(bands[0]), sample)
-    steps = [FAST_OP] if fast else []
+    steps = []
     for band in bands:
         start, dwell, step = timing(band, corner)
         stop = start + len(levels) * dwell
         steps += [f"alterparam b{bit}={value}" for bit, value in zip((3, 2, 1, 0), bits(band))]
-        steps += [f"alterparam start={start:.4e}", f"alterparam dwell={dwell:.4e}", "reset",
-                  f"tran {step:.3e} {stop:.4e} 0 {step:.3e}", f"wrdata band{band}.txt {waves}", "destroy all"]
+        # reset drops the options set before it
+        steps += [f"alterparam start={start:.4e}", f"alterparam dwell={dwell:.4e}", "reset"]
+        steps += [op] if op else []
+        steps += [f"tran {step:.3e} {stop:.4e} 0 {step:.3e}", f"wrdata band{band}.txt {waves}", "destroy all"]
     return body + sim.control(*steps) + ".end\n"
 
 
@@ -196,17 +201,16 @@ def mean_over(time, value, begin, end):
 
 
 def simulate(deck, corner, folder, name):
-    """Run deck(fast) once, with the fast operating point where it is known to converge.
-
-    A failed fast run is repeated with the default operating point, so a corner where source
-    stepping alone fails costs one retry instead of the figure.
-    """
-    if corner.temp >= 0:
+    """Run deck(option) with the operating-point options in turn until one run succeeds."""
+    options = ([FAST_OP] if corner.temp >= 0 else []) + [None, SHUNT_OP]
+    for option in options:
         try:
-            return sim.run(deck(True), folder, name)
+            return sim.run(deck(option), folder, name)
         except sim.SimError as error:
-            print(f"# {name}: {error}; repeated with the default operating point", flush=True)
-    return sim.run(deck(False), folder, name)
+            if option == options[-1]:
+                raise
+            print(f"# {folder.relative_to(ROOT / 'build')}: {error}; repeated with the next "
+                  f"operating-point option", flush=True)
 
 
 def pool_map(function, items):
@@ -248,7 +252,7 @@ def run_ends(corner, folder, bands=BANDS, sample=None, parallel=True):
 
     def one(group):
         place = folder / f"ends{group[0]}"
-        simulate(lambda fast: staircase_deck(corner, group, end_levels(corner), fast, sample), corner, place, "ends")
+        simulate(lambda op: staircase_deck(corner, group, end_levels(corner), op, sample), corner, place, "ends")
         return {band: staircase_frequencies(sim.read_wrdata(place / f"band{band}.txt"), corner, band, 2)
                 for band in group}
 
@@ -275,7 +279,7 @@ def run_landing(corner, folder, target, band, centre, sample=None, tries=4, rati
     for attempt in range(tries):
         levels = landing_levels(corner, centre)
         place = folder / f"land{target / 1e9:.1f}_{attempt}"
-        simulate(lambda fast: staircase_deck(corner, [band], levels, fast, sample, "v(vp) i(vdd)"),
+        simulate(lambda op: staircase_deck(corner, [band], levels, op, sample, "v(vp) i(vdd)"),
                  corner, place, "land")
         data = sim.read_wrdata(place / f"band{band}.txt")
         freqs = staircase_frequencies(data, corner, band, 3)
@@ -321,16 +325,18 @@ def nearest_mid(corner, folder, target, landed, ratio, sample=None):
     return moved if abs(moved["vctrl"] - mid) < abs(landed["vctrl"] - mid) else landed
 
 
-def fixed_deck(corner, band, level, stop, waves, step, sample=None):
+def fixed_deck(corner, band, level, stop, waves, step, sample=None, op=None):
     body = testbench(corner, f"vctrl vcs 0 {level:.4f}", bits(band), sample)
-    steps = [f"tran {step:g} {stop:.4e} 0 {step:g}",
+    steps = ([op] if op else []) + [f"tran {step:g} {stop:.4e} 0 {step:g}",
              f"meas tran supply avg i(vdd) from={stop - 2e-9:.4e} to={stop:.4e}",
              f"wrdata tap.txt {waves}"]
     return body + sim.control(*steps) + ".end\n"
 
 
-def run_fixed(corner, band, level, folder, name, step, stop=4e-9, sample=None):
-    done = sim.run(fixed_deck(corner, band, level, stop, "v(vp) v(vn)", step, sample), folder / name, name)
+def run_fixed(corner, band, level, folder, name, step, stop=4e-9, sample=None, retry=False):
+    """A run at fixed band and vctrl; retry goes through the operating-point options as simulate does."""
+    deck = lambda op: fixed_deck(corner, band, level, stop, "v(vp) v(vn)", step, sample, op)
+    done = simulate(deck, corner, folder / name, name) if retry else sim.run(deck(None), folder / name, name)
     data = done.wave("tap")
     begin = stop - 2e-9
     return done, data, wave.frequency(data["time"], data["v(vp)"], corner.vdd / 2, begin, stop)
@@ -366,7 +372,7 @@ def cpu_seconds():
 
 
 def sweep(corner, folder):
-    """Every band over the whole control range: tuning curves, gain ratios and landing points."""
+    """Every band over the whole control range: tuning curves, gain ratios, landing points and drift."""
     figures = {}
     mid = corner.vdd / 2
     table = run_tuning(corner, folder)
@@ -394,16 +400,19 @@ def sweep(corner, folder):
         figures[f"vctrl_{label}_v"] = volt
         figures[f"kvco_{label}_ghz_per_v"] = slope / 1e9
         figures[f"kvco_{label}_frac_per_v"] = slope / target
+    figures.update(drift(corner, folder, int(figures["band_6g4"])))
     return figures
 
 
 def bench(corner, folder):
-    """The sign-off figures: band ends and overlap, landing points with their local gain, power and drift."""
+    """The sign-off figures: band ends and overlap, and the landing points with their local gain and power."""
     figures = {}
     mid = corner.vdd / 2
+    began = cpu_seconds()
 
     # band ends
     found = run_ends(corner, folder)
+    figures["cpu_ends_s"] = cpu_seconds() - began
     ends = vco.Ends(end_levels(corner), list(BANDS), [found[band][0] for band in BANDS],
                     [found[band][1] for band in BANDS])
     figures["f_min_ghz"] = ends.row(max(ends.bands)).min() / 1e9
@@ -421,6 +430,7 @@ def bench(corner, folder):
         return label, run_landing(corner, folder / f"land_{label}", target, band, volt)
 
     landings = dict(pool_map(land, TARGETS.items()))
+    figures["cpu_landing_s"] = cpu_seconds() - began - figures["cpu_ends_s"]
     for label, target in TARGETS.items():
         found = landings[label]
         figures[f"band_{label}"] = found["band"]
@@ -428,15 +438,14 @@ def bench(corner, folder):
         figures[f"kvco_{label}_ghz_per_v"] = found["kvco"] / 1e9
         figures[f"kvco_{label}_frac_per_v"] = found["kvco"] / target
     figures["power_mw"] = -landings["6g4"]["supply"] * corner.vdd * 1e3
-
-    # drift in the 6.4 GHz band at mid control, counted cycles only
-    band = landings["6g4"]["band"]
-    jobs = [(sim.corner(corner.name, {"temp": -40}), "cold"), (sim.corner(corner.name, {"temp": 110}), "hot")]
-    drift = pool_map(lambda job: run_fixed(job[0], band, mid, folder, job[1], 3e-12)[2], jobs)
-    figures["f_cold_ghz"] = drift[0] / 1e9
-    figures["f_hot_ghz"] = drift[1] / 1e9
-    figures["drift_pct"] = 100 * (drift[1] - drift[0]) / drift[0]
     return figures
+
+
+def drift(corner, folder, band):
+    """Frequency at mid control in one band at -40 and 110 C, counted cycles only."""
+    jobs = [(sim.corner(corner.name, {"temp": -40}), "cold"), (sim.corner(corner.name, {"temp": 110}), "hot")]
+    cold, hot = pool_map(lambda job: run_fixed(job[0], band, corner.vdd / 2, folder, job[1], 3e-12)[2], jobs)
+    return {"f_cold_ghz": cold / 1e9, "f_hot_ghz": hot / 1e9, "drift_pct": 100 * (hot - cold) / cold}
 
 
 def mismatch_sample(corner, folder, index):
@@ -465,7 +474,7 @@ def mismatch_sample(corner, folder, index):
             # a sample that tops out is read at the top of its bank
             result.update(band=0, vctrl=end_levels(corner)[1])
         _, data, frequency = run_fixed(corner, result["band"], result["vctrl"], place, "tap", TAP_STEP, TAP_STOP,
-                                       sample)
+                                       sample, retry=True)
         result["f_tap"] = frequency
         result.update(tap_figures(data, frequency, TAP_STOP))
     except sim.SimError as error:
@@ -475,22 +484,32 @@ def mismatch_sample(corner, folder, index):
     return result
 
 
-COLUMNS = [("sample", "name", None), ("f_low (GHz)", "f_low", 1e-9), ("f_high (GHz)", "f_high", 1e-9),
-           ("4.8 GHz", "reach_4g8", None), ("6.4 GHz", "reach_6g4", None), ("band", "band", None),
-           ("vctrl (V)", "vctrl", 1), ("Kvco (GHz/V)", "kvco", 1e-9), ("f tap (GHz)", "f_tap", 1e-9),
-           ("vp high (ps)", "high_p", 1e12), ("vn high (ps)", "high_n", 1e12), ("vp duty (%)", "duty_p", 100),
-           ("vn duty (%)", "duty_n", 100), ("vn offset (ps)", "offset", 1e12)]
+COLUMNS = [("Sample", "name", None), ("f low (GHz)", "f_low", "{:.3f}", 1e-9),
+           ("f high (GHz)", "f_high", "{:.3f}", 1e-9), ("4.8 GHz", "reach_4g8", None),
+           ("6.4 GHz", "reach_6g4", None), ("Band", "band", "{:.0f}", 1), ("vctrl (V)", "vctrl", "{:.4f}", 1),
+           ("Kvco (GHz/V)", "kvco", "{:.3f}", 1e-9), ("f tap (GHz)", "f_tap", "{:.4f}", 1e-9),
+           ("vp high (ps)", "high_p", "{:.2f}", 1e12), ("vn high (ps)", "high_n", "{:.2f}", 1e12),
+           ("vp duty (%)", "duty_p", "{:.2f}", 100), ("vn duty (%)", "duty_n", "{:.2f}", 100),
+           ("vn offset (ps)", "offset", "{:+.2f}", 1e12)]
 
 
-def cell(result, key, scale):
+def cell(result, key, form=None, scale=1):
     value = result.get(key)
     if value is None:
-        return "–"
+        return "failed" if "error" in result else "–"
     if isinstance(value, (bool, np.bool_)):
         return "inside" if value else "outside"
-    if scale is None:
+    if form is None:
         return str(value)
-    return f"{value * scale:.4g}" if key not in ("vctrl",) else f"{value:.4f}"
+    return form.format(value * scale)
+
+
+def sample_table(results):
+    lines = ["| " + " | ".join(column[0] for column in COLUMNS) + " |",
+             "| " + " | ".join("---" for _ in COLUMNS) + " |"]
+    for result in results:
+        lines.append("| " + " | ".join(cell(result, *column[1:]) for column in COLUMNS) + " |")
+    return "\n".join(lines) + "\n"
 
 
 def mismatch(corner, folder, count):
@@ -502,11 +521,7 @@ def mismatch(corner, folder, count):
             result["duty_p"] = result["high_p"] / result["period"]
             result["duty_n"] = result["high_n"] / result["period"]
 
-    lines = ["| " + " | ".join(title for title, _, _ in COLUMNS) + " |",
-             "| " + " | ".join("---" for _ in COLUMNS) + " |"]
-    for result in results:
-        lines.append("| " + " | ".join(cell(result, key, scale) for _, key, scale in COLUMNS) + " |")
-    table = "\n".join(lines) + "\n"
+    table = sample_table(results)
     (folder / "samples.md").write_text(table)
     print(table)
 
