@@ -153,32 +153,25 @@ def landing_guess(ends, target, mid):
     return best
 
 
-def parabola_landing(volts, freqs, target):
-    """Control voltage of target on the parabola through three points of one band, and the slope there.
+def drift_free_landing(low, high, freqs, target):
+    """Control voltage of target and the slope there from three equal windows read at low, high and low again.
 
-    The target must lie between the first and last frequency, which must rise with vctrl.
+    A frequency that drifts linearly in time moves the two low readings apart by twice its step a
+    window, so their mean is the low frequency at the time of the high reading. The landing is then
+    interpolated on a straight line between the two levels. Returns (vctrl, slope, drift a window),
+    in V, Hz/V and Hz.
     """
-    volts = np.asarray(volts, dtype=float)
     freqs = np.asarray(freqs, dtype=float)
-    if volts.shape != (3,) or freqs.shape != (3,):
-        raise SimError("a local landing needs three control voltages and three frequencies")
-    if not np.all(np.isfinite(freqs)) or not np.all(np.diff(volts) > 0):
-        raise SimError("a local landing needs finite frequencies at rising control voltages")
-    if not np.all(np.diff(freqs) > 0):
+    if freqs.shape != (3,) or not np.all(np.isfinite(freqs)) or not high > low:
+        raise SimError("a landing needs three finite frequencies and a high level above the low one")
+    bottom = (freqs[0] + freqs[2]) / 2
+    drift = (freqs[2] - freqs[0]) / 2
+    slope = (freqs[1] - bottom) / (high - low)
+    if not slope > 0:
         raise SimError("frequency does not rise with vctrl around the landing point")
-    if not freqs[0] <= target <= freqs[-1]:
-        raise SimError(f"{target / 1e9:.4f} GHz lies outside {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz")
-    # fit around the middle point, in volts and GHz, to keep the roots well conditioned
-    shifted = volts - volts[1]
-    curve = np.polyfit(shifted, freqs / 1e9, 2)
-    roots = np.roots(curve - np.array([0.0, 0.0, target / 1e9]))
-    inside = [root.real for root in roots if abs(root.imag) < 1e-12 and
-              shifted[0] - 1e-12 <= root.real <= shifted[-1] + 1e-12]
-    if len(inside) != 1:
-        raise SimError("the parabola through the landing points does not cross the target once")
-    volt = inside[0]
-    slope = np.polyval(np.polyder(curve), volt) * 1e9
-    return float(volt + volts[1]), float(slope)
+    if not bottom <= target <= freqs[1]:
+        raise SimError(f"{target / 1e9:.4f} GHz lies outside {bottom / 1e9:.4f} to {freqs[1] / 1e9:.4f} GHz")
+    return float(low + (target - bottom) / slope), float(slope), float(drift)
 
 
 def tap_timing(rises_p, falls_p, rises_n, falls_n):

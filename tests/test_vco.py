@@ -150,27 +150,30 @@ def test_landing_guess_prefers_the_band_nearest_mid():
         vco.landing_guess(ends, 8e9, 0.35)
 
 
-def test_parabola_landing_known_root_and_slope():
-    volts = np.array([0.2, 0.25, 0.3])
-    freqs = 5e9 + 2e9 * (volts - 0.2) + 4e9 * (volts - 0.2) ** 2
-    volt, slope = vco.parabola_landing(volts, freqs, 5.06e9)
-    x = (-2 + np.sqrt(4 + 16 * 0.06)) / 8
-    assert volt == pytest.approx(0.2 + x, abs=1e-9)
-    assert slope == pytest.approx(2e9 + 8e9 * x, rel=1e-6)
-    # a straight row gives its own slope
-    volt, slope = vco.parabola_landing(volts, 6e9 + 3e9 * (volts - 0.25), 6.03e9)
-    assert volt == pytest.approx(0.26)
-    assert slope == pytest.approx(3e9)
+def test_drift_free_landing_removes_a_linear_drift_of_either_sign():
+    def row(volt):
+        return 6.0e9 + 3.0e9 * (volt - 0.25)
+
+    for drift in (0.0, 4e6, -7e6):
+        freqs = [row(0.25), row(0.30) + drift, row(0.25) + 2 * drift]
+        volt, slope, found = vco.drift_free_landing(0.25, 0.30, freqs, 6.06e9 + drift)
+        assert slope == pytest.approx(3.0e9)
+        assert found == pytest.approx(drift, abs=1.0)
+        assert volt == pytest.approx(0.27)
+    # the plain two-point slope would read the drift as gain
+    freqs = [row(0.25), row(0.30) + 4e6, row(0.25) + 8e6]
+    assert (freqs[1] - freqs[0]) / 0.05 == pytest.approx(3.08e9)
 
 
-def test_parabola_landing_fails_outside_or_falling():
-    volts = [0.2, 0.25, 0.3]
+def test_drift_free_landing_fails_outside_falling_or_garbled():
     with pytest.raises(SimError):
-        vco.parabola_landing(volts, [5.0e9, 5.1e9, 5.2e9], 5.3e9)
+        vco.drift_free_landing(0.25, 0.30, [6.0e9, 6.15e9, 6.0e9], 6.2e9)
     with pytest.raises(SimError):
-        vco.parabola_landing(volts, [5.2e9, 5.1e9, 5.0e9], 5.1e9)
+        vco.drift_free_landing(0.25, 0.30, [6.0e9, 5.9e9, 6.0e9], 5.95e9)
     with pytest.raises(SimError):
-        vco.parabola_landing(volts[:2], [5.0e9, 5.1e9], 5.05e9)
+        vco.drift_free_landing(0.25, 0.30, [6.0e9, np.nan, 6.0e9], 6.05e9)
+    with pytest.raises(SimError):
+        vco.drift_free_landing(0.30, 0.25, [6.0e9, 6.15e9, 6.0e9], 6.05e9)
 
 
 def test_garbled_tables_fail():

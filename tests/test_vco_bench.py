@@ -127,9 +127,9 @@ def test_ends_deck_follows_the_sweep_until_its_first_step(monkeypatch):
 
 def test_landing_levels_stay_inside_the_control_range():
     where = corner()
-    assert bench.landing_levels(where, 0.30) == pytest.approx([0.25, 0.30, 0.35])
-    assert bench.landing_levels(where, 0.16) == pytest.approx([0.15, 0.20, 0.25])
-    assert bench.landing_levels(where, 0.56) == pytest.approx([0.45, 0.50, 0.55])
+    assert bench.landing_levels(where, 0.30) == pytest.approx((0.25, 0.35))
+    assert bench.landing_levels(where, 0.16) == pytest.approx((0.15, 0.25))
+    assert bench.landing_levels(where, 0.56) == pytest.approx((0.45, 0.55))
 
 
 def test_window_supply_averages_whole_periods():
@@ -218,7 +218,8 @@ def fake_landing(monkeypatch, where):
 
     def read(path):
         band, levels = decks[-1]
-        data = staircase(where, band, [model_vco(band, level) for level in levels])
+        # the bank drifts up by 5 MHz a window
+        data = staircase(where, band, [model_vco(band, level) + 5e6 * index for index, level in enumerate(levels)])
         data["i(vdd)"] = np.full(data["time"].size, -5e-3)
         return data
 
@@ -234,9 +235,12 @@ def test_run_landing_moves_its_levels_to_the_target(monkeypatch, tmp_path):
     found = bench.run_landing(where, tmp_path, 6.4e9, 5, 0.45)
     # band 5 of the model reaches 6.4 GHz near 0.23 V, so the first guess misses and the levels move
     volt = 0.15 + 6.4e9 / (9.0e9 / 1.085 ** 5) - 1
-    assert found["band"] == 5 and len(decks) == 2
-    assert found["vctrl"] == pytest.approx(volt, abs=2e-4)
+    assert found["band"] == 5 and len(decks) == 2 and found["decks"] == 2
+    assert decks[-1][1][0] == decks[-1][1][2] < decks[-1][1][1]
+    # the landing is read at the time of the high window, so it sits one window of drift lower
+    assert found["vctrl"] == pytest.approx(volt - 5e6 / (9.0e9 / 1.085 ** 5), abs=2e-4)
     assert found["kvco"] == pytest.approx(9.0e9 / 1.085 ** 5, rel=2e-3)
+    assert found["drift"] == pytest.approx(5e6, rel=0.05)
     assert found["supply"] == pytest.approx(-5e-3)
 
 
@@ -246,12 +250,12 @@ def test_run_landing_changes_band_at_either_end_of_the_range(monkeypatch, tmp_pa
     # band 9 tops out below 6.4 GHz, so the search must go to faster bands, which have lower codes
     found = bench.run_landing(where, tmp_path, 6.4e9, 9, 0.54)
     assert found["band"] < 9 and decks[1][0] == 8
-    assert model_vco(found["band"], found["vctrl"]) == pytest.approx(6.4e9, rel=2e-4)
+    assert model_vco(found["band"], found["vctrl"]) + 5e6 == pytest.approx(6.4e9, rel=2e-4)
     decks.clear()
     # band 0 starts at 9 GHz, and 8.5 % a code puts 6.4 GHz five codes slower
     found = bench.run_landing(where, tmp_path, 6.4e9, 0, 0.16)
-    assert found["band"] == 5 and decks[1][0] == 5 and len(decks) == 2
-    assert model_vco(found["band"], found["vctrl"]) == pytest.approx(6.4e9, rel=2e-4)
+    assert found["band"] == 5 and decks[1][0] == 5
+    assert model_vco(found["band"], found["vctrl"]) + 5e6 == pytest.approx(6.4e9, rel=2e-4)
     with pytest.raises(SimError):
         bench.run_landing(where, tmp_path, 20e9, 0, 0.5)
 

@@ -263,44 +263,53 @@ def run_ends(corner, folder, bands=BANDS, sample=None, parallel=True):
 
 
 def landing_levels(corner, centre):
-    """Three control levels one sweep step apart around centre, kept inside the control range."""
+    """Two control levels two sweep steps apart around centre, kept inside the control range."""
     levels = control_levels(corner)
     spacing = levels[1] - levels[0]
     low = min(max(centre - spacing, levels[0]), levels[-1] - 2 * spacing)
-    return [low, low + spacing, low + 2 * spacing]
+    return low, low + 2 * spacing
 
 
 def run_landing(corner, folder, target, band, centre, sample=None, tries=4, ratio=1.085):
-    """Band, vctrl, local Kvco and supply current where target lands, from three-level decks.
+    """Band, vctrl, local Kvco and supply current where target lands.
 
-    Starts from a guess and moves the levels, or the band at the end of the range, until the
-    three levels bracket the target. ratio is the frequency step of one band code.
+    Each deck reads the low level, the high level and the low level again, so the bank's drift
+    drops out of the slope (drift_free_landing). The levels move, or the band moves at the end of
+    the range, until they bracket the target with the landing in the middle half of the pair.
+    ratio is the frequency step of one band code.
     """
+    top, bottom = control_levels(corner)[-1], control_levels(corner)[0]
     for attempt in range(tries):
-        levels = landing_levels(corner, centre)
+        low, high = landing_levels(corner, centre)
         place = folder / f"land{target / 1e9:.1f}_{attempt}"
-        simulate(lambda op: staircase_deck(corner, [band], levels, op, sample, "v(vp) i(vdd)"),
+        simulate(lambda op: staircase_deck(corner, [band], [low, high, low], op, sample, "v(vp) i(vdd)"),
                  corner, place, "land")
         data = sim.read_wrdata(place / f"band{band}.txt")
         freqs = staircase_frequencies(data, corner, band, 3)
-        if freqs[0] <= target <= freqs[-1]:
-            volt, slope = vco.parabola_landing(levels, freqs, target)
-            supply = np.interp(volt, levels, window_supply(data, corner, band, 3))
-            return {"band": band, "vctrl": volt, "kvco": slope, "supply": float(supply), "freqs": freqs}
-        if not np.all(np.diff(freqs) > 0):
-            raise sim.SimError(f"band {band}: frequency does not rise with vctrl near {levels[1]:.3f} V")
-        slope = (freqs[-1] - freqs[0]) / (levels[-1] - levels[0])
-        top, bottom = control_levels(corner)[-1], control_levels(corner)[0]
+        floor = (freqs[0] + freqs[2]) / 2
+        if not freqs[1] > floor:
+            raise sim.SimError(f"band {band}: frequency does not rise with vctrl from {low:.3f} to {high:.3f} V")
+        if floor <= target <= freqs[1]:
+            volt, slope, drift = vco.drift_free_landing(low, high, freqs, target)
+            centred = abs(volt - (low + high) / 2) <= (high - low) / 8 or landing_levels(corner, volt) == (low, high)
+            if centred or attempt == tries - 1:
+                supply = window_supply(data, corner, band, 3)
+                current = np.interp(volt, [low, high], [(supply[0] + supply[2]) / 2, supply[1]])
+                return {"band": band, "vctrl": volt, "kvco": slope, "supply": float(current), "drift": drift,
+                        "decks": attempt + 1}
+            centre = volt
+            continue
+        slope = (freqs[1] - floor) / (high - low)
         steps = 0
-        if target > freqs[-1] and levels[-1] >= top - 1e-9:
-            steps = -max(1, int(np.ceil(np.log(target / freqs[-1]) / np.log(ratio))))
-        elif target < freqs[0] and levels[0] <= bottom + 1e-9:
-            steps = max(1, int(np.ceil(np.log(freqs[0] / target) / np.log(ratio))))
+        if target > freqs[1] and high >= top - 1e-9:
+            steps = -max(1, int(np.ceil(np.log(target / freqs[1]) / np.log(ratio))))
+        elif target < floor and low <= bottom + 1e-9:
+            steps = max(1, int(np.ceil(np.log(floor / target) / np.log(ratio))))
         band += steps
         if band not in BANDS:
             raise sim.SimError(f"no band reaches {target / 1e9:.3f} GHz")
         scale = ratio ** -steps
-        centre = levels[1] + (target - freqs[1] * scale) / (slope * scale)
+        centre = (low + high) / 2 + (target - (floor + freqs[1]) / 2 * scale) / (slope * scale)
     raise sim.SimError(f"{target / 1e9:.3f} GHz not bracketed after {tries} landing decks")
 
 
