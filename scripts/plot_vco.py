@@ -83,7 +83,7 @@ def record(corners):
         "",
         "Every band of the VCO testbench is stepped through nine control levels from 0.15 V to vdd − 0.15 V,",
         "and the frequency of vp is counted in the settled part of each level. The sign-off bench reads only",
-        "the first and last level of each band, so this sweep is kept outside CI and run with",
+        "the two ends of each band and the landing points, so this sweep is kept outside CI and run with",
         "`make vco-sweep CORNER=<corner>`. The levels are read 0.3 ns after each step, while the band bank",
         "is still settling, so a later level reads a little higher than the same point would read alone.",
         "",
