@@ -282,3 +282,17 @@ def test_simulate_tries_the_operating_point_options_in_order(monkeypatch, tmp_pa
     failing = {bench.FAST_OP, None, bench.SHUNT_OP}
     with pytest.raises(SimError):
         bench.simulate(lambda op: op, corner(), place, "ends")
+
+
+def test_nearest_mid_moves_to_the_band_that_lands_nearer_mid_control(monkeypatch, tmp_path):
+    where = corner()
+    decks = fake_landing(monkeypatch, where)
+    # band 7 of the model lands 6.4 GHz near 0.41 V and band 6 near 0.31 V, which is nearer 0.35 V
+    first = bench.run_landing(where, tmp_path, 6.4e9, 7, 0.41)
+    assert first["band"] == 7 and first["vctrl"] > 0.35
+    moved = bench.nearest_mid(where, tmp_path, 6.4e9, first, 1.085)
+    assert moved["band"] == 6 and abs(moved["vctrl"] - 0.35) < abs(first["vctrl"] - 0.35)
+    # from band 6 the neighbour is band 7 again, which lands farther from mid, so nothing is run
+    count = len(decks)
+    assert bench.nearest_mid(where, tmp_path, 6.4e9, moved, 1.085) is moved
+    assert len(decks) == count

@@ -244,7 +244,7 @@ def run_ends(corner, folder, bands=BANDS, sample=None, parallel=True):
     """Both ends of the control range for each band, read as the first level of the sweep and one dwell later.
 
     The bottom reads exactly the sweep's first window. The top is read one dwell after the step, while
-    the sweep reads it seven dwells later, when the bank has settled further (see the CPU note).
+    the sweep reads it seven dwells later, when the bank has settled further.
     """
     bands = list(bands)
     count = sim.workers(len(bands)) if parallel else 1
