@@ -4,7 +4,9 @@ The VCO cell was run with 12 seeded mismatch samples at each corner, and each sa
 back to 6.4 GHz by band and vctrl. The record answers two questions of the design review (DR-40 and
 DR-41): does the band bank still hold 4.8 and 6.4 GHz inside the control range in every sample, and
 how far do the tap's high times and the vp/vn timing move. The run is outside CI and is made by
-`make vco-mismatch CORNER=<corner>`, pinned to two cores here with `taskset -c 6,7`.
+`make vco-mismatch CORNER=<corner>`. The runs recorded here are its command pinned to two cores,
+`taskset -c 6,7 python3 benches/vco/run.py --corner <corner> --mismatch --build build/vco_mismatch`,
+at tt, ss and ff.
 
 ## How a sample is run
 
@@ -56,7 +58,7 @@ cell by 0.007 % or less at ff.
 | ngspice CPU of the run (s) | 321 | 262 | 639 |
 
 The σ of each tap figure is that of its change from the sample-free cell over the 12 samples. One
-picosecond is 0.58 % of duty at 6.4 GHz, and for an injection that fires on one edge of the tap it
+picosecond is 0.64 % of duty at 6.4 GHz, and for an injection that fires on one edge of the tap it
 is 1.15° of I/Q spacing.
 
 At ff, 4 of the 12 samples start band 15 above 4.8 GHz (4.87 to 5.23 GHz), so they have no band for

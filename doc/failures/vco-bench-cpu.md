@@ -104,8 +104,10 @@ given as a ratio to the previous bench run back to back, and scaled to the last 
 | ss | 152.9 | 44.4 | 0.29 | 363 | 106 |
 | ff | 266.9 | 97.2 | 0.36 | 592 | 216 |
 
-The cut fits 150 s at tt and ss and needs about 220 s at ff. A share of 150 s at tt and ss and 220 s
-at ff, 520 s in all, follows from the table.
+The cut fits 150 s at tt and ss and needs about 220 s at ff. At ff the band ends alone scale to
+about 167 s, so no cheaper landing brings ff under 150 s without shortening the windows or raising
+the 3 ps step of the ends, which moves their readings (attempt 1). A share of 150 s at tt and ss and
+220 s at ff, 520 s in all, follows from the table.
 
 **Agreement with the sweep.** The bottom of every band agrees with the sweep within 0.007 %. The top
 reads 0.13 to 0.78 % lower at tt, 0.09 to 0.90 % lower at ss and 0.12 to 0.83 % lower at ff, because
