@@ -1,4 +1,4 @@
-"""Charge-pump figures: current mismatch, compliance, idle-node error, charge per cycle, seeded copies."""
+"""Charge-pump figures: current mismatch and spread, compliance, idle-node error, charge per cycle and release, seeded copies."""
 
 import os
 import re
@@ -66,6 +66,35 @@ def cycle_offset(charges, icp, tolerance):
     if abs(last - before) > tolerance:
         raise SimError(f"the charge per cycle has not settled: {before * 1e12:.3f} then {last * 1e12:.3f} ps")
     return float(last)
+
+
+def release_kick(charges, held, tolerance):
+    """Charge of the first cycle after release beyond the settled cycle charge, in coulombs.
+
+    charges holds every cycle, the first `held` of them with the pump still held, so the first cycle
+    after release is charges[held]. The last two cycles must agree within tolerance (coulombs), so a
+    run still moving gives no figure.
+    """
+    charges = np.asarray(charges, dtype=float)
+    if charges.ndim != 1 or not np.all(np.isfinite(charges)):
+        raise SimError("the release charge needs finite cycle charges")
+    if held < 0 or charges.size < held + 3:
+        raise SimError(f"the release charge needs three cycles after release, got {charges.size} "
+                       f"cycles with {held} held")
+    if abs(charges[-1] - charges[-2]) > tolerance:
+        raise SimError(f"the cycle charge after release has not settled: {charges[-2] * 1e15:.4f} then "
+                       f"{charges[-1] * 1e15:.4f} fC")
+    return float(charges[held] - charges[-1])
+
+
+def current_spread(values, nominal):
+    """Lowest and highest current over the samples, and their standard deviation in percent of nominal."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise SimError("a current spread needs two or more finite samples")
+    if not np.isfinite(nominal) or nominal <= 0:
+        raise SimError(f"no nominal current to scale the spread by ({nominal!r})")
+    return float(values.min()), float(values.max()), float(100 * np.std(values, ddof=1) / nominal)
 
 
 def spread(values):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from rouqabench.pump import (cell_text, compliance, cycle_offset, device_offset, idle_error, mismatched_copy,
-                             settle_time, spread, worst_mismatch)
+from rouqabench.pump import (cell_text, compliance, current_spread, cycle_offset, device_offset, idle_error,
+                             mismatched_copy, release_kick, settle_time, spread, worst_mismatch)
 from rouqabench.sim import SimError
 
 
@@ -152,3 +152,49 @@ def test_unsettled_or_garbled_fails():
         settle_time(time, np.full_like(time, np.nan), 0.35, 1e-3)
     with pytest.raises(SimError):
         settle_time(time[:5], np.zeros(4), 0.35, 1e-3)
+
+
+def test_release_kick_is_the_first_cycle_beyond_the_settled_one():
+    # two held cycles, then a first cycle 0.3 fC above the settled -0.12 fC
+    charges = [1e-19, -2e-19, 0.18e-15, -0.115e-15, -0.12e-15, -0.12e-15]
+    assert release_kick(charges, 2, 0.02e-15) == pytest.approx(0.30e-15)
+    # the sign follows the charge: a first cycle below the settled one reads negative
+    dropped = [0.0, 0.0, -0.42e-15, -0.125e-15, -0.12e-15, -0.12e-15]
+    assert release_kick(dropped, 2, 0.02e-15) == pytest.approx(-0.30e-15)
+    # with no held cycle the first cycle is the first after release
+    assert release_kick([0.05e-15, 0.012e-15, 0.01e-15], 0, 0.02e-15) == pytest.approx(0.04e-15)
+    assert release_kick([0.0, 0.05e-15, 0.012e-15, 0.01e-15], 1, 0.02e-15) == pytest.approx(0.04e-15)
+
+
+def test_release_kick_refuses_a_moving_short_or_garbled_run():
+    with pytest.raises(SimError):
+        release_kick([0.0, 0.0, 0.3e-15, 0.2e-15, 0.1e-15], 2, 0.02e-15)
+    with pytest.raises(SimError):
+        release_kick([0.0, 0.0, 0.3e-15, 0.1e-15], 2, 0.02e-15)
+    with pytest.raises(SimError):
+        release_kick([0.0, 0.0, np.nan, 0.1e-15, 0.1e-15], 2, 0.02e-15)
+    with pytest.raises(SimError):
+        release_kick([0.3e-15, 0.1e-15, 0.1e-15], -1, 0.02e-15)
+    with pytest.raises(SimError):
+        release_kick([0.3e-15, 0.1e-15], 0, 0.02e-15)
+
+
+def test_current_spread_of_known_samples_in_both_orders():
+    values = [22e-6, 26e-6, 24e-6]
+    low, high, sigma = current_spread(values, 24e-6)
+    assert (low, high) == pytest.approx((22e-6, 26e-6))
+    # sample standard deviation 2 uA is 8.33 % of 24 uA, and half that of 48 uA
+    assert sigma == pytest.approx(100 * 2 / 24)
+    assert current_spread(values[::-1], 24e-6) == pytest.approx((low, high, sigma))
+    assert current_spread(values, 48e-6)[2] == pytest.approx(100 * 2 / 48)
+
+
+def test_current_spread_refuses_missing_or_garbled_samples():
+    with pytest.raises(SimError):
+        current_spread([24e-6], 24e-6)
+    with pytest.raises(SimError):
+        current_spread([], 24e-6)
+    with pytest.raises(SimError):
+        current_spread([24e-6, np.nan], 24e-6)
+    with pytest.raises(SimError):
+        current_spread([22e-6, 26e-6], 0.0)

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Charge pump bench: currents over the control range, idle node, hold, preset, lock charge, mismatch."""
+"""Charge pump bench: currents over the control range, idle node, hold and release, preset, lock charge, mismatch."""
 
 import argparse
 import re
 import resource
 import sys
+from multiprocessing.pool import ThreadPool
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
@@ -32,10 +33,19 @@ CYCLES = 5
 SETTLED = 0.2e-12
 OFFSET_CODES = (0, 15)
 
+# release from hold: the run starts from the held operating point, and hold falls 0.1 ns before the
+# first pulse, inside the first cycle's window
+RELEASE_LEAD = 0.1e-9
+RELEASE_CYCLES = 4
+RELEASE_SETTLED = 0.02e-15
+
+# vctrl of the 6.4 GHz landing of the transistor loop, where Icp must hold under mismatch
+LANDING = {"tt": 0.2553, "ss": 0.2956, "ff": 0.3294}
+
 # bias cell feeding ib and vmid, the ILFD diode as its other load
-SUPPLY = """Vdd vdd 0 {vdd}
-Vddp vddp 0 {vdd}
-Xbias vdd ibcp ibdiv vmid vdd 0 bias
+SUPPLY = """Vdd vdd 0 {{vdd}}
+Vddp vddp 0 {{vdd}}
+Xbias vdd ibcp ibdiv vmid vdd 0 {bias}
 Nilfd ibdiv ibdiv vdd vdd pmos_lvt l=40n nfin=8
 """
 
@@ -70,7 +80,7 @@ Cup up 0 {{cwire}}
 Cupb upb 0 {{cwire}}
 Cdn dn 0 {{cwire}}
 Cdnb dnb 0 {{cwire}}
-Vhold hold 0 0
+Vhold hold 0 {hold}
 Vpre pre 0 0
 Vmeter vctrl vx 0
 Vlevel vx 0 {level:g}
@@ -105,17 +115,18 @@ LATCHES = {
 
 
 class Bench:
-    def __init__(self, where, folder, cell="chargepump", extra=""):
+    def __init__(self, where, folder, cell="chargepump", extra="", bias="bias"):
         self.where = where
         self.folder = folder
         self.cell = cell
+        self.bias = bias
         self.extra = extra
         self.cells = sim.netlist(["bias", "chargepump", "loopfilter"])
 
     def deck(self, title, body, control):
         pump = f"Xpump up upb dn dnb c3 c2 c1 c0 hold pre vmid ibcp vctrl vc1 vddp 0 {self.cell}\n"
         return (f"* {title}\n{sim.header(self.where)}{self.cells}{self.extra}"
-                + SUPPLY + body + pump + control + ".end\n")
+                + SUPPLY.format(bias=self.bias) + body + pump + control + ".end\n")
 
     def run(self, name, title, body, control, folder=None):
         return sim.run(self.deck(title, body, control), folder or self.folder, name)
@@ -187,7 +198,7 @@ def run_dc(bench, name, title, body, control, folder=None):
     raise failure
 
 
-def dc_tables(bench, codes, tag="dc"):
+def dc_tables(bench, codes, tag="dc", held=True):
     """Up and down current, idle node, supply and hold current of each code at the sweep points.
 
     The idle sweep lets the amplifier settle vbp. The up and dn sweeps then hold vbp at that value
@@ -206,8 +217,9 @@ def dc_tables(bench, codes, tag="dc"):
     for code in codes:
         lines += levels(where, code) + state(where, 0, 0, 0)
         lines += [sweep, f"wrdata idle{code}.txt i(vddp) i(vmeter) {saved}"]
-        lines += state(where, 1, 0, 1) + [sweep, f"wrdata holdup{code}.txt i(vmeter)"]
-        lines += state(where, 0, 1, 1) + [sweep, f"wrdata holddn{code}.txt i(vmeter)"]
+        if held:
+            lines += state(where, 1, 0, 1) + [sweep, f"wrdata holdup{code}.txt i(vmeter)"]
+            lines += state(where, 0, 1, 1) + [sweep, f"wrdata holddn{code}.txt i(vmeter)"]
     idle, rshunt = run_dc(bench, f"{tag}_idle", "pump idle and hold sweeps", STATIC + nodeset(where, {}, "idle"),
                           sim.control(*lines))
 
@@ -219,10 +231,10 @@ def dc_tables(bench, codes, tag="dc"):
         table["vidle"] = np.interp(points, sweep_v, wave["v(xpump.vidle)"])
         table["supply"] = -np.interp(points, sweep_v, wave["i(vddp)"])
         table["idle"] = np.interp(points, sweep_v, wave["i(vmeter)"]) + shunt_current(points, rshunt)
-        for hold in ("holdup", "holddn"):
-            held = idle.wave(f"{hold}{code}")
-            table[hold] = (np.interp(points, check_sweep(held, points, f"code {code} {hold}"), held["i(vmeter)"])
-                           + shunt_current(points, rshunt))
+        for hold in ("holdup", "holddn") if held else ():
+            held_wave = idle.wave(f"{hold}{code}")
+            table[hold] = (np.interp(points, check_sweep(held_wave, points, f"code {code} {hold}"),
+                                     held_wave["i(vmeter)"]) + shunt_current(points, rshunt))
         pairs = ", ".join(f"{v:.5f}, {g:.6f}" for v, g in zip(sweep_v, wave["v(xpump.vbp)"]))
         source = f"Bvbp vbpheld 0 V = pwl(v(vx), {pairs})\nRvbp vbpheld xpump.vbp 1\n"
         guess = {name: float(wave[f"v({name})"][0]) for name in names}
@@ -240,16 +252,57 @@ def dc_tables(bench, codes, tag="dc"):
     return points, tables
 
 
-def lock_charge(bench, code, level, name):
-    """Net charge into vctrl per cycle with equal up and dn pulses, each cycle measured."""
+def pulse_charges(bench, code, level, name, cycles, release=None):
+    """Net charge into vctrl per cycle with equal up and dn pulses, each cycle measured.
+
+    With release given, hold is high from the start and falls at that time.
+    """
     where = bench.where
-    stop = FIRST_PULSE + CYCLES * PERIOD
+    stop = FIRST_PULSE + cycles * PERIOD
+    hold = "0" if release is None else f"pwl(0 {{vdd}} {release:g} {{vdd}} {release + 30e-12:g} 0)"
     body = "".join(f"Vb{bit} c{bit} 0 {where.vdd * ((code >> bit) & 1):g}\n" for bit in range(4))
-    body += PULSES.format(first=FIRST_PULSE, flat=PULSE - 10e-12, period=PERIOD, level=level, stop=stop)
+    body += PULSES.format(first=FIRST_PULSE, flat=PULSE - 10e-12, period=PERIOD, level=level, stop=stop, hold=hold)
     measures = [f"meas tran q{k} integ i(vmeter) from={FIRST_PULSE - 0.2e-9 + k * PERIOD:g} "
-                f"to={FIRST_PULSE - 0.2e-9 + (k + 1) * PERIOD:g}" for k in range(CYCLES)]
-    run = bench.run(name, f"equal pulses at {level:g} V, code {code}", body, sim.control("run", *measures))
-    return [run[f"q{k}"] for k in range(CYCLES)]
+                f"to={FIRST_PULSE - 0.2e-9 + (k + 1) * PERIOD:g}" for k in range(cycles)]
+    title = f"equal pulses at {level:g} V, code {code}" + ("" if release is None else f", hold until {release:g} s")
+    control = sim.control("run", *measures)
+    # At ff some samples' starting operating point fails from scratch; a retry gets the DC decks'
+    # shunt and the switch latches' idle state as a guess.
+    retries = ["", f".options rshunt=1e10\n{nodeset(where, {}, 'idle')}",
+               f".options rshunt=1e10 noopiter\n{nodeset(where, {}, 'idle')}"]
+    for extra in retries:
+        try:
+            run = bench.run(name, title, body + extra, control)
+            break
+        except sim.SimError as error:
+            failure = error
+    else:
+        raise failure
+    return [run[f"q{k}"] for k in range(cycles)]
+
+
+def lock_charge(bench, code, level, name):
+    return pulse_charges(bench, code, level, name, CYCLES)
+
+
+def release_charges(bench, code, level, name):
+    """Cycle charges of a pump released from hold just before the first pulse."""
+    return pulse_charges(bench, code, level, name, RELEASE_CYCLES, FIRST_PULSE - RELEASE_LEAD)
+
+
+def release_levels(where):
+    """vctrl at vmid and at the two ends of the control range."""
+    points = sweep_points(where)
+    return {"mid": round(where.vdd / 2, 4), "low": points[0], "high": points[-1]}
+
+
+def release_figures(bench, code, tag):
+    """Charge of the first cycle after release beyond the settled cycle at each level, and every cycle's charge."""
+    kicks, charges = {}, {}
+    for name, level in release_levels(bench.where).items():
+        charges[name] = release_charges(bench, code, level, f"{tag}_{name}")
+        kicks[name] = pump.release_kick(charges[name], 0, RELEASE_SETTLED)
+    return kicks, charges
 
 
 def preset_run(bench, start_v, label):
@@ -330,49 +383,84 @@ def nominal(where, folder):
         offsets.append(offset)
     figures["offset_worst_ps"] = pump.spread(offsets)[1]
 
+    landing = landing_of(where)
+    for name in ("up", "dn"):
+        figures[f"icp_{name}_landing_ua"] = float(np.interp(landing, points, tables[LOOP_CODE][name])) * 1e6
+    figures["icp_landing_nominal_ua"] = nominal_icp(where, LOOP_CODE) * 1e6
+    kicks, _ = release_figures(bench, LOOP_CODE, "release")
+    for name in kicks:
+        figures[f"release_fc_{name}"] = kicks[name] * 1e15
+
     for start_v, label in ((0.0, "from0"), (where.vdd, "fromvdd")):
         figures.update(preset_run(bench, start_v, label))
     return figures
 
 
+def landing_of(where):
+    if where.name not in LANDING:
+        raise sim.SimError(f"no landing vctrl for corner {where.name!r}: give --landing")
+    return LANDING[where.name]
+
+
+def mismatch_sample(where, folder, sample):
+    """One sample with its own offsets on every bias and pump transistor."""
+    name = f"chargepump_s{sample}"
+    copy, pump_offsets = pump.mismatched_copy(pump.cell_text("chargepump"), "chargepump", name, sample, where.sigma_vt)
+    bias_copy, bias_offsets = pump.mismatched_copy(pump.cell_text("bias"), "bias", f"bias_s{sample}", sample,
+                                                   where.sigma_vt)
+    bench = Bench(where, folder / f"s{sample}", name, copy + bias_copy, f"bias_s{sample}")
+    points, tables = dc_tables(bench, [LOOP_CODE], held=False)
+    table = tables[LOOP_CODE]
+    landing = landing_of(where)
+    nominal_a = nominal_icp(where, LOOP_CODE)
+    at = pump.worst_mismatch(points, table["up"], table["dn"])[1]
+    index = points.index(at)
+    up = float(np.interp(landing, points, table["up"]))
+    down = float(np.interp(landing, points, table["dn"]))
+    kicks, charges = release_figures(bench, LOOP_CODE, "release")
+    middle = float(np.interp(release_levels(where)["mid"], points, table["dn"]))
+    return {
+        "up": up,
+        "dn": down,
+        "mismatch_pct": 100 * (table["up"][index] - table["dn"][index]) / nominal_a,
+        "mismatch_at_v": at,
+        "mismatch_landing_pct": 100 * (up - down) / nominal_a,
+        "idle_error_mv": pump.idle_error(points, table["vidle"])[0] * 1e3,
+        "offset_ps": pump.cycle_offset(charges["mid"], middle, SETTLED) * 1e12,
+        "kicks": kicks,
+        "devices": len(pump_offsets) + len(bias_offsets),
+    }
+
+
 def mismatch(where, folder, samples):
-    """The loop code over the range and the charge per cycle at mid range, each sample its own offsets."""
-    text = pump.cell_text("chargepump")
-    figures = {}
-    worst_mm, idle_mv, offsets, icps = [], [], [], []
-    for sample in range(samples):
-        name = f"chargepump_s{sample}"
-        copy, offsets_by_device = pump.mismatched_copy(text, "chargepump", name, sample, where.sigma_vt)
-        bench = Bench(where, folder / f"s{sample}", name, copy)
-        points, tables = dc_tables(bench, [LOOP_CODE])
-        table = tables[LOOP_CODE]
-        centre = min(points, key=lambda point: abs(point - where.vdd / 2))
-        gap, at = pump.worst_mismatch(points, table["up"], table["dn"])
-        index = points.index(at)
-        icp = table["dn"][points.index(centre)]
-        signed = 100 * (table["up"][index] - table["dn"][index]) / nominal_icp(where, LOOP_CODE)
-        error = pump.idle_error(points, table["vidle"])[0] * 1e3
-        charges = lock_charge(bench, LOOP_CODE, centre, f"lock_{tag_of(centre)}")
-        offset = pump.cycle_offset(charges, icp, SETTLED) * 1e12
-        figures[f"mismatch_pct_s{sample}"] = signed
-        figures[f"mismatch_at_v_s{sample}"] = at
-        figures[f"idle_error_mv_s{sample}"] = error
-        figures[f"icp_ua_s{sample}"] = icp * 1e6
-        figures[f"offset_ps_s{sample}"] = offset
-        worst_mm.append(signed)
-        idle_mv.append(error)
-        offsets.append(offset)
-        icps.append(icp * 1e6)
-    for key, values in (("mismatch", worst_mm), ("idle_error", idle_mv), ("offset", offsets)):
-        unit = {"mismatch": "pct", "idle_error": "mv", "offset": "ps"}[key]
-        median, worst, rms = pump.spread(values)
+    """Icp at the landing, up/down match over the range, lock charge and release, each sample its own offsets."""
+    with ThreadPool(sim.workers()) as pool:
+        results = pool.map(lambda sample: mismatch_sample(where, folder, sample), range(samples))
+    nominal_a = nominal_icp(where, LOOP_CODE)
+    figures = {"landing_v": landing_of(where), "icp_nominal_ua": nominal_a * 1e6}
+    for sample, result in enumerate(results):
+        figures[f"icp_up_ua_s{sample}"] = result["up"] * 1e6
+        figures[f"icp_dn_ua_s{sample}"] = result["dn"] * 1e6
+        for key in ("mismatch_pct", "mismatch_at_v", "mismatch_landing_pct", "idle_error_mv", "offset_ps"):
+            figures[f"{key}_s{sample}"] = result[key]
+        for level, kick in result["kicks"].items():
+            figures[f"release_fc_{level}_s{sample}"] = kick * 1e15
+    for name in ("up", "dn"):
+        low, high, sigma = pump.current_spread([result[name] for result in results], nominal_a)
+        figures[f"icp_{name}_min_ua"] = low * 1e6
+        figures[f"icp_{name}_max_ua"] = high * 1e6
+        figures[f"icp_{name}_min_pct"] = 100 * (low / nominal_a - 1)
+        figures[f"icp_{name}_max_pct"] = 100 * (high / nominal_a - 1)
+        figures[f"icp_{name}_sigma_pct"] = sigma
+    units = {"mismatch": "pct", "mismatch_landing": "pct", "idle_error": "mv", "offset": "ps"}
+    for key, unit in units.items():
+        median, worst, rms = pump.spread([result[f"{key}_{unit}"] for result in results])
         figures[f"{key}_median_{unit}"] = median
         figures[f"{key}_worst_{unit}"] = worst
         figures[f"{key}_rms_{unit}"] = rms
-    figures["icp_min_ua"] = min(icps)
-    figures["icp_max_ua"] = max(icps)
-    figures["icp_median_ua"] = float(np.median(icps))
-    figures["devices_with_offsets"] = len(offsets_by_device)
+    for level in release_levels(where):
+        figures[f"release_worst_fc_{level}"] = pump.spread([result["kicks"][level] for result in results])[1] * 1e15
+    figures["devices_with_offsets"] = results[0]["devices"]
     return figures
 
 
@@ -380,19 +468,22 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=("tt", "ss", "ff"))
     parser.add_argument("--mismatch", action="store_true",
-                        help="seeded delvtrand on every pump transistor instead of the nominal figures")
+                        help="seeded delvtrand on every bias and pump transistor instead of the nominal figures")
     parser.add_argument("--samples", type=int, help="mismatch samples (default: the limits file's count)")
+    parser.add_argument("--landing", type=float, help="vctrl of the 6.4 GHz landing (default: the corner's)")
     args = parser.parse_args()
     where = sim.corner(args.corner)
+    if args.landing is not None:
+        LANDING[where.name] = args.landing
     folder = sim.ROOT / "build" / "chargepump" / where.name
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     if args.mismatch:
         samples = int(where.mismatch_samples) if args.samples is None else args.samples
-        if samples < 1:
-            raise sim.SimError("mismatch needs one or more samples")
-        print(f"# delvtrand with sigma {where.sigma_vt * 1e3:g} mV on every pump transistor, {samples} samples, "
-              f"code {LOOP_CODE}")
+        if samples < 2:
+            raise sim.SimError("the current spread needs two or more mismatch samples")
+        print(f"# delvtrand with sigma {where.sigma_vt * 1e3:g} mV on every bias and pump transistor, {samples} "
+              f"samples, code {LOOP_CODE}")
         figures = mismatch(where, folder / "mismatch", samples)
     else:
         figures = nominal(where, folder)
