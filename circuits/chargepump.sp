@@ -9,35 +9,200 @@ Nholdn holdb hold vss vss nmos_lvt l=20n nfin=1 $ static, minimum
 Npresp presetb preset vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
 Npresn presetb preset vss vss nmos_lvt l=20n nfin=1 $ static, minimum
 
-* reference diode, 7.5 uA from the bias cell
-Nib ib ib vdd vdd pmos_lvt l=40n nfin=5 $ 1.5 uA per fin, the DAC unit density
+* tail reference, 7.5 uA from the bias cell
+Nib ib ib vdd vdd pmos_lvt l=40n nfin=5 $ 1.5 uA per fin
 
-* code DAC, Icp/2 into the down diode
-Nbase nsum ib vdd vdd pmos_lvt l=40n nfin=5 $ 7.5 uA, the 15 uA floor
-Nbit0 b0 ib vdd vdd pmos_lvt l=40n nfin=1 $ 1.5 uA
-Nbit1 b1 ib vdd vdd pmos_lvt l=40n nfin=2 $ 3 uA
-Nbit2 b2 ib vdd vdd pmos_lvt l=40n nfin=4 $ 6 uA
-Nbit3 b3 ib vdd vdd pmos_lvt l=40n nfin=8 $ 12 uA
-Nsw0 b0 icp0 nsum vss nmos_slvt l=20n nfin=1 $ series switch, drop well under 0.1 V
-Nsw1 b1 icp1 nsum vss nmos_slvt l=20n nfin=1 $ series switch, drop well under 0.1 V
-Nsw2 b2 icp2 nsum vss nmos_slvt l=20n nfin=2 $ series switch, drop well under 0.1 V
-Nsw3 b3 icp3 nsum vss nmos_slvt l=20n nfin=4 $ series switch, drop well under 0.1 V
+* down reference, vdd/2 across Rtop
+* The 32 replica lines and the down source lines below are each a separate device with its own
+* source resistor, so their threshold offsets average. A line's 15 mV moves its current by about
+* 11 %, against the 0.1 V on its resistor plus its own 1/gm, and the 32 replica lines leave 1.9 %
+* of that and the 16 down lines of code 3 leave 2.7 %.
+Rtop vdd x {7.1k*rscale}
+Nrep0 x g r0 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep1 x g r1 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep2 x g r2 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep3 x g r3 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep4 x g r4 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep5 x g r5 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep6 x g r6 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep7 x g r7 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep8 x g r8 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep9 x g r9 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep10 x g r10 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep11 x g r11 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep12 x g r12 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep13 x g r13 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep14 x g r14 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep15 x g r15 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep16 x g r16 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep17 x g r17 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep18 x g r18 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep19 x g r19 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep20 x g r20 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep21 x g r21 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep22 x g r22 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep23 x g r23 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep24 x g r24 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep25 x g r25 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep26 x g r26 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep27 x g r27 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep28 x g r28 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep29 x g r29 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep30 x g r30 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep31 x g r31 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Rrep0 r0 vss {66.7k*rscale}
+Rrep1 r1 vss {66.7k*rscale}
+Rrep2 r2 vss {66.7k*rscale}
+Rrep3 r3 vss {66.7k*rscale}
+Rrep4 r4 vss {66.7k*rscale}
+Rrep5 r5 vss {66.7k*rscale}
+Rrep6 r6 vss {66.7k*rscale}
+Rrep7 r7 vss {66.7k*rscale}
+Rrep8 r8 vss {66.7k*rscale}
+Rrep9 r9 vss {66.7k*rscale}
+Rrep10 r10 vss {66.7k*rscale}
+Rrep11 r11 vss {66.7k*rscale}
+Rrep12 r12 vss {66.7k*rscale}
+Rrep13 r13 vss {66.7k*rscale}
+Rrep14 r14 vss {66.7k*rscale}
+Rrep15 r15 vss {66.7k*rscale}
+Rrep16 r16 vss {66.7k*rscale}
+Rrep17 r17 vss {66.7k*rscale}
+Rrep18 r18 vss {66.7k*rscale}
+Rrep19 r19 vss {66.7k*rscale}
+Rrep20 r20 vss {66.7k*rscale}
+Rrep21 r21 vss {66.7k*rscale}
+Rrep22 r22 vss {66.7k*rscale}
+Rrep23 r23 vss {66.7k*rscale}
+Rrep24 r24 vss {66.7k*rscale}
+Rrep25 r25 vss {66.7k*rscale}
+Rrep26 r26 vss {66.7k*rscale}
+Rrep27 r27 vss {66.7k*rscale}
+Rrep28 r28 vss {66.7k*rscale}
+Rrep29 r29 vss {66.7k*rscale}
+Rrep30 r30 vss {66.7k*rscale}
+Rrep31 r31 vss {66.7k*rscale}
+Rhalf1 vdd vr {400k*rscale}
+Rhalf2 vr vss {400k*rscale}
 
-* down source, which sets Icp
-Nsum nsum nsum vss vss nmos_lvt l=40n nfin=16 $ 0.9 uA per fin at code 5
-Ndnsrc sd nsum vss vss nmos_lvt l=40n nfin=31 $ 31 not 32, for the DAC's higher drain voltage
+* amplifier holding x at vr
+* Twelve lines a side cut the pair's offset to 6.1 mV, and the 0.12 V on each load's resistor cuts a
+* load's share to a fifth, so the current moves by about 2 % per 15 mV against the 0.35 V on Rtop.
+* The tail is a resistor, because a mirror of ib spreads threefold under mismatch and pushed the
+* loads up into the pair's headroom. The switch opens when the bias cell stops ib.
+Nrtsw rts ib vdd vdd pmos_slvt l=20n nfin=4 $ tail switch, on while ib runs
+Rt rts rt {16.7k*rscale}
+Nrx0 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrx1 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrx2 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrx3 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrx4 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrx5 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrx6 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrx7 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrx8 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrx9 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrx10 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrx11 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrv0 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrv1 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrv2 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrv3 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrv4 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrv5 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrv6 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrv7 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrv8 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrv9 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrv10 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrv11 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nldx dx dx ldx vss nmos_slvt l=20n nfin=3 $ mirror load
+Nldg g dx ldg vss nmos_slvt l=20n nfin=3 $ mirror load
+Rldx ldx vss {33.3k*rscale}
+Rldg ldg vss {33.3k*rscale}
+* With the tail off this pulls g, and with it Icp, to zero.
+Rgoff g vss {10meg*rscale}
+Cg g vss {1p*cscale}
+
+* down source, 1.5 uA a line; the code adds lines
+* Icp = 1.5 uA x (10 + 2 x code), with the line current set by the replica.
+Nbase_0 sd g sbase_0 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
+Nbase_1 sd g sbase_1 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
+Nbase_2 sd g sbase_2 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
+Nbase_3 sd g sbase_3 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
+Nbase_4 sd g sbase_4 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
+Nbase_5 sd g sbase_5 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
+Nbase_6 sd g sbase_6 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
+Nbase_7 sd g sbase_7 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
+Nbase_8 sd g sbase_8 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
+Nbase_9 sd g sbase_9 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
+Nbit0_0 b0 g sbit0_0 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
+Nbit0_1 b0 g sbit0_1 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
+Nbit1_0 b1 g sbit1_0 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
+Nbit1_1 b1 g sbit1_1 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
+Nbit1_2 b1 g sbit1_2 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
+Nbit1_3 b1 g sbit1_3 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
+Nbit2_0 b2 g sbit2_0 vss nmos_lvt l=20n nfin=2 $ 3 uA
+Nbit2_1 b2 g sbit2_1 vss nmos_lvt l=20n nfin=2 $ 3 uA
+Nbit2_2 b2 g sbit2_2 vss nmos_lvt l=20n nfin=2 $ 3 uA
+Nbit2_3 b2 g sbit2_3 vss nmos_lvt l=20n nfin=2 $ 3 uA
+Nbit3_0 b3 g sbit3_0 vss nmos_lvt l=20n nfin=2 $ 3 uA
+Nbit3_1 b3 g sbit3_1 vss nmos_lvt l=20n nfin=2 $ 3 uA
+Nbit3_2 b3 g sbit3_2 vss nmos_lvt l=20n nfin=2 $ 3 uA
+Nbit3_3 b3 g sbit3_3 vss nmos_lvt l=20n nfin=2 $ 3 uA
+Nbit3_4 b3 g sbit3_4 vss nmos_lvt l=20n nfin=2 $ 3 uA
+Nbit3_5 b3 g sbit3_5 vss nmos_lvt l=20n nfin=2 $ 3 uA
+Nbit3_6 b3 g sbit3_6 vss nmos_lvt l=20n nfin=2 $ 3 uA
+Nbit3_7 b3 g sbit3_7 vss nmos_lvt l=20n nfin=2 $ 3 uA
+Rbase_0 sbase_0 vss {66.7k*rscale}
+Rbase_1 sbase_1 vss {66.7k*rscale}
+Rbase_2 sbase_2 vss {66.7k*rscale}
+Rbase_3 sbase_3 vss {66.7k*rscale}
+Rbase_4 sbase_4 vss {66.7k*rscale}
+Rbase_5 sbase_5 vss {66.7k*rscale}
+Rbase_6 sbase_6 vss {66.7k*rscale}
+Rbase_7 sbase_7 vss {66.7k*rscale}
+Rbase_8 sbase_8 vss {66.7k*rscale}
+Rbase_9 sbase_9 vss {66.7k*rscale}
+Rbit0_0 sbit0_0 vss {66.7k*rscale}
+Rbit0_1 sbit0_1 vss {66.7k*rscale}
+Rbit1_0 sbit1_0 vss {66.7k*rscale}
+Rbit1_1 sbit1_1 vss {66.7k*rscale}
+Rbit1_2 sbit1_2 vss {66.7k*rscale}
+Rbit1_3 sbit1_3 vss {66.7k*rscale}
+Rbit2_0 sbit2_0 vss {33.35k*rscale}
+Rbit2_1 sbit2_1 vss {33.35k*rscale}
+Rbit2_2 sbit2_2 vss {33.35k*rscale}
+Rbit2_3 sbit2_3 vss {33.35k*rscale}
+Rbit3_0 sbit3_0 vss {33.35k*rscale}
+Rbit3_1 sbit3_1 vss {33.35k*rscale}
+Rbit3_2 sbit3_2 vss {33.35k*rscale}
+Rbit3_3 sbit3_3 vss {33.35k*rscale}
+Rbit3_4 sbit3_4 vss {33.35k*rscale}
+Rbit3_5 sbit3_5 vss {33.35k*rscale}
+Rbit3_6 sbit3_6 vss {33.35k*rscale}
+Rbit3_7 sbit3_7 vss {33.35k*rscale}
+Nsw0 sd icp0 b0 vss nmos_slvt l=20n nfin=2 $ code switch, a few mV
+Nsw1 sd icp1 b1 vss nmos_slvt l=20n nfin=4 $ code switch, a few mV
+Nsw2 sd icp2 b2 vss nmos_slvt l=20n nfin=8 $ code switch, a few mV
+Nsw3 sd icp3 b3 vss nmos_slvt l=20n nfin=16 $ code switch, a few mV
 
 * up source, its gate driven by the idle-node amplifier
 Nupsrc su vbp vdd vdd pmos_slvt l=40n nfin=32 $ 0.9 uA per fin at code 5, slvt for vdd - 0.15 V
-Cbp vbp vss {0.25p*cscale}
+* Rbp puts a zero in the idle-node loop. Without it the loop rang with a 15 ns period for about
+* 100 ns once pulses began, and the charge per cycle drifted by 0.2 ps of Icp a cycle at ss.
+Rbp vbp vbpz {15k*rscale}
+Cbp vbpz vss {0.25p*cscale}
 
-* up gate preset while held
-* A diode copy of the up source drives vbp in hold, so after a cold start the amplifier only trims.
-Ncopy pgs nsum vss vss nmos_lvt l=40n nfin=16 $ Icp/2, fast enough for a 6 ns hold
-Nhpc pg hold pgs vss nmos_lvt l=20n nfin=4 $ copy current in hold only
+* up gate preset
+* While preset is high a diode copy of the up source drives vbp, so after a cold start the amplifier
+* only trims. Hold leaves vbp to the amplifier, which keeps the idle node at vctrl until release.
+Ncopy pgs g cs vss nmos_lvt l=20n nfin=8 $ 12 uA, Icp/2 at code 3
+Rcopy cs vss {8.34k*rscale}
+Nhpc pg preset pgs vss nmos_lvt l=20n nfin=4 $ copy current in preset only
 Npd pg pg vdd vdd pmos_slvt l=40n nfin=16 $ the up source density
-Nhpbn vbp hold pg vss nmos_rvt l=20n nfin=16 $ rvt, so its leakage at 110 C does not offset the amplifier
-Nhpbp vbp holdb pg vdd pmos_rvt l=20n nfin=16 $ rvt, so its leakage at 110 C does not offset the amplifier
+Nhpbn vbp preset pg vss nmos_rvt l=20n nfin=16 $ rvt, so its leakage at 110 C does not offset the amplifier
+Nhpbp vbp presetb pg vdd pmos_rvt l=20n nfin=16 $ rvt, so its leakage at 110 C does not offset the amplifier
 
 * complement of up, so up and dn pass the same number of PFD stages
 Nubp upbar up vdd vdd pmos_lvt l=20n nfin=3 $ equal rise and fall
@@ -91,8 +256,14 @@ Cidle vidle vss {100f*cscale}
 * idle-node amplifier
 * It moves vbp until the idle node sits at vctrl, and the idle node only sits still when the up
 * current equals the down current, so the two sources match at the present vctrl.
-Nain1 ad1 vctrl atail vss nmos_slvt l=40n nfin=8 $ low Vt for vctrl down to 0.15 V
-Nain2 ad2 vidle atail vss nmos_slvt l=40n nfin=8 $ low Vt for vctrl down to 0.15 V
+Nain1a ad1 vctrl atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
+Nain1b ad1 vctrl atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
+Nain1c ad1 vctrl atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
+Nain1d ad1 vctrl atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
+Nain2a ad2 vidle atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
+Nain2b ad2 vidle atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
+Nain2c ad2 vidle atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
+Nain2d ad2 vidle atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
 Nald1 ad1 ad1 as1 vdd pmos_slvt l=40n nfin=4 $ low Vgs for vctrl up to vdd - 0.15 V
 Nald2 ad2 ad2 as2 vdd pmos_slvt l=40n nfin=4 $ low Vgs for vctrl up to vdd - 0.15 V
 Nao1 anm ad1 as3 vdd pmos_slvt l=40n nfin=4 $ output mirror
@@ -123,7 +294,75 @@ Nprcp vc1 presetb vmid vdd pmos_slvt l=20n nfin=48 $ C1 within 30 ns
 * wire load
 Choldb holdb vss {cwire}
 Cpresetb presetb vss {cwire}
-Cnsum nsum vss {cwire}
+Cx x vss {cwire}
+Cvr vr vss {cwire}
+Crt rt vss {cwire}
+Crts rts vss {cwire}
+Cdx dx vss {cwire}
+Cldx ldx vss {cwire}
+Cldg ldg vss {cwire}
+Cgw g vss {cwire}
+Ccs cs vss {cwire}
+Cr0 r0 vss {cwire}
+Cr1 r1 vss {cwire}
+Cr2 r2 vss {cwire}
+Cr3 r3 vss {cwire}
+Cr4 r4 vss {cwire}
+Cr5 r5 vss {cwire}
+Cr6 r6 vss {cwire}
+Cr7 r7 vss {cwire}
+Cr8 r8 vss {cwire}
+Cr9 r9 vss {cwire}
+Cr10 r10 vss {cwire}
+Cr11 r11 vss {cwire}
+Cr12 r12 vss {cwire}
+Cr13 r13 vss {cwire}
+Cr14 r14 vss {cwire}
+Cr15 r15 vss {cwire}
+Cr16 r16 vss {cwire}
+Cr17 r17 vss {cwire}
+Cr18 r18 vss {cwire}
+Cr19 r19 vss {cwire}
+Cr20 r20 vss {cwire}
+Cr21 r21 vss {cwire}
+Cr22 r22 vss {cwire}
+Cr23 r23 vss {cwire}
+Cr24 r24 vss {cwire}
+Cr25 r25 vss {cwire}
+Cr26 r26 vss {cwire}
+Cr27 r27 vss {cwire}
+Cr28 r28 vss {cwire}
+Cr29 r29 vss {cwire}
+Cr30 r30 vss {cwire}
+Cr31 r31 vss {cwire}
+Csbase_0 sbase_0 vss {cwire}
+Csbase_1 sbase_1 vss {cwire}
+Csbase_2 sbase_2 vss {cwire}
+Csbase_3 sbase_3 vss {cwire}
+Csbase_4 sbase_4 vss {cwire}
+Csbase_5 sbase_5 vss {cwire}
+Csbase_6 sbase_6 vss {cwire}
+Csbase_7 sbase_7 vss {cwire}
+Csbase_8 sbase_8 vss {cwire}
+Csbase_9 sbase_9 vss {cwire}
+Csbit0_0 sbit0_0 vss {cwire}
+Csbit0_1 sbit0_1 vss {cwire}
+Csbit1_0 sbit1_0 vss {cwire}
+Csbit1_1 sbit1_1 vss {cwire}
+Csbit1_2 sbit1_2 vss {cwire}
+Csbit1_3 sbit1_3 vss {cwire}
+Csbit2_0 sbit2_0 vss {cwire}
+Csbit2_1 sbit2_1 vss {cwire}
+Csbit2_2 sbit2_2 vss {cwire}
+Csbit2_3 sbit2_3 vss {cwire}
+Csbit3_0 sbit3_0 vss {cwire}
+Csbit3_1 sbit3_1 vss {cwire}
+Csbit3_2 sbit3_2 vss {cwire}
+Csbit3_3 sbit3_3 vss {cwire}
+Csbit3_4 sbit3_4 vss {cwire}
+Csbit3_5 sbit3_5 vss {cwire}
+Csbit3_6 sbit3_6 vss {cwire}
+Csbit3_7 sbit3_7 vss {cwire}
 Cb0 b0 vss {cwire}
 Cb1 b1 vss {cwire}
 Cb2 b2 vss {cwire}
@@ -131,6 +370,7 @@ Cb3 b3 vss {cwire}
 Csd sd vss {cwire}
 Csu su vss {cwire}
 Cvbp vbp vss {cwire}
+Cvbpz vbpz vss {cwire}
 Cpgs pgs vss {cwire}
 Cpg pg vss {cwire}
 Cupbar upbar vss {cwire}
