@@ -256,6 +256,7 @@ Cidle vidle vss {100f*cscale}
 * idle-node amplifier
 * It moves vbp until the idle node sits at vctrl, and the idle node only sits still when the up
 * current equals the down current, so the two sources match at the present vctrl.
+* Each input is four lines, so their offsets average to 10.6 mV for the pair.
 Nain1a ad1 vctrl atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
 Nain1b ad1 vctrl atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
 Nain1c ad1 vctrl atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V

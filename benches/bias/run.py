@@ -13,6 +13,9 @@ from rouqabench.pump import settle_time
 
 EN_AT = 5e-9
 STOP = 300e-9
+# At ff the operating point with en low, or the en edge, can stop on a tiny time step; the deck is
+# then run again with a 1 GOhm shunt on every node.
+SHUNTS = ("", " rshunt=1e9")
 
 DECK = """* bias bench, start-up from en and the pump at code 5
 {header}
@@ -40,7 +43,7 @@ Rc1 vc1 vctrl 7.5k
 Vmdiv vdd vddi 0
 Nilfd ibdiv ibdiv vddi vddi pmos_lvt l=40n nfin=8
 
-.options method=trap
+.options method=trap{shunt}
 .tran 20p {stop} 0 200p
 {control}
 .end
@@ -74,9 +77,16 @@ def main():
         f"meas tran v_mid find v(vmid) at={end:g}",
         "wrdata start.txt i(vmdiv) v(vmid) i(vctrl)",
     )
-    deck = DECK.format(header=sim.header(where), cells=sim.netlist(["bias", "chargepump"]),
-                       en_at=f"{EN_AT:g}", stop=f"{STOP:g}", half=f"{where.vdd / 2:g}", control=control)
-    result = sim.run(deck, folder, "bias")
+    for shunt in SHUNTS:
+        deck = DECK.format(header=sim.header(where), cells=sim.netlist(["bias", "chargepump"]), en_at=f"{EN_AT:g}",
+                           stop=f"{STOP:g}", half=f"{where.vdd / 2:g}", control=control, shunt=shunt)
+        try:
+            result = sim.run(deck, folder, "bias")
+            break
+        except sim.SimError as error:
+            failure = error
+    else:
+        raise failure
     wave = result.wave("start")
     time = wave["time"]
 
