@@ -198,3 +198,14 @@ def test_current_spread_refuses_missing_or_garbled_samples():
         current_spread([24e-6, np.nan], 24e-6)
     with pytest.raises(SimError):
         current_spread([22e-6, 26e-6], 0.0)
+
+
+@pytest.mark.parametrize("cell", ["chargepump", "bias"])
+def test_every_transistor_of_the_real_cells_gets_its_own_offset(cell, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    text, offsets = mismatched_copy(cell_text(cell), cell, f"{cell}_s0", 0, 0.015)
+    devices = [line for line in text.splitlines() if line.lower().startswith("n")]
+    assert len(devices) == len(offsets) > 10
+    assert all("delvtrand=" in line for line in devices)
+    # parallel lines are separate devices with separate offsets
+    assert len(set(offsets.values())) == len(offsets)
