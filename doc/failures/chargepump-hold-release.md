@@ -32,10 +32,10 @@ The aim is 0.1 fC. The copy now carries 12 µA at every code, half of Icp at cod
 copy followed the code. After preset falls the amplifier must settle vbp from the copy's value while
 hold is still high. That cold start was not run again.
 
-In the loop testbench at tt, whose transistor run starts from the held operating point and releases
-the pump at 3 ns, the transistor run's charge share is now 0.987 (1.158 before, when it mixed the
-ringing with the pump's gain), with a lock figure of 13.69 ps, a correction sign of 1 and no count
-error.
+The loop testbench's transistor run starts from the held operating point and releases the pump at
+3 ns. Its charge share is now 0.987, 1.004 and 0.987 at tt, ss and ff (1.158 at tt before, when it
+mixed the ringing with the pump's gain). The lock figures are 13.69, 11.72 and 13.74 ps, the static
+offsets 6.62, 8.95 and 5.59 ps, with a correction sign of 1 and no count error at every corner.
 
 **Run.** `python3 benches/chargepump/run.py --corner tt` and `--corner tt --mismatch`, the same at ss
-and ff, and `python3 benches/loop/run.py --corner tt`.
+and ff, and `python3 benches/loop/run.py --corner tt` (and ss, ff).

@@ -7,7 +7,7 @@ over 12 samples at tt (24 µA nominal), which moves the loop bandwidth by more t
 inversion at 1.5 µA a fin: the bias cell's reference device into its pump mirror, the pump's PMOS
 diode into the code DAC, and the down diode into the down source. In weak inversion gm/I is about
 25 /V, so each device's 15 mV moved the current by 30 to 50 %. The bias amplifier that holds vdd/2 on
-the reference resistor added its own offset of about 30 mV against 0.35 V.
+the reference resistor adds an offset we estimate at 30 mV against 0.35 V.
 
 ## The rebuilt reference
 
@@ -48,10 +48,9 @@ the up current gains about 1 % and its σ is about 4.0 %.
    tail mirrored from ib. The amplifier lost its gain in most samples: the tail mirror of ib spread
    about threefold, the loads pushed the pair's drains up to its common source, and x sat up to
    170 mV from vr. Icp at vmid spread from 18.7 to 52.8 µA at tt (pump devices mismatched only).
-2. Mirror loads with source resistors, the tail still mirrored from ib. Ten samples held, but in one
-   the tail ran at about three times its current, the diode load rose into the pair's headroom and
-   the down current reached 39.4 µA at the tt landing (σ 20 %, every bias and pump device
-   mismatched).
+2. Mirror loads with source resistors, the tail still mirrored from ib. In two samples the tail ran
+   far above its current, the diode load rose into the pair's headroom and the down current reached
+   39.4 and 29.4 µA at the tt landing (σ 20 %, every bias and pump device mismatched).
 3. The tail made a resistor, switched by ib. At the tt landing (0.2553 V) the up current spread from
    22.40 to 26.09 µA (σ 5.6 % of nominal) and the down current from 22.43 to 25.77 µA (σ 4.4 %).
 4. Thirty-two replica lines, twelve pair lines a side, and the idle-node amplifier's pair in four
