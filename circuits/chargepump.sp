@@ -5,9 +5,9 @@
 
 * control inverters
 Nholdp holdb hold vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
-Nholdn holdb hold vss vss nmos_lvt l=20n nfin=1 $ static, minimum
-Npresp presetb preset vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
-Npresn presetb preset vss vss nmos_lvt l=20n nfin=1 $ static, minimum
+Nholdn holdb hold vss vss nmos_lvt l=20n nfin=1
+Npresp presetb preset vdd vdd pmos_lvt l=20n nfin=1
+Npresn presetb preset vss vss nmos_lvt l=20n nfin=1
 
 * tail reference, 7.5 uA from the bias cell
 Nib ib ib vdd vdd pmos_lvt l=40n nfin=5 $ 1.5 uA per fin
@@ -19,37 +19,37 @@ Nib ib ib vdd vdd pmos_lvt l=40n nfin=5 $ 1.5 uA per fin
 * of that and the 16 down lines of code 3 leave 2.7 %.
 Rtop vdd x {7.1k*rscale}
 Nrep0 x g r0 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep1 x g r1 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep2 x g r2 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep3 x g r3 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep4 x g r4 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep5 x g r5 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep6 x g r6 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep7 x g r7 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep8 x g r8 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep9 x g r9 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep10 x g r10 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep11 x g r11 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep12 x g r12 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep13 x g r13 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep14 x g r14 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep15 x g r15 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep16 x g r16 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep17 x g r17 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep18 x g r18 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep19 x g r19 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep20 x g r20 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep21 x g r21 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep22 x g r22 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep23 x g r23 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep24 x g r24 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep25 x g r25 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep26 x g r26 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep27 x g r27 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep28 x g r28 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep29 x g r29 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep30 x g r30 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
-Nrep31 x g r31 vss nmos_lvt l=20n nfin=1 $ 1.5 uA, a down line
+Nrep1 x g r1 vss nmos_lvt l=20n nfin=1
+Nrep2 x g r2 vss nmos_lvt l=20n nfin=1
+Nrep3 x g r3 vss nmos_lvt l=20n nfin=1
+Nrep4 x g r4 vss nmos_lvt l=20n nfin=1
+Nrep5 x g r5 vss nmos_lvt l=20n nfin=1
+Nrep6 x g r6 vss nmos_lvt l=20n nfin=1
+Nrep7 x g r7 vss nmos_lvt l=20n nfin=1
+Nrep8 x g r8 vss nmos_lvt l=20n nfin=1
+Nrep9 x g r9 vss nmos_lvt l=20n nfin=1
+Nrep10 x g r10 vss nmos_lvt l=20n nfin=1
+Nrep11 x g r11 vss nmos_lvt l=20n nfin=1
+Nrep12 x g r12 vss nmos_lvt l=20n nfin=1
+Nrep13 x g r13 vss nmos_lvt l=20n nfin=1
+Nrep14 x g r14 vss nmos_lvt l=20n nfin=1
+Nrep15 x g r15 vss nmos_lvt l=20n nfin=1
+Nrep16 x g r16 vss nmos_lvt l=20n nfin=1
+Nrep17 x g r17 vss nmos_lvt l=20n nfin=1
+Nrep18 x g r18 vss nmos_lvt l=20n nfin=1
+Nrep19 x g r19 vss nmos_lvt l=20n nfin=1
+Nrep20 x g r20 vss nmos_lvt l=20n nfin=1
+Nrep21 x g r21 vss nmos_lvt l=20n nfin=1
+Nrep22 x g r22 vss nmos_lvt l=20n nfin=1
+Nrep23 x g r23 vss nmos_lvt l=20n nfin=1
+Nrep24 x g r24 vss nmos_lvt l=20n nfin=1
+Nrep25 x g r25 vss nmos_lvt l=20n nfin=1
+Nrep26 x g r26 vss nmos_lvt l=20n nfin=1
+Nrep27 x g r27 vss nmos_lvt l=20n nfin=1
+Nrep28 x g r28 vss nmos_lvt l=20n nfin=1
+Nrep29 x g r29 vss nmos_lvt l=20n nfin=1
+Nrep30 x g r30 vss nmos_lvt l=20n nfin=1
+Nrep31 x g r31 vss nmos_lvt l=20n nfin=1
 Rrep0 r0 vss {66.7k*rscale}
 Rrep1 r1 vss {66.7k*rscale}
 Rrep2 r2 vss {66.7k*rscale}
@@ -93,31 +93,31 @@ Rhalf2 vr vss {400k*rscale}
 Nrtsw rts ib vdd vdd pmos_slvt l=20n nfin=4 $ tail switch, on while ib runs
 Rt rts rt {16.7k*rscale}
 Nrx0 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrx1 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrx2 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrx3 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrx4 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrx5 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrx6 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrx7 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrx8 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrx9 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrx10 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrx11 dx x rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrv0 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrv1 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrv2 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrv3 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrv4 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrv5 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrv6 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrv7 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrv8 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrv9 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrv10 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
-Nrv11 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve input lines
+Nrx1 dx x rt vdd pmos_slvt l=20n nfin=1
+Nrx2 dx x rt vdd pmos_slvt l=20n nfin=1
+Nrx3 dx x rt vdd pmos_slvt l=20n nfin=1
+Nrx4 dx x rt vdd pmos_slvt l=20n nfin=1
+Nrx5 dx x rt vdd pmos_slvt l=20n nfin=1
+Nrx6 dx x rt vdd pmos_slvt l=20n nfin=1
+Nrx7 dx x rt vdd pmos_slvt l=20n nfin=1
+Nrx8 dx x rt vdd pmos_slvt l=20n nfin=1
+Nrx9 dx x rt vdd pmos_slvt l=20n nfin=1
+Nrx10 dx x rt vdd pmos_slvt l=20n nfin=1
+Nrx11 dx x rt vdd pmos_slvt l=20n nfin=1
+Nrv0 g vr rt vdd pmos_slvt l=20n nfin=1 $ one of twelve on the vr side
+Nrv1 g vr rt vdd pmos_slvt l=20n nfin=1
+Nrv2 g vr rt vdd pmos_slvt l=20n nfin=1
+Nrv3 g vr rt vdd pmos_slvt l=20n nfin=1
+Nrv4 g vr rt vdd pmos_slvt l=20n nfin=1
+Nrv5 g vr rt vdd pmos_slvt l=20n nfin=1
+Nrv6 g vr rt vdd pmos_slvt l=20n nfin=1
+Nrv7 g vr rt vdd pmos_slvt l=20n nfin=1
+Nrv8 g vr rt vdd pmos_slvt l=20n nfin=1
+Nrv9 g vr rt vdd pmos_slvt l=20n nfin=1
+Nrv10 g vr rt vdd pmos_slvt l=20n nfin=1
+Nrv11 g vr rt vdd pmos_slvt l=20n nfin=1
 Nldx dx dx ldx vss nmos_slvt l=20n nfin=3 $ mirror load
-Nldg g dx ldg vss nmos_slvt l=20n nfin=3 $ mirror load
+Nldg g dx ldg vss nmos_slvt l=20n nfin=3
 Rldx ldx vss {33.3k*rscale}
 Rldg ldg vss {33.3k*rscale}
 * With the tail off this pulls g, and with it Icp, to zero.
@@ -127,33 +127,33 @@ Cg g vss {1p*cscale}
 * down source, 1.5 uA a line; the code adds lines
 * Icp = 1.5 uA x (10 + 2 x code), with the line current set by the replica.
 Nbase_0 sd g sbase_0 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
-Nbase_1 sd g sbase_1 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
-Nbase_2 sd g sbase_2 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
-Nbase_3 sd g sbase_3 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
-Nbase_4 sd g sbase_4 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
-Nbase_5 sd g sbase_5 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
-Nbase_6 sd g sbase_6 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
-Nbase_7 sd g sbase_7 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
-Nbase_8 sd g sbase_8 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
-Nbase_9 sd g sbase_9 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
-Nbit0_0 b0 g sbit0_0 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
-Nbit0_1 b0 g sbit0_1 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
-Nbit1_0 b1 g sbit1_0 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
-Nbit1_1 b1 g sbit1_1 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
-Nbit1_2 b1 g sbit1_2 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
-Nbit1_3 b1 g sbit1_3 vss nmos_lvt l=20n nfin=1 $ 1.5 uA
+Nbase_1 sd g sbase_1 vss nmos_lvt l=20n nfin=1
+Nbase_2 sd g sbase_2 vss nmos_lvt l=20n nfin=1
+Nbase_3 sd g sbase_3 vss nmos_lvt l=20n nfin=1
+Nbase_4 sd g sbase_4 vss nmos_lvt l=20n nfin=1
+Nbase_5 sd g sbase_5 vss nmos_lvt l=20n nfin=1
+Nbase_6 sd g sbase_6 vss nmos_lvt l=20n nfin=1
+Nbase_7 sd g sbase_7 vss nmos_lvt l=20n nfin=1
+Nbase_8 sd g sbase_8 vss nmos_lvt l=20n nfin=1
+Nbase_9 sd g sbase_9 vss nmos_lvt l=20n nfin=1
+Nbit0_0 b0 g sbit0_0 vss nmos_lvt l=20n nfin=1
+Nbit0_1 b0 g sbit0_1 vss nmos_lvt l=20n nfin=1
+Nbit1_0 b1 g sbit1_0 vss nmos_lvt l=20n nfin=1
+Nbit1_1 b1 g sbit1_1 vss nmos_lvt l=20n nfin=1
+Nbit1_2 b1 g sbit1_2 vss nmos_lvt l=20n nfin=1
+Nbit1_3 b1 g sbit1_3 vss nmos_lvt l=20n nfin=1
 Nbit2_0 b2 g sbit2_0 vss nmos_lvt l=20n nfin=2 $ 3 uA
-Nbit2_1 b2 g sbit2_1 vss nmos_lvt l=20n nfin=2 $ 3 uA
-Nbit2_2 b2 g sbit2_2 vss nmos_lvt l=20n nfin=2 $ 3 uA
-Nbit2_3 b2 g sbit2_3 vss nmos_lvt l=20n nfin=2 $ 3 uA
-Nbit3_0 b3 g sbit3_0 vss nmos_lvt l=20n nfin=2 $ 3 uA
-Nbit3_1 b3 g sbit3_1 vss nmos_lvt l=20n nfin=2 $ 3 uA
-Nbit3_2 b3 g sbit3_2 vss nmos_lvt l=20n nfin=2 $ 3 uA
-Nbit3_3 b3 g sbit3_3 vss nmos_lvt l=20n nfin=2 $ 3 uA
-Nbit3_4 b3 g sbit3_4 vss nmos_lvt l=20n nfin=2 $ 3 uA
-Nbit3_5 b3 g sbit3_5 vss nmos_lvt l=20n nfin=2 $ 3 uA
-Nbit3_6 b3 g sbit3_6 vss nmos_lvt l=20n nfin=2 $ 3 uA
-Nbit3_7 b3 g sbit3_7 vss nmos_lvt l=20n nfin=2 $ 3 uA
+Nbit2_1 b2 g sbit2_1 vss nmos_lvt l=20n nfin=2
+Nbit2_2 b2 g sbit2_2 vss nmos_lvt l=20n nfin=2
+Nbit2_3 b2 g sbit2_3 vss nmos_lvt l=20n nfin=2
+Nbit3_0 b3 g sbit3_0 vss nmos_lvt l=20n nfin=2
+Nbit3_1 b3 g sbit3_1 vss nmos_lvt l=20n nfin=2
+Nbit3_2 b3 g sbit3_2 vss nmos_lvt l=20n nfin=2
+Nbit3_3 b3 g sbit3_3 vss nmos_lvt l=20n nfin=2
+Nbit3_4 b3 g sbit3_4 vss nmos_lvt l=20n nfin=2
+Nbit3_5 b3 g sbit3_5 vss nmos_lvt l=20n nfin=2
+Nbit3_6 b3 g sbit3_6 vss nmos_lvt l=20n nfin=2
+Nbit3_7 b3 g sbit3_7 vss nmos_lvt l=20n nfin=2
 Rbase_0 sbase_0 vss {66.7k*rscale}
 Rbase_1 sbase_1 vss {66.7k*rscale}
 Rbase_2 sbase_2 vss {66.7k*rscale}
@@ -183,9 +183,9 @@ Rbit3_5 sbit3_5 vss {33.35k*rscale}
 Rbit3_6 sbit3_6 vss {33.35k*rscale}
 Rbit3_7 sbit3_7 vss {33.35k*rscale}
 Nsw0 sd icp0 b0 vss nmos_slvt l=20n nfin=2 $ code switch, a few mV
-Nsw1 sd icp1 b1 vss nmos_slvt l=20n nfin=4 $ code switch, a few mV
-Nsw2 sd icp2 b2 vss nmos_slvt l=20n nfin=8 $ code switch, a few mV
-Nsw3 sd icp3 b3 vss nmos_slvt l=20n nfin=16 $ code switch, a few mV
+Nsw1 sd icp1 b1 vss nmos_slvt l=20n nfin=4
+Nsw2 sd icp2 b2 vss nmos_slvt l=20n nfin=8
+Nsw3 sd icp3 b3 vss nmos_slvt l=20n nfin=16
 
 * up source, its gate driven by the idle-node amplifier
 Nupsrc su vbp vdd vdd pmos_slvt l=40n nfin=32 $ 0.9 uA per fin at code 5, slvt for vdd - 0.15 V
@@ -202,44 +202,44 @@ Rcopy cs vss {8.34k*rscale}
 Nhpc pg preset pgs vss nmos_lvt l=20n nfin=4 $ copy current in preset only
 Npd pg pg vdd vdd pmos_slvt l=40n nfin=16 $ the up source density
 Nhpbn vbp preset pg vss nmos_rvt l=20n nfin=16 $ rvt, so its leakage at 110 C does not offset the amplifier
-Nhpbp vbp presetb pg vdd pmos_rvt l=20n nfin=16 $ rvt, so its leakage at 110 C does not offset the amplifier
+Nhpbp vbp presetb pg vdd pmos_rvt l=20n nfin=16
 
 * complement of up, so up and dn pass the same number of PFD stages
 Nubp upbar up vdd vdd pmos_lvt l=20n nfin=3 $ equal rise and fall
-Nubn upbar up vss vss nmos_lvt l=20n nfin=2 $ equal rise and fall
+Nubn upbar up vss vss nmos_lvt l=20n nfin=2
 
 * switch drive
 * Each switch pair has a latch: an idle switch opens only after its output switch has closed, and
 * an output switch opens only after its idle switch has closed, so the source node never floats.
 * Hold forces both pairs to the idle switch.
 Nusp1 usetp upbar vdd vdd pmos_lvt l=20n nfin=2 $ NOR, up request
-Nusp2 upset hold usetp vdd pmos_lvt l=20n nfin=2 $ NOR, up request
-Nusn1 upset upbar vss vss nmos_lvt l=20n nfin=1 $ NOR, up request
-Nusn2 upset hold vss vss nmos_lvt l=20n nfin=1 $ NOR, up request
+Nusp2 upset hold usetp vdd pmos_lvt l=20n nfin=2
+Nusn1 upset upbar vss vss nmos_lvt l=20n nfin=1
+Nusn2 upset hold vss vss nmos_lvt l=20n nfin=1
 Nuop1 uoutp upset vdd vdd pmos_lvt l=20n nfin=4 $ NOR, up output gate
-Nuop2 upout upidle uoutp vdd pmos_lvt l=20n nfin=4 $ NOR, up output gate
-Nuon1 upout upset vss vss nmos_lvt l=20n nfin=2 $ NOR, up output gate
-Nuon2 upout upidle vss vss nmos_lvt l=20n nfin=2 $ NOR, up output gate
+Nuop2 upout upidle uoutp vdd pmos_lvt l=20n nfin=4
+Nuon1 upout upset vss vss nmos_lvt l=20n nfin=2
+Nuon2 upout upidle vss vss nmos_lvt l=20n nfin=2
 Nuip1 uidlp1 upbar vdd vdd pmos_lvt l=20n nfin=6 $ NOR3, up idle gate
-Nuip2 uidlp2 hold uidlp1 vdd pmos_lvt l=20n nfin=6 $ NOR3, up idle gate
-Nuip3 upidle upout uidlp2 vdd pmos_lvt l=20n nfin=6 $ NOR3, up idle gate
-Nuin1 upidle upbar vss vss nmos_lvt l=20n nfin=2 $ NOR3, up idle gate
-Nuin2 upidle hold vss vss nmos_lvt l=20n nfin=2 $ NOR3, up idle gate
-Nuin3 upidle upout vss vss nmos_lvt l=20n nfin=2 $ NOR3, up idle gate
+Nuip2 uidlp2 hold uidlp1 vdd pmos_lvt l=20n nfin=6
+Nuip3 upidle upout uidlp2 vdd pmos_lvt l=20n nfin=6
+Nuin1 upidle upbar vss vss nmos_lvt l=20n nfin=2
+Nuin2 upidle hold vss vss nmos_lvt l=20n nfin=2
+Nuin3 upidle upout vss vss nmos_lvt l=20n nfin=2
 Ndsn1 dsetn dn vss vss nmos_lvt l=20n nfin=2 $ NAND, dn request
-Ndsn2 dnset holdb dsetn vss nmos_lvt l=20n nfin=2 $ NAND, dn request
-Ndsp1 dnset dn vdd vdd pmos_lvt l=20n nfin=1 $ NAND, dn request
-Ndsp2 dnset holdb vdd vdd pmos_lvt l=20n nfin=1 $ NAND, dn request
+Ndsn2 dnset holdb dsetn vss nmos_lvt l=20n nfin=2
+Ndsp1 dnset dn vdd vdd pmos_lvt l=20n nfin=1
+Ndsp2 dnset holdb vdd vdd pmos_lvt l=20n nfin=1
 Ndon1 doutn dnset vss vss nmos_lvt l=20n nfin=4 $ NAND, dn output gate
-Ndon2 dnout dnidle doutn vss nmos_lvt l=20n nfin=4 $ NAND, dn output gate
-Ndop1 dnout dnset vdd vdd pmos_lvt l=20n nfin=2 $ NAND, dn output gate
-Ndop2 dnout dnidle vdd vdd pmos_lvt l=20n nfin=2 $ NAND, dn output gate
+Ndon2 dnout dnidle doutn vss nmos_lvt l=20n nfin=4
+Ndop1 dnout dnset vdd vdd pmos_lvt l=20n nfin=2
+Ndop2 dnout dnidle vdd vdd pmos_lvt l=20n nfin=2
 Ndin1 didln1 dn vss vss nmos_lvt l=20n nfin=6 $ NAND3, dn idle gate
-Ndin2 didln2 holdb didln1 vss nmos_lvt l=20n nfin=6 $ NAND3, dn idle gate
-Ndin3 dnidle dnout didln2 vss nmos_lvt l=20n nfin=6 $ NAND3, dn idle gate
-Ndip1 dnidle dn vdd vdd pmos_lvt l=20n nfin=2 $ NAND3, dn idle gate
-Ndip2 dnidle holdb vdd vdd pmos_lvt l=20n nfin=2 $ NAND3, dn idle gate
-Ndip3 dnidle dnout vdd vdd pmos_lvt l=20n nfin=2 $ NAND3, dn idle gate
+Ndin2 didln2 holdb didln1 vss nmos_lvt l=20n nfin=6
+Ndin3 dnidle dnout didln2 vss nmos_lvt l=20n nfin=6
+Ndip1 dnidle dn vdd vdd pmos_lvt l=20n nfin=2
+Ndip2 dnidle holdb vdd vdd pmos_lvt l=20n nfin=2
+Ndip3 dnidle dnout vdd vdd pmos_lvt l=20n nfin=2
 
 * steering switches
 Nswup vctrl upout su vdd pmos_slvt l=20n nfin=6 $ code 15 at the top of the range at ss
@@ -258,19 +258,19 @@ Cidle vidle vss {100f*cscale}
 * current equals the down current, so the two sources match at the present vctrl.
 * Each input is four lines, so their offsets average to 10.6 mV for the pair.
 Nain1a ad1 vctrl atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
-Nain1b ad1 vctrl atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
-Nain1c ad1 vctrl atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
-Nain1d ad1 vctrl atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
-Nain2a ad2 vidle atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
-Nain2b ad2 vidle atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
-Nain2c ad2 vidle atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
-Nain2d ad2 vidle atail vss nmos_slvt l=40n nfin=2 $ one of four lines, low Vt for vctrl down to 0.15 V
+Nain1b ad1 vctrl atail vss nmos_slvt l=40n nfin=2
+Nain1c ad1 vctrl atail vss nmos_slvt l=40n nfin=2
+Nain1d ad1 vctrl atail vss nmos_slvt l=40n nfin=2
+Nain2a ad2 vidle atail vss nmos_slvt l=40n nfin=2 $ one of four lines on the idle side
+Nain2b ad2 vidle atail vss nmos_slvt l=40n nfin=2
+Nain2c ad2 vidle atail vss nmos_slvt l=40n nfin=2
+Nain2d ad2 vidle atail vss nmos_slvt l=40n nfin=2
 Nald1 ad1 ad1 as1 vdd pmos_slvt l=40n nfin=4 $ low Vgs for vctrl up to vdd - 0.15 V
-Nald2 ad2 ad2 as2 vdd pmos_slvt l=40n nfin=4 $ low Vgs for vctrl up to vdd - 0.15 V
+Nald2 ad2 ad2 as2 vdd pmos_slvt l=40n nfin=4
 Nao1 anm ad1 as3 vdd pmos_slvt l=40n nfin=4 $ output mirror
 Nao2 vbp ad2 as4 vdd pmos_slvt l=40n nfin=4 $ output mirror, vbp free of the input range
 Nanm anm anm an1 vss nmos_rvt l=40n nfin=1 $ output mirror
-Nano vbp anm an2 vss nmos_rvt l=40n nfin=1 $ output mirror
+Nano vbp anm an2 vss nmos_rvt l=40n nfin=1
 * The 45 mV the resistors drop cuts the mirrors' share of the offset to a third.
 Ras1 vdd as1 {120k*rscale}
 Ras2 vdd as2 {120k*rscale}
@@ -288,9 +288,9 @@ Nastd atref dnout vss vss nmos_lvt l=20n nfin=1 $ stops the tail while dn is on
 
 * preset to vmid
 Nprvn vctrl preset vmid vss nmos_slvt l=20n nfin=8 $ C2 and the R side
-Nprvp vctrl presetb vmid vdd pmos_slvt l=20n nfin=8 $ C2 and the R side
+Nprvp vctrl presetb vmid vdd pmos_slvt l=20n nfin=8
 Nprcn vc1 preset vmid vss nmos_slvt l=20n nfin=48 $ C1 within 30 ns
-Nprcp vc1 presetb vmid vdd pmos_slvt l=20n nfin=48 $ C1 within 30 ns
+Nprcp vc1 presetb vmid vdd pmos_slvt l=20n nfin=48
 
 * wire load
 Choldb holdb vss {cwire}

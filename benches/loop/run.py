@@ -905,7 +905,6 @@ def main():
     show("model_scale_pct", (scale - 1) * 100)
     show("kvco_lock_ghz_per_v", kvco / 1e9)
     show("icp_ua", icp * 1e6)
-    show("pump_static_up_ua", pump_up * 1e6)
     show("filter_r_kohm", resistor / 1e3)
     show("filter_c1_pf", capacitor * 1e12)
     show("filter_c2_pf", shunt * 1e12)
