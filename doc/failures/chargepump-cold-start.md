@@ -18,3 +18,7 @@ moving by 0.3 ps a cycle at −5.5 ps after 9 cycles. These are the best figures
 
 **Run.** Transients with `uic` and hold released at 6 ns, bias cell started from its operating point,
 in build/chargepump/explore.
+
+**Later.** Since the hold repair (failure note "Leaving hold kicked the loop") the diode copy drives
+vbp only while preset is high, at 12 µA whatever the code, and hold leaves vbp to the idle amplifier.
+A cold start with preset falling into hold has not been run on the rebuilt cell.

@@ -27,3 +27,8 @@ The 5 % limit holds for the design without mismatch. The spread is reported by t
 
 **Run.** `python3 benches/chargepump/run.py --corner tt --mismatch` (and ff, ss); attempt 3 on a
 copy of the cell in build/chargepump/explore.
+
+**Later.** The pump was rebuilt with a reference of its own and degenerated parallel lines (failure
+note "Pump current spread under threshold mismatch"). Its worst up/down mismatch at the landing is
+2.0 %, 3.1 % and 1.7 % at tt, ss and ff, and over the whole range 12.9 %, 31.3 % and 24.6 %, again at
+the ends of the range (`benches/chargepump/run.py --mismatch`, 12 samples, code 3).
