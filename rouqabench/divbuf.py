@@ -293,18 +293,37 @@ def doubtful(state, period_tolerance=0.01, drift_tolerance=0.02):
     return state["period_error"] < 3 * period_tolerance
 
 
-def window(figures, name, injection_hz, count, where="run", span=None):
-    """Quadrature, duty and lock of the four buffered outputs in one measurement window."""
+def window(figures, name, injection_hz, count, where="run", span=None, drift_tolerance=0.02):
+    """Quadrature, duty and lock of the four buffered outputs in one measurement window.
+
+    Lock is judged over every edge of the window, so a slow beat shows up as phase drift across it.
+    """
     rises = {out: edges(figures, f"{name}_{out}_rise", count, where, span) for out in OUTPUTS}
     falls = {out: edges(figures, f"{name}_{out}_fall", count, where, span) for out in OUTPUTS}
-    locks = {out: quadrature.lock_state(rises[out], injection_hz, least=count) for out in OUTPUTS}
-    result = {"locked": all(state["locked"] for state in locks.values()), "locks": locks}
+    locks = {out: quadrature.lock_state(rises[out], injection_hz, drift_tolerance=drift_tolerance, least=count)
+             for out in OUTPUTS}
+    result = {"locked": all(state["locked"] for state in locks.values()), "locks": locks,
+              "drift_deg": 360.0 * max(state["drift"] for state in locks.values())}
     if not result["locked"]:
         return result
     worst, spacings = quadrature.quadrature_error(*(rises[out] for out in OUTPUTS))
     result.update(quad_deg=abs(worst), signed_deg=worst, spacings=spacings,
                   duty={out: duty_pct(rises[out], falls[out]) for out in OUTPUTS})
     return result
+
+
+def code_read(figures, name, vdd, bits=6):
+    """Tail code that the divider saw in a window, from the DAC input levels the deck measured there."""
+    code = 0
+    for bit in range(bits):
+        key = f"{name}_dac{bit}"
+        if key not in figures:
+            raise SimError(f"no measure {key}")
+        level = figures[key] / vdd
+        if 0.2 < level < 0.8 or not np.isfinite(level):
+            raise SimError(f"{key} reads {figures[key]:.4g} V, neither low nor high")
+        code += int(level >= 0.8) << bit
+    return code
 
 
 def worst_of(samples):
@@ -314,6 +333,43 @@ def worst_of(samples):
     quad = max(sample["quad_deg"] for sample in samples)
     duties = [value for sample in samples for value in sample["duty"].values()]
     return {"quad_deg": quad, "duty_min": min(duties), "duty_max": max(duties)}
+
+
+def sample_failures(result, codes=CODES):
+    """Why a searched and measured sample fails: a lock window that reaches the end of the code range, a
+    centred window measured at another code than the midpoint of the sample's own edges, or a centred
+    window that is not locked throughout. An empty list passes.
+    """
+    failures = []
+    low, high = result.get("low"), result.get("high")
+    if low is None or high is None:
+        return ["its lock edges were not found"]
+    if unbracketed(low, high, codes):
+        failures.append(f"its lock window {low} to {high} reaches the end of the code range")
+    centre = (low + high) // 2
+    window = result.get("centred")
+    if window is None:
+        return failures + ["its centred window was not measured"]
+    if window.get("code") != centre:
+        failures.append(f"its centred window ran at code {window.get('code')}, not at {centre}, the midpoint of its "
+                        f"edges {low} and {high}")
+    if not window["locked"]:
+        failures.append(f"unlocked over its centred window at code {window.get('code')} "
+                        f"(drift {window['drift_deg']:.2f} deg)")
+    return failures
+
+
+def preset_figures(windows):
+    """Figures of the windows at the preset code: how many are unlocked, and the worst quadrature error over
+    the locked ones, which is left out when none is locked.
+    """
+    if not windows:
+        raise SimError("no preset windows")
+    locked = [window for window in windows if window["locked"]]
+    figures = {"samples_unlocked_at_preset": len(windows) - len(locked)}
+    if locked:
+        figures["quad_err_preset_deg"] = max(window["quad_deg"] for window in locked)
+    return figures
 
 
 # searches

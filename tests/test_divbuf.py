@@ -1,15 +1,21 @@
+import tomllib
+
 import numpy as np
 import pytest
 
-from rouqabench import divbuf, wave
+from rouqabench import divbuf, quadrature, wave
 from rouqabench.sim import ROOT, SimError
 
 PERIOD = 1 / 3.2e9
 CASES = ROOT / "tests" / "cases" / "divbuf"
+SLIPS = tomllib.loads((CASES / "slips.toml").read_text())
 
 
 def window_figures(skews=None, duty=0.5, periods=None, count=5, name="a", start=3e-9):
-    """Measured edges of the four outputs as the deck prints them, with per-output skew and duty."""
+    """Measured edges of the four outputs as the deck prints them, with per-output skew and duty.
+
+    duty is one fraction for every output or a fraction for each.
+    """
     skews = skews or {}
     periods = periods or {}
     figures = {}
@@ -17,7 +23,7 @@ def window_figures(skews=None, duty=0.5, periods=None, count=5, name="a", start=
         period = periods.get(out, PERIOD)
         first = start + 7e-12 + order * PERIOD / 4 + skews.get(out, 0.0)
         rises = first + period * np.arange(count)
-        falls = rises + duty * period
+        falls = rises + (duty[out] if isinstance(duty, dict) else duty) * period
         for index in range(count):
             figures[f"{name}_{out}_rise{index + 1}"] = rises[index]
             figures[f"{name}_{out}_fall{index + 1}"] = falls[index]
@@ -499,3 +505,226 @@ def test_build_folder_lies_under_build(monkeypatch):
     for wrong in ("build", "circuits", "/tmp/x", "build/../doc"):
         with pytest.raises(SimError, match="under build"):
             bench.run_folder(where, build=wrong)
+
+
+# planted slips: each check passes on the measurement code and fails with the slip
+
+def phase_figures(phases, **options):
+    nominal = {"i": 0.0, "q": 90.0, "ib": 180.0, "qb": 270.0}
+    return window_figures({out: (phases[out] - nominal[out]) / 360 * PERIOD for out in divbuf.OUTPUTS}, **options)
+
+
+def check_qb_to_i():
+    case = SLIPS["qb_to_i"]
+    result = divbuf.window(phase_figures(case["phases"]), "a", 6.4e9, 5)
+    assert result["quad_deg"] == pytest.approx(case["quad_deg"], abs=1e-6)
+    assert result["signed_deg"] == pytest.approx(case["signed_deg"], abs=1e-6)
+
+
+def test_qb_to_i_spacing_is_counted(monkeypatch):
+    check_qb_to_i()
+
+    def three_spacings(i_edges, q_edges, ib_edges, qb_edges):
+        sets = [np.asarray(edges) for edges in (i_edges, q_edges, ib_edges, qb_edges)]
+        period = float(np.mean(np.diff(sets[0])))
+        spacings = [wave.delay(sets[k], sets[k + 1], period) / period * 360 for k in range(3)]
+        return max((value - 90 for value in spacings), key=abs), spacings
+
+    monkeypatch.setattr(quadrature, "quadrature_error", three_spacings)
+    with pytest.raises(AssertionError):
+        check_qb_to_i()
+
+
+def check_duty():
+    case = SLIPS["duty"]
+    result = divbuf.window(window_figures(duty={out: value / 100 for out, value in case["duty"].items()}), "a",
+                           6.4e9, 5)
+    for out, value in case["duty"].items():
+        assert result["duty"][out] == pytest.approx(value, abs=1e-6)
+    worst = divbuf.worst_of([result])
+    assert worst["duty_min"] == pytest.approx(min(case["duty"].values()), abs=1e-6)
+    assert worst["duty_max"] == pytest.approx(max(case["duty"].values()), abs=1e-6)
+
+
+def test_duty_is_read_on_its_own_output(monkeypatch):
+    check_duty()
+
+    def inverted_and_folded(rises, falls):
+        value = 100.0 * wave.high_fraction(falls, rises)
+        return min(value, 100.0 - value)
+
+    monkeypatch.setattr(divbuf, "duty_pct", inverted_and_folded)
+    with pytest.raises(AssertionError):
+        check_duty()
+
+
+def check_sign():
+    case = SLIPS["sign"]
+    first = divbuf.window(phase_figures(case["first"]), "a", 6.4e9, 5)
+    second = divbuf.window(phase_figures(case["second"]), "a", 6.4e9, 5)
+    assert first["signed_deg"] == pytest.approx(-case["quad_deg"], abs=1e-6)
+    for order in ([first, second], [second, first]):
+        assert divbuf.worst_of(order)["quad_deg"] == pytest.approx(case["quad_deg"], abs=1e-6)
+
+
+def test_worst_deviation_is_taken_without_its_sign(monkeypatch):
+    check_sign()
+    window = divbuf.window
+
+    def signed(*args, **options):
+        result = window(*args, **options)
+        if result["locked"]:
+            result["quad_deg"] = result["signed_deg"]
+        return result
+
+    monkeypatch.setattr(divbuf, "window", signed)
+    with pytest.raises(AssertionError):
+        check_sign()
+
+
+def check_extremes():
+    case = SLIPS["extremes"]
+    for order in ([case["worst"], case["other"]], [case["other"], case["worst"]]):
+        worst = divbuf.worst_of(order)
+        assert worst["quad_deg"] == case["worst"]["quad_deg"]
+        assert worst["duty_min"] == case["duty_min"]
+        assert worst["duty_max"] == case["duty_max"]
+
+
+def test_duty_extremes_come_from_every_sample(monkeypatch):
+    check_extremes()
+
+    def from_the_worst_quadrature(samples):
+        worst = max(samples, key=lambda sample: sample["quad_deg"])
+        return {"quad_deg": worst["quad_deg"], "duty_min": min(worst["duty"].values()),
+                "duty_max": max(worst["duty"].values())}
+
+    monkeypatch.setattr(divbuf, "worst_of", from_the_worst_quadrature)
+    with pytest.raises(AssertionError):
+        check_extremes()
+
+
+def centred_window(bench, fraction=0.0, jitter=0.0):
+    periods = {out: PERIOD * (1 + fraction) for out in divbuf.OUTPUTS}
+    figures = window_figures(periods=periods, count=bench.CENTRE_EDGES)
+    noise = np.random.default_rng(4).uniform(-jitter, jitter, len(figures))
+    figures = {key: value + shake for (key, value), shake in zip(sorted(figures.items()), noise)}
+    return divbuf.window(figures, "a", 6.4e9, bench.CENTRE_EDGES, drift_tolerance=bench.CENTRE_DRIFT)
+
+
+def check_beat(bench):
+    case = SLIPS["beat"]
+    for fraction in (case["fraction"], case["slowest_caught"]):
+        result = centred_window(bench, fraction)
+        assert not result["locked"]
+        windows = SLIPS["windows"]["passing"]
+        failures = divbuf.sample_failures({"low": windows["low"], "high": windows["high"],
+                                           "centred": {**result, "code": windows["code"]}})
+        assert any("unlocked over its centred window" in failure for failure in failures)
+    # a settled window with 0.1 ps of edge noise stays locked
+    assert centred_window(bench, 0.0, 0.1e-12)["locked"]
+
+
+def test_slow_beat_at_the_centre_code_fails(monkeypatch):
+    bench = load_bench()
+    check_beat(bench)
+    result = centred_window(bench, SLIPS["beat"]["fraction"])
+    expected = 360 * SLIPS["beat"]["fraction"] * (bench.CENTRE_EDGES - 1)
+    assert result["drift_deg"] == pytest.approx(expected, rel=0.01)
+    lock_state = quadrature.lock_state
+
+    def by_the_lock_test_rule(edges, injection_hz, **limits):
+        return lock_state(np.asarray(edges)[:bench.LOCK_EDGES], injection_hz, least=bench.LOCK_EDGES)
+
+    monkeypatch.setattr(quadrature, "lock_state", by_the_lock_test_rule)
+    with pytest.raises(AssertionError):
+        check_beat(bench)
+
+
+def sample_case(name, locked=True):
+    entry = SLIPS["windows"][name]
+    return {"low": entry["low"], "high": entry["high"], "centre": entry["code"],
+            "centred": {"locked": locked, "drift_deg": 0.1, "code": entry["code"]}}
+
+
+def check_range_end():
+    assert divbuf.sample_failures(sample_case("passing")) == []
+    for name in ("at_low_end", "at_high_end"):
+        failures = divbuf.sample_failures(sample_case(name))
+        assert any("end of the code range" in failure for failure in failures)
+
+
+def test_window_at_the_range_end_fails_the_sample(monkeypatch):
+    check_range_end()
+    monkeypatch.setattr(divbuf, "unbracketed", lambda low, high, codes=divbuf.CODES: None)
+    with pytest.raises(AssertionError):
+        check_range_end()
+
+
+def check_centre():
+    assert divbuf.sample_failures(sample_case("passing")) == []
+    failures = divbuf.sample_failures(sample_case("centre_off"))
+    assert any("midpoint" in failure for failure in failures)
+
+
+def test_centre_off_its_own_edges_fails(monkeypatch):
+    check_centre()
+
+    def against_the_recorded_centre(result, codes=divbuf.CODES):
+        failures = []
+        if divbuf.unbracketed(result["low"], result["high"], codes):
+            failures.append("its lock window reaches the end of the code range")
+        if result["centred"]["code"] != result["centre"]:
+            failures.append("its centred window ran away from the midpoint of its edges")
+        if not result["centred"]["locked"]:
+            failures.append("unlocked over its centred window")
+        return failures
+
+    monkeypatch.setattr(divbuf, "sample_failures", against_the_recorded_centre)
+    with pytest.raises(AssertionError):
+        check_centre()
+
+
+def test_sample_without_edges_or_window_fails():
+    assert divbuf.sample_failures({"low": 8}) == ["its lock edges were not found"]
+    assert "not measured" in divbuf.sample_failures({"low": 8, "high": 21})[-1]
+    assert divbuf.sample_failures(sample_case("passing", locked=False))
+
+
+# code read back, preset figures and spreads
+
+def dac_figures(code, name="a", vdd=0.7):
+    return {f"{name}_dac{bit}": vdd * (code >> bit & 1) + 1e-4 for bit in range(6)}
+
+
+def test_code_read_back():
+    for code in (0, 1, 14, 37, 63):
+        assert divbuf.code_read(dac_figures(code), "a", 0.7) == code
+    figures = dac_figures(14)
+    del figures["a_dac3"]
+    with pytest.raises(SimError, match="a_dac3"):
+        divbuf.code_read(figures, "a", 0.7)
+    figures = dac_figures(14)
+    figures["a_dac2"] = 0.35
+    with pytest.raises(SimError, match="neither"):
+        divbuf.code_read(figures, "a", 0.7)
+
+
+def test_preset_figures_count_the_unlocked():
+    first = {"locked": True, "quad_deg": 3.0}
+    second = {"locked": True, "quad_deg": 7.5}
+    loose = {"locked": False}
+    for order in ([first, second, loose], [loose, second, first]):
+        assert divbuf.preset_figures(order) == {"samples_unlocked_at_preset": 1, "quad_err_preset_deg": 7.5}
+    assert divbuf.preset_figures([loose, loose]) == {"samples_unlocked_at_preset": 2}
+    with pytest.raises(SimError):
+        divbuf.preset_figures([])
+
+
+def test_spacing_sigma_known():
+    bench = load_bench()
+    windows = [{"spacings": [90 + value, 90 - value, 90 + value, 90 - value]} for value in (-1.0, 1.0)]
+    assert bench.spacing_sigma(windows) == pytest.approx(np.sqrt(2), abs=1e-9)
+    assert bench.spacing_sigma(windows[::-1]) == pytest.approx(np.sqrt(2), abs=1e-9)
+    with pytest.raises(SimError):
+        bench.spacing_sigma(windows[:1])

@@ -95,14 +95,22 @@ foreach k 1 2 3 4 5
   meas tran lock{$k} when v(ip)=v(in) rise=$k td=$&t_lock
 end
 
-* buffered outputs at vdd/2, window a at code_a and window b at code_b
+* buffered outputs at vdd/2: window a at code_a holds 9 rising edges, window b at code_b holds 4
 foreach out i ib q qb
   foreach edge rise fall
-    foreach k 1 2 3 4
+    foreach k 1 2 3 4 5 6 7 8 9
       meas tran a_{$out}_{$edge}{$k} when v(clk_{$out})=$&half $edge=$k td=$&t_a
+    end
+    foreach k 1 2 3 4
       meas tran b_{$out}_{$edge}{$k} when v(clk_{$out})=$&half $edge=$k td=$&t_b
     end
   end
+end
+
+* tail code the divider sees in each window
+foreach k 0 1 2 3 4 5
+  meas tran a_dac{$k} find v(dac{$k}) at=$&t_a
+  meas tran b_dac{$k} find v(dac{$k}) at=$&t_b
 end
 .endc
 .end

@@ -38,11 +38,20 @@ BUFFER_INPUTS = ("inp", "inn")
 SEARCH_INSTANCES = {name: (*value, BUFFER_INPUTS) if value[0] == "outbuf" else value
                     for name, value in INSTANCES.items()}
 SEARCH_INSTANCES["calpath_x"] = ("calpath", "calpath", ("vp", "vn"))
+# The quadrature deck keeps the four output buffers whole. The tap and dummy buffers and the calibration
+# path print no figure, so they stay their input loads, as in the lock tests.
+OUTPUT_BUFFERS = ("outbuf_i", "outbuf_ib", "outbuf_q", "outbuf_qb")
+QUADRATURE_INSTANCES = {name: INSTANCES[name] if name in OUTPUT_BUFFERS else value
+                        for name, value in SEARCH_INSTANCES.items()}
 BENCH_DEVICES = ("Nibcp", "Nkick_ip", "Nkick_in", "Nkick_qp", "Nkick_qn")
 
 # edges the deck measures in each window; the deck measures five lock edges
 LOCK_EDGES = 5
-WINDOW_EDGES = 4
+CENTRE_EDGES = 9
+PRESET_EDGES = 4
+# A beat of 0.1 % drifts the centred window's eight periods by 0.8 % of a period (2.9 deg), over this
+# limit of 1.8 deg. Locked samples drift by 0.04 to 0.12 deg over the window at tt.
+CENTRE_DRIFT = 0.005
 TAP_EDGES = 5
 INJECTION_PERIODS = 4
 
@@ -51,6 +60,9 @@ STEP = 3e-12
 SEARCH_STEP = 3e-12
 VCO_STEP = 2.5e-12
 RETRY = (0.8, 0.5, 1 / 3)
+# The quadrature deck stalls at 3 and 2.4 ps at tt and down to 1.5 ps at ff, so its first run starts at the
+# step that passed there (divbuf-timestep).
+QUADRATURE_SCALE = {"tt": 0.5, "ff": 1 / 3}
 LOCK_SETTLE_PERIODS = 8
 LONG_SETTLE_PERIODS = 16
 QUAD_SETTLE = 3e-9
@@ -97,6 +109,8 @@ class Bench:
         self.include = sim.netlist(CELLS)
         self.printing = threading.Lock()
         self.scales = {}
+        if where.name in QUADRATURE_SCALE:
+            self.scales[("divbuf", "first")] = QUADRATURE_SCALE[where.name]
         self.lock_tests = 0
         self.doubtful = 0
 
@@ -107,7 +121,7 @@ class Bench:
     def cells(self, offset, instances=None, search=False):
         """Cell copies with the offsets of one sample; search gives the lock-test deck's smaller buffers."""
         if instances is None:
-            instances = SEARCH_INSTANCES if search else INSTANCES
+            instances = SEARCH_INSTANCES if search else QUADRATURE_INSTANCES
             if self.with_vco:
                 instances = {**instances, "vco_x": ("vco", "vco")}
         text, devices = divbuf.instance_copies(self.netlist, instances, offset)
@@ -162,8 +176,8 @@ class Bench:
 
     # VCO at 6.4 GHz
 
-    def vco_run(self, band, vctrl, name):
-        cells, _ = self.cells(divbuf.no_offsets, TAP_INSTANCES)
+    def vco_run(self, band, vctrl, name, offset=divbuf.no_offsets):
+        cells, _ = self.cells(offset, TAP_INSTANCES)
         stop = VCO_START + (TAP_EDGES + 0.5) / F_VCO
 
         def setup(step):
@@ -177,14 +191,17 @@ class Bench:
             return 0.0, run
         return (TAP_EDGES - 1) / (run["tap_last"] - run["tap_first"]), run
 
-    def find_vco(self):
-        """Band and vctrl for 6.4 GHz by counting tap periods: halvings over the band, then secant steps."""
+    def find_vco(self, offset=divbuf.no_offsets):
+        """Band and vctrl for 6.4 GHz by counting tap periods: halvings over the band, then secant steps.
+
+        offset gives the VCO, and the loads on its tap, the offsets of one sample.
+        """
         middle = self.where.vdd / 2
         measured = {}
 
         def at(band):
             if band not in measured:
-                measured[band] = self.vco_run(band, middle, f"band{band}")
+                measured[band] = self.vco_run(band, middle, f"band{band}", offset)
             return measured[band][0]
 
         # a higher band is slower; the end bands are run only when the search reaches them
@@ -206,7 +223,7 @@ class Bench:
                 slope = (freqs[-1] - freqs[-2]) / (volts[-1] - volts[-2])
                 volt = volts[-1] + (F_VCO - freqs[-1]) / slope
             volts.append(float(np.clip(volt, 0.1, self.where.vdd - 0.1)))
-            frequency, run = self.vco_run(band, volts[-1], f"trim{trim}")
+            frequency, run = self.vco_run(band, volts[-1], f"trim{trim}", offset)
             freqs.append(frequency)
         data = run.wave("tap")
         self.tap = divbuf.tap_shape(data["time"], data["v(vp)"], data["v(vn)"], TAP_PERIODS, TAP_POINTS)
@@ -275,18 +292,26 @@ class Bench:
                                           frequency, "search")
         return divbuf.lock_test(run.figures, injection, LOCK_EDGES, (settle, stop))
 
-    def quadrature(self, cells, offset, folder, code_a, code_b, where):
-        """Window a at code_a after settling, and window b at code_b after the code step when it differs."""
-        span = (WINDOW_EDGES + 0.5) * 2 / self.frequency
-        t_code = QUAD_SETTLE + span
+    def quadrature(self, cells, offset, folder, centre, preset, where):
+        """The centred window after start-up at code centre, then the preset window after a step to code preset.
+
+        preset None runs no preset window, and a preset equal to centre reads both from the centred window.
+        Each window carries the code the divider saw in it.
+        """
+        start = QUAD_SETTLE + (VCO_START if self.with_vco else 0)
+        t_code = start + (CENTRE_EDGES + 0.5) * 2 / self.frequency
+        stepped = preset is not None and preset != centre
         t_b = t_code + CODE_SETTLE
-        stop = t_b + span if code_b != code_a else t_code
-        run, injection = self.divider_run(folder, cells, offset, code_a, code_b, t_code, QUAD_SETTLE, QUAD_SETTLE,
-                                          t_b, stop, self.frequency)
-        first = divbuf.window(run.figures, "a", injection, WINDOW_EDGES, where, (QUAD_SETTLE, stop))
-        if code_b == code_a:
-            return first, first
-        return first, divbuf.window(run.figures, "b", injection, WINDOW_EDGES, where, (t_b, stop))
+        stop = t_b + (PRESET_EDGES + 0.5) * 2 / self.frequency if stepped else t_code
+        run, injection = self.divider_run(folder, cells, offset, centre, preset if stepped else centre, t_code, start,
+                                          start, t_b, stop, self.frequency)
+        centred = divbuf.window(run.figures, "a", injection, CENTRE_EDGES, where, (start, t_code), CENTRE_DRIFT)
+        centred["code"] = divbuf.code_read(run.figures, "a", self.where.vdd)
+        if not stepped:
+            return centred, (None if preset is None else centred)
+        other = divbuf.window(run.figures, "b", injection, PRESET_EDGES, where, (t_b, stop))
+        other["code"] = divbuf.code_read(run.figures, "b", self.where.vdd)
+        return centred, other
 
 
 def nominal(bench, pool, with_range=True, centre=None):
@@ -311,10 +336,11 @@ def nominal(bench, pool, with_range=True, centre=None):
     low, high = divbuf.nominal_edges(locked, start, REACH, known=known, map=pool.map)
     found = {"start": start, "low": low, "high": high, "centre": (low + high) // 2}
     code = found["centre"] if centre is None else centre
-    found["window"], _ = bench.quadrature(cells, divbuf.no_offsets, folder / f"centre{code}", code, code,
+    found["window"], _ = bench.quadrature(cells, divbuf.no_offsets, folder / f"centre{code}", code, None,
                                           "sample-free run")
-    if not found["window"]["locked"]:
-        raise SimError(f"the sample-free divider is unlocked at its centre code {code}")
+    if not found["window"]["locked"] or found["window"]["code"] != code:
+        raise SimError(f"the sample-free divider is unlocked over its centred window at code {code} (drift "
+                       f"{found['window']['drift_deg']:.2f} deg, code {found['window']['code']} read back)")
     if not with_range:
         return found
 
@@ -343,7 +369,7 @@ def compare(where, build=None):
     real.vco, real.tap = replay.vco, replay.tap
     print(f"# VCO in band {band} at vctrl {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz; both drives at that rate")
     began = cpu()
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(sim.workers()) as pool:
         first = nominal(replay, pool, with_range=False)
         second = nominal(real, pool, with_range=False, centre=first["centre"])
     figures = {}
@@ -394,8 +420,10 @@ def search(bench, index, edges):
     return result
 
 
-def measure(bench, result, edges):
-    """Quadrature and duty of one searched seed on the full deck, at the preset and at its own centre."""
+def measure(bench, result, preset):
+    """Quadrature and duty of one searched seed on the quadrature deck at its own centre, and at the preset code
+    when preset is given.
+    """
     index = result["index"]
     if result["failures"]:
         return result
@@ -406,24 +434,121 @@ def measure(bench, result, edges):
         bench.note(f"# sample {index}: {text}")
 
     try:
-        windows = bench.quadrature(cells, offset, bench.folder / f"sample{index}" / "quadrature", edges["centre"],
-                                   result["centre"], f"sample {index}")
+        centred, at_preset = bench.quadrature(cells, offset, bench.folder / f"sample{index}" / "quadrature",
+                                              result["centre"], preset, f"sample {index}")
     except SimError as error:
         result["failures"].append(str(error))
         note(f"failed: {error}")
         return result
-    for key, window, code in (("preset", windows[0], edges["centre"]), ("centred", windows[1], result["centre"])):
-        if window["locked"]:
-            result[key] = window
-        else:
-            result["failures"].append(f"unlocked at code {code}, where its quadrature is measured")
-    if "centred" in result and "preset" in result:
-        note(f"edges {result['low']} to {result['high']} ({result['probes']} codes tested), centre "
-             f"{result['centre']}, quadrature error {result['centred']['quad_deg']:.3f} deg, at the preset "
-             f"{result['preset']['quad_deg']:.3f} deg")
+    result["centred"] = centred
+    if at_preset is not None:
+        result["preset"] = at_preset
+    result["failures"] += divbuf.sample_failures(result)
+    text = (f"edges {result['low']} to {result['high']} ({result['probes']} codes tested), centre "
+            f"{result['centre']}, drift {centred['drift_deg']:.2f} deg over the centred window")
+    if centred["locked"]:
+        text += f", quadrature error {centred['quad_deg']:.3f} deg"
+    if at_preset is not None:
+        text += (f", at the preset {at_preset['quad_deg']:.3f} deg" if at_preset["locked"]
+                 else ", unlocked at the preset")
+    note(text)
     for failure in result["failures"]:
         note(f"failed: {failure}")
     return result
+
+
+def spacing_sigma(windows):
+    """Standard deviation over samples of each of the four spacings, as the root mean square of the four."""
+    spacings = np.array([window["spacings"] for window in windows])
+    if spacings.shape[0] < 2:
+        raise SimError("a spread needs two or more samples")
+    return float(np.sqrt(np.mean(np.var(spacings, axis=0, ddof=1))))
+
+
+def drive_sample(where, folder, result):
+    """One sample driven by the VCO cell with the sample's own offsets on every VCO device.
+
+    Its VCO is brought back to 6.4 GHz by band and vctrl, its edges are searched from the ones found with the
+    replayed tap, and its quadrature is read at its own centre.
+    """
+    index = result["index"]
+    offset = divbuf.seeded_offsets(index, where.sigma_vt)
+    bench = Bench(where, folder / f"sample{index}", with_vco=True)
+    found = {"index": index, "failures": []}
+
+    def note(text):
+        bench.note(f"# seeded VCO, sample {index}: {text}")
+
+    try:
+        found["vco"] = bench.find_vco(offset)
+        bench.frequency = found["vco"][2]
+        cells, _ = bench.cells(offset, search=True)
+        known = {}
+
+        def locked(code):
+            return bench.locked(cells, offset, bench.folder / f"code{code}", code)
+
+        found["low"] = divbuf.sample_edge(locked, result["low"], +1, result["high"], known, note=note)
+        found["high"] = divbuf.sample_edge(locked, result["high"], -1, found["low"], known, note=note)
+        found["centre"] = (found["low"] + found["high"]) // 2
+        found["probes"] = len(known)
+        cells, _ = bench.cells(offset)
+        found["centred"], _ = bench.quadrature(cells, offset, bench.folder / "quadrature", found["centre"], None,
+                                               f"seeded VCO, sample {index}")
+    except SimError as error:
+        found["failures"].append(str(error))
+        note(f"failed: {error}")
+        return found
+    found["failures"] += divbuf.sample_failures(found)
+    band, vctrl, frequency = found["vco"]
+    text = (f"band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.4f} GHz, edges {found['low']} to {found['high']}, "
+            f"centre {found['centre']}, drift {found['centred']['drift_deg']:.2f} deg")
+    if found["centred"]["locked"]:
+        text += f", quadrature error {found['centred']['quad_deg']:.3f} deg"
+    note(text)
+    for failure in found["failures"]:
+        note(f"failed: {failure}")
+    return found
+
+
+def seeded_vco(where, folder, results, pool):
+    """Figures of the samples driven by their own seeded VCOs, beside the same samples on the replayed tap."""
+    began = cpu()
+    measured = [result for result in results if not result["failures"]]
+    driven = list(pool.map(lambda result: drive_sample(where, folder, result), measured))
+    figures = {}
+    for replay, found in zip(measured, driven):
+        stem = f"vco_sample{found['index']}_"
+        if "vco" in found:
+            band, vctrl, frequency = found["vco"]
+            figures.update({stem + "band": band, stem + "vctrl_v": vctrl, stem + "frequency_ghz": frequency / 1e9})
+        for key in ("low", "high", "centre"):
+            if key in found:
+                figures[stem + {"low": "lock_lo_code", "high": "lock_hi_code", "centre": "centre_code"}[key]] = \
+                    found[key]
+        if found.get("centred", {}).get("locked"):
+            figures[stem + "quad_err_deg"] = found["centred"]["quad_deg"]
+            figures[stem + "replay_quad_err_deg"] = replay["centred"]["quad_deg"]
+        figures[stem + "failed"] = int(bool(found["failures"]))
+    good = [(replay, found) for replay, found in zip(measured, driven) if not found["failures"]]
+    figures["vco_samples"] = len(driven)
+    figures["vco_samples_failed"] = len(driven) - len(good)
+    if good:
+        vco_windows = [found["centred"] for _, found in good]
+        replay_windows = [replay["centred"] for replay, _ in good]
+        worst = divbuf.worst_of(vco_windows)
+        figures["vco_quad_err_deg"] = worst["quad_deg"]
+        figures["vco_duty_min_pct"] = worst["duty_min"]
+        figures["vco_duty_max_pct"] = worst["duty_max"]
+        figures["vco_replay_quad_err_deg"] = divbuf.worst_of(replay_windows)["quad_deg"]
+    if len(good) > 1:
+        figures["vco_spacing_sigma_deg"] = spacing_sigma(vco_windows)
+        figures["vco_replay_spacing_sigma_deg"] = spacing_sigma(replay_windows)
+        shifts = np.array([found["spacings"] for found in vco_windows]) - \
+            np.array([replay["spacings"] for replay in replay_windows])
+        figures["vco_shift_rms_deg"] = float(np.sqrt(np.mean(shifts ** 2)))
+    figures["cpu_vco_seeded_s"] = cpu() - began
+    return figures
 
 
 def main():
@@ -431,17 +556,24 @@ def main():
     parser.add_argument("--corner", help="a corner of the limits file; signoff's when it runs the bench")
     parser.add_argument("--wire-div", type=float, help="override of the divider wire multiplier")
     parser.add_argument("--samples", type=int, help="fewer samples than the corner's, for a quick look")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (one thread each)")
+    parser.add_argument("--jobs", type=int, help="most ngspice runs at once (one thread each); by default one a "
+                        "core that the process may use")
     parser.add_argument("--build", help="run folder under build/, by default build/divbuf or signoff's")
     parser.add_argument("--compare-drive", action="store_true",
                         help="compare the replayed tap with the VCO cell driving the divider, sample-free")
+    parser.add_argument("--seeded-vco", action="store_true",
+                        help="after the bench, drive each sample with the VCO cell carrying the sample's own offsets")
     args = parser.parse_args()
+    if args.jobs is not None and args.jobs < 1:
+        raise SimError("--jobs must be 1 or more")
     where = sim.corner(args.corner, {"wire_div": args.wire_div} if args.wire_div else None)
     if args.compare_drive:
         return compare(where, args.build)
     count = int(where.mismatch_samples) if args.samples is None else args.samples
     folder = run_folder(where, build=args.build)
     bench = Bench(where, folder)
+    # The preset row is read only at the corner's own wire load, so the doubled-wire runs skip its window.
+    with_preset = where.wire_div == sim.corner(where.name).wire_div
     began = cpu()
 
     band, vctrl, frequency = bench.find_vco()
@@ -449,9 +581,7 @@ def main():
           f"6.4 GHz as {HARMONICS} harmonics through {TAP_RESISTANCE} ohm", flush=True)
     vco_cpu = cpu() - began
 
-    if args.jobs < 1:
-        raise SimError("--jobs must be 1 or more")
-    with ThreadPoolExecutor(args.jobs) as pool:
+    with ThreadPoolExecutor(sim.workers(args.jobs)) as pool:
         edges = nominal(bench, pool)
         nominal_cpu = cpu() - began - vco_cpu
         print(f"# sample-free: start code {edges['start']}, edges {edges['low']} to {edges['high']}, "
@@ -459,17 +589,22 @@ def main():
         if divbuf.unbracketed(edges["low"], edges["high"]):
             print(f"# sample-free: {divbuf.unbracketed(edges['low'], edges['high'])}; every figure is measured and "
                   "the bench fails at the end", flush=True)
+        if not with_preset:
+            print(f"# no preset window: the preset row is read at wire_div {sim.corner(where.name).wire_div:g} only",
+                  flush=True)
         mark = cpu()
         results = list(pool.map(lambda index: search(bench, index, edges), range(count)))
         search_cpu = cpu() - mark
         mark = cpu()
-        results = list(pool.map(lambda result: measure(bench, result, edges), results))
+        preset = edges["centre"] if with_preset else None
+        results = list(pool.map(lambda result: measure(bench, result, preset), results))
         quadrature_cpu = cpu() - mark
+        seeded = seeded_vco(where, folder / "seeded_vco", results, pool) if args.seeded_vco else {}
 
     _, devices = bench.cells(divbuf.no_offsets)
-    print(f"# delvtrand with sigma {where.sigma_vt * 1e3:g} mV on {len(devices) + len(BENCH_DEVICES)} devices, "
-          "a draw each: every transistor of bias, ilfd, calpath and the six outbuf instances, and the bench's "
-          "ibcp diode and start-up kickers")
+    print(f"# delvtrand with sigma {where.sigma_vt * 1e3:g} mV on {len(devices) + len(BENCH_DEVICES)} devices of the "
+          "quadrature deck, a draw each: every transistor of bias, ilfd and the four output buffers, the input "
+          "devices of the tap and dummy buffers and of calpath, and the bench's ibcp diode and start-up kickers")
     figures = {
         "lock_lo_code": edges["low"],
         "lock_hi_code": edges["high"],
@@ -481,6 +616,7 @@ def main():
         "nominal_quad_err_deg": edges["window"]["quad_deg"],
         "nominal_duty_min_pct": min(edges["window"]["duty"].values()),
         "nominal_duty_max_pct": max(edges["window"]["duty"].values()),
+        "nominal_drift_deg": edges["window"]["drift_deg"],
         "vco_band": band,
         "vco_vctrl_v": vctrl,
         "samples": count,
@@ -492,31 +628,42 @@ def main():
             if key in result:
                 figures[stem + {"low": "lock_lo_code", "high": "lock_hi_code", "centre": "centre_code"}[key]] = \
                     result[key]
-        if "centred" in result:
-            figures[stem + "quad_err_deg"] = result["centred"]["quad_deg"]
-            figures[stem + "duty_min_pct"] = min(result["centred"]["duty"].values())
-            figures[stem + "duty_max_pct"] = max(result["centred"]["duty"].values())
+        centred = result.get("centred")
+        if centred is not None:
+            figures[stem + "drift_deg"] = centred["drift_deg"]
+        if centred is not None and centred["locked"]:
+            figures[stem + "quad_err_deg"] = centred["quad_deg"]
+            figures[stem + "duty_min_pct"] = min(centred["duty"].values())
+            figures[stem + "duty_max_pct"] = max(centred["duty"].values())
         if "preset" in result:
-            figures[stem + "quad_err_preset_deg"] = result["preset"]["quad_deg"]
+            figures[stem + "preset_locked"] = int(result["preset"]["locked"])
+            if result["preset"]["locked"]:
+                figures[stem + "quad_err_preset_deg"] = result["preset"]["quad_deg"]
         if "probes" in result:
             figures[stem + "codes_tested"] = result["probes"]
         figures[stem + "failed"] = int(bool(result["failures"]))
-    # a window that reaches the end of the code range is not bracketed by the tail DAC
     figures["samples_window_at_range_end"] = sum(
         1 for result in results if result.get("low") == 0 or result.get("high") == divbuf.CODES - 1)
     failed = [result for result in results if result["failures"]]
-    if not failed:
-        worst = divbuf.worst_of([result["centred"] for result in results])
+    figures["samples_failed"] = len(failed)
+    # Every sample with a locked centred window is in the worst case, and a failed sample still fails the bench.
+    centred = [result["centred"] for result in results if result.get("centred", {}).get("locked")]
+    figures["samples_measured"] = len(centred)
+    if centred:
+        worst = divbuf.worst_of(centred)
         figures["quad_err_deg"] = worst["quad_deg"]
         figures["duty_min_pct"] = worst["duty_min"]
         figures["duty_max_pct"] = worst["duty_max"]
-        figures["quad_err_preset_deg"] = divbuf.worst_of([result["preset"] for result in results])["quad_deg"]
+    at_preset = [result["preset"] for result in results if "preset" in result]
+    if at_preset:
+        figures.update(divbuf.preset_figures(at_preset))
     figures["lock_tests"] = bench.lock_tests
     figures["lock_tests_long"] = bench.doubtful
     figures["cpu_vco_s"] = vco_cpu
     figures["cpu_nominal_s"] = nominal_cpu
     figures["cpu_search_s"] = search_cpu
     figures["cpu_quadrature_s"] = quadrature_cpu
+    figures.update(seeded)
     figures["cpu_s"] = cpu() - began
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
@@ -525,7 +672,7 @@ def main():
     errors = [divbuf.unbracketed(edges["low"], edges["high"])]
     if failed:
         reasons = "; ".join(f"sample {result['index']}: {', '.join(result['failures'])}" for result in failed)
-        errors.append(f"{len(failed)} of {count} samples failed, so the worst-case figures are not given ({reasons})")
+        errors.append(f"{len(failed)} of {count} samples failed ({reasons})")
     errors = [error for error in errors if error]
     if errors:
         raise SimError("; ".join(errors))
