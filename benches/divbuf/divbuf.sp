@@ -107,6 +107,10 @@ foreach out i ib q qb
   end
 end
 
+* VCO periods across window a, for a drive whose rate is not set by the bench
+meas tran inj_a_first when v(vp)=v(vn) rise=1 td=$&t_a
+meas tran inj_a_last when v(vp)=v(vn) rise=17 td=$&t_a
+
 * tail code the divider sees in each window
 foreach k 0 1 2 3 4 5
   meas tran a_dac{$k} find v(dac{$k}) at=$&t_a

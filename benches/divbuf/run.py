@@ -305,6 +305,10 @@ class Bench:
         stop = t_b + (PRESET_EDGES + 0.5) * 2 / self.frequency if stepped else t_code
         run, injection = self.divider_run(folder, cells, offset, centre, preset if stepped else centre, t_code, start,
                                           start, t_b, stop, self.frequency)
+        if self.with_vco:
+            # A free VCO still wanders a little after its start, so its divider is judged against the
+            # VCO's own mean rate over the window (two VCO periods an output period, as the deck counts).
+            injection = 2 * (CENTRE_EDGES - 1) / (run["inj_a_last"] - run["inj_a_first"])
         centred = divbuf.window(run.figures, "a", injection, CENTRE_EDGES, where, (start, t_code), CENTRE_DRIFT)
         centred["code"] = divbuf.code_read(run.figures, "a", self.where.vdd)
         if not stepped:
