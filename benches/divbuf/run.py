@@ -78,6 +78,9 @@ RANGE_HALVINGS = 2
 BANDS = 16
 VCTRL_TRIMS = 2
 VCO_TOLERANCE = 0.02
+# each seeded VCO is trimmed closer, so that its divider sees the same rate as the replay
+SEEDED_TRIMS = 4
+SEEDED_TOLERANCE = 0.005
 TAP_PERIODS = 4
 TAP_POINTS = 64
 HARMONICS = 10
@@ -191,7 +194,7 @@ class Bench:
             return 0.0, run
         return (TAP_EDGES - 1) / (run["tap_last"] - run["tap_first"]), run
 
-    def find_vco(self, offset=divbuf.no_offsets):
+    def find_vco(self, offset=divbuf.no_offsets, tolerance=VCO_TOLERANCE, trims=VCTRL_TRIMS):
         """Band and vctrl for 6.4 GHz by counting tap periods: halvings over the band, then secant steps.
 
         offset gives the VCO, and the loads on its tap, the offsets of one sample.
@@ -211,11 +214,11 @@ class Bench:
         slow = fast + 1
         band = min((fast, slow), key=lambda code: abs(np.log(at(code) / F_VCO)))
         volts, freqs, run = [middle], [at(band)], measured[band][1]
-        for trim in range(VCTRL_TRIMS + 1):
-            if abs(freqs[-1] / F_VCO - 1) < VCO_TOLERANCE:
+        for trim in range(trims + 1):
+            if abs(freqs[-1] / F_VCO - 1) < tolerance:
                 break
-            if trim == VCTRL_TRIMS:
-                raise SimError(f"the VCO reaches {freqs[-1] / 1e9:.4f} GHz in band {band} after {VCTRL_TRIMS} "
+            if trim == trims:
+                raise SimError(f"the VCO reaches {freqs[-1] / 1e9:.4f} GHz in band {band} after {trims} "
                                "trims, outside the tolerance of 6.4 GHz")
             if len(volts) < 2:
                 volt = volts[-1] + (0.05 if freqs[-1] < F_VCO else -0.05)
@@ -484,7 +487,7 @@ def drive_sample(where, folder, result):
         bench.note(f"# seeded VCO, sample {index}: {text}")
 
     try:
-        found["vco"] = bench.find_vco(offset)
+        found["vco"] = bench.find_vco(offset, SEEDED_TOLERANCE, SEEDED_TRIMS)
         bench.frequency = found["vco"][2]
         cells, _ = bench.cells(offset, search=True)
         known = {}
