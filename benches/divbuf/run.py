@@ -521,7 +521,8 @@ def drive_sample(where, folder, result):
 def seeded_vco(where, folder, results, pool):
     """Figures of the samples driven by their own seeded VCOs, beside the same samples on the replayed tap."""
     began = cpu()
-    measured = [result for result in results if not result["failures"]]
+    # A sample that fails only on its window at the range end is still driven, so that ss has a record.
+    measured = [result for result in results if result.get("centred", {}).get("locked")]
     driven = list(pool.map(lambda result: drive_sample(where, folder, result), measured))
     figures = {}
     for replay, found in zip(measured, driven):
@@ -537,9 +538,10 @@ def seeded_vco(where, folder, results, pool):
             figures[stem + "quad_err_deg"] = found["centred"]["quad_deg"]
             figures[stem + "replay_quad_err_deg"] = replay["centred"]["quad_deg"]
         figures[stem + "failed"] = int(bool(found["failures"]))
-    good = [(replay, found) for replay, found in zip(measured, driven) if not found["failures"]]
+    good = [(replay, found) for replay, found in zip(measured, driven) if found.get("centred", {}).get("locked")]
     figures["vco_samples"] = len(driven)
-    figures["vco_samples_failed"] = len(driven) - len(good)
+    figures["vco_samples_failed"] = sum(1 for found in driven if found["failures"])
+    figures["vco_samples_measured"] = len(good)
     if good:
         vco_windows = [found["centred"] for _, found in good]
         replay_windows = [replay["centred"] for replay, _ in good]
