@@ -209,10 +209,13 @@ class Bench:
 
         # a higher band is slower; the end bands are run only when the search reaches them
         fast, status = divbuf.find_edge(lambda band: at(band) >= F_VCO, 0, BANDS - 1)
-        if status != divbuf.Edge.FOUND:
-            raise SimError(f"6.4 GHz lies outside bands 0 to {BANDS - 1} at vctrl {middle:.3f} V")
-        slow = fast + 1
-        band = min((fast, slow), key=lambda code: abs(np.log(at(code) / F_VCO)))
+        if status == divbuf.Edge.FOUND:
+            band = min((fast, fast + 1), key=lambda code: abs(np.log(at(code) / F_VCO)))
+        else:
+            # 6.4 GHz lies beyond an end band at vdd/2, so vctrl alone must reach it there
+            band = fast
+            self.note(f"# {self.folder.name}: 6.4 GHz lies beyond band {band} at vctrl {middle:.3f} V, so only "
+                      "vctrl is trimmed")
         volts, freqs, run = [middle], [at(band)], measured[band][1]
         for trim in range(trims + 1):
             if abs(freqs[-1] / F_VCO - 1) < tolerance:

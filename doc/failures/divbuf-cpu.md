@@ -1,9 +1,10 @@
 # Divider-and-buffer bench over its CPU budget
 
-**Symptom.** The bench is allowed 600 s of ngspice CPU a corner. On the resistor-leg ILFD and the
-four-stage buffer it took 1737 s at tt and 1872 s at tt with wire_div 2, and the ff run was stopped
-after 7 of 12 samples. Those runs also judged lock from too short a test (divbuf-lock-window), so
-their edges were narrower than the true ones.
+**Symptom.** The bench was first allowed 600 s of ngspice CPU a corner, and its share is now 700 s a
+run. On the resistor-leg ILFD and the four-stage buffer it took 1737 s at tt and 1872 s at tt with
+wire_div 2, and the ff run was stopped after 7 of 12 samples. Those runs also judged lock from too
+short a test (divbuf-lock-window), so their edges were narrower than the true ones. In the last
+clean-clone CI it took 1404 s at tt, 1158 s at ss, 1606 s at ff and 1095 to 1570 s with wire_div 2.
 
 **Cause.** Every run held 265 transistors, and the buffers' output stages make trap stall above
 1.5 ps at tt and above 1 ps at ff (divbuf-timestep). A lock test on that deck took 13 to 17 s at tt,
@@ -41,6 +42,23 @@ correctly (eight output periods) costs three times as much again.
    at 3 ps and at 2.4 ps (at 0.13 to 5.7 ns), as the sample-free centre run does, so the driver was
    stopped and this cut dropped.
 
+8. The quadrature deck keeps only the four output buffers whole. The tap and dummy buffers and the
+   calibration path become their input loads, as in the lock tests, which takes the deck from 265 to
+   205 transistors. Run side by side on the same loaded machine, sample 1 at tt took 2.27 s a
+   simulated nanosecond against 2.95 s on the full deck, both at 1.5 ps. The deck still stalls at
+   3 ps and 2.4 ps at tt (at 0.82 ns and 1.29 ns, "trouble with node en_ilfd"), so the tap buffer's
+   output stage was not the trigger there. At ss it runs at 3 ps without a stall.
+9. The quadrature deck's first run starts at 1.5 ps at tt and 1 ps at ff, the steps that passed
+   after the stalls above and in divbuf-timestep, instead of trying 3 ps and 2.4 ps first. At ss
+   it starts at 3 ps. This saves the two stalled starts of the sample-free centre run, about 10 s.
+10. The preset window runs only where its row is read. The preset row has no wire_div setting, so
+    it is read at each corner's own wire load, and the runs with wire_div 2 measure the centred
+    window alone. Where a sample's centre is the preset code, one window serves both.
+11. The centred window now comes first, after the 3 ns settle from start-up, and holds nine rising
+    edges of each output, so that a beat of 0.1 % fails it (divbuf-centre-confirmation). A run with
+    the preset window is 10.4 ns long (3 ns, nine edges, the code step, 3 ns and four edges) against
+    8.8 ns before, and a run without it 6.0 ns against 4.4 ns (centre at the preset) or 8.8 ns.
+
 Two ideas were analysed and not run. A search that steps the code within one run saves only the
 operating point of each later code (about 0.2 s of a 6.7 s lock test). Each code still needs its
 eight periods of settling after the step, because near an edge the ring pulls in or slips over a
@@ -67,32 +85,56 @@ new run added one unlocked run at −40 %. A second tt run of the new code print
 again. At ss and ff the new code gave the same figures and edges as the final runs of the earlier
 code, and so did tt with wire_div 2.
 
-**Status.** Open. The lock tests fell from 122 to 107 at tt, from 123 to 111 at tt with wire_div 2
-and from 137 to 113 at ss, and stayed at 81 at ff, where the walk needs two more and the lock range
-two fewer. Nothing else changed:
+**Share.** The share is set from the CPU a simulated nanosecond of each deck, measured on this
+revision's runs at tt on two pinned cores, times the simulated time that the figures need:
 
-| Corner | Code | Lock tests (samples) | Tap | Sample-free | Sample searches | Quadrature runs | cpu_s |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | before | 122 (105) | 25 s | 172 s | 774 s | 631 s | 1601 s |
-| tt | walk | 109 (92) | 27 s | 172 s | 638 s | 615 s | 1452 s |
-| tt | walk and lock range | 107 (92) | 27 s | 177 s | 703 s | 637 s | 1544 s |
-| tt | walk and lock range, again | 107 (92) | 27 s | 149 s | 577 s | 641 s | 1395 s |
-| ss | before | 137 (110) | 22 s | 193 s | 705 s | 281 s | 1201 s |
-| ss | walk | 115 (88) | 22 s | 179 s | 578 s | 343 s | 1122 s |
-| ss | walk and lock range | 113 (88) | 23 s | 184 s | 569 s | 354 s | 1130 s |
-| ff | before | 81 (64) | 30 s | 247 s | 527 s | 583 s | 1387 s |
-| ff | walk and lock range | 81 (66) | 22 s | 187 s | 495 s | 659 s | 1363 s |
-| tt, wire_div 2 | before | 123 (106) | 22 s | 141 s | 730 s | 643 s | 1536 s |
-| tt, wire_div 2 | walk and lock range | 111 (96) | 15 s | 83 s | 602 s | 701 s | 1402 s |
+| Deck | Transistors | Step | CPU a ns | Runs at tt | Simulated time | CPU |
+| --- | --- | --- | --- | --- | --- | --- |
+| VCO tap (1.4 ns) | 215 | 2.5 ps | 1.3 to 2.1 s | 5 | 7 ns | 9 to 14 s |
+| Lock test, 8 periods and 5 edges (4.1 ns) | 133 | 3 ps | 0.60 to 0.75 s | 110 (94 of samples) | 465 ns | 280 to 350 s |
+| Quadrature, centred and preset window (10.4 ns) | 205 | 1.5 ps | 1.85 to 2.03 s | 9 | 93 ns | 172 to 189 s |
+| Quadrature, centred window alone (6.0 ns) | 205 | 1.5 ps | 1.85 to 2.03 s | 4 (3 samples and the sample-free centre) | 24 ns | 44 to 49 s |
+| Quadrature of the earlier code (8.8 ns, or 4.4 ns at the preset) | 265 | 1.5 ps | 2.16 s | 12 | 92 ns | 200 s |
 
-The CPU of one run grows with the load of the machine, which was shared with other benches
-for most of these runs. The load average was 2 to 7 during the tt run of the earlier code and 7 to 9
-during the walk run at tt, then 11 to 17 during the others until it fell to 3 at the end of the
-last ss run. The second tt run with both attempts ran at a load of 0.1 to 3.6. The count of lock
-tests is therefore the firmer measure. One lock test at tt, run alone with `rusage`, took 6.7 s for
-1395 time points in 4.1 ns, so it is bound by its 3 ps maximum step, and the full deck stalls above
-1.5 ps at tt (attempt 7). What remains is the full deck's quadrature run and about eight lock tests
-a sample, which must each settle for eight periods to read right.
+A run at tt therefore needs about 510 to 600 s here, and a run with wire_div 2, which has no preset
+window, about 430 to 520 s. The range is the machine's load (a load average of 1 to 3 for the lower
+figures and 7 for the upper ones). The unchanged bench took 550 s at tt here at a load of 1 to 3,
+against 1404 s in the clean-clone CI and 1395 s on the quiet machine of the attempts above, so this
+machine runs the same decks about 2.5 times faster and the seconds of the two machines cannot be
+compared. Scaled by that ratio, the share of 700 s needs 275 s here. The lock tests alone need
+280 s. Even if every sample's first guess were its edge (48 sample lock tests instead of 94), the
+lock tests and the quadrature runs would need about 380 s here, so no cut that keeps the lock test
+of eight periods and the confirmed centred window reaches the share.
+
+**Status.** Open. Attempts 8 to 11 cut the quadrature deck's CPU a nanosecond by a quarter and remove
+its stalled starts, and the longer centred window of attempt 11 takes most of that back in the runs
+that read the preset row:
+
+| Corner | Code | Lock tests (samples) | Tap | Sample-free | Sample searches | Quadrature runs | cpu_s | Load |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | before (0423d38) | 107 (92) | 9 s | 62 s | 279 s | 200 s | 550 s | 1 to 3 |
+| tt | attempts 8 to 11 | 107 (92) | 13 s | 54 s | 296 s | 226 s | 589 s | 7 |
+| tt | attempts 8 to 11, again | 107 (92) | 14 s | 63 s | 235 s | 205 s | 518 s | 5 to 7 |
+| tt | attempts 8 to 11, a third time | 107 (92) | 13 s | 82 s | 409 s | 254 s | 758 s | 3 to 8 |
+| ss | attempts 8 to 11, thirteen edges | 113 (88) | 11 s | 86 s | 255 s | 129 s | 482 s | 5 to 7 |
+
+The second and third rows of the new code are the bench part of `make divbuf-vco-seeded CORNER=tt`,
+whose cpu_s includes the seeded-VCO runs, so their cpu_s here is the sum of the parts. The three
+runs of the new code ran the same 107 lock tests and the same quadrature runs and printed the same
+figures, yet their sample searches took 235 s to 409 s. On this machine, shared with three other
+benches, the load moves the CPU of one run by a factor of 1.7, so the counts of runs and simulated
+nanoseconds are the firmer measure. At ss the quadrature deck runs at 3 ps,
+so its quadrature runs cost half those at tt.
+
+What would reach the share is a lock test that costs less or an edge guess that is right for most
+samples. The lock-test deck spends 92 % of its time loading its 133 devices at about 3.4 Newton
+iterations a step, so the step and the device count set its cost. The bias cell's 19 devices and the
+six buffers' input loads (48 devices) hold half the deck and only load the ring, so an equivalent
+load for them is the next thing to try. A guess from the lock phase of each lock test was checked on
+the tt runs and does not work. At the sample-free high edge (code 21) the samples whose edge lies
+one code higher read phases from 26° to 45° against the injection, and the sample whose edge lies
+five codes higher read 45°, because the samples' own offsets move the phase as much as the distance
+to the edge does.
 
 **Run.** `python3 benches/divbuf/run.py --corner tt --jobs 3` (schematic) on the cells landed at
 22:22 UTC (ilfd.sp md5 f72cf555), with the earlier code (SIGNOFF_DIR set to
@@ -107,3 +149,11 @@ of build/divbuf/*_final2.out through both searches. Attempts 1 to 4 ran `python3
 benches/divbuf/run.py` at tt, ss, ff and tt with wire_div 2 on the same cells (logs
 build/divbuf/*_final2.out), and their comparisons ran a scratch driver at tt on the cells before
 that landing.
+
+Attempts 8 to 11 ran `taskset -c 2,3 python3 benches/divbuf/run.py --corner tt` (schematic) on the
+cells of 0423d38, first with the code of that commit and then with the new code, and `--corner ss`
+with the new code and thirteen edges in the centred window. The second and third runs of the new
+code at tt are the bench part of `taskset -c 2,3 make divbuf-vco-seeded CORNER=tt`. The CPU a
+nanosecond of the two quadrature decks comes from sample 1 at tt, run side by side from a scratch
+driver of the Bench class at a fixed step of 1.5 ps. The stall instants, the `rusage` split of a
+lock test and the lock phases come from the logs of the tt runs.
