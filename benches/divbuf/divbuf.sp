@@ -95,21 +95,21 @@ foreach k 1 2 3 4 5
   meas tran lock{$k} when v(ip)=v(in) rise=$k td=$&t_lock
 end
 
-* buffered outputs at vdd/2: window a at code_a holds 9 rising edges, window b at code_b holds 4
+* buffered outputs at vdd/2, nine rising edges of window a at code_a and of window b at code_b
 foreach out i ib q qb
   foreach edge rise fall
     foreach k 1 2 3 4 5 6 7 8 9
       meas tran a_{$out}_{$edge}{$k} when v(clk_{$out})=$&half $edge=$k td=$&t_a
-    end
-    foreach k 1 2 3 4
       meas tran b_{$out}_{$edge}{$k} when v(clk_{$out})=$&half $edge=$k td=$&t_b
     end
   end
 end
 
-* VCO periods across window a, for a drive whose rate is not set by the bench
+* VCO periods across each window, for a drive whose rate is not set by the bench
 meas tran inj_a_first when v(vp)=v(vn) rise=1 td=$&t_a
 meas tran inj_a_last when v(vp)=v(vn) rise=17 td=$&t_a
+meas tran inj_b_first when v(vp)=v(vn) rise=1 td=$&t_b
+meas tran inj_b_last when v(vp)=v(vn) rise=17 td=$&t_b
 
 * tail code the divider sees in each window
 foreach k 0 1 2 3 4 5

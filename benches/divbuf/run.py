@@ -50,7 +50,7 @@ LOCK_EDGES = 5
 CENTRE_EDGES = 9
 PRESET_EDGES = 4
 # A beat of 0.1 % drifts the centred window's eight periods by 0.8 % of a period (2.9 deg), over this
-# limit of 1.8 deg. Locked samples drift by 0.04 to 0.12 deg over the window at tt.
+# limit of 1.8 deg. Locked samples drift by 0.04 to 0.10 deg over the window at tt and 0.16 to 0.47 deg at ss.
 CENTRE_DRIFT = 0.005
 TAP_EDGES = 5
 INJECTION_PERIODS = 4
@@ -299,29 +299,33 @@ class Bench:
         return divbuf.lock_test(run.figures, injection, LOCK_EDGES, (settle, stop))
 
     def quadrature(self, cells, offset, folder, centre, preset, where):
-        """The centred window after start-up at code centre, then the preset window after a step to code preset.
+        """The centred window at code centre and the preset window at code preset, each with the code the
+        divider saw in it.
 
-        preset None runs no preset window, and a preset equal to centre reads both from the centred window.
-        Each window carries the code the divider saw in it.
+        The preset window runs first from start-up, as the calibration starts there, and the centred window
+        follows the step to the centre. preset None runs no preset window, and a preset equal to centre reads
+        both from one window after start-up.
         """
+        period = 2 / self.frequency
         start = QUAD_SETTLE + (VCO_START if self.with_vco else 0)
-        t_code = start + (CENTRE_EDGES + 0.5) * 2 / self.frequency
         stepped = preset is not None and preset != centre
+        t_code = start + ((PRESET_EDGES if stepped else CENTRE_EDGES) + 0.5) * period
         t_b = t_code + CODE_SETTLE
-        stop = t_b + (PRESET_EDGES + 0.5) * 2 / self.frequency if stepped else t_code
-        run, injection = self.divider_run(folder, cells, offset, centre, preset if stepped else centre, t_code, start,
-                                          start, t_b, stop, self.frequency)
+        stop = t_b + (CENTRE_EDGES + 0.5) * period if stepped else t_code
+        run, injection = self.divider_run(folder, cells, offset, preset if stepped else centre, centre, t_code,
+                                          start, start, t_b, stop, self.frequency)
+        name, span = ("b", (t_b, stop)) if stepped else ("a", (start, t_code))
         if self.with_vco:
             # A free VCO still wanders a little after its start, so its divider is judged against the
             # VCO's own mean rate over the window (two VCO periods an output period, as the deck counts).
-            injection = 2 * (CENTRE_EDGES - 1) / (run["inj_a_last"] - run["inj_a_first"])
-        centred = divbuf.window(run.figures, "a", injection, CENTRE_EDGES, where, (start, t_code), CENTRE_DRIFT)
-        centred["code"] = divbuf.code_read(run.figures, "a", self.where.vdd)
+            injection = 2 * (CENTRE_EDGES - 1) / (run[f"inj_{name}_last"] - run[f"inj_{name}_first"])
+        centred = divbuf.window(run.figures, name, injection, CENTRE_EDGES, where, span, CENTRE_DRIFT)
+        centred["code"] = divbuf.code_read(run.figures, name, self.where.vdd)
         if not stepped:
             return centred, (None if preset is None else centred)
-        other = divbuf.window(run.figures, "b", injection, PRESET_EDGES, where, (t_b, stop))
-        other["code"] = divbuf.code_read(run.figures, "b", self.where.vdd)
-        return centred, other
+        first = divbuf.window(run.figures, "a", injection, PRESET_EDGES, where, (start, t_code))
+        first["code"] = divbuf.code_read(run.figures, "a", self.where.vdd)
+        return centred, first
 
 
 def nominal(bench, pool, with_range=True, centre=None):

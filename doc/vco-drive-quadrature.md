@@ -58,17 +58,55 @@ All twelve samples locked over their centred windows with the VCO driving, with 
 drift against the 1.8° limit. The VCO's own mismatch moves a spacing by 1.0° RMS, a little below the
 study's 1.33° σ. It adds to the samples with small errors (sample 11 goes from 0.88° to 2.12°) and
 takes from others (sample 7 from 5.18° to 3.28°), while the worst sample is set by the ILFD's ring
-and latch offsets and moves by 0.01°. So at tt the VCO does not change the quadrature row, but it
-takes about 1° of the 4° that a next ILFD could spend, as the budget in the plan assumes.
+and latch offsets and moves by 0.01°. So at tt the VCO does not change the quadrature row today.
+For a next ILFD that meets its own share, though, 1° RMS a spacing from the VCO alone is as large as
+the whole 1.0° σ a spacing that the plan allows at ss with the tap included.
 
 The VCOs of the samples landed in bands 4 to 7 at 0.30 to 0.42 V, where the sample-free VCO lands in
 band 6 at 0.40 V. A first run that brought each VCO only within 2 % of 6.4 GHz (6.31 to 6.52 GHz)
 gave 1.02° RMS and the same worst sample, so the result does not hang on the last fraction of a
 percent of frequency.
 
+## Results at ss
+
+At ss the sample-free window already runs from code 8 to code 63, so the bench fails there. Every
+sample with a locked centred window was still driven, and nine of the twelve reach code 63 with the
+VCO as well, so those nine fail in this run too and their figures are printed for the record. All
+twelve VCOs reached 6.4 GHz within 0.5 %. Five of them needed band 0 with vctrl above vdd/2 (0.35 to
+0.46 V), so the run trims vctrl alone when 6.4 GHz lies beyond an end band.
+
+| Sample | Band | vctrl (V) | VCO (GHz) | Edges, replay | Edges, VCO | Centre, replay / VCO | Error, replay (°) | Error, VCO (°) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | 0 | 0.419 | 6.402 | 10 to 63 | 10 to 63 | 36 / 36 | 4.99 | 5.58 |
+| 1 | 0 | 0.333 | 6.412 | 13 to 63 | 11 to 63 | 38 / 37 | 9.71 | 9.76 |
+| 2 | 0 | 0.282 | 6.375 | 8 to 63 | 9 to 63 | 35 / 36 | 4.15 | 4.73 |
+| 3 | 1 | 0.383 | 6.386 | 8 to 63 | 8 to 63 | 35 / 35 | 1.57 | 2.14 |
+| 4 | 0 | 0.396 | 6.402 | 13 to 63 | 11 to 63 | 38 / 37 | 1.68 | 1.55 |
+| 5 | 2 | 0.424 | 6.402 | 11 to 52 | 11 to 49 | 31 / 30 | 1.77 | 2.03 |
+| 6 | 0 | 0.426 | 6.409 | 12 to 63 | 12 to 63 | 37 / 37 | 2.10 | 2.55 |
+| 7 | 1 | 0.316 | 6.399 | 9 to 63 | 9 to 63 | 36 / 36 | 4.53 | 3.19 |
+| 8 | 2 | 0.441 | 6.402 | 13 to 63 | 13 to 59 | 38 / 36 | 2.33 | 2.13 |
+| 9 | 0 | 0.352 | 6.399 | 15 to 63 | 14 to 63 | 39 / 38 | 5.12 | 4.74 |
+| 10 | 0 | 0.282 | 6.370 | 12 to 47 | 12 to 45 | 29 / 28 | 6.21 | 6.44 |
+| 11 | 0 | 0.460 | 6.408 | 14 to 63 | 13 to 63 | 38 / 38 | 1.73 | 0.67 |
+
+| Figure | Replayed tap | Seeded VCO |
+| --- | --- | --- |
+| Quadrature error, worst of 12 (°) | 9.71 | 9.76 |
+| σ of one spacing over the 12 samples (°) | 3.16 | 3.26 |
+| Duty, lowest and highest (%) | 47.67 / 51.66 | 47.70 / 51.74 |
+| RMS change of a spacing between the drives (°) | | 0.77 |
+
+The VCO moves a spacing by 0.77° RMS at ss, less than at tt, and again leaves the worst sample
+(sample 1, the ILFD's own offsets) within 0.05°. The drift over the centred windows was 0.09° to
+0.26°. The VCO's tap also moves the high edge: sample 8 is bracketed at code 59 with its own VCO,
+where the replay locks up to code 63.
+
 ## What was run and what was not
 
-The tt results are from `make divbuf-vco-seeded CORNER=tt` on two cores. Its seeded part took
-1140 s of ngspice CPU (`cpu_vco_seeded_s`), about 95 s a sample, on top of the bench. The ss run is
-recorded below if it finished. The ff corner and the doubled divider wire were not run with the
-seeded VCO.
+The results are from `make divbuf-vco-seeded CORNER=tt` and `make divbuf-vco-seeded CORNER=ss` on
+two cores. The seeded part took 1140 s of ngspice CPU at tt and 766 s at ss (`cpu_vco_seeded_s`),
+on top of the bench. In these runs the centred window of the replayed bench came first after
+start-up; the bench now reads the preset window first, so its own centred figures differ from the
+replay column here by a few hundredths of a degree. The ff corner and the doubled divider wire were
+not run with the seeded VCO.

@@ -9,20 +9,22 @@ quadrature figure although its outputs are not locked.
 limits of 1 % on each period and 2 % of a period on the phase drift. Over three periods a beat of
 0.66 % drifts by 2 % of a period, just inside the limit, and a slower beat passes both tests.
 
-**Fix.** The centred window runs first, after the 3 ns settle from start-up, and holds nine rising
-edges of each output (eight periods). Every output's phase against the injection must stay within
-0.5 % of a period (1.8°) over the whole window. A beat of 0.1 % drifts by 0.8 % (2.9°) and fails,
-and so does 0.2 %. Locked samples drifted by 0.04° to 0.11° at tt (1.5 ps step) and by 0.19° to
-0.38° at ss (3 ps step), so the limit has a margin of about five at ss. The short lock tests that
-find the edges are unchanged, since one code of error in an edge moves the centre by half a code.
-With the VCO cell driving the divider, the window is judged against the VCO's mean rate over the
-window, because a free VCO still wanders after its start. Sample 1 at tt then drifted by 0.45°,
-against 1.03° when judged against the rate counted over four VCO periods at the start.
+**Fix.** The centred window holds nine rising edges of each output (eight periods). It starts 3 ns
+after start-up, or 3 ns after the code step where the run first reads the preset window. Every
+output's phase against the injection must stay within 0.5 % of a period (1.8°) over the whole
+window. A beat of 0.1 % drifts by 0.8 % (2.9°) and fails, and so does 0.2 %. Locked samples drifted
+by 0.04° to 0.10° at tt (1.5 ps step) and by 0.16° to 0.47° at ss (3 ps step, where ten of the
+twelve centred windows follow a code step), so the limit has a margin of almost four at ss. The
+short lock tests that find the edges are unchanged, since one code of error in an edge moves the
+centre by half a code. With the VCO cell driving the divider, the window is judged against the
+VCO's mean rate over the window, because a free VCO still wanders after its start. Sample 1 at tt
+then drifted by 0.45°, against 1.03° when judged against the rate counted over four VCO periods at
+the start.
 
 Nine edges instead of thirteen moved the quadrature error of every tt sample by 0.01° or less and
 every ss sample by 0.05° or less, read from the same runs.
 
 **Run.** `python3 benches/divbuf/run.py --corner tt` and `--corner ss` (schematic) with thirteen edges,
-whose logs were read again over their first nine, five and seven edges, then `--corner tt` with
-nine. The VCO-driven case is sample 1 of `make divbuf-vco-seeded CORNER=tt`, run first from a scratch
+whose logs were read again over their first nine, five and seven edges, then `--corner tt` and
+`--corner ss` with nine and the preset window first. The VCO-driven case is sample 1 of `make divbuf-vco-seeded CORNER=tt`, run first from a scratch
 driver of the bench's `drive_sample`.

@@ -54,10 +54,13 @@ correctly (eight output periods) costs three times as much again.
 10. The preset window runs only where its row is read. The preset row has no wire_div setting, so
     it is read at each corner's own wire load, and the runs with wire_div 2 measure the centred
     window alone. Where a sample's centre is the preset code, one window serves both.
-11. The centred window now comes first, after the 3 ns settle from start-up, and holds nine rising
-    edges of each output, so that a beat of 0.1 % fails it (divbuf-centre-confirmation). A run with
-    the preset window is 10.4 ns long (3 ns, nine edges, the code step, 3 ns and four edges) against
-    8.8 ns before, and a run without it 6.0 ns against 4.4 ns (centre at the preset) or 8.8 ns.
+11. The centred window holds nine rising edges of each output instead of four, so that a beat of
+    0.1 % fails it (divbuf-centre-confirmation). A run with the preset window is 10.4 ns long (3 ns,
+    four edges at the preset, the code step, 3 ns and nine edges at the centre) against 8.8 ns
+    before, and a run without it 6.0 ns against 4.4 ns (centre at the preset) or 8.8 ns. For a while
+    the centred window ran first and the preset window after the step back, but a ring stepped from
+    a locked code can hold lock beyond the edge that a start at that code reads, so the preset window
+    again starts from start-up, as the calibration does.
 
 Two ideas were analysed and not run. A search that steps the code within one run saves only the
 operating point of each later code (about 0.2 s of a 6.7 s lock test). Each code still needs its
@@ -108,19 +111,27 @@ of eight periods and the confirmed centred window reaches the share.
 
 **Status.** Open. Attempts 8 to 11 cut the quadrature deck's CPU a nanosecond by a quarter and remove
 its stalled starts, and the longer centred window of attempt 11 takes most of that back in the runs
-that read the preset row:
+that read the preset row. Run side by side, each on a core of its own at a load of 1 to 3, the code of
+0423d38 took 518 s at tt and the new code 504 s (quadrature runs 211 s and 200 s, sample-free part
+57 s and 51 s, sample searches 242 s and 243 s). The runs with wire_div 2 lose the preset window, so
+their quadrature runs need 78 ns instead of about 90 ns at a quarter less CPU a nanosecond, about
+140 s instead of 210 s; that was not run. All runs:
 
 | Corner | Code | Lock tests (samples) | Tap | Sample-free | Sample searches | Quadrature runs | cpu_s | Load |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | before (0423d38) | 107 (92) | 9 s | 62 s | 279 s | 200 s | 550 s | 1 to 3 |
-| tt | attempts 8 to 11 | 107 (92) | 13 s | 54 s | 296 s | 226 s | 589 s | 7 |
-| tt | attempts 8 to 11, again | 107 (92) | 14 s | 63 s | 235 s | 205 s | 518 s | 5 to 7 |
-| tt | attempts 8 to 11, a third time | 107 (92) | 13 s | 82 s | 409 s | 254 s | 758 s | 3 to 8 |
-| ss | attempts 8 to 11, thirteen edges | 113 (88) | 11 s | 86 s | 255 s | 129 s | 482 s | 5 to 7 |
+| tt | before, one core beside the next row | 107 (92) | 9 s | 57 s | 242 s | 211 s | 518 s | 1 to 3 |
+| tt | final code, one core beside the row above | 107 (92) | 9 s | 51 s | 243 s | 200 s | 504 s | 1 to 3 |
+| tt | centred window first | 107 (92) | 13 s | 54 s | 296 s | 226 s | 589 s | 7 |
+| tt | centred window first, again | 107 (92) | 14 s | 63 s | 235 s | 205 s | 518 s | 5 to 7 |
+| tt | centred window first, a third time | 107 (92) | 13 s | 82 s | 409 s | 254 s | 758 s | 3 to 8 |
+| ss | centred window first, thirteen edges | 113 (88) | 11 s | 86 s | 255 s | 129 s | 482 s | 5 to 7 |
+| ss | final code | 113 (88) | 8 s | 74 s | 238 s | 142 s | 461 s | 1 to 3 |
 
-The second and third rows of the new code are the bench part of `make divbuf-vco-seeded CORNER=tt`,
-whose cpu_s includes the seeded-VCO runs, so their cpu_s here is the sum of the parts. The three
-runs of the new code ran the same 107 lock tests and the same quadrature runs and printed the same
+The rows marked "centred window first" ran the new code while the centred window still came before
+the preset window (attempt 11), which costs the same. The second and third of them are the bench part
+of `make divbuf-vco-seeded CORNER=tt`, whose cpu_s includes the seeded-VCO runs, so their cpu_s here is
+the sum of the parts. The three runs ran the same 107 lock tests and the same quadrature runs and printed the same
 figures, yet their sample searches took 235 s to 409 s. On this machine, shared with three other
 benches, the load moves the CPU of one run by a factor of 1.7, so the counts of runs and simulated
 nanoseconds are the firmer measure. At ss the quadrature deck runs at 3 ps,
@@ -152,7 +163,9 @@ that landing.
 
 Attempts 8 to 11 ran `taskset -c 2,3 python3 benches/divbuf/run.py --corner tt` (schematic) on the
 cells of 0423d38, first with the code of that commit and then with the new code, and `--corner ss`
-with the new code and thirteen edges in the centred window. The second and third runs of the new
+with the new code and thirteen edges in the centred window. The side-by-side pair ran the code of
+0423d38 from a copy of that commit with `taskset -c 2 ... --corner tt --jobs 1` and the final code
+with `taskset -c 3 python3 benches/divbuf/run.py --corner tt` at the same time. The second and third runs of the new
 code at tt are the bench part of `taskset -c 2,3 make divbuf-vco-seeded CORNER=tt`. The CPU a
 nanosecond of the two quadrature decks comes from sample 1 at tt, run side by side from a scratch
 driver of the Bench class at a fixed step of 1.5 ps. The stall instants, the `rusage` split of a
