@@ -2,8 +2,8 @@
 
 The divider-and-buffer bench drives its ILFD with a replay of the sample-free VCO's tap, so the VCO's
 own mismatch never reaches the quadrature figure. The design review's follow-up study (DR-41) put
-that share at 1.33° σ a spacing for the landed ILFD, from single tap-edge shifts on the ILFD
-testbench. This record drives the bench's own twelve samples with the VCO cell instead, each VCO
+that share at 1.33° σ a spacing for the landed ILFD, from the ILFD testbench's sensitivity to
+single tap-edge shifts and the tap edges of twelve seeded VCOs. This record drives the bench's own twelve samples with the VCO cell instead, each VCO
 carrying the sample's seeded `delvtrand` of 15 mV on every device, and compares the result with the
 replayed tap sample by sample.
 
@@ -17,7 +17,8 @@ sample whose centred window is locked on the replay is run again with the VCO ce
 
 1. The sample's VCO, with its offsets and with the sample's ILFD and calibration path loading its
    tap, is brought to within 0.5 % of 6.4 GHz by a halving search over the bands at vdd/2 and then
-   secant steps of vctrl.
+   secant steps of vctrl. Where 6.4 GHz lies beyond an end band at vdd/2, vctrl alone is trimmed
+   in that band.
 2. Its lock edges are searched on the lock-test deck with the VCO in place of the replay, walking
    out from the edges that the same sample had on the replay.
 3. The centred window runs at the midpoint of those edges, and it must stay locked over its nine
@@ -107,6 +108,6 @@ where the replay locks up to code 63.
 The results are from `make divbuf-vco-seeded CORNER=tt` and `make divbuf-vco-seeded CORNER=ss` on
 two cores. The seeded part took 1140 s of ngspice CPU at tt and 766 s at ss (`cpu_vco_seeded_s`),
 on top of the bench. In these runs the centred window of the replayed bench came first after
-start-up; the bench now reads the preset window first, so its own centred figures differ from the
+start-up. The bench now reads the preset window first, so its own centred figures differ from the
 replay column here by a few hundredths of a degree. The ff corner and the doubled divider wire were
 not run with the seeded VCO.

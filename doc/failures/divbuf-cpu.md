@@ -41,16 +41,16 @@ correctly (eight output periods) costs three times as much again.
    scratch driver on the quadrature runs of the tt samples. The first five sample runs each stalled
    at 3 ps and at 2.4 ps (at 0.13 to 5.7 ns), as the sample-free centre run does, so the driver was
    stopped and this cut dropped.
-
 8. The quadrature deck keeps only the four output buffers whole. The tap and dummy buffers and the
    calibration path become their input loads, as in the lock tests, which takes the deck from 265 to
    205 transistors. Run side by side on the same loaded machine, sample 1 at tt took 2.27 s a
    simulated nanosecond against 2.95 s on the full deck, both at 1.5 ps. The deck still stalls at
    3 ps and 2.4 ps at tt (at 0.82 ns and 1.29 ns, "trouble with node en_ilfd"), so the tap buffer's
    output stage was not the trigger there. At ss it runs at 3 ps without a stall.
-9. The quadrature deck's first run starts at 1.5 ps at tt and 1 ps at ff, the steps that passed
-   after the stalls above and in divbuf-timestep, instead of trying 3 ps and 2.4 ps first. At ss
-   it starts at 3 ps. This saves the two stalled starts of the sample-free centre run, about 10 s.
+9. The quadrature deck's first run starts at 1.5 ps at tt, the step that passed after the stalls
+   above, instead of trying 3 ps and 2.4 ps first. At ff it starts at 1 ps, the step that the full
+   deck needed in divbuf-timestep (this deck was not run at ff), and at ss at 3 ps. This saves the
+   two stalled starts of the sample-free centre run, about 10 s at tt.
 10. The preset window runs only where its row is read. The preset row has no wire_div setting, so
     it is read at each corner's own wire load, and the runs with wire_div 2 measure the centred
     window alone. Where a sample's centre is the preset code, one window serves both.
@@ -95,11 +95,11 @@ revision's runs at tt on two pinned cores, times the simulated time that the fig
 | --- | --- | --- | --- | --- | --- | --- |
 | VCO tap (1.4 ns) | 215 | 2.5 ps | 1.3 to 2.1 s | 5 | 7 ns | 9 to 14 s |
 | Lock test, 8 periods and 5 edges (4.1 ns) | 133 | 3 ps | 0.60 to 0.75 s | 110 (94 of samples) | 465 ns | 280 to 350 s |
-| Quadrature, centred and preset window (10.4 ns) | 205 | 1.5 ps | 1.85 to 2.03 s | 9 | 93 ns | 172 to 189 s |
-| Quadrature, centred window alone (6.0 ns) | 205 | 1.5 ps | 1.85 to 2.03 s | 4 (3 samples and the sample-free centre) | 24 ns | 44 to 49 s |
+| Quadrature, centred and preset window (10.4 ns) | 205 | 1.5 ps | 1.80 to 2.03 s | 9 | 93 ns | 167 to 189 s |
+| Quadrature, centred window alone (6.0 ns) | 205 | 1.5 ps | 1.80 to 2.03 s | 4 (3 samples and the sample-free centre) | 24 ns | 43 to 49 s |
 | Quadrature of the earlier code (8.8 ns, or 4.4 ns at the preset) | 265 | 1.5 ps | 2.16 s | 12 | 92 ns | 200 s |
 
-A run at tt therefore needs about 510 to 600 s here, and a run with wire_div 2, which has no preset
+A run at tt therefore needs about 500 to 600 s here, and a run with wire_div 2, which has no preset
 window, about 430 to 520 s. The range is the machine's load (a load average of 1 to 3 for the lower
 figures and 7 for the upper ones). The unchanged bench took 550 s at tt here at a load of 1 to 3,
 against 1404 s in the clean-clone CI and 1395 s on the quiet machine of the attempts above, so this
@@ -114,8 +114,9 @@ its stalled starts, and the longer centred window of attempt 11 takes most of th
 that read the preset row. Run side by side, each on a core of its own at a load of 1 to 3, the code of
 0423d38 took 518 s at tt and the new code 504 s (quadrature runs 211 s and 200 s, sample-free part
 57 s and 51 s, sample searches 242 s and 243 s). The runs with wire_div 2 lose the preset window, so
-their quadrature runs need 78 ns instead of about 90 ns at a quarter less CPU a nanosecond, about
-140 s instead of 210 s; that was not run. All runs:
+their quadrature runs need 78 ns instead of 92 ns at a quarter less CPU a nanosecond. Side by side
+at tt with wire_div 2, the code of 0423d38 took 566 s and the new code 448 s, with quadrature runs of
+247 s and 128 s. All runs:
 
 | Corner | Code | Lock tests (samples) | Tap | Sample-free | Sample searches | Quadrature runs | cpu_s | Load |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -127,21 +128,24 @@ their quadrature runs need 78 ns instead of about 90 ns at a quarter less CPU a 
 | tt | centred window first, a third time | 107 (92) | 13 s | 82 s | 409 s | 254 s | 758 s | 3 to 8 |
 | ss | centred window first, thirteen edges | 113 (88) | 11 s | 86 s | 255 s | 129 s | 482 s | 5 to 7 |
 | ss | final code | 113 (88) | 8 s | 74 s | 238 s | 142 s | 461 s | 1 to 3 |
+| tt, wire_div 2 | before, one core beside the next row | 111 (96) | 8 s | 47 s | 263 s | 247 s | 566 s | 1 to 3 |
+| tt, wire_div 2 | final code, one core beside the row above | 111 (96) | 8 s | 48 s | 263 s | 128 s | 448 s | 1 to 3 |
 
 The rows marked "centred window first" ran the new code while the centred window still came before
-the preset window (attempt 11), which costs the same. The second and third of them are the bench part
-of `make divbuf-vco-seeded CORNER=tt`, whose cpu_s includes the seeded-VCO runs, so their cpu_s here is
-the sum of the parts. The three runs ran the same 107 lock tests and the same quadrature runs and printed the same
-figures, yet their sample searches took 235 s to 409 s. On this machine, shared with three other
-benches, the load moves the CPU of one run by a factor of 1.7, so the counts of runs and simulated
-nanoseconds are the firmer measure. At ss the quadrature deck runs at 3 ps,
-so its quadrature runs cost half those at tt.
+the preset window (attempt 11), which costs the same. The second and third of them are the bench
+part of `make divbuf-vco-seeded CORNER=tt`, whose cpu_s includes the seeded-VCO runs, so their cpu_s
+here is the sum of the parts. The three runs ran the same 107 lock tests and the same quadrature
+runs and printed the same figures, yet their sample searches took 235 s to 409 s. On this machine,
+shared with three other benches, the load moves the CPU of one run by a factor of 1.7, so the
+counts of runs and simulated nanoseconds are the firmer measure. At ss the quadrature deck runs at
+3 ps, so its quadrature runs cost about half those at tt.
 
 What would reach the share is a lock test that costs less or an edge guess that is right for most
 samples. The lock-test deck spends 92 % of its time loading its 133 devices at about 3.4 Newton
-iterations a step, so the step and the device count set its cost. The bias cell's 19 devices and the
-six buffers' input loads (48 devices) hold half the deck and only load the ring, so an equivalent
-load for them is the next thing to try. A guess from the lock phase of each lock test was checked on
+iterations a step, so the step and the device count set its cost. The six buffers' input loads
+(48 devices) only load the ring, and the bias cell (19 devices) only sets its tail current, yet
+together they are half the deck. An equivalent load for the buffers, checked against the full one
+on the lock edges, is the next thing to try. A guess from the lock phase of each lock test was checked on
 the tt runs and does not work. At the sample-free high edge (code 21) the samples whose edge lies
 one code higher read phases from 26° to 45° against the injection, and the sample whose edge lies
 five codes higher read 45°, because the samples' own offsets move the phase as much as the distance
@@ -165,7 +169,8 @@ Attempts 8 to 11 ran `taskset -c 2,3 python3 benches/divbuf/run.py --corner tt` 
 cells of 0423d38, first with the code of that commit and then with the new code, and `--corner ss`
 with the new code and thirteen edges in the centred window. The side-by-side pair ran the code of
 0423d38 from a copy of that commit with `taskset -c 2 ... --corner tt --jobs 1` and the final code
-with `taskset -c 3 python3 benches/divbuf/run.py --corner tt` at the same time. The second and third runs of the new
+with `taskset -c 3 python3 benches/divbuf/run.py --corner tt` at the same time, and the same pair
+again with `--wire-div 2`. The second and third runs of the new
 code at tt are the bench part of `taskset -c 2,3 make divbuf-vco-seeded CORNER=tt`. The CPU a
 nanosecond of the two quadrature decks comes from sample 1 at tt, run side by side from a scratch
 driver of the Bench class at a fixed step of 1.5 ps. The stall instants, the `rusage` split of a
