@@ -49,8 +49,8 @@ correctly (eight output periods) costs three times as much again.
    output stage was not the trigger there. At ss it runs at 3 ps without a stall.
 9. The quadrature deck's first run starts at 1.5 ps at tt, the step that passed after the stalls
    above, instead of trying 3 ps and 2.4 ps first. At ff it starts at 1 ps, the step that the full
-   deck needed in divbuf-timestep (this deck was not run at ff), and at ss at 3 ps. This saves the
-   two stalled starts of the sample-free centre run, about 10 s at tt.
+   deck needed in divbuf-timestep, and the ff run of this deck had no stall there. At ss it starts
+   at 3 ps. This saves the two stalled starts of the sample-free centre run, about 10 s at tt.
 10. The preset window runs only where its row is read. The preset row has no wire_div setting, so
     it is read at each corner's own wire load, and the runs with wire_div 2 measure the centred
     window alone. Where a sample's centre is the preset code, one window serves both.
@@ -128,6 +128,7 @@ at tt with wire_div 2, the code of 0423d38 took 566 s and the new code 448 s, wi
 | tt | centred window first, a third time | 107 (92) | 13 s | 82 s | 409 s | 254 s | 758 s | 3 to 8 |
 | ss | centred window first, thirteen edges | 113 (88) | 11 s | 86 s | 255 s | 129 s | 482 s | 5 to 7 |
 | ss | final code | 113 (88) | 8 s | 74 s | 238 s | 142 s | 461 s | 1 to 3 |
+| ff | final code | 81 (66) | 9 s | 63 s | 212 s | 240 s | 524 s | 1 to 3 |
 | tt, wire_div 2 | before, one core beside the next row | 111 (96) | 8 s | 47 s | 263 s | 247 s | 566 s | 1 to 3 |
 | tt, wire_div 2 | final code, one core beside the row above | 111 (96) | 8 s | 48 s | 263 s | 128 s | 448 s | 1 to 3 |
 
@@ -170,7 +171,7 @@ cells of 0423d38, first with the code of that commit and then with the new code,
 with the new code and thirteen edges in the centred window. The side-by-side pair ran the code of
 0423d38 from a copy of that commit with `taskset -c 2 ... --corner tt --jobs 1` and the final code
 with `taskset -c 3 python3 benches/divbuf/run.py --corner tt` at the same time, and the same pair
-again with `--wire-div 2`. The second and third runs of the new
+again with `--wire-div 2`. The final code also ran `--corner ss` and `--corner ff` on two cores. The second and third runs of the new
 code at tt are the bench part of `taskset -c 2,3 make divbuf-vco-seeded CORNER=tt`. The CPU a
 nanosecond of the two quadrature decks comes from sample 1 at tt, run side by side from a scratch
 driver of the Bench class at a fixed step of 1.5 ps. The stall instants, the `rusage` split of a
