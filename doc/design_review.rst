@@ -189,17 +189,16 @@ Findings of the review of the first closed loop
        These figures first showed the pump's low gain near lock, a static offset of +26.6 ps at tt and
        a correction sign of 0 at every corner (``doc/failures/loop-pump-soft-zone.md``). With the idle
        node's capacitor the loop bench in the clean-clone CI run at ff462d4 gives a lock figure of
-       13.54, 11.43 and 13.73 ps at tt, ss and ff, 13.54 ps at tt with wire_div 2, and a correction
-       sign of 1 at every corner.
+       13.54, 11.43 and 13.73 ps at tt, ss and ff, and a correction sign of 1 at every corner. The
+       definition changed again with DR-31.
    * - DR-21
      - The doubled-wire lock figure could not differ from the tt figure.
      - high
      - The lock figure is the larger of the settling run's and the transistor run's, and the transistor
        run holds the ILFD and buffers.
-     - Loop bench at tt with wire_div 2 and ``test_lock_figure_takes_the_larger_part_in_both_orders``.
-       At tt both figures are now the transistor run's start error, 13.54 ps, because the run starts
-       20 ps from the static offset, which the doubled wire does not move. The doubled wire shows in the
-       run's end error, 0.47 ps against 0.74 ps.
+     - Loop bench at tt with wire_div 2. Since DR-31 the lock figure is the settling run's, and the
+       transistor run, which holds the ILFD and buffers, guards it: with the doubled wire the bench fails
+       on a lost count, a drift before release over 0.25 ps a cycle, or an error that leaves its band.
    * - DR-22
      - A swallowed VCO pulse and a runt fb edge after every fb edge changed no count figure.
      - medium
@@ -213,9 +212,10 @@ Findings of the review of the first closed loop
      - medium
      - The transistor run is released only after a measured drift bound, starts near its settled error,
        and fails when the trim misses its tolerance or the error does not move toward its settled value.
-     - Loop bench transistor run at every corner, which prints the trim runs, the VCO frequency and drift
-       in hold (−0.0082 % to +0.0039 % over the last 2.5 ns against 0.02 %) and the error closed in ten
-       cycles, with ``test_frequency_trend_known_and_signed`` and ``test_aitken_known_answers``.
+     - Loop bench transistor run at every corner, which prints the trim runs, the drift of fb with the
+       pump held (``release_drift_ps``, bound 0.25 ps a cycle since DR-36) and the error closed in ten
+       cycles against the linear model, with ``test_frequency_trend_known_and_signed`` and
+       ``test_aitken_known_answers``.
    * - DR-24
      - Pump up/down mismatch reached +17.5 % and −14.3 % at code 5 at tt, and the replica idle node stopped
        following vctrl below about 0.3 V.
@@ -226,13 +226,16 @@ Findings of the review of the first closed loop
      - ``chargepump`` bench prints the mismatch and the idle-node error over 0.15 V to vdd − 0.15 V at
        every code and corner, and the offset of equal pulses (−4.4 to −5.6 ps at tt). A fixed-offset
        deck of the bias, PFD and pump gave 102 %, 110 % and 102 % of Icp a picosecond from 0 to 20 ps of
-       error at tt, ss and ff (``doc/failures/loop-pump-soft-zone.md``). Open: the current's own fall
-       at the ends of the range and its spread under mismatch.
+       error at tt, ss and ff (``doc/failures/loop-pump-soft-zone.md``). The pump was rebuilt again for
+       DR-29 and DR-30 and its mismatch without offsets is 0.40, 1.33 and 0.42 % at tt, ss and ff. Open:
+       the current's own fall toward 0.15 V (up to 27 %) and the mismatch at the ends of the range under
+       device mismatch.
    * - DR-25
      - The VCO drifts −4.85 % from −40 to 110 °C at ss, more than a bracketing band leaves.
      - medium
      - Not fixed in this revision.
-     - ``vco`` bench prints ``drift_pct``. Open: the model's temperature ramp.
+     - ``make vco-sweep`` prints ``drift_pct`` (recorded in ``doc/vco-sweep.md``). Open: the model's
+       temperature ramp.
    * - DR-26
      - The loop bench used 58 CPU minutes at tt and CI took 3040 s with two benches.
      - medium
@@ -241,7 +244,8 @@ Findings of the review of the first closed loop
      - Every command bench prints ``cpu_s``, and the README keeps the CPU table and the clean-clone CI
        time. Open: in the clean-clone CI run at ff462d4 the loop bench took 878 to 1445 s a corner
        against 900 s, the divbuf bench 1095 to 1606 s against 600 s, the vco bench 363 to 592 s
-       against 300 s, and the whole run 2595 s against 35 minutes (3202 s at 4438d20).
+       against 300 s, and the whole run 2595 s against 35 minutes (3202 s at 4438d20). Superseded by
+       the 11,000 s budget of DR-33.
    * - DR-27
      - Supply sensitivity of the VCO is 9.8 GHz/V at tt, 3.1 times Kvco.
      - low
@@ -252,3 +256,145 @@ Findings of the review of the first closed loop
      - high
      - Not fixed in this revision.
      - Open: model bench with R and C at the other extreme of their spread.
+
+Findings of the review of the quadrature repairs
+------------------------------------------------
+
+A second review read the pump, the loop and divider-and-buffer figures and the CPU of the sign-off after
+the quadrature repairs, and a study followed on the VCO tap and the ILFD drivers. DR-34, DR-37, DR-39,
+DR-40 and DR-41 stay open. The quadrature rows wait for the next ILFD, which is chosen once the rest of the
+design is built, and the controller of DR-39 is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR-29
+     - With 15 mV σ on every pump and bias device Icp at code 3 spread from 8.2 to 46.7 µA over 12
+       samples at tt (24 µA nominal), because the reference and its mirrors ran in weak inversion.
+     - high
+     - The pump sets its own down current from vdd/2 across a resistor of the same type as R. An
+       amplifier with twelve input devices a side holds the reference node, and the replica and the
+       down source are made of 1.5 µA lines, each its own device with 0.1 V on its own source resistor,
+       so their offsets average. The hand budget gives σ 3.9 % for the down current
+       (``doc/failures/chargepump-icp-spread.md``).
+     - ``chargepump`` bench with ``--mismatch`` (12 samples, every pump and bias device) at tt, ss and
+       ff prints the spread of the up and down currents at the loop's landing: σ 4.2 / 4.8 / 4.1 %
+       (up) and 3.7 / 4.3 / 3.7 % (down), every sample within −7.9 % and +11.7 %, with
+       ``test_current_spread_of_known_samples_in_both_orders`` and
+       ``test_every_transistor_of_the_real_cells_gets_its_own_offset``. Open: the model bench's rows at
+       the extreme samples.
+   * - DR-30
+     - In hold the idle node sat 54 to 104 mV from vctrl (−290 to +416 mV under mismatch), and release
+       rang for about 70 ns and kicked one sample's phase from 6.9 to 18.2 ps.
+     - medium
+     - The diode copy drives the up gate only during preset, so the idle amplifier keeps regulating
+       through hold, and a resistor in series with its compensation capacitor damps the idle loop.
+     - ``chargepump`` bench releases hold at vmid and at both ends of the control range and prints the
+       charge of the first cycle beyond the settled one: worst of 12 samples −0.016, −0.020 and
+       −0.026 fC at tt, ss and ff against 0.1 fC, with
+       ``test_release_kick_is_the_first_cycle_beyond_the_settled_one`` and
+       ``test_release_kick_refuses_a_moving_short_or_garbled_run``. The loop bench releases the pump in
+       its transistor run (``transistor_charge_share``).
+   * - DR-31
+     - The lock figure was the transistor run's start, 20 ps minus the static offset by construction,
+       and three measurement slips passed every test.
+     - medium
+     - ``lock_error_ps`` is the larger of the settling run's largest error over its last 20 cycles and
+       the static offset. The settling run prints its residual from the offset and fails when its last
+       20 cycles do not lie past the offset crossing.
+     - ``test_lock_figure_is_not_the_transistor_start``,
+       ``test_cycle_charge_from_ref_to_ref_plus_period_is_caught``,
+       ``test_correction_window_from_the_ref_edge_is_caught`` and
+       ``test_offset_at_the_first_sign_change_is_caught``, each of which fails on its slip
+       (``doc/failures/loop-lock-figure.md``). The loop bench prints ``settle_tail_error_ps`` and
+       ``settle_residual_ps``.
+   * - DR-32
+     - A divbuf sample whose window reached the end of the code range was only counted, no sample's
+       centre was checked against its edges, a steady beat of up to 0.66 % read as locked, one sample
+       unlocked at the preset code withheld every figure, and four planted slips passed.
+     - high
+     - A sample fails on a window at code 0 or 63, on a centre away from the midpoint of its own edges,
+       or on a centred window that drifts more than 0.5 % of a period (1.8°) over its nine edges. A
+       sample unlocked at the preset code is counted in ``samples_unlocked_at_preset`` and left out of
+       ``quad_err_preset_deg``.
+     - ``test_qb_to_i_spacing_is_counted``, ``test_duty_is_read_on_its_own_output``,
+       ``test_worst_deviation_is_taken_without_its_sign``, ``test_duty_extremes_come_from_every_sample``,
+       ``test_slow_beat_at_the_centre_code_fails`` (0.1 % and 0.2 %),
+       ``test_window_at_the_range_end_fails_the_sample`` and ``test_centre_off_its_own_edges_fails``,
+       each of which fails on its slip; ``divbuf`` bench at every corner. The VCO's tap timing under
+       mismatch is recorded by ``make vco-mismatch`` (``doc/vco-mismatch.md``).
+   * - DR-33
+     - The sign-off does not fit a two-core machine: the vco, loop and divbuf benches alone used 14,087
+       CPU seconds.
+     - high
+     - Every bench sizes its ngspice pool by the cores it finds (``rouqabench.sim.workers``). The vco
+       bench reads band ends and three landing points and the full sweep moved to ``make vco-sweep``.
+       The loop trim starts from the tuning row and the settling run is 120 ns (135 ns at ss). The
+       divbuf quadrature deck keeps only the four output buffers whole and reads the preset window only
+       where its row does.
+     - README CPU table with its total against 11,000 s and the clean-clone CI time. Open: the vco
+       bench at ff and the loop and divbuf benches at every corner are over their shares
+       (``doc/failures/vco-bench-cpu.md``, ``loop-cpu-budget.md``, ``divbuf-cpu.md``).
+   * - DR-34
+     - The present ILFD gives 4.53° σ a spacing at tt, and an injection strong enough to reach the
+       budget has no high lock edge inside the tail DAC.
+     - high
+     - Open. The next ILFD is designed after the rest of the specification is built.
+     - Open: ``divbuf`` bench at every corner with both edges bracketed in every sample.
+   * - DR-35
+     - The divbuf bench could not fit its first share, and a 16-period lock test reads a beat of 0.1 %
+       to 0.3 % as locked.
+     - high
+     - Edges come from short lock tests and the centre is confirmed over its whole quadrature window.
+     - ``test_slow_beat_at_the_centre_code_fails``; the divbuf bench prints ``sample<k>_drift_deg``
+       (0.02° to 0.47° on the locked samples at tt, ss and ff). CPU as DR-33.
+   * - DR-36
+     - The transistor window measured the frequency left at release, so a VCO that ignores vctrl with
+       a +0.05 % trim residual passed and a −0.05 % residual failed a correct loop.
+     - high
+     - The pump holds until fb drifts by 0.25 ps a cycle or less, the transistor run fails on a lost
+       count or an error outside its band, and ``correction_sign`` needs a closure, less the drift
+       before release, of half the linear model's.
+     - ``test_vco_that_ignores_vctrl_fails_correction``,
+       ``test_drift_of_half_a_permille_at_release_fails``, ``test_lost_count_fails_the_transistor_run``,
+       ``test_error_that_leaves_the_band_fails_the_transistor_run`` and
+       ``test_closure_with_the_drift_left_in_is_caught``. The loop bench prints ``release_drift_ps``,
+       ``transistor_start_error_ps``, ``transistor_end_error_ps`` and ``model_end_error_ps``.
+   * - DR-37
+     - The quadrature budget of DR-34 does not close at ss.
+     - high
+     - Open, with DR-34. The VCO tap's duty and timing under mismatch are now measured.
+     - ``make vco-mismatch`` records σ of the vp and vn high times of 1.9 to 3.2 ps over 12 samples at
+       tt, ss and ff (``doc/vco-mismatch.md``). Open: divbuf bench at ss with the next ILFD.
+   * - DR-38
+     - With the pump's ±15 % the loop gain leaves ×0.60 to ×1.45.
+     - medium
+     - The pump now holds σ 4.8 % or better at every corner, inside the ±15 % that the window allows.
+     - Open: model bench at the pump's extreme samples with R and C at both extremes.
+   * - DR-39
+     - The controller was sized for a 6-bit DAC.
+     - low
+     - Open. The DAC width is a parameter of the controller, which is not built yet.
+     - Open: logic bench with a 7-bit DAC.
+   * - DR-40
+     - At ss two VCO mismatch samples of a study topped out below 6.4 GHz.
+     - high
+     - Open.
+     - ``make vco-mismatch`` at tt, ss and ff (``doc/vco-mismatch.md``): 6.4 GHz is inside the control
+       range in 12 of 12 samples at every corner (lowest top 6.75 GHz at ss), and 4.8 GHz in 12 of 12 at
+       tt and ss but only 8 of 12 at ff, where four samples start band 15 at 4.87 to 5.23 GHz. Kvco at
+       the 6.4 GHz landing spreads over −19 % to +17 %. On the pending list.
+   * - DR-41
+     - The VCO's own mismatch moves the quadrature, which the replayed tap does not show.
+     - high
+     - Open. The quadrature row is judged on the replayed tap as the specification states it, and a
+       make target drives the same samples with a seeded VCO.
+     - ``make divbuf-vco-seeded`` at tt and ss (``doc/vco-drive-quadrature.md``): the seeded VCO moves
+       a spacing by 1.00° RMS at tt and 0.77° at ss, and the worst sample reads 12.48° against 12.49°
+       (tt) and 9.76° against 9.71° (ss). Not run at ff.
