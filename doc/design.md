@@ -100,26 +100,49 @@ The PFD is a dynamic three-state design with a NOR and two inverters in its rese
 for the dead-zone delay (37.5 ps minimum pulse at tt). Its slip flag is a level, set when an up or dn
 pulse outlasts an RC delay of about 100 ps.
 
-The pump steers two sources between vctrl and an idle node. The down source mirrors the code DAC
-(Icp = 15 µA + 3 µA × code) and sets Icp. An amplifier moves the gate of the up source until the idle
+The pump steers two sources between vctrl and an idle node. The down source sets Icp. The pump makes
+its own reference, vdd/2 across a resistor of the filter's type, so Icp = 15 µA + 3 µA × code follows
+vdd/R and Icp·R moves only with vdd. An amplifier holds the reference node at vdd/2 by driving the
+common gate of 32 replica lines, and the down source is a set of lines on the same gate, ten always on
+and the rest switched by the code bits. An amplifier moves the gate of the up source until the idle
 node sits at vctrl, and the idle node only sits still when the up current equals the down current, so
 the two sources match at whatever vctrl the loop holds. Each switch pair has a latch, so that an idle
-switch opens only after its output switch has closed and the source nodes never float. In hold both
-pairs steer to the idle node and a diode copy of the up source drives its gate, so after a cold start
-the amplifier only trims. During the one-sided part of each pulse the idle node takes one source alone,
-so it carries 100 fF. With only its wiring it swung 160 mV a pulse, and the down source left saturation,
-which cut the pump gain within 20 ps of lock to 15 % of Icp a picosecond (doc/failures/loop-pump-soft-zone.md).
-The pump makes its own switch complements, and `upb` and `dnb` stay in the
-port list unused. Its preset closes transmission gates from vctrl and the C1 node to vmid, which the
-bias cell drives from two followers. The bias cell holds vdd/2 across a resistor of the filter's type,
-so the pump and ILFD currents follow vdd/R.
+switch opens only after its output switch has closed and the source nodes never float. During the
+one-sided part of each pulse the idle node takes one source alone, so it carries 100 fF. With only its
+wiring it swung 160 mV a pulse, and the down source left saturation, which cut the pump gain within
+20 ps of lock to 15 % of Icp a picosecond (doc/failures/loop-pump-soft-zone.md). The pump makes its own
+switch complements, and `upb` and `dnb` stay in the port list unused. Its preset closes transmission
+gates from vctrl and the C1 node to vmid, which the bias cell drives from two followers.
 
-Over codes 0 to 15 and vctrl from 0.15 V to vdd − 0.15 V the chargepump bench gives a worst up/down
-mismatch of −0.17 % at tt, 0.99 % at ss and −0.35 % at ff, with the idle node within 1.8 mV of vctrl.
-The current itself still falls toward the ends of that range, by up to 9.7 % at code 5 at tt and
-16.9 % at code 15 at ss. With 15 mV on every device the DAC and its mirrors, which run in weak
-inversion, spread Icp at code 3 over 8.5 to 48 µA in twelve samples at tt, so the pump gain is not yet
-held under mismatch.
+The reason for the lines is mismatch. Every transistor carries one 15 mV offset whatever its size, and
+the first pump ran its reference and mirrors in weak inversion at 1.5 µA a fin, where one offset moves
+the current by 30 to 50 %. Icp at code 3 spread from 8.2 to 46.7 µA over twelve samples at tt. Now every
+1.5 µA line is its own device with 0.1 V on its own source resistor, so one offset moves a line by
+about 11 % and the lines of a source average. The amplifier's input pair is twelve devices a side. We
+budget σ 3.9 % for the down current by hand (doc/failures/chargepump-icp-spread.md), and the up current
+follows it through the idle amplifier's offset, about 15 mV, which adds about 1 %. The price is
+compliance: the 0.1 V on each line's resistor makes the current fall by up to 25 % toward vctrl 0.15 V
+(27 % at ss), against 14 % before. At 6.4 GHz lock lands between 0.25 and 0.33 V, where the sources are saturated.
+
+In hold both switch pairs steer to the idle node and the idle amplifier keeps regulating, so the held
+operating point is the idle one and release moves no charge beyond the pump's own mismatch. A diode copy
+of the up source drives the up gate only while preset is high, at a cold start. A resistor in series
+with the amplifier's compensation capacitor damps the idle loop, which rang for about 100 ns with a
+15 ns period once pulses began (doc/failures/chargepump-idle-loop-ringing.md).
+
+| Pump figure, chargepump bench | tt | ss | ff |
+| --- | --- | --- | --- |
+| Up/down mismatch, codes 0 to 15, 0.15 V to vdd − 0.15 V, no offsets (%) | 0.40 | 1.33 | 0.42 |
+| Icp·R at code 5 (V) | 0.271 | 0.258 | 0.284 |
+| σ of the up / down current at the landing, 12 samples (%) | 4.2 / 3.7 | 4.8 / 4.3 | 4.1 / 3.7 |
+| Up and down current, lowest and highest sample (%) | −7.9 / +8.6 | −7.6 / +11.7 | −5.9 / +10.0 |
+| Up/down mismatch at the landing, worst sample (%) | 2.0 | 3.1 | 1.7 |
+| Charge moved by leaving hold, worst sample and level (fC) | −0.016 | −0.020 | −0.026 |
+
+These are schematic figures of `benches/chargepump/run.py --corner <corner>` with and without
+`--mismatch` (12 samples with 15 mV on every pump and bias device, code 3, at the loop's landing vctrl
+of 0.255, 0.296 and 0.329 V). Under mismatch the worst up/down mismatch at the ends of the control
+range is still 12.9 %, 31.3 % and 24.6 %.
 
 ## Controller rules not built yet
 
