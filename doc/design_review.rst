@@ -376,7 +376,10 @@ design is built, and the controller of DR-39 is not built yet.
      - With the pump's ±15 % the loop gain leaves ×0.60 to ×1.45.
      - medium
      - The pump now holds σ 4.8 % or better at every corner, inside the ±15 % that the window allows.
-     - Open: model bench at the pump's extreme samples with R and C at both extremes.
+     - ``chargepump`` bench with ``--mismatch``: the up and down currents of all 12 samples lie within
+       −7.9 % and +11.7 % of nominal at tt, ss and ff, inside the ±15 % that the loop-gain window leaves
+       the pump. Open: the model bench's bandwidth and peaking at the extreme samples with R and C at
+       both extremes.
    * - DR-39
      - The controller was sized for a 6-bit DAC.
      - low

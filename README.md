@@ -4,12 +4,12 @@ Rouqa is a quadrature clock generator IP for the write-clock path of a wide stac
 on the ASAP7 FinFET PDK at 0.7 V. From a 400 MHz reference it delivers four phases (I, IB, Q, QB) at
 2.4, 2.8 or 3.2 GHz. It is an integer-N charge-pump PLL whose three-stage ring VCO runs at twice the
 output rate. An injection-locked two-stage ring divides the VCO by two and gives the quadrature phases
-directly, and its tail-current code is centred between its two lock edges. This revision repairs what the review of the first
-closed loop found. The ILFD, the output buffers and the charge pump are rebuilt, the divider and its
-buffers have a mismatch bench of their own, and the loop bench uses figures that a loop which never
-corrects fails. The quadrature rows are not met under mismatch, and the rebuilt pump leaves the loop
-about 26 ps off at tt, so those rows stay open. The controller, the real-number model, output gating
-and the noise budget come next.
+directly, and its tail-current code is centred between its two lock edges. This revision repairs what
+the review of the quadrature repairs found. The charge pump is rebuilt so that its current holds under
+mismatch and leaving hold moves under 0.03 fC, the loop and divider-and-buffer benches use figures that their
+own start or window does not set, and the vco, loop and divbuf benches are cut toward a sign-off that
+fits a two-core machine. The quadrature rows are not met under mismatch and stay open until the next
+ILFD. The controller, the real-number model, output gating and the noise budget come next.
 
 ## Block diagram
 
@@ -86,7 +86,16 @@ and the tests, which run the measurement tests and then the whole sign-off, with
 
 `bash .ci/run` does the second after installing what it needs. Single block testbenches run as
 `make bench-vco CORNER=ss` and so on. The lock transient plot (`doc/lock_transient.png`) is made by
-`make loop`, and the tuning curves (`doc/vco_tuning.png`) by `make bench-vco plots`.
+`make loop`. Three longer runs stay outside CI and record their results in `doc/`:
+
+| Target | Record |
+| --- | --- |
+| `make vco-sweep CORNER=<corner>` | every VCO band over the control range, the tuning curves (`doc/vco_tuning.png`) and `doc/vco-sweep.md` |
+| `make vco-mismatch CORNER=<corner>` | the VCO under 12 mismatch samples, each landed at 6.4 GHz (`doc/vco-mismatch.md`) |
+| `make divbuf-vco-seeded CORNER=<corner>` | the divider-and-buffer samples driven by a seeded VCO (`doc/vco-drive-quadrature.md`) |
+
+Every bench runs as many ngspice simulations side by side as the process has cores, so pin a bench
+with `taskset` to share a machine.
 
 ## Sign-off
 
@@ -102,46 +111,66 @@ The whole transistor loop holds about 450 BSIM-CMG devices, and an all-transisto
 the specification's two-run form at every corner:
 
 - The settling run keeps the bias, PFD, pump and filter on transistors around one phase integrator.
-  The integrator follows the VCO testbench's tuning row for the chosen band, scaled to the settled
-  6.4 GHz point of the loop top. The run starts with fb about 125 ps behind ref and lasts 0.15 µs.
+  The integrator follows one tuning row of the VCO testbench for the chosen band, scaled to the settled
+  6.4 GHz point of the loop top. The run starts with fb about 125 ps behind ref and lasts 120 ns
+  (135 ns at ss, where the error crosses the static offset later).
 - The transistor run holds every block in the loop top for ten reference cycles. vctrl is first
-  trimmed in place until the VCO is within 0.01 % of 6.4 GHz, and the pump is released only when the
-  VCO, with the pump held, stays within 0.02 % over the last 2.5 ns and its projected drift over the
-  ten cycles is under 0.02 %. Otherwise the bench fails. The run starts 20 ps from the static offset,
-  toward zero.
+  trimmed in place, starting from the tuning row less the loop top's known offset, until the VCO is
+  within 0.006 % of 6.4 GHz. The pump then holds for 2 ns while the bench reads the drift of fb, and
+  is released with fb about 20 ps from the static offset, toward zero.
 
-The figures are defined so that a loop which does not correct fails them:
+The figures are defined so that a loop which does not correct fails them, and so that the bench's own
+start does not set them:
 
 | Figure | Definition |
 | --- | --- |
-| `lock_error_ps` | largest \|t(fb) − t(ref)\| over the last 20 reference cycles of the settling run, and never less than the static offset or the largest error of the transistor run |
+| `lock_error_ps` | the larger of the settling run's largest \|t(fb) − t(ref)\| over its last 20 reference cycles and the static offset; the bench fails when those cycles do not lie past the crossing of the offset, and prints the residual from the offset at the end as `settle_residual_ps` |
 | `static_offset_ps` | error at which the pump's net charge a reference cycle changes sign in the settling run, interpolated at the last sign change; a run whose charge never changes sign fails |
 | `count_error` | largest deviation from N = 16 of the VCO cycles between consecutive fb edges of the transistor run, and 1 or more when a reference cycle holds other than exactly one fb edge |
-| `correction_sign` | 1 only when in both runs the charge of the first four cycles opposes the error and reaches 30 % of Icp times the summed distance from the static offset, and the error has closed 10 % of its start distance by the tenth cycle |
+| `correction_sign` | 1 only when in both runs the charge of the first four cycles opposes the error and reaches 30 % of Icp times the error, and the transistor run's error, less the drift measured before release, closes at least half of what the linear model predicts from the same start (Icp, Kvco at the trimmed vctrl, and R, C1 and C2 read from the filter cell) |
 | `power_mw` | mean supply power over the last ten cycles of the transistor run; a mean current under 1 µA fails the bench |
 
-Since the pump's idle node carries 100 fF, the pump gives 102 % of Icp a picosecond from 0 to 20 ps
-of error at tt, and the static offset is 5.6 to 9.2 ps over the corners. Before that the idle node
-swung far enough to take the down source out of saturation, and the loop settled 26.6 ps late at tt
-(`doc/failures/loop-pump-soft-zone.md`). The lock figure at every corner is now set by the transistor
-run's start, 20 ps from the static offset.
+The bench also fails, and prints no lock figure, when fb drifts by more than 0.25 ps a cycle (0.01 %)
+with the pump on hold before release, when the transistor run loses its count, or when its error
+leaves the span from its start to the settled error by more than 5 ps. It prints the drift
+(`release_drift_ps`), the transistor run's start and end errors and the linear model's end error from
+the same start.
+
+Since DR-31 the lock figure is the static offset at every corner. The settling run's last 20 cycles lie
+within 2.3 to 5.3 ps of zero, but the run ends on the slow tail set by the filter zero near 0.7 MHz,
+about 8.5 ps short of the offset (`doc/failures/loop-lock-figure.md`). Before DR-31 the figure was the
+transistor run's start, 20 ps minus the offset by construction.
 
 ## Divider-and-buffer bench
 
 The signoff bench `divbuf` records the transistor VCO's tap at 6.4 GHz at the corner and replays it as
-ten harmonics through 50 Ω into the ILFD, whose tail current comes from the bias cell, with the six
-output buffers and their loads of the loop top. Every transistor of the bias cell, the ILFD, the
-calibration path and the six buffers carries its own seeded `delvtrand` of sigma_vt. The bench finds
-the sample-free lock edges and centre code, then each sample's edges by walking 1, 2, 3, 5, 8 and more codes from the sample-free edges and
-halving the last step (and over the rest of the code range by halving when the walk finds no lock, as
-it prints), centres each sample,
-and reads the four spacings and duties at the buffer outputs. It prints the worst of all samples, the
-same at the sample-free centre code (what a preset table holds), the lock range at the centre code
-and `cpu_s`. A sample that is unlocked where it is measured fails the bench, and so does a sample-free
-window that reaches the end of the code range, after every figure has been printed. At ss the
-sample-free window runs from code 8 to code 63, so the bench fails there. Its worst sample at every
-corner is sample 1, and at tt the ILFD's own offsets give 11.4° of its 12.5° (7.1° from the forward
-devices and 3.5° from the latches), while its buffers alone give 2.0°.
+ten harmonics through 50 Ω into the ILFD, whose tail current comes from the bias cell, with the output
+buffers and their loads of the loop top. Every transistor of the bias cell, the ILFD, the calibration
+path and the buffers carries its own seeded `delvtrand` of sigma_vt. The bench finds the sample-free
+lock edges and centre code, then each sample's edges by walking 1, 2, 3, 5, 8 and more codes out from
+the sample-free edges and halving the last step. Lock tests run on a small deck that keeps each buffer
+only as the load it puts on the ILFD. Each sample is then centred, and its quadrature window runs on a
+deck with the four output buffers whole and the tap and dummy buffers as their input loads (205
+transistors). The bench reads the four spacings and duties at the buffer outputs and prints the worst
+of all samples, the lock range at the centre code and `cpu_s`.
+
+A sample fails the bench when its window reaches code 0 or 63, when the centred window is not at the
+midpoint of its own edges, or when the centred window is not locked. Lock there means that the phase
+of the ILFD against the tap drifts by less than 0.5 % of a period (1.8°) over the window's nine edges,
+so a beat of 0.1 % fails. Every figure is printed before the bench fails. The window at the sample-free
+centre code (what a preset table holds) runs only where its row is read, at wire_div 1. A sample that
+is unlocked there is counted in `samples_unlocked_at_preset` and left out of `quad_err_preset_deg`.
+
+At ss the sample-free window runs from code 8 to code 63, and 10 of 12 samples also reach code 63, so
+the bench fails there. Its worst sample at every corner is sample 1, and at tt the ILFD's own offsets
+give 11.4° of its 12.5° (7.1° from the forward devices and 3.5° from the latches), while its buffers
+alone give 2.0°.
+
+The replayed tap carries no VCO mismatch. `make divbuf-vco-seeded CORNER=tt` drives the same samples
+with the VCO cell, each VCO carrying the sample's own offsets, and records the result in
+`doc/vco-drive-quadrature.md`. At tt the worst sample reads 12.48° against 12.49° on the replay, and the
+VCO moves a spacing by 1.00° RMS (0.77° at ss). `make vco-mismatch` records the VCO alone under the
+same kind of samples (`doc/vco-mismatch.md`).
 
 ## CPU
 
