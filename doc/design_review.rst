@@ -338,9 +338,11 @@ design is built, and the controller of DR-39 is not built yet.
        The loop trim starts from the tuning row and the settling run is 120 ns (135 ns at ss). The
        divbuf quadrature deck keeps only the four output buffers whole and reads the preset window only
        where its row does.
-     - README CPU table with its total against 11,000 s and the clean-clone CI time. Open: the vco
-       bench at ff and the loop and divbuf benches at every corner are over their shares
-       (``doc/failures/vco-bench-cpu.md``, ``loop-cpu-budget.md``, ``divbuf-cpu.md``).
+     - README CPU table with its total against 11,000 s and the clean-clone CI time. In the
+       clean-clone CI run at 150ad31 the vco bench took 54 to 100 s a run, the loop bench 465 to 584 s
+       and the divbuf bench 367 to 638 s, 5278 s in all against shares of 7320 s, and the run took
+       984 s on eight cores (``doc/failures/vco-bench-cpu.md``, ``loop-cpu-budget.md``,
+       ``divbuf-cpu.md``).
    * - DR-34
      - The present ILFD gives 4.53° σ a spacing at tt, and an injection strong enough to reach the
        budget has no high lock edge inside the tail DAC.

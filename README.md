@@ -30,47 +30,56 @@ device size beside it.
 Every figure below names the run that made it. "Schematic" means transistor-level ngspice on the
 pre-layout netlist with the corner's wire load, and "fitted model" means a behavioural block fitted to
 a transistor testbench at the same corner. Mismatch figures put a seeded `delvtrand` of 15 mV on every
-transistor of the bench. All runs are of this revision, with the command in the last column and
-`--corner tt`, `ss` or `ff`. The loop and divider-and-buffer rows are from the clean-clone CI run at
-ff462d4, and runs of the same commands outside CI gave the same figures, except 14.23 ps for the ff
-lock figure before its transistor run moved from a 0.75 ps to a 1.2 ps step.
+transistor of the bench. The command is in the last column, with `--corner tt`, `ss` or `ff`. The loop,
+divider-and-buffer and VCO rows are from the clean-clone CI run at 150ad31, and the other rows from
+runs of the named command on this revision unless the row says otherwise.
 
 | Figure | tt | ss | ff | Limit | Run and source |
 | --- | --- | --- | --- | --- | --- |
-| Loop lock figure (ps) | 13.54 | 11.43 | 13.73 | ≤ 25 | `benches/loop/run.py`, both runs |
-| Static offset, fb after ref (ps) | 6.77 | 9.23 | 5.60 | | settling run (transistor pump, fitted oscillator) |
+| Loop lock figure (ps) | 6.62 | 8.95 | 5.39 | ≤ 25 | `benches/loop/run.py`, both runs |
+| Static offset, fb after ref (ps) | 6.62 | 8.95 | 5.39 | | settling run (transistor pump, fitted oscillator) |
+| Largest error over the settling run's last 20 cycles (ps) | 2.31 | 3.89 | 4.99 | | settling run; it ends 8.4 to 8.7 ps short of the offset |
 | Phase error at the start (ps) | 125.7 | 125.6 | 125.6 | ≥ 100 | settling run |
 | Count error against N = 16 | 0 | 0 | 0 | 0 | transistor run (schematic) |
-| Correction sign | 1 | 1 | 1 | 1 | both runs; the transistor run's charge share is 1.16, 0.79 and 1.03 against 0.3 |
-| Supply power at 3.2 GHz (mW) | 5.90 | 4.40 | 8.29 | ≤ 24 at tt | transistor run (schematic) |
-| Loop lock figure, divider wire doubled (ps) | 13.54 | | | ≤ 25 | `benches/loop/run.py --wire-div 2` |
-| Quadrature error, worst of 12 samples (°) | 12.48 | 9.71 | 13.61 | ≤ 4 | `benches/divbuf/run.py` (schematic, mismatch) |
-| Duty, lowest and highest of 12 samples (%) | 47.54 / 51.70 | 47.69 / 51.69 | 47.59 / 51.77 | 47 to 53 | `benches/divbuf/run.py` (schematic, mismatch) |
-| Quadrature error at the preset code (°) | 12.69 | 9.90 | 13.60 | reported | `benches/divbuf/run.py` (schematic, mismatch) |
-| Quadrature error, divider wire doubled (°) | 12.07 | 9.57 | 13.32 | ≤ 4 | `benches/divbuf/run.py --wire-div 2`; ss and ff from the CI run |
+| Correction sign | 1 | 1 | 1 | 1 | both runs |
+| Transistor run, start and end error, linear model's end error (ps) | −13.68 → −0.96 (−1.30) | −11.71 → −2.57 (−3.10) | −14.44 → +0.31 (+0.31) | | transistor run (schematic) and `rouqabench.loopmodel` |
+| Drift of fb before release (ps a cycle) | 0.116 | 0.075 | 0.043 | ≤ 0.25 | transistor run with the pump held |
+| Supply power at 3.2 GHz (mW) | 5.93 | 4.43 | 8.33 | ≤ 24 at tt | transistor run (schematic) |
+| Loop lock figure, divider wire doubled (ps) | 6.62 | | | ≤ 25 | `benches/loop/run.py --wire-div 2` |
+| Quadrature error, worst of 12 samples (°) | 12.48 | 9.68 | 13.61 | ≤ 4 | `benches/divbuf/run.py` (schematic, mismatch); ss fails, see below |
+| Duty, lowest and highest of 12 samples (%) | 47.55 / 51.70 | 47.71 / 51.67 | 47.59 / 51.77 | 47 to 53 | `benches/divbuf/run.py` (schematic, mismatch) |
+| Quadrature error at the preset code (°) | 12.68 | 9.90 | 13.60 | reported | `benches/divbuf/run.py` (schematic, mismatch), no sample unlocked there |
+| Quadrature error, divider wire doubled (°) | 12.07 | 9.57 | 13.32 | ≤ 4 | `benches/divbuf/run.py --wire-div 2` |
+| Samples whose window reaches code 63 | 0 | 10 | 0 | 0 | `benches/divbuf/run.py` (12 at ss with wire_div 2) |
 | ILFD lock edges at 6.4 GHz, replayed VCO tap (code) | 8 to 21 | 8 to 63 | 7 to 15 | inside 0 to 63 | `benches/divbuf/run.py`, no mismatch |
 | ILFD lock range at the centre code, replayed VCO tap (%) | −17.5 / +40 | −7.5 / +40 | −17.5 / +40 | beyond ±10 (plan) | `benches/divbuf/run.py`; +40 % is the end of its search |
-| ILFD lock edges at 6.4 / 5.6 / 4.8 GHz, testbench tap (code) | 5–19 / 5–14 / 4–11 | 5–45 / 5–24 / 4–15 | 5–13 / 5–11 / 4–9 | inside 0 to 63 | `benches/ilfd/run.py` (schematic) |
-| ILFD lock range at the centre code, low side (%) | −22.5 | −10.5 | −34.5 | beyond −10 (plan) | `benches/ilfd/run.py`; the high side passes +48 %, the end of its search |
-| ILFD spacing error, root sum of 15 mV on each device (°) | 4.53 | 4.08 | 4.92 | 0.7 (plan) | `benches/ilfd/run.py` (schematic) |
-| Buffer edge σ, root sum of 15 mV on each device, rise / fall (ps) | 0.47 / 0.48 | 0.72 / 0.73 | 0.37 / 0.35 | 0.5 (plan) | `benches/outbuf/run.py` (schematic) |
-| Buffer duty, no mismatch (%) | 50.00 | 50.03 | 50.02 | 47 to 53 | `benches/outbuf/run.py` (schematic) |
-| Pump up/down mismatch, codes 0 to 15, 0.15 V to vdd − 0.15 V (%) | −0.17 | 0.99 | −0.35 | 5 (plan) | `benches/chargepump/run.py` (schematic) |
-| Pump idle node from vctrl, same range (mV) | 1.4 | 1.8 | 1.4 | | `benches/chargepump/run.py` (schematic) |
-| Icp·R at pump code 5 (V) | 0.271 | 0.263 | 0.283 | | `benches/chargepump/run.py` (schematic) |
+| ILFD lock edges at 6.4 / 5.6 / 4.8 GHz, testbench tap (code) | 5–19 / 5–14 / 4–11 | 5–45 / 5–24 / 4–15 | 5–13 / 5–11 / 4–9 | inside 0 to 63 | `benches/ilfd/run.py` (schematic, previous revision) |
+| ILFD lock range at the centre code, low side (%) | −22.5 | −10.5 | −34.5 | beyond −10 (plan) | `benches/ilfd/run.py` (previous revision); the high side passes +48 %, the end of its search |
+| ILFD spacing error, root sum of 15 mV on each device (°) | 4.53 | 4.08 | 4.92 | 0.7 (plan) | `benches/ilfd/run.py` (schematic, previous revision) |
+| Buffer edge σ, root sum of 15 mV on each device, rise / fall (ps) | 0.47 / 0.48 | 0.72 / 0.73 | 0.37 / 0.35 | 0.5 (plan) | `benches/outbuf/run.py` (schematic, previous revision) |
+| Buffer duty, no mismatch (%) | 50.00 | 50.03 | 50.02 | 47 to 53 | `benches/outbuf/run.py` (schematic, previous revision) |
+| Pump up/down mismatch, codes 0 to 15, 0.15 V to vdd − 0.15 V (%) | 0.40 | 1.33 | 0.42 | 5 (plan) | `benches/chargepump/run.py` (schematic) |
+| Pump idle node from vctrl, same range (mV) | 1.4 | 2.0 | 1.5 | | `benches/chargepump/run.py` (schematic) |
+| Icp·R at pump code 5 (V) | 0.271 | 0.258 | 0.284 | | `benches/chargepump/run.py` (schematic) |
+| Pump current σ at the landing, up / down, 12 samples (%) | 4.2 / 3.7 | 4.8 / 4.3 | 4.1 / 3.7 | 5 (plan) | `benches/chargepump/run.py --mismatch` (schematic, every pump and bias device) |
+| Pump current, lowest and highest of 12 samples, up and down (%) | −7.9 / +8.6 | −7.6 / +11.7 | −5.9 / +10.0 | ±15 (plan) | `benches/chargepump/run.py --mismatch` |
+| Charge moved by leaving hold, worst of 12 samples (fC) | −0.016 | −0.020 | −0.026 | 0.1 (plan) | `benches/chargepump/run.py --mismatch`, at vmid and both ends of the range |
 | Lowest VCO frequency (GHz) | 2.84 | 1.84 | 4.56 | ≤ 4.8 | `benches/vco/run.py` (schematic) |
-| Highest VCO frequency (GHz) | 10.53 | 6.94 | 16.18 | ≥ 6.4 | `benches/vco/run.py` (schematic) |
-| Least overlap of adjacent bands (%) | 11.7 | 6.4 | 18.3 | ≥ 0.1 | `benches/vco/run.py` (schematic) |
-| Largest band step over smallest fine range | 0.44 | 0.62 | 0.32 | ≤ 0.67 (plan) | `benches/vco/run.py` (schematic) |
-| Local Kvco over its mid value, every band | 0.89 to 1.09 | 0.88 to 1.10 | 0.79 to 1.19 | 0.7 to 1.3 (plan) | `benches/vco/run.py` (schematic) |
-| Drift from −40 to 110 °C at fixed vctrl (%) | −3.65 | −4.85 | −4.67 | 4 (plan) | `benches/vco/run.py` (schematic) |
+| Highest VCO frequency (GHz) | 10.51 | 6.93 | 16.16 | ≥ 6.4 | `benches/vco/run.py` (schematic) |
+| Least overlap of adjacent bands (%) | 11.3 | 6.1 | 17.7 | ≥ 0.1 | `benches/vco/run.py` (schematic) |
+| Kvco at the 6.4 GHz landing, bank drift removed (GHz/V) | 2.94 | 2.26 | 3.58 | | `benches/vco/run.py` (schematic) |
+| Largest band step over smallest fine range | 0.44 | 0.62 | 0.32 | ≤ 0.67 (plan) | `make vco-sweep` (schematic) |
+| Local Kvco over its mid value, every band | 0.89 to 1.09 | 0.88 to 1.10 | 0.79 to 1.19 | 0.7 to 1.3 (plan) | `make vco-sweep` (schematic) |
+| Drift from −40 to 110 °C at fixed vctrl (%) | −3.65 | −4.85 | −4.67 | 4 (plan) | `make vco-sweep` (schematic) |
+| VCO samples holding 4.8 and 6.4 GHz, of 12 | 12 | 12 | 8 | 12 (plan) | `make vco-mismatch` (schematic, mismatch) |
 | Closed-loop bandwidth and peaking, nominal | 9.5 MHz, 0.74 dB | | | 5 to 15 MHz, ≤ 1.5 dB | `benches/loop/design.py` (linear model with measured Kvco) |
 
-The VCO cell has not changed since the previous revision. Its tt rows were run again on this revision
-and gave the same figures, and its ss and ff rows are from the previous revision's runs. The lock
-transient plot (`doc/lock_transient.png`) is the settling run of `benches/loop/run.py --corner tt` on
-this revision. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which
-CI prints.
+The vco bench reads each band's top one dwell after its step to vdd − 0.15 V, while the bank is still
+settling, so its highest frequency and overlap read 0.1 to 0.9 % below the full sweep's
+(`doc/vco-sweep.md`). The ILFD, the output buffers and the VCO are unchanged from the previous revision.
+The lock transient plot (`doc/lock_transient.png`) is the settling run of
+`benches/loop/run.py --corner tt` on this revision, with the static offset marked. Rows that are not met,
+and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Running it
 
@@ -137,8 +146,8 @@ leaves the span from its start to the settled error by more than 5 ps. It prints
 the same start.
 
 Since DR-31 the lock figure is the static offset at every corner. The settling run's last 20 cycles lie
-within 2.3 to 5.3 ps of zero, but the run ends on the slow tail set by the filter zero near 0.7 MHz,
-about 8.5 ps short of the offset (`doc/failures/loop-lock-figure.md`). Before DR-31 the figure was the
+within 2.3 to 5.0 ps of zero, but the run ends on the slow tail set by the filter zero near 0.7 MHz,
+8.4 to 8.7 ps short of the offset (`doc/failures/loop-lock-figure.md`). Before DR-31 the figure was the
 transistor run's start, 20 ps minus the offset by construction.
 
 ## Divider-and-buffer bench
@@ -174,22 +183,33 @@ same kind of samples (`doc/vco-mismatch.md`).
 
 ## CPU
 
-Every command bench prints the ngspice CPU of its children as `cpu_s`, one thread an ngspice run. The
-signoff benches below are from the clean-clone run of `bash .ci/run` at commit ff462d4, which took
-2595 s of wall time on eight cores and ended SIGNOFF OPEN. That is over the 35 minutes of the plan
-(the run before, at 4438d20, took 3202 s).
+Every command bench prints the ngspice CPU of its children as `cpu_s`, one thread an ngspice run, and
+runs as many simulations side by side as it finds cores. The whole sign-off must stay within 11,000 CPU
+seconds, so that CI ends within about 95 minutes on a machine of two cores. The figures below are from
+the clean-clone run of `bash .ci/run` at 150ad31, which took 984 s of wall time on eight cores
+(5278 s of user CPU in all) and ended SIGNOFF OPEN. The share a run is the plan's.
 
-| Bench | Budget a corner (s) | tt | ss | ff | tt, wire_div 2 | ss, wire_div 2 | ff, wire_div 2 |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| `loop` | 900 | 1013 | 878 | 1445 | 1007 | | |
-| `divbuf` | 600 | 1404 | 1158 | 1606 | 1511 | 1095 | 1570 |
-| `vco` | 300 | 445 | 363 | 592 | | | |
+| Bench | Share a run (s) | Runs | tt | ss | ff | tt, wire_div 2 | ss, wire_div 2 | ff, wire_div 2 | Used (s) | Shares (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| `vco` | 150 | 3 | 60 | 54 | 100 | | | | 214 | 450 |
+| `loop` | 650 | 4 | 470 | 476 | 584 | 465 | | | 1995 | 2600 |
+| `divbuf` | 700 | 6 | 563 | 459 | 638 | 485 | 367 | 550 | 3062 | 4200 |
+| measurement tests | | 1 | | | | | | | 6 | 70 |
+| **Benches built** | | | | | | | | | **5278** | **7320** |
+| Shares of the benches still to come (rates, model, gating, jitter and spur, logic, flow, faults) | | | | | | | | | | 3630 |
+| **Sign-off** | | | | | | | | | | **10,950 of 11,000** |
 
-The other block benches were run outside CI: `ilfd` took 1077 s at tt with 12 seeds, 853 s
-at ss and 1304 s at ff, `outbuf` 185, 185 and 207 s, and `chargepump` 140, 139 and 144 s (127 s at tt
-on this revision). At ff the loop's transistor run uses a 1.2 ps step, because it stalls at 1.5 ps
-(`doc/failures/loop-ff-timestep.md`). Run alone, the vco bench took 433, 380 and 604 s, and the
-divbuf bench 1395 s at tt on a quiet machine.
+The previous clean-clone run, at ff462d4, used 14,087 s in the same three benches and took 2595 s of
+wall time. The cuts, each checked against the figures of the run before it, are recorded with their
+arithmetic in `doc/failures/vco-bench-cpu.md`, `loop-cpu-budget.md` and `divbuf-cpu.md`. CPU seconds move
+with the load of the machine: runs pinned to two cores beside three other benches took up to twice as
+long as the same runs on a quiet machine, so a share is held with room where it can be.
+
+The other block benches run outside CI. On this revision `chargepump` took 239, 216 and 223 s at tt,
+ss and ff, and 353, 467 and 589 s with `--mismatch`. From the previous revision, `ilfd` took 1077 s
+at tt with 12 seeds, 853 s at ss and 1304 s at ff, and `outbuf` 185, 185 and 207 s. The make targets
+took 321, 262 and 639 s (`vco-mismatch` at tt, ss and ff) and 1140 and 766 s (`divbuf-vco-seeded` at
+tt and ss).
 
 ## Repository
 

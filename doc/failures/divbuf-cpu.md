@@ -176,3 +176,8 @@ code at tt are the bench part of `taskset -c 2,3 make divbuf-vco-seeded CORNER=t
 nanosecond of the two quadrature decks comes from sample 1 at tt, run side by side from a scratch
 driver of the Bench class at a fixed step of 1.5 ps. The stall instants, the `rusage` split of a
 lock test and the lock phases come from the logs of the tt runs.
+
+**In CI.** The clean-clone CI run at 150ad31 gave 563, 459 and 638 s at tt, ss and ff, and 485, 367
+and 550 s with wire_div 2, inside the 700 s share in every run. The load of that run was far below the
+previous CI's, so the machine factor of 2.5 above did not repeat, and the share holds with only 9 %
+to spare at ff.

@@ -116,3 +116,9 @@ The cut toward 650 s: `python3 benches/loop/run.py --corner tt` and `--corner ff
 before it and after it, each pinned to two cores, then both revisions side by side pinned to one
 core each, the trim chain alone at tt and ff with 4 and 5 ns runs, and `--corner ss`, `--corner tt --wire-div 2`
 and the final `--corner tt` and `--corner ff` after it (outside CI).
+
+## In CI
+
+The clean-clone CI run at 150ad31 gave 470, 476, 584 and 465 s at tt, ss, ff and tt with wire_div 2,
+inside the 650 s share at every corner. That run took 984 s of wall time on eight cores, far less
+loaded than the runs above, so the load factor of about 2.5 read from the previous CI did not repeat.

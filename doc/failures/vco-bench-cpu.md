@@ -142,3 +142,7 @@ sweep does at a later time, so neither is the settled frequency (loop-vco-bank-s
 stated. Attempt 5: `taskset -c 6,7 python3 benches/vco/run.py --corner tt|ss|ff --build
 build/cmp/...`, each followed by the bench of revision 0423d38 on the same two cores, and
 `taskset -c 6,7 make vco-sweep CORNER=tt|ss|ff`.
+
+**In CI.** The clean-clone CI run at 150ad31 gave 60, 54 and 100 s at tt, ss and ff, inside the
+150 s share at every corner, because that run was far less loaded than the previous CI whose figures
+the estimate above was scaled by.
