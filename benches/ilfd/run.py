@@ -212,7 +212,7 @@ def main():
         band, vctrl = int(args.vco[0]), args.vco[1]
         low, high = edges[rate][:2]
         trials = [code for code in (low - 1, low, high, high + 1) if 0 <= code < divider.CODES]
-        with ThreadPoolExecutor(sim.workers(2)) as pool:
+        with ThreadPoolExecutor(sim.workers(len(trials))) as pool:
             answers = list(pool.map(lambda code: vco_locked(where, build / f"vco{code}", code, band, vctrl), trials))
         agree = all(locked == (low <= code <= high) for code, (locked, _) in zip(trials, answers))
         print(f"vco_injection_ghz = {answers[0][1] / 1e9:.4f}")
