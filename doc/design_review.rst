@@ -299,7 +299,10 @@ design is built, and the controller of DR-39 is not built yet.
        charge of the first cycle beyond the settled one: worst of 12 samples −0.016, −0.020 and
        −0.026 fC at tt, ss and ff against 0.1 fC, with
        ``test_release_kick_is_the_first_cycle_beyond_the_settled_one`` and
-       ``test_release_kick_refuses_a_moving_short_or_garbled_run``. The loop bench releases the pump in
+       ``test_release_kick_refuses_a_moving_short_or_garbled_run``. A release run whose output switches
+       are not driven on in its last cycle fails, so a pump stuck in hold cannot read as a clean release
+       (``test_pump_stuck_in_hold_fails_either_switch``; a tt run with hold held past the end of the run
+       failed on it). The loop bench releases the pump in
        its transistor run (``transistor_charge_share``).
    * - DR-31
      - The lock figure was the transistor run's start, 20 ps minus the static offset by construction,

@@ -87,6 +87,20 @@ def release_kick(charges, held, tolerance):
     return float(charges[held] - charges[-1])
 
 
+def check_switched(upout_low, dnout_high, vdd, run):
+    """Fail a run whose output switches were not both driven on in its last cycle.
+
+    With equal up and dn pulses a pump that never closes its output switches, for example one stuck in
+    hold, moves no net charge and would read as a perfect release. upout drives the PMOS switch (on
+    when low) and dnout the NMOS switch (on when high).
+    """
+    if not all(np.isfinite(value) for value in (upout_low, dnout_high, vdd)) or vdd <= 0:
+        raise SimError(f"{run}: no reading of the output switch drive")
+    if upout_low > vdd / 2 or dnout_high < vdd / 2:
+        raise SimError(f"{run}: the output switches were not driven on in the last cycle (upout down to "
+                       f"{upout_low:.3f} V, dnout up to {dnout_high:.3f} V), so the pump did not leave hold")
+
+
 def current_spread(values, nominal):
     """Lowest and highest current over the samples, and their standard deviation in percent of nominal."""
     values = np.asarray(values, dtype=float)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rouqabench.pump import (cell_text, compliance, current_spread, cycle_offset, device_offset, idle_error,
+from rouqabench.pump import (cell_text, check_switched, compliance, current_spread, cycle_offset, device_offset, idle_error,
                              mismatched_copy, release_kick, settle_time, spread, worst_mismatch)
 from rouqabench.sim import SimError
 
@@ -209,3 +209,19 @@ def test_every_transistor_of_the_real_cells_gets_its_own_offset(cell, monkeypatc
     assert all("delvtrand=" in line for line in devices)
     # parallel lines are separate devices with separate offsets
     assert len(set(offsets.values())) == len(offsets)
+
+
+def test_switch_drive_of_a_released_pump_passes():
+    check_switched(0.02, 0.69, 0.7, "release")
+
+
+def test_pump_stuck_in_hold_fails_either_switch():
+    with pytest.raises(SimError, match="did not leave hold"):
+        check_switched(0.70, 0.69, 0.7, "release")
+    with pytest.raises(SimError, match="did not leave hold"):
+        check_switched(0.02, 0.01, 0.7, "release")
+
+
+def test_switch_drive_missing_reading_fails():
+    with pytest.raises(SimError, match="no reading"):
+        check_switched(float("nan"), 0.69, 0.7, "release")

@@ -264,6 +264,9 @@ def pulse_charges(bench, code, level, name, cycles, release=None):
     body += PULSES.format(first=FIRST_PULSE, flat=PULSE - 10e-12, period=PERIOD, level=level, stop=stop, hold=hold)
     measures = [f"meas tran q{k} integ i(vmeter) from={FIRST_PULSE - 0.2e-9 + k * PERIOD:g} "
                 f"to={FIRST_PULSE - 0.2e-9 + (k + 1) * PERIOD:g}" for k in range(cycles)]
+    # output switch drive over the last cycle, which a pump stuck in hold never gives
+    last = f"from={FIRST_PULSE - 0.2e-9 + (cycles - 1) * PERIOD:g} to={stop:g}"
+    measures += [f"meas tran upout_low min v(xpump.upout) {last}", f"meas tran dnout_high max v(xpump.dnout) {last}"]
     title = f"equal pulses at {level:g} V, code {code}" + ("" if release is None else f", hold until {release:g} s")
     control = sim.control("run", *measures)
     # At ff some samples' starting operating point fails from scratch; a retry gets the DC decks'
@@ -278,6 +281,7 @@ def pulse_charges(bench, code, level, name, cycles, release=None):
             failure = error
     else:
         raise failure
+    pump.check_switched(run["upout_low"], run["dnout_high"], where.vdd, title)
     return [run[f"q{k}"] for k in range(cycles)]
 
 

@@ -39,3 +39,9 @@ offsets 6.62, 8.95 and 5.59 ps, with a correction sign of 1 and no count error a
 
 **Run.** `python3 benches/chargepump/run.py --corner tt` and `--corner tt --mismatch`, the same at ss
 and ff, and `python3 benches/loop/run.py --corner tt` (and ss, ff).
+
+With equal up and dn pulses a pump that never leaves hold also moves no net charge, so the release
+figure alone would pass it. Every pulse run now also reads the drive of both output switches over its
+last cycle and fails when either switch was not driven on. A tt release run with hold kept high past
+the end of the run fails there (upout down to 0.698 V only, dnout up to 0.001 V), and the released
+run at vmid reads −0.0034 fC as before (`benches/chargepump/run.py --corner tt`, 154 s).
