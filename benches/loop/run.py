@@ -356,15 +356,20 @@ def drive_top(drops=DRIVE_DROPS, name="rouqa_drive", buffer="outbuf"):
     return body + "\n", orphans
 
 
+def subckt_body(cell):
+    """What follows ".subckt cell" up to its .ends, from the netlist that the bench simulates."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    text = Path(given).read_text() if given else (sim.ROOT / "circuits" / f"{cell}.sp").read_text()
+    found = re.search(rf"^\.subckt\s+{cell}\s+(.*?)^\.ends", text, re.M | re.I | re.S)
+    if not found:
+        raise SimError(f"no {cell} subcircuit in the netlist")
+    return found.group(1)
+
+
 def buffer_inputs():
     """The buffer's first stage alone, as the load that the ILFD sees, taken from the buffer cell."""
-    given = os.environ.get("SIGNOFF_NETLIST")
-    text = Path(given).read_text() if given else (sim.ROOT / "circuits" / "outbuf.sp").read_text()
-    found = re.search(r"^\.subckt\s+outbuf\s+(.*?)^\.ends", text, re.M | re.I | re.S)
-    if not found:
-        raise SimError("no outbuf subcircuit to take the ILFD load from")
     lines = []
-    for line in found.group(1).splitlines()[1:]:
+    for line in subckt_body("outbuf").splitlines()[1:]:
         words = line.split()
         if not words or words[0][0].lower() not in "ncr":
             continue
@@ -770,14 +775,9 @@ def core_run(where, preset, state, settled, folder):
 
 def filter_values(where):
     """R, C1 and C2 of the loop filter cell at the corner, from the netlist that the bench simulates."""
-    given = os.environ.get("SIGNOFF_NETLIST")
-    text = Path(given).read_text() if given else (sim.ROOT / "circuits" / "loopfilter.sp").read_text()
-    found = re.search(r"^\.subckt\s+loopfilter\s+(.*?)^\.ends", text, re.M | re.I | re.S)
-    if not found:
-        raise SimError("no loopfilter subcircuit to read R, C1 and C2 from")
     suffixes = {"": 1.0, "k": 1e3, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
     values = {}
-    for line in found.group(1).splitlines():
+    for line in subckt_body("loopfilter").splitlines():
         words = line.split()
         if len(words) != 4 or words[0].lower() not in ("r1", "c1", "c2"):
             continue
