@@ -187,15 +187,21 @@ def shunt_current(points, rshunt):
     return 2 * np.asarray(points) / rshunt
 
 
-def run_dc(bench, name, title, body, control, folder=None):
-    """A DC deck under the first options that converge, with the shunt it ran with."""
-    for rshunt, extra in DC_OPTIONS:
+def run_first(bench, name, title, body, control, extras, folder=None):
+    """The deck with each extra text in turn; the first run that succeeds, and the index of its extra."""
+    for index, extra in enumerate(extras):
         try:
-            run = bench.run(name, title, body + f".options rshunt={rshunt:g}{extra}\n", control, folder)
-            return run, rshunt
+            return bench.run(name, title, body + extra, control, folder), index
         except sim.SimError as error:
             failure = error
     raise failure
+
+
+def run_dc(bench, name, title, body, control, folder=None):
+    """A DC deck under the first options that converge, with the shunt it ran with."""
+    extras = [f".options rshunt={rshunt:g}{extra}\n" for rshunt, extra in DC_OPTIONS]
+    run, index = run_first(bench, name, title, body, control, extras, folder)
+    return run, DC_OPTIONS[index][0]
 
 
 def dc_tables(bench, codes, tag="dc", held=True):
@@ -273,14 +279,7 @@ def pulse_charges(bench, code, level, name, cycles, release=None):
     # shunt and the switch latches' idle state as a guess.
     retries = ["", f".options rshunt=1e10\n{nodeset(where, {}, 'idle')}",
                f".options rshunt=1e10 noopiter\n{nodeset(where, {}, 'idle')}"]
-    for extra in retries:
-        try:
-            run = bench.run(name, title, body + extra, control)
-            break
-        except sim.SimError as error:
-            failure = error
-    else:
-        raise failure
+    run, _ = run_first(bench, name, title, body, control, retries)
     pump.check_switched(run["upout_low"], run["dnout_high"], where.vdd, title)
     return [run[f"q{k}"] for k in range(cycles)]
 
