@@ -43,6 +43,8 @@ SEARCH_INSTANCES["calpath_x"] = ("calpath", "calpath", ("vp", "vn"))
 OUTPUT_BUFFERS = ("outbuf_i", "outbuf_ib", "outbuf_q", "outbuf_qb")
 QUADRATURE_INSTANCES = {name: INSTANCES[name] if name in OUTPUT_BUFFERS else value
                         for name, value in SEARCH_INSTANCES.items()}
+# figure names of a sample's edges and centre
+EDGE_FIGURES = {"low": "lock_lo_code", "high": "lock_hi_code", "centre": "centre_code"}
 BENCH_DEVICES = ("Nibcp", "Nkick_ip", "Nkick_in", "Nkick_qp", "Nkick_qn")
 
 # edges the deck measures in each window; the deck measures five lock edges
@@ -537,10 +539,9 @@ def seeded_vco(where, folder, results, pool):
         if "vco" in found:
             band, vctrl, frequency = found["vco"]
             figures.update({stem + "band": band, stem + "vctrl_v": vctrl, stem + "frequency_ghz": frequency / 1e9})
-        for key in ("low", "high", "centre"):
+        for key, figure in EDGE_FIGURES.items():
             if key in found:
-                figures[stem + {"low": "lock_lo_code", "high": "lock_hi_code", "centre": "centre_code"}[key]] = \
-                    found[key]
+                figures[stem + figure] = found[key]
         if found.get("centred", {}).get("locked"):
             figures[stem + "quad_err_deg"] = found["centred"]["quad_deg"]
             figures[stem + "replay_quad_err_deg"] = replay["centred"]["quad_deg"]
@@ -640,10 +641,9 @@ def main():
     }
     for result in results:
         stem = f"sample{result['index']}_"
-        for key in ("low", "high", "centre"):
+        for key, figure in EDGE_FIGURES.items():
             if key in result:
-                figures[stem + {"low": "lock_lo_code", "high": "lock_hi_code", "centre": "centre_code"}[key]] = \
-                    result[key]
+                figures[stem + figure] = result[key]
         centred = result.get("centred")
         if centred is not None:
             figures[stem + "drift_deg"] = centred["drift_deg"]
