@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import numpy as np
 
-from rouqabench import divbuf, divider, sim, vco, wave
+from rouqabench import divbuf, divide, divider, sim, vco, wave
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ["vco", "calpath"]
@@ -190,14 +190,8 @@ def window_supply(wave_data, corner, band, count):
         inside = wave.window(rises, begin, end)
         if inside.size < 2:
             raise sim.SimError(f"band {band}: fewer than two vp periods in a supply window")
-        result.append(mean_over(time, current, inside[0], inside[-1]))
+        result.append(divide.mean_over(time, current, inside[0], inside[-1]))
     return result
-
-
-def mean_over(time, value, begin, end):
-    keep = (time > begin) & (time < end)
-    points = np.concatenate(([begin], time[keep], [end]))
-    return float(np.trapezoid(np.interp(points, time, value), points) / (end - begin))
 
 
 def simulate(deck, corner, folder, name):
