@@ -344,8 +344,10 @@ design is built, and the controller of DR-39 is not built yet.
      - README CPU table with its total against 11,000 s and the clean-clone CI time. In the
        clean-clone CI run at 150ad31 the vco bench took 54 to 100 s a run, the loop bench 465 to 584 s
        and the divbuf bench 367 to 638 s, 5278 s in all against shares of 7320 s, and the run took
-       984 s on eight cores (``doc/failures/vco-bench-cpu.md``, ``loop-cpu-budget.md``,
-       ``divbuf-cpu.md``).
+       984 s on eight cores. A second clean-clone run at 120117d gave the same figures with 30 % more
+       CPU, 6850 s in all, and put the divbuf bench over its share at tt and ff (up to 860 s) and the
+       loop bench at ff (665 s), so those stay open (``doc/failures/vco-bench-cpu.md``,
+       ``loop-cpu-budget.md``, ``divbuf-cpu.md``).
    * - DR-34
      - The present ILFD gives 4.53° σ a spacing at tt, and an injection strong enough to reach the
        budget has no high lock edge inside the tail DAC.

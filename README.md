@@ -185,25 +185,30 @@ same kind of samples (`doc/vco-mismatch.md`).
 
 Every command bench prints the ngspice CPU of its children as `cpu_s`, one thread an ngspice run, and
 runs as many simulations side by side as it finds cores. The whole sign-off must stay within 11,000 CPU
-seconds, so that CI ends within about 95 minutes on a machine of two cores. The figures below are from
-the clean-clone run of `bash .ci/run` at 150ad31, which took 984 s of wall time on eight cores
-(5278 s of user CPU in all) and ended SIGNOFF OPEN. The share a run is the plan's.
+seconds, so that CI ends within about 95 minutes on a machine of two cores. The table gives two
+clean-clone runs of `bash .ci/run` on eight cores, each cell as "150ad31 / 120117d". The run at 150ad31
+took 984 s of wall time and the run at 120117d took 1252 s, and both ended SIGNOFF OPEN. Between the two
+commits only the measurement code was tidied, and every figure of the three benches came out the same in
+both. The share a run is the plan's.
 
 | Bench | Share a run (s) | Runs | tt | ss | ff | tt, wire_div 2 | ss, wire_div 2 | ff, wire_div 2 | Used (s) | Shares (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| `vco` | 150 | 3 | 60 | 54 | 100 | | | | 214 | 450 |
-| `loop` | 650 | 4 | 470 | 476 | 584 | 465 | | | 1995 | 2600 |
-| `divbuf` | 700 | 6 | 563 | 459 | 638 | 485 | 367 | 550 | 3062 | 4200 |
-| measurement tests | | 1 | | | | | | | 6 | 70 |
-| **Benches built** | | | | | | | | | **5278** | **7320** |
+| `vco` | 150 | 3 | 60 / 75 | 54 / 69 | 100 / 133 | | | | 214 / 277 | 450 |
+| `loop` | 650 | 4 | 470 / 579 | 476 / 583 | 584 / 665 | 465 / 537 | | | 1995 / 2364 | 2600 |
+| `divbuf` | 700 | 6 | 563 / 777 | 459 / 632 | 638 / 860 | 485 / 679 | 367 / 515 | 550 / 739 | 3062 / 4202 | 4200 |
+| measurement tests | | 1 | | | | | | | 6 / 7 | 70 |
+| **Benches built** | | | | | | | | | **5278 / 6850** | **7320** |
 | Shares of the benches still to come (rates, model, gating, jitter and spur, logic, flow, faults) | | | | | | | | | | 3630 |
 | **Sign-off** | | | | | | | | | | **10,950 of 11,000** |
 
-The previous clean-clone run, at ff462d4, used 14,087 s in the same three benches and took 2595 s of
-wall time. The cuts, each checked against the figures of the run before it, are recorded with their
-arithmetic in `doc/failures/vco-bench-cpu.md`, `loop-cpu-budget.md` and `divbuf-cpu.md`. CPU seconds move
-with the load of the machine: runs pinned to two cores beside three other benches took up to twice as
-long as the same runs on a quiet machine, so a share is held with room where it can be.
+The benches built stay inside the sum of their shares in both runs. In the second, which used 30 %
+more CPU for the same work, the divbuf bench went over its 700 s share at tt, ff and ff with wire_div 2,
+and the loop bench over its 650 s share at ff, so both stay on the pending list. The previous clean-clone
+run, at ff462d4, used 14,087 s in the same three benches and took 2595 s of wall time. The cuts, each
+checked against the figures of the run before it, are recorded with their arithmetic in
+`doc/failures/vco-bench-cpu.md`, `loop-cpu-budget.md` and `divbuf-cpu.md`. CPU seconds move with the load
+of the machine: runs pinned to two cores beside three other benches took up to twice as long as the same
+runs on a quiet machine.
 
 The other block benches run outside CI. On this revision `chargepump` took 239, 216 and 223 s at tt,
 ss and ff, and 353, 467 and 589 s with `--mismatch`. From the previous revision, `ilfd` took 1077 s

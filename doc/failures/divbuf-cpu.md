@@ -181,3 +181,7 @@ lock test and the lock phases come from the logs of the tt runs.
 and 550 s with wire_div 2, inside the 700 s share in every run. The load of that run was far below the
 previous CI's, so the machine factor of 2.5 above did not repeat, and the share holds with only 9 %
 to spare at ff.
+
+A second clean-clone CI run at 120117d, with the same figures, took 777, 632 and 860 s at tt, ss and ff
+and 679, 515 and 739 s with wire_div 2, over the share at tt, ff and ff with wire_div 2. The cut holds the
+share only on a lightly loaded machine.

@@ -122,3 +122,6 @@ and the final `--corner tt` and `--corner ff` after it (outside CI).
 The clean-clone CI run at 150ad31 gave 470, 476, 584 and 465 s at tt, ss, ff and tt with wire_div 2,
 inside the 650 s share at every corner. That run took 984 s of wall time on eight cores, far less
 loaded than the runs above, so the load factor of about 2.5 read from the previous CI did not repeat.
+
+A second clean-clone CI run at 120117d, with the same figures, took 579, 583, 665 and 537 s, so the
+share is missed at ff when the machine is busier. The margin is not enough to hold it under every load.

@@ -146,3 +146,5 @@ build/cmp/...`, each followed by the bench of revision 0423d38 on the same two c
 **In CI.** The clean-clone CI run at 150ad31 gave 60, 54 and 100 s at tt, ss and ff, inside the
 150 s share at every corner, because that run was far less loaded than the previous CI whose figures
 the estimate above was scaled by.
+
+A second clean-clone CI run at 120117d gave 75, 69 and 133 s, still inside the share.
