@@ -51,3 +51,6 @@ $(addprefix bench-,$(BENCHES)): bench-%:
 
 clean:
 	rm -rf build
+
+# targets of the controller, the model and their benches
+-include mk/*.mk
