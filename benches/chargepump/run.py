@@ -250,8 +250,8 @@ def dc_tables(bench, codes, tag="dc", held=True):
                                   sweep, f"wrdata {name}.txt i(vmeter)")
             run, forced_shunt = run_dc(bench, f"{tag}_{name}", f"pump {name} current at code {code}, vbp held", body,
                                        control, bench.folder / f"{tag}_c{code}")
-            held = run.wave(name)
-            current = (np.interp(points, check_sweep(held, points, f"code {code} {name}"), held["i(vmeter)"])
+            swept = run.wave(name)
+            current = (np.interp(points, check_sweep(swept, points, f"code {code} {name}"), swept["i(vmeter)"])
                        + shunt_current(points, forced_shunt))
             # vmeter carries current from vctrl into the sweep source, so dn reads negative
             table[name] = current if name == "up" else -current
