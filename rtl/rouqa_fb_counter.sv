@@ -1,0 +1,50 @@
+// fb edge count, Gray coded in the fb domain and read in the ref domain
+//
+// The count advances on every rising fb edge and is sampled on the falling edge of ref, which in lock
+// sits half a reference period from every fb edge, so a locked loop reads an exact count. Out of lock the
+// Gray code keeps an unlucky sample within one count.
+module rouqa_fb_counter #(parameter int WIDTH = 10) (
+  input  logic             ref_clk,
+  input  logic             ref_rst_n,
+  input  logic             fb_rst_n,
+  input  logic             fb,
+  output logic [WIDTH-1:0] count
+);
+
+  logic [WIDTH-1:0] binary, gray, sample, sample_sync;
+
+  function automatic logic [WIDTH-1:0] to_binary(input logic [WIDTH-1:0] code);
+    logic [WIDTH-1:0] value;
+    value[WIDTH-1] = code[WIDTH-1];
+    for (int i = WIDTH - 2; i >= 0; i--)
+      value[i] = value[i+1] ^ code[i];
+    return value;
+  endfunction
+
+  // fb domain
+  always_ff @(posedge fb or negedge fb_rst_n)
+    if (!fb_rst_n) begin
+      binary <= '0;
+      gray   <= '0;
+    end else begin
+      binary <= binary + 1'b1;
+      gray   <= (binary + 1'b1) ^ ((binary + 1'b1) >> 1);
+    end
+
+  // sampled on ref falling edges
+  always_ff @(negedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      sample      <= '0;
+      sample_sync <= '0;
+    end else begin
+      sample      <= gray;
+      sample_sync <= sample;
+    end
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n)
+      count <= '0;
+    else
+      count <= to_binary(sample_sync);
+
+endmodule
