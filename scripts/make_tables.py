@@ -152,7 +152,7 @@ def preset_table(figures):
                 centre = points[-1][1]
             else:
                 for (left, low_code), (right, high_code) in zip(points, points[1:]):
-                    if left <= band <= right:
+                    if left <= band <= right and right > left:
                         centre = low_code + (high_code - low_code) * (band - left) / (right - left)
                         break
             table[index, band] = min(max(math.floor(centre + 0.5), 0), 2 ** PRESET_BITS - 1)
