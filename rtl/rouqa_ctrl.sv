@@ -481,7 +481,6 @@ module rouqa_ctrl
                 state <= S_RUN_SETTLE;
                 timer <= 10'(CODE_SETTLE - 1);
               end else begin
-                div_rst <= 1'b0;
                 mode    <= FIND;
                 lower   <= '0;
                 upper   <= TOP;
@@ -492,8 +491,11 @@ module rouqa_ctrl
             end
           end
 
+          // each code restarts the divider on a ref edge, so a locked ILFD puts fb well clear of the
+          // falling ref edge that samples the count, whatever phase the last unlocked code left
           S_EDGE_SETTLE: begin
-            dac <= probe[DAC_BITS-1:0];
+            dac     <= probe[DAC_BITS-1:0];
+            div_rst <= (timer >= 10'(CODE_SETTLE - RESTART_CYCLES));
             if (timer == '0) begin
               window_base  <= fb_count;
               second_count <= 1'b0;
