@@ -237,6 +237,10 @@ module rouqa_ctrl
   assign request_start = ctrl_write && reg_wdata[0] &&
                          (state == S_OFF || reg_wdata[3] || write_rate != rate);
 
+  // the watchdog restarts every enabled state except the fail state, which waits for a write
+  logic watching;
+  assign watching = (state != S_OFF) && (state != S_FAIL);
+
   logic [DAC_BITS-1:0] preset_now;
   assign preset_now = DAC_BITS'(preset_code(rate, band));
 
@@ -315,7 +319,7 @@ module rouqa_ctrl
         band     <= START_BAND;
         cal_fail <= 1'b0;
         clear_request <= 1'b1;
-      end else if (request_start || (state != S_OFF && stall_event) ||
+      end else if (request_start || (watching && stall_event) ||
                    (state == S_RUN && out_en && ref_lost_sync)) begin
         out_en    <= 1'b0;
         locked    <= 1'b0;
@@ -631,7 +635,7 @@ module rouqa_ctrl
       end
       if (ctrl_write)
         ref_lost_flag <= 1'b0;
-      else if ((state != S_OFF && stall_event) || (out_en && ref_lost_sync))
+      else if ((watching && stall_event) || (out_en && ref_lost_sync))
         ref_lost_flag <= 1'b1;
     end
 

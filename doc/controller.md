@@ -124,7 +124,7 @@ the VCO and the bias off at that point, and a restart goes on to Start with the 
 
 refmon stops the outputs within four reference periods on its own. The controller sees the loss twice.
 `ref_lost` is read while `out_en` is high in the run state, and the watchdog covers every enabled
-state. When either fires, `out_en` drops, the ref_lost bit of STATUS is set and the sequence restarts.
+state but the fail state, which holds the divider and waits for a register write. When either fires, `out_en` drops, the ref_lost bit of STATUS is set and the sequence restarts.
 The controller runs on ref, so it acts when the reference returns.
 
 The watchdog keeps an 8-bit Gray count of ref and samples it on fb falling edges through two flops. A
