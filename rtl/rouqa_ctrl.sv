@@ -47,6 +47,7 @@ module rouqa_ctrl
   localparam int BAND_WINDOW    = 64;
   localparam int RESTART_CYCLES = 4;
   localparam int LOCK_WINDOW    = 32;
+  localparam int LOCK_WINDOWS   = 4;
   localparam int LOCK_TIMEOUT   = 800;
   localparam int ILFD_SETTLE    = 16;
   localparam int CODE_SETTLE    = 8;
@@ -73,14 +74,14 @@ module rouqa_ctrl
 
   // inputs into the ref domain
   logic [COUNT_BITS-1:0] fb_count;
-  logic slip_event, stall_event, ref_lost_sync;
+  logic slip_seen, stall_event, ref_lost_sync;
 
   rouqa_fb_counter #(.WIDTH(COUNT_BITS)) u_fb_counter (
     .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .fb_rst_n(rst_n), .fb(fb), .count(fb_count)
   );
 
-  rouqa_event_sync u_slip (
-    .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .flag_rst_n(rst_n), .flag(slip), .event_pulse(slip_event)
+  rouqa_slip_sync u_slip (
+    .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .flag_rst_n(rst_n), .slip(slip), .slip_seen(slip_seen)
   );
 
   rouqa_ref_watchdog u_watchdog (
@@ -104,6 +105,8 @@ module rouqa_ctrl
   logic [COUNT_BITS-1:0] window_base;
   logic                  window_slip, second_count, slip_strike;
   logic                  clear_request;
+  logic [2:0]            clean_windows;
+  logic                  settled;
 
   // band search
   logic [3:0]            band_result, band_other;
@@ -123,7 +126,11 @@ module rouqa_ctrl
 
   assign window_count = fb_count - window_base;
   assign window_end   = (timer == '0);
-  assign window_clean = (window_count == COUNT_BITS'(LOCK_WINDOW)) && !window_slip && !slip_event;
+  assign window_clean = (window_count == COUNT_BITS'(LOCK_WINDOW)) && !window_slip && !slip_seen;
+
+  // lock needs LOCK_WINDOWS clean windows in a row, so that the filter's slow tail has settled before
+  // the pump holds for the edge search or the outputs open
+  assign settled = window_end && window_clean && (clean_windows == 3'(LOCK_WINDOWS - 1));
 
   // a band at or above the target, and the bracketing band counted before the present one
   assign band_fast    = (window_count >= COUNT_BITS'(BAND_WINDOW));
@@ -257,6 +264,7 @@ module rouqa_ctrl
       second_count  <= 1'b0;
       slip_strike   <= 1'b0;
       clear_request <= 1'b1;
+      clean_windows <= '0;
       band_result   <= '0;
       band_other    <= '0;
       band_bit      <= '0;
@@ -289,7 +297,7 @@ module rouqa_ctrl
       cal_done      <= 1'b0;
       cal_fail      <= 1'b0;
     end else begin
-      if (slip_event)
+      if (slip_seen)
         window_slip <= 1'b1;
       if (timer != '0)
         timer <= timer - 1'b1;
@@ -438,6 +446,7 @@ module rouqa_ctrl
               window_base <= fb_count;
               window_slip <= 1'b0;
               slip_strike <= 1'b0;
+              clean_windows <= '0;
               state       <= restart_next;
               timer       <= 10'(LOCK_WINDOW - 1);
               timeout     <= 10'(LOCK_TIMEOUT - 1);
@@ -446,7 +455,7 @@ module rouqa_ctrl
 
           // reference lock through the calibration path
           S_LOCK_WAIT:
-            if (window_end && window_clean) begin
+            if (settled) begin
               hold          <= 1'b1;
               clear_request <= 1'b1;
               state         <= S_EDGE_SETUP;
@@ -466,9 +475,10 @@ module rouqa_ctrl
                 state    <= S_FAIL;
               end
             end else if (window_end) begin
-              window_base <= fb_count;
-              window_slip <= 1'b0;
-              timer       <= 10'(LOCK_WINDOW - 1);
+              window_base   <= fb_count;
+              window_slip   <= 1'b0;
+              timer         <= 10'(LOCK_WINDOW - 1);
+              clean_windows <= window_clean ? clean_windows + 1'b1 : '0;
             end
 
           // VCO held, divider moved onto the ILFD
@@ -552,7 +562,7 @@ module rouqa_ctrl
 
           // acquisition through the ILFD path; loss of lock is not armed yet
           S_RUN_WAIT:
-            if (window_end && window_clean) begin
+            if (settled) begin
               out_en      <= 1'b1;
               locked      <= 1'b1;
               state       <= S_RUN;
@@ -567,9 +577,10 @@ module rouqa_ctrl
               cal_fail      <= 1'b1;
               state         <= S_FAIL;
             end else if (window_end) begin
-              window_base <= fb_count;
-              window_slip <= 1'b0;
-              timer       <= 10'(LOCK_WINDOW - 1);
+              window_base   <= fb_count;
+              window_slip   <= 1'b0;
+              timer         <= 10'(LOCK_WINDOW - 1);
+              clean_windows <= window_clean ? clean_windows + 1'b1 : '0;
             end
 
           // locked: a wrong count, or slips in two windows in a row, is loss of lock
@@ -578,8 +589,8 @@ module rouqa_ctrl
               window_base <= fb_count;
               window_slip <= 1'b0;
               timer       <= 10'(LOCK_WINDOW - 1);
-              slip_strike <= window_slip || slip_event;
-              if (window_count != COUNT_BITS'(LOCK_WINDOW) || (slip_strike && (window_slip || slip_event))) begin
+              slip_strike <= window_slip || slip_seen;
+              if (window_count != COUNT_BITS'(LOCK_WINDOW) || (slip_strike && (window_slip || slip_seen))) begin
                 out_en    <= 1'b0;
                 locked    <= 1'b0;
                 stop_next <= S_START;
