@@ -44,14 +44,15 @@ start bit or with a new rate restarts it, and a write with enable clear turns th
 | --- | --- | --- |
 | Start | bias and VCO on, ILFD off, calibration path selected, pump on hold, PFD cleared, both filter nodes preset to vmid, band 8 | 40 |
 | Band search | divider released on the calibration path, fb counted for 64 cycles after 8 of settling at each band, four binary steps and then the other of the two bracketing bands | 5 × 72 |
-| Reference lock | preset released, divider restart, loop closed through the calibration path until one clean lock window; 800 cycles (2 µs) without lock tries the other bracketing band after a fresh preset, and a second time-out sets `cal_fail` | 5 + acquisition + 32 to 64 |
+| Reference lock | preset released, divider restart, loop closed through the calibration path until four clean lock windows in a row; 800 cycles (2 µs) without lock tries the other bracketing band after a fresh preset, and a second time-out sets `cal_fail` | 5 + acquisition + 128 to 160 |
 | Divider setup | pump on hold and PFD cleared, divider held, ILFD on at the preset code, divider moved onto the ILFD | 18 |
 | Edge search | at each code the divider restarts on a ref edge, 8 cycles of settling, then fb is counted for 32 cycles (twice when the first count is not exact) | 40 a locked code, 72 an unlocked one |
-| Run | code set to the midpoint, divider restart, loop closed through the ILFD, `out_en` and `locked` raised at the first clean lock window | 13 + acquisition + 32 to 64 |
+| Run | code set to the midpoint, divider restart, loop closed through the ILFD, `out_en` and `locked` raised after four clean lock windows in a row | 13 + acquisition + 128 to 160 |
 
 With the edges of the tt 6.4 GHz window (8 and 21) and the preset 16 the edge search takes 13 codes, 5
 of them unlocked, which is 680 cycles (1.7 µs). Against a stand-in loop that acquires in 300 ns at
-each lock step the cold start took 3.59 µs from the CTRL write to `out_en`. The model bench measures the
+each lock step the cold start took 4.07 µs from the CTRL write to `out_en` (4.93 µs with a 7-bit DAC
+whose window runs from code 60 to 110, so that the preset 16 misses it). The model bench measures the
 cold start around the real-number model of the loop.
 
 ### Counting fb
@@ -63,9 +64,11 @@ a locked loop reads exactly 32 in a 32-cycle window at any skew within about ±1
 code keeps a sample taken during an fb edge within one count. Ten bits hold the band search's largest
 count, 216 in 64 cycles from the fastest band at ff (16.2 GHz ÷ 2 ÷ 6), without wrapping.
 
-A window is clean when it counts exactly 32 and no slip was seen in it. slip clocks a toggle of its own,
-which is synchronised into the ref domain, so a slip pulse far shorter than a reference period still
-counts.
+A window is clean when it counts exactly 32 and no slip was seen in it. Lock needs four clean windows
+in a row, because the filter's slow tail (R·C1 = 231 ns) keeps vctrl away from vc1 for a while after
+the first one, and the pump's hold would then move the VCO. The PFD holds slip high for as long as the
+loop keeps slipping, so its level is synchronised and read in every cycle. slip also clocks a toggle of
+its own, which catches a lone slip far shorter than a reference period.
 
 ### Band search
 
@@ -112,10 +115,10 @@ restarted the divider.
 
 ### Run, loss of lock and disable
 
-`out_en` and `locked` rise at the first clean window after the run restart, and `cal_done` rises when the
-run restart begins. Loss of lock is armed only from then on. A window that does not count exactly 32, or
-slips seen in two windows in a row, drops `out_en` and restarts the sequence from Start. A run that
-does not reach a clean window in 800 cycles ends in the fail state.
+`cal_done` rises when the run restart begins, and `out_en` and `locked` rise after four clean windows in
+a row. Loss of lock is armed only once `locked` is up. From then on a window that does not count
+exactly 32, or slips seen in two windows in a row, drops `out_en` and restarts the sequence from Start.
+A run that does not reach four clean windows in a row within 800 cycles ends in the fail state.
 
 Every stop drops `out_en` first and turns the ILFD off two reference cycles later. A disable also turns
 the VCO and the bias off at that point, and a restart goes on to Start with the VCO running.
@@ -206,7 +209,7 @@ extreme.
 | Check | Command | Result on this revision |
 | --- | --- | --- |
 | Reset test, DAC_BITS 6 and 7 | `make ctrl-reset` | `x_outputs = 0` of 588 and 590 bits checked, in reset and 16 cycles after it |
-| Synthesis, no latch | `make rtl-synth` | passes; 2157 generic cells, 286 flops, no latch |
+| Synthesis, no latch | `make rtl-synth` | passes; 2147 generic cells, 291 flops, no latch |
 | Table generator | `python3 -m pytest tests/test_tables.py` | 15 passed |
 
 The reset test also counts every bit of `reg_rdata` at all 16 addresses. The self-checking cases of the
