@@ -32,7 +32,7 @@ module rnm_divider (
       count = 0;
       fb = 0;
     end else begin
-      if ($isunknown(msel) || msel == 2'd3) $error("divider msel %b is not 0 to 2", msel);
+      if ((^msel === 1'bx) || msel == 2'd3) $error("divider msel %b is not 0 to 2", msel);
       modulus = 6 + msel;
       count++;
       if ((count - 2) % modulus == 0) fb = 1;

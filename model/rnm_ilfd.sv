@@ -42,7 +42,7 @@ module rnm_ilfd import rouqa_params::*; #(parameter int DAC_BITS = 6) (
   endtask
 
   task automatic set_code();
-    running = en === 1'b1 && !$isunknown(dac);
+    running = en === 1'b1 && !(^dac === 1'bx);
     f_free = running ? ilfd_frequency(dac) : 0.0;
     slowest = 2.0 * f_free * (1.0 - ilfd_low);
     fastest = 2.0 * f_free * (1.0 + ilfd_high);

@@ -28,7 +28,7 @@ module rnm_pump import rouqa_params::*; (
     real vctrl;
     vctrl = track_value(track_start, track_level, track_ramp, track_decay, $realtime);
     current = 0.0;
-    if (en === 1'b1 && hold === 1'b0 && !$isunknown(icp)) begin
+    if (en === 1'b1 && hold === 1'b0 && !(^icp === 1'bx)) begin
       if (up === 1'b1) current += pump_current(1'b1, icp, vctrl);
       if (dn === 1'b1) current -= pump_current(1'b0, icp, vctrl);
     end

@@ -77,7 +77,7 @@ module rnm_vco import rouqa_params::*; (
   task automatic update();
     if (running) phase += freq * ($realtime - since) * 1.0e-12;
     since = $realtime;
-    running = en === 1'b1 && !$isunknown(band);
+    running = en === 1'b1 && !(^band === 1'bx);
     drift = 1.0 + vco_tc * (temp_c - temp);
     if (!running) begin
       freq = 0.0;

@@ -53,11 +53,11 @@ module rouqa_model import rouqa_params::*; #(parameter int DAC_BITS = 6) (
   rnm_outgate u_gate_q (.clk(q), .en(out_en), .stop(ref_lost), .clr(~en_ilfd), .out(clk_q));
   rnm_outgate u_gate_qb (.clk(qb), .en(out_en), .stop(ref_lost), .clr(~en_ilfd), .out(clk_qb));
 
-  // every control known once reset has been applied
+  // every control known; a reduction finds X, since Icarus 13 gave wrong $isunknown results here once reset has been applied
   always @(posedge ref_clk)
     if (rst_n === 1'b1 &&
-        $isunknown({en_bias, en_vco, en_ilfd, band, dac, icp, msel, cal_sel, cal_en, hold, preset, div_rst,
-                    pfd_clr, out_en, locked, cal_done, cal_fail}))
+        (^{en_bias, en_vco, en_ilfd, band, dac, icp, msel, cal_sel, cal_en, hold, preset, div_rst,
+                    pfd_clr, out_en, locked, cal_done, cal_fail} === 1'bx))
       $error("unknown control: en %b%b%b band %b dac %b icp %b msel %b cal %b%b hold %b preset %b div_rst %b pfd_clr %b out_en %b",
              en_bias, en_vco, en_ilfd, band, dac, icp, msel, cal_sel, cal_en, hold, preset, div_rst, pfd_clr, out_en);
 

@@ -50,7 +50,8 @@ def compile(folder, sources, top, name="sim", parameters=None, defines=None):
     """Compile with iverilog -g2012 into the run folder and return the vvp file."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    missing = [str(path) for path in sources if not Path(path).is_file()]
+    sources = [Path(path).resolve() for path in sources]
+    missing = [str(path) for path in sources if not path.is_file()]
     if missing:
         raise SimError(f"missing source {', '.join(missing)}")
     output = folder / f"{name}.vvp"
@@ -65,7 +66,8 @@ def compile(folder, sources, top, name="sim", parameters=None, defines=None):
     (folder / f"{name}.compile.log").write_text(done.stdout)
     if done.returncode != 0 or not output.is_file():
         lines = [line for line in done.stdout.splitlines() if "error" in line.lower()][:3]
-        raise SimError(f"iverilog failed on {top} ({done.returncode}): {'; '.join(lines) or done.stdout[-300:]}")
+        raise SimError(f"iverilog failed on {top} ({done.returncode}): {'; '.join(lines) or done.stdout[-300:]}; "
+                       f"see {folder / (name + '.compile.log')}")
     return output
 
 
@@ -85,9 +87,9 @@ def simulate(vvp, folder, params=None, plusargs=(), name="sim"):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    command = [_tool("vvp"), "-n", str(vvp)]
+    command = [_tool("vvp"), "-n", str(Path(vvp).resolve())]
     if params is not None:
-        params = Path(params)
+        params = Path(params).resolve()
         if not params.is_file():
             raise SimError(f"no params file {params}")
         command.append(f"+params={params}")
