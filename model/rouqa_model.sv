@@ -61,9 +61,9 @@ module rouqa_model import rouqa_params::*; #(parameter int DAC_BITS = 6) (
       $error("unknown control: en %b%b%b band %b dac %b icp %b msel %b cal %b%b hold %b preset %b div_rst %b pfd_clr %b out_en %b",
              en_bias, en_vco, en_ilfd, band, dac, icp, msel, cal_sel, cal_en, hold, preset, div_rst, pfd_clr, out_en);
 
-  // control range once locked
+  // control range once locked, until the reference monitor has flagged a lost reference
   always @(vctrl, locked)
-    if (locked === 1'b1 && (vctrl < 0.15 || vctrl > vdd - 0.15))
+    if (locked === 1'b1 && ref_lost !== 1'b1 && (vctrl < 0.15 || vctrl > vdd - 0.15))
       $error("vctrl %.4f V is outside the control range 0.15 V to %.3f V while locked", vctrl, vdd - 0.15);
 
   // outputs gated while unlocked

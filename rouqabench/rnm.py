@@ -21,6 +21,7 @@ class AssertionFailure(SimError):
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 _ERROR = re.compile(r"^\s*(ERROR:|Error:|.*[Aa]ssertion failed)")
+_PACKAGE = re.compile(r"^\s*package\s+\w+\s*;", re.M)
 _FATAL = re.compile(r"^\s*(FATAL:|VVP error|.*internal error|Segmentation fault|Aborted)")
 
 
@@ -35,6 +36,8 @@ def model_sources(controller=True):
         rtl = sorted(RTL.glob("*.sv"))
         if not rtl:
             raise SimError(f"no controller sources in {RTL}")
+        # packages ahead of the modules that import them
+        rtl.sort(key=lambda path: not _PACKAGE.search(path.read_text()))
         files += rtl + [MODEL / "rouqa_model.sv"]
     return files
 

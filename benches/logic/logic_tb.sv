@@ -1,0 +1,332 @@
+// Logic cases around the real-number model: the controller closes its loops through rouqa_model
+
+`timescale 1ps / 1fs
+
+module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
+
+  localparam logic [3:0] ADDR_CTRL = 4'd0;
+  localparam logic [3:0] ADDR_STATUS = 4'd1;
+  localparam logic [3:0] ADDR_DAC = 4'd2;
+  localparam logic [3:0] ADDR_EDGES = 4'd3;
+  localparam logic [3:0] ADDR_PRESET_INDEX = 4'd8;
+  localparam logic [3:0] ADDR_PRESET = 4'd9;
+  localparam real REF_PS = 2500.0;
+
+  logic ref_clk = 0;
+  logic rst_n;
+  logic [3:0] reg_addr = 0;
+  logic reg_write = 0;
+  logic [15:0] reg_wdata = 0;
+  logic [15:0] reg_rdata;
+  logic clk_i, clk_ib, clk_q, clk_qb, fb;
+
+  rouqa_model #(.DAC_BITS(DAC_BITS)) dut (
+    .ref_clk, .rst_n, .reg_addr, .reg_write, .reg_wdata, .reg_rdata, .clk_i, .clk_ib, .clk_q, .clk_qb, .fb
+  );
+
+  // reference, stopped while ref_stopped
+  bit ref_stopped = 0;
+  realtime last_ref_edge;
+
+  always begin
+    #(REF_PS / 2.0);
+    if (!ref_stopped) ref_clk = ~ref_clk;
+    if (ref_clk) last_ref_edge = $realtime;
+  end
+
+  int failures = 0;
+
+  task automatic fail(string what);
+    failures++;
+    $display("fail: %s (at %.3f us)", what, $realtime * 1.0e-6);
+  endtask
+
+  // monitors
+
+  int presets = 0;
+  int starts = 0;
+  int output_edges = 0;
+  realtime last_output_edge;
+  realtime shortest_high = 1.0e9;
+  realtime rise_i;
+
+  always @(posedge dut.preset) presets++;
+
+  // A start turns the calibration divider on, which the second band's preset does not.
+  always @(posedge dut.cal_en) starts++;
+
+  realtime out_en_fell, vco_off, ilfd_off;
+  always @(negedge dut.out_en) out_en_fell = $realtime;
+  always @(negedge dut.en_vco) vco_off = $realtime;
+  always @(negedge dut.en_ilfd) ilfd_off = $realtime;
+
+  always @(posedge clk_i or posedge clk_ib or posedge clk_q or posedge clk_qb) begin
+    output_edges++;
+    last_output_edge = $realtime;
+  end
+
+  bit high_i = 0;
+  always @(posedge clk_i) begin
+    rise_i = $realtime;
+    high_i = 1;
+  end
+  always @(negedge clk_i)
+    if (high_i) begin
+      high_i = 0;
+      if ($realtime - rise_i < shortest_high) shortest_high = $realtime - rise_i;
+    end
+
+  // PFD start rule: the pump holds through every divider restart, and pfd_clr is high up to the
+  // last reference cycle before the release
+  realtime clr_fell;
+  always @(negedge dut.pfd_clr) clr_fell = $realtime;
+
+  always @(posedge dut.div_rst) begin
+    #1;
+    if (dut.hold !== 1'b1) fail("divider restart without hold");
+  end
+
+  always @(negedge dut.hold) begin
+    #1;
+    if (dut.div_rst === 1'b1) fail("hold released while the divider is held");
+  end
+
+  always @(negedge dut.div_rst)
+    if (dut.pfd_clr !== 1'b1 && $realtime - clr_fell > REF_PS)
+      fail($sformatf("divider released %.0f ps after pfd_clr fell", $realtime - clr_fell));
+
+  // enable raises out_en only at lock, and disable drops it two reference cycles ahead of the rings
+  always @(posedge dut.out_en) begin
+    #1;
+    if (dut.locked !== 1'b1) fail("out_en raised without lock");
+  end
+
+  // register port
+
+  task automatic write(logic [3:0] addr, logic [15:0] data);
+    @(negedge ref_clk);
+    reg_addr = addr;
+    reg_wdata = data;
+    reg_write = 1;
+    @(negedge ref_clk);
+    reg_write = 0;
+  endtask
+
+  task automatic read(logic [3:0] addr, output logic [15:0] data);
+    @(negedge ref_clk);
+    reg_addr = addr;
+    #1 data = reg_rdata;
+  endtask
+
+  task automatic power_on();
+    rst_n = 0;
+    repeat (4) @(posedge ref_clk);
+    rst_n = 1;
+    repeat (4) @(posedge ref_clk);
+  endtask
+
+  task automatic enable(int rate);
+    write(ADDR_CTRL, 16'(1 | (rate << 1)));
+  endtask
+
+  task automatic wait_outcome(int limit, output int cycles);
+    cycles = 0;
+    while (dut.locked !== 1'b1 && dut.cal_fail !== 1'b1 && cycles < limit) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+  endtask
+
+  // edges from the ILFD table at the frequency where the loop settles
+  task automatic expected_edges(int rate, output int low, output int high);
+    real f_half;
+    f_half = (6 + rate) * 400.0e6;
+    low = -1;
+    high = -1;
+    for (int code = 0; code < (1 << DAC_BITS); code++)
+      if (f_half >= ilfd_frequency(code) * (1.0 - ilfd_low) && f_half <= ilfd_frequency(code) * (1.0 + ilfd_high)) begin
+        if (low < 0) low = code;
+        high = code;
+      end
+  endtask
+
+  task automatic check_edges(string name, int rate);
+    logic [15:0] edges, code;
+    int low, high;
+    expected_edges(rate, low, high);
+    read(ADDR_EDGES, edges);
+    read(ADDR_DAC, code);
+    $display("%s_edges = %0d", name, edges[7:0] * 1000 + edges[15:8]);
+    if (edges[7:0] != low || edges[15:8] != high || code != (low + high) / 2)
+      fail($sformatf("%s: edges %0d to %0d, code %0d, against %0d to %0d, code %0d", name, edges[7:0],
+                     edges[15:8], code, low, high, (low + high) / 2));
+  endtask
+
+  task automatic preset_code(int rate, int band, output int code);
+    logic [15:0] data;
+    write(ADDR_PRESET_INDEX, 16'((rate << 4) | band));
+    read(ADDR_PRESET, data);
+    code = data;
+  endtask
+
+  // Outputs run at the rate once the loop has settled, 400 reference cycles after lock: four outputs
+  // with 6 + msel periods each a reference cycle.
+  task automatic check_outputs(string name, int rate);
+    int counted;
+    repeat (400) @(posedge ref_clk);
+    counted = output_edges;
+    repeat (40) @(posedge ref_clk);
+    if (output_edges - counted < 4 * 40 * (6 + rate) - 4 || output_edges - counted > 4 * 40 * (6 + rate) + 4)
+      fail($sformatf("%s: %0d output edges in 40 reference cycles, not %0d", name, output_edges - counted, 4 * 40 * (6 + rate)));
+    if (dut.locked !== 1'b1) fail($sformatf("%s: lock lost after 400 cycles", name));
+  endtask
+
+  // lock from power-up at a rate, with edges and outputs checked
+  task automatic cold_start(string name, int rate, bit expect_preset_outside);
+    int cycles, band_found, preset;
+    realtime start;
+    power_on();
+    start = $realtime;
+    enable(rate);
+    wait_outcome(4000, cycles);
+    $display("%s_lock_us = %.3f", name, ($realtime - start) * 1.0e-6);
+    if (dut.locked !== 1'b1) begin
+      fail($sformatf("%s: no lock in %0d cycles (cal_fail %b)", name, cycles, dut.cal_fail));
+      return;
+    end
+    band_found = dut.band;
+    preset_code(rate, band_found, preset);
+    check_edges(name, rate);
+    if (expect_preset_outside) begin
+      int low, high;
+      expected_edges(rate, low, high);
+      if (preset >= low && preset <= high) fail($sformatf("%s: preset %0d lies inside %0d to %0d, so the case tests nothing", name, preset, low, high));
+    end
+    check_outputs(name, rate);
+  endtask
+
+  // cases
+
+  // DR-11 and the unreachable trim: cal_fail, and no output edge before or after it
+  task automatic cal_fail_case(string name, int rate, int hold_cycles, output bit gated);
+    int cycles, edges;
+    power_on();
+    enable(rate);
+    wait_outcome(6000, cycles);
+    gated = 0;
+    if (dut.cal_fail !== 1'b1) begin
+      fail($sformatf("%s: no cal_fail (locked %b after %0d cycles)", name, dut.locked, cycles));
+      return;
+    end
+    edges = output_edges;
+    repeat (hold_cycles) @(posedge ref_clk);
+    if (dut.cal_fail !== 1'b1) fail($sformatf("%s: cal_fail cleared", name));
+    if (output_edges != 0) fail($sformatf("%s: %0d output edges", name, output_edges));
+    gated = dut.cal_fail === 1'b1 && output_edges == 0 && dut.locked !== 1'b1;
+  endtask
+
+  task automatic band_gap_case();
+    bit gated;
+    int first;
+    first = presets;
+    cal_fail_case("band_gap", 2, 400, gated);
+    // the second bracketing band is tried with its own preset before cal_fail
+    if (presets - first < 2) fail($sformatf("band_gap: %0d presets, so the other band was not tried", presets - first));
+  endtask
+
+  // DR-16: fb at half the reference rate while unlocked codes are counted
+  task automatic half_rate_case();
+    logic [15:0] status;
+    cold_start("half_rate", 2, 0);
+    read(ADDR_STATUS, status);
+    if (status[3]) fail("half_rate: reference flagged lost");
+    if (starts != 1) fail($sformatf("half_rate: %0d restarts", starts - 1));
+  endtask
+
+  // loss and return of the reference
+  task automatic ref_loss_case();
+    logic [15:0] status;
+    int cycles, edges_after;
+    realtime stopped;
+    cold_start("ref_loss", 2, 0);
+    @(posedge ref_clk);
+    stopped = $realtime;
+    ref_stopped = 1;
+    #(20 * REF_PS);
+    $display("ref_loss_stop_periods = %.2f", (last_output_edge - stopped) / REF_PS);
+    if (last_output_edge - stopped > 4 * REF_PS)
+      fail($sformatf("ref_loss: outputs ran %.2f reference periods after the last ref edge", (last_output_edge - stopped) / REF_PS));
+    edges_after = output_edges;
+    ref_stopped = 0;
+    repeat (8) @(posedge ref_clk);
+    read(ADDR_STATUS, status);
+    if (!status[3]) fail("ref_loss: reference loss not flagged");
+    if (dut.locked === 1'b1) fail("ref_loss: still locked after the reference returned");
+    wait_outcome(4000, cycles);
+    if (dut.locked !== 1'b1) fail($sformatf("ref_loss: no relock in %0d cycles", cycles));
+    check_outputs("ref_loss", 2);
+  endtask
+
+  // Disable at the start, in the band search, in the edge search and in lock, then enable to lock.
+  // out_en must fall first and the rings two reference cycles later.
+  task automatic disable_case();
+    int cycles;
+    bit was_on, ilfd_on;
+    realtime written;
+    int waits[4] = '{5, 200, 700, 0};
+    power_on();
+    foreach (waits[k]) begin
+      enable(2);
+      if (waits[k] > 0) repeat (waits[k]) @(posedge ref_clk);
+      else wait_outcome(4000, cycles);
+      was_on = dut.out_en;
+      ilfd_on = dut.en_ilfd;
+      if (waits[k] == 0 && !was_on) fail("disable: no lock before the last disable");
+      write(ADDR_CTRL, 16'(2 << 1));
+      written = $realtime - REF_PS / 2.0;
+      repeat (8) @(posedge ref_clk);
+      if (dut.en_vco !== 1'b0 || dut.en_ilfd !== 1'b0 || dut.out_en !== 1'b0)
+        fail($sformatf("disable %0d: rings or outputs still on (vco %b ilfd %b out_en %b)", k, dut.en_vco, dut.en_ilfd, dut.out_en));
+      if (was_on && out_en_fell > written + 1)
+        fail($sformatf("disable %0d: out_en fell %.0f ps after the write", k, out_en_fell - written));
+      if (vco_off < written + 2 * REF_PS - 1 || (ilfd_on && ilfd_off < written + 2 * REF_PS - 1))
+        fail($sformatf("disable %0d: rings off %.0f ps after the write, not two reference cycles", k,
+                       (ilfd_on && ilfd_off < vco_off ? ilfd_off : vco_off) - written));
+    end
+    enable(2);
+    wait_outcome(4000, cycles);
+    if (dut.locked !== 1'b1) fail("disable: no lock after the last enable");
+    check_edges("disable", 2);
+    check_outputs("disable", 2);
+  endtask
+
+  initial begin
+    string name;
+    int rate, cycles;
+    bit gated;
+    if (!$value$plusargs("case=%s", name)) $fatal(1, "no +case= given");
+    #1;
+    if (name == "cold_2g4") cold_start(name, 0, 0);
+    else if (name == "cold_2g8") cold_start(name, 1, 0);
+    else if (name == "cold_3g2") cold_start(name, 2, 0);
+    else if (name == "preset_below" || name == "preset_above" || name == "dac7") cold_start(name, 2, 1);
+    else if (name == "acquisition") begin
+      cold_start(name, 2, 0);
+      if (starts != 1) fail($sformatf("acquisition: %0d restarts", starts - 1));
+    end
+    else if (name == "band_gap") band_gap_case();
+    else if (name == "unreachable_trim") begin
+      cal_fail_case(name, 2, 400, gated);
+      $display("cal_fail_gated = %0d", gated);
+    end
+    else if (name == "half_rate") half_rate_case();
+    else if (name == "ref_loss") ref_loss_case();
+    else if (name == "disable") disable_case();
+    else $fatal(1, "unknown case %s", name);
+    if (shortest_high < 0.4 * (REF_PS / 8.0) && output_edges > 0)
+      fail($sformatf("shortest clk_i pulse %.1f ps", shortest_high));
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
