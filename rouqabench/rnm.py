@@ -21,7 +21,6 @@ class AssertionFailure(SimError):
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 _ERROR = re.compile(r"^\s*(ERROR:|Error:|.*[Aa]ssertion failed)")
-_PACKAGE = re.compile(r"^\s*package\s+\w+\s*;", re.M)
 _FATAL = re.compile(r"^\s*(FATAL:|VVP error|.*internal error|Segmentation fault|Aborted)")
 
 
@@ -33,12 +32,19 @@ def model_sources(controller=True):
     files = [params] + sorted(MODEL.glob("rnm_*.sv"))
     files += [MODEL / "rouqa_loop_model.sv"]
     if controller:
-        rtl = sorted(RTL.glob("*.sv"))
-        if not rtl:
-            raise SimError(f"no controller sources in {RTL}")
-        # packages ahead of the modules that import them
-        rtl.sort(key=lambda path: not _PACKAGE.search(path.read_text()))
-        files += rtl + [MODEL / "rouqa_model.sv"]
+        files += controller_sources() + [MODEL / "rouqa_model.sv"]
+    return files
+
+
+def controller_sources():
+    """The controller's files in the order of its file list."""
+    listed = RTL / "rouqa_ctrl.f"
+    if not listed.is_file():
+        raise SimError(f"no controller file list {listed}")
+    files = [ROOT / line.strip() for line in listed.read_text().splitlines()
+             if line.strip() and not line.lstrip().startswith(("#", "//"))]
+    if not files:
+        raise SimError(f"{listed} names no file")
     return files
 
 

@@ -137,29 +137,42 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
     end
   endtask
 
-  // edges from the ILFD table at the frequency where the loop settles
-  task automatic expected_edges(int rate, output int low, output int high);
-    real f_half;
-    f_half = (6 + rate) * 400.0e6;
+  // The VCO is held while the edges are counted, so its frequency then is sampled when cal_done rises.
+  real held_vco;
+  always @(posedge dut.cal_done) held_vco = dut.f_vco;
+
+  // lock edges of the ILFD table at a VCO frequency
+  task automatic edges_at(real f_vco, output int low, output int high);
     low = -1;
     high = -1;
     for (int code = 0; code < (1 << DAC_BITS); code++)
-      if (f_half >= ilfd_frequency(code) * (1.0 - ilfd_low) && f_half <= ilfd_frequency(code) * (1.0 + ilfd_high)) begin
+      if (f_vco / 2.0 >= ilfd_frequency(code) * (1.0 - ilfd_low) && f_vco / 2.0 <= ilfd_frequency(code) * (1.0 + ilfd_high)) begin
         if (low < 0) low = code;
         high = code;
       end
   endtask
 
+  // The search must find the exact window of the held VCO and set its midpoint, and the held VCO must
+  // sit within 0.3 % of N times the reference, a tenth of a code of the table near the edges.
   task automatic check_edges(string name, int rate);
     logic [15:0] edges, code;
     int low, high;
-    expected_edges(rate, low, high);
+    real target, error;
+    target = 2.0 * (6 + rate) * 400.0e6;
+    error = 100.0 * (held_vco / target - 1.0);
+    edges_at(held_vco, low, high);
     read(ADDR_EDGES, edges);
     read(ADDR_DAC, code);
     $display("%s_edges = %0d", name, edges[7:0] * 1000 + edges[15:8]);
+    $display("%s_held_error_pct = %.3f", name, error);
     if (edges[7:0] != low || edges[15:8] != high || code != (low + high) / 2)
-      fail($sformatf("%s: edges %0d to %0d, code %0d, against %0d to %0d, code %0d", name, edges[7:0],
-                     edges[15:8], code, low, high, (low + high) / 2));
+      fail($sformatf("%s: edges %0d to %0d, code %0d, against %0d to %0d, code %0d at the held %.4f GHz", name,
+                     edges[7:0], edges[15:8], code, low, high, (low + high) / 2, held_vco * 1.0e-9));
+    if (error > 0.3 || error < -0.3) begin
+      edges_at(target, low, high);
+      fail($sformatf("%s: VCO held %.2f %% off the target, so the edges are %0d to %0d against %0d to %0d at %.1f GHz",
+                     name, error, edges[7:0], edges[15:8], low, high, target * 1.0e-9));
+    end
   endtask
 
   task automatic preset_code(int rate, int band, output int code);
@@ -199,7 +212,7 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
     check_edges(name, rate);
     if (expect_preset_outside) begin
       int low, high;
-      expected_edges(rate, low, high);
+      edges_at(2.0 * (6 + rate) * 400.0e6, low, high);
       if (preset >= low && preset <= high) fail($sformatf("%s: preset %0d lies inside %0d to %0d, so the case tests nothing", name, preset, low, high));
     end
     check_outputs(name, rate);

@@ -158,9 +158,8 @@ def reset_test(folder, dac_bits):
     testbench = HERE / "reset_tb.sv"
     if not testbench.is_file():
         raise SimError("no reset test benches/logic/reset_tb.sv")
-    controller = [path for path in rnm.model_sources(controller=True) if path.parent == rnm.RTL]
-    vvp = rnm.compile(folder / f"reset{dac_bits}", controller + [testbench], "reset_tb", name="reset",
-                      parameters={"DAC_BITS": dac_bits})
+    vvp = rnm.compile(folder / f"reset{dac_bits}", rnm.controller_sources() + [testbench], "tb_reset",
+                      name="reset", parameters={"DAC_BITS": dac_bits})
     result = rnm.simulate(vvp, folder / f"reset{dac_bits}", name="reset")
     if "x_outputs" not in result.figures:
         raise SimError(f"the reset test with DAC_BITS {dac_bits} printed no x_outputs")
