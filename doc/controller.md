@@ -50,9 +50,11 @@ start bit or with a new rate restarts it, and a write with enable clear turns th
 | Run | code set to the midpoint, divider restart, loop closed through the ILFD, `out_en` and `locked` raised after four clean lock windows in a row | 13 + acquisition + 128 to 160 |
 
 With the edges of the tt 6.4 GHz window (8 and 21) and the preset 16 the edge search takes 13 codes, 5
-of them unlocked, which is 680 cycles (1.7 µs). Against a stand-in loop that acquires in 300 ns at
-each lock step the cold start took 4.07 µs from the CTRL write to `out_en` (4.93 µs with a 7-bit DAC
-whose window runs from code 60 to 110, so that the preset 16 misses it). The model bench measures the
+of them unlocked, which is 680 cycles (1.7 µs). Around the real-number model with the logic bench's
+tt-like case values, the cold start from the CTRL write to `out_en` took 4.04, 4.08 and 4.16 µs at 2.4,
+2.8 and 3.2 GHz. It took 4.06 and 4.52 µs when the ILFD window lay below and above the preset, and
+5.02 µs with a 7-bit DAC whose window runs from about code 63 to 109 (`benches/logic/run.py` at
+7fe20a7). The model bench measures the cold start at each corner. The model bench measures the
 cold start around the real-number model of the loop.
 
 ### Counting fb
@@ -211,6 +213,7 @@ extreme.
 | Reset test, DAC_BITS 6 and 7 | `make ctrl-reset` | `x_outputs = 0` of 588 and 590 bits checked, in reset and 16 cycles after it |
 | Synthesis, no latch | `make rtl-synth` | passes; 2147 generic cells, 291 flops, no latch |
 | Table generator | `python3 -m pytest tests/test_tables.py` | 15 passed |
+| Logic bench around the real-number model | `python3 benches/logic/run.py` at 7fe20a7 | `failures = 0`, `cal_fail_gated = 1`, `x_outputs = 0`, 34 CPU s |
+| Logic bench with `tests/faults/ctrl_edge_keeps_unlocked.patch` applied to a copy | same | `failures = 111`: every cold-start, preset, acquisition, reference-loss and disable case and 101 of the skew steps find the high edge one code high |
 
-The reset test also counts every bit of `reg_rdata` at all 16 addresses. The self-checking cases of the
-sequence run in the logic bench around the real-number model.
+The reset test also counts every bit of `reg_rdata` at all 16 addresses.
