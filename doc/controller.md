@@ -214,6 +214,6 @@ extreme.
 | Synthesis, no latch | `make rtl-synth` | passes; 2147 generic cells, 291 flops, no latch |
 | Table generator | `python3 -m pytest tests/test_tables.py` | 15 passed |
 | Logic bench around the real-number model | `python3 benches/logic/run.py` at 7fe20a7 | `failures = 0`, `cal_fail_gated = 1`, `x_outputs = 0`, 34 CPU s |
-| Logic bench with `tests/faults/ctrl_edge_keeps_unlocked.patch` applied to a copy | same | `failures = 111`: every cold-start, preset, acquisition, reference-loss and disable case and 101 of the skew steps find the high edge one code high |
+| Logic bench with `tests/faults/ctrl_edge_keeps_unlocked.patch` applied to a copy | same | `failures = 111`: ten cases (the three cold starts, both presets, the 7-bit DAC, half rate, acquisition, reference loss and disable) and all 101 skew steps read the high edge one code high |
 
 The reset test also counts every bit of `reg_rdata` at all 16 addresses.
