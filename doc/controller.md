@@ -15,7 +15,7 @@ sets the width of `dac`, of the DAC and EDGES fields and of every code the searc
 | `ref_clk` | in | reference, 400 MHz |
 | `rst_n` | in | power-on reset, low active, asserted asynchronously and released on ref |
 | `fb` | in | divider output |
-| `slip` | in | PFD flag, high while an up or dn pulse is wider than about 100 ps |
+| `slip` | in | PFD flag, set by an up or dn pulse wider than about 100 ps and cleared by a narrower one |
 | `ref_lost` | in | refmon flag, latched until `out_en` is low (tie low where there is no refmon) |
 | `reg_addr`, `reg_write`, `reg_wdata` | in | register port, written on the rising edge of ref |
 | `reg_rdata` | out | read data, following `reg_addr` without a clock |
