@@ -8,14 +8,17 @@ CTRL_SOURCES := $(shell cat rtl/rouqa_ctrl.f)
 tables:
 	$(PYTHON) scripts/make_tables.py
 
-CTRL_SYNTH := read_slang $(CTRL_SOURCES) --top rouqa_ctrl; hierarchy -check -top rouqa_ctrl; proc; \
-	check -assert; synth -top rouqa_ctrl; select -assert-none t:$$dlatch t:$$_DLATCH_*; check -assert; stat
+# synthesis with the stock yosys flow at both DAC widths; fails on a latch or on anything it cannot map
+ctrl_synth = read_slang $(CTRL_SOURCES) --top rouqa_ctrl -G DAC_BITS=$(1); hierarchy -check -top rouqa_ctrl; \
+	proc; check -assert; synth -top rouqa_ctrl; select -assert-none t:$$dlatch t:$$_DLATCH_*; check -assert
 
-# synthesis with the stock yosys flow; fails on a latch or on anything it cannot map
 rtl-synth:
 	mkdir -p build/rtl_synth
-	yosys -q -l build/rtl_synth/yosys.log -p '$(CTRL_SYNTH)'
-	@sed -n '/Printing statistics/,/CHECK pass/p' build/rtl_synth/yosys.log
+	yosys -q -l build/rtl_synth/yosys_dac6.log -p '$(call ctrl_synth,6)'
+	yosys -q -l build/rtl_synth/yosys_dac7.log -p '$(call ctrl_synth,7)'
+	@for bits in 6 7; do echo "DAC_BITS $$bits"; \
+		sed -n '/Printing statistics/,/CHECK pass/p' build/rtl_synth/yosys_dac$$bits.log | grep -E 'cells|\$$_'; \
+	done
 
 # reset test at both DAC widths
 ctrl-reset:

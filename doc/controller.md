@@ -211,7 +211,7 @@ extreme.
 | Check | Command | Result on this revision |
 | --- | --- | --- |
 | Reset test, DAC_BITS 6 and 7 | `make ctrl-reset` | `x_outputs = 0` of 588 and 590 bits checked, in reset and 16 cycles after it |
-| Synthesis, no latch | `make rtl-synth` | passes; 2147 generic cells, 291 flops, no latch |
+| Synthesis, no latch, DAC_BITS 6 and 7 | `make rtl-synth` | passes; 2147 and 2279 generic cells, 291 and 302 flops, no latch |
 | Table generator | `python3 -m pytest tests/test_tables.py` | 15 passed |
 | Logic bench around the real-number model | `python3 benches/logic/run.py` at 7fe20a7 | `failures = 0`, `cal_fail_gated = 1`, `x_outputs = 0`, 34 CPU s |
 | Logic bench with `tests/faults/ctrl_edge_keeps_unlocked.patch` applied to a copy | same | `failures = 111`: ten cases (the three cold starts, both presets, the 7-bit DAC, half rate, acquisition, reference loss and disable) and all 101 skew steps read the high edge one code high |
