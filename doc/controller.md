@@ -82,7 +82,7 @@ nearer 64 is kept, and a tie keeps the one counted last in the binary search. Wh
 
 ### Reference lock and time-out
 
-The preset is held through the whole band search, so the loop starts from vmid on both filter nodes.
+We hold the preset through the whole band search, so the loop starts from vmid on both filter nodes.
 If 800 cycles pass after the divider restart without a clean window, the preset is applied again for 40
 cycles, the other bracketing band is selected and the restart is repeated. A second time-out ends in the
 fail state with `cal_fail` set and `out_en` low.
@@ -104,7 +104,8 @@ reaches the end of the range, and the edge found is then the range end. The code
 (low + high) / 2, rounded down, and EDGES holds both edges.
 
 Every code starts with a divider restart on a ref edge. An unlocked code lets fb slide against ref, and
-without the restart a later locked code could leave its fb edges next to the sampling edge.
+without the restart a later locked code could leave its fb edges next to the sampling edge, where we
+would read 31 or 33.
 
 ### Divider restart and the PFD
 

@@ -6,7 +6,8 @@ on hold for the edge search the two nodes shared their charge and the VCO moved 
 The edge search then found codes 16 to 22 instead of 8 to 21, so the run code sat near the real high
 edge.
 
-**Cause.** Slip was counted only on its rising edges (see ctrl-slip-level), so a steady 0.6 ns phase
+**Cause.** Slip was counted only on its rising edges (see "Reference lock on a band that cannot reach the
+target"), so a steady 0.6 ns phase
 error on the filter's slow tail (R·C1 = 231 ns) did not spoil the window, and one window was taken as
 lock.
 
