@@ -203,9 +203,13 @@ upward.
 | Preset, 2.8 GHz | 15 | 15 | 14 | 13 | 13 | 12 | 11 | 10 | 9 | 9 | 9 | 9 | 8 | 8 | 8 | 8 |
 | Preset, 3.2 GHz | 36 | 32 | 28 | 24 | 20 | 16 | 14 | 14 | 13 | 13 | 12 | 12 | 11 | 11 | 11 | 11 |
 
-The pump codes above 3 in bands 0 to 4 raise the loop gain at ss, where Kvco/f is lower. The table
-cannot correct the crossed corners, where the same band is found with the passives at the other
-extreme.
+The pump codes above 3 in bands 0 to 4 raise the loop gain at ss, where Kvco/f is lower, and the codes
+of 2 in bands 11 to 15 lower it at ff. At tt alone the bands differ by under half a code, so every band
+but band 0 would take code 3. The trim therefore works only while the band found follows the
+transistors. With the passives crossed against them the band moves with R instead, because the VCO's
+fixed current follows 1/R. At tt the model bench found bands 9, 11 and 13 with R and C at −20 % and
+bands 3, 5 and 6 with them at +20 % (`benches/model/run.py --corner tt`, model bench at 7a847ba), so
+there the table applies a neighbouring corner's trim, one code off in bands 3, 11 and 13.
 
 ## Verification
 
