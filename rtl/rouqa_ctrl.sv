@@ -67,7 +67,9 @@ module rouqa_ctrl
     FIND, LOW_GALLOP, LOW_BISECT, HIGH_GALLOP, HIGH_BISECT
   } search_t;
 
-  // reset, released on ref
+  // Reset, released on ref. The fb and slip flops take it too, because div_rst and pfd_clr hold fb and
+  // slip still until after its release, and a reset that is low from power-up reaches them through its
+  // first ref edge.
   logic ref_rst_n;
 
   rouqa_sync u_reset_sync (.clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
@@ -77,15 +79,15 @@ module rouqa_ctrl
   logic slip_seen, stall_event, ref_lost_sync;
 
   rouqa_fb_counter #(.WIDTH(COUNT_BITS)) u_fb_counter (
-    .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .fb_rst_n(rst_n), .fb(fb), .count(fb_count)
+    .ref_clk(ref_clk), .rst_n(ref_rst_n), .fb(fb), .count(fb_count)
   );
 
   rouqa_slip_sync u_slip (
-    .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .flag_rst_n(rst_n), .slip(slip), .slip_seen(slip_seen)
+    .ref_clk(ref_clk), .rst_n(ref_rst_n), .slip(slip), .slip_seen(slip_seen)
   );
 
   rouqa_ref_watchdog u_watchdog (
-    .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .fb_rst_n(rst_n), .fb(fb), .stall_event(stall_event)
+    .ref_clk(ref_clk), .rst_n(ref_rst_n), .fb(fb), .stall_event(stall_event)
   );
 
   rouqa_sync u_ref_lost_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(ref_lost), .q(ref_lost_sync));

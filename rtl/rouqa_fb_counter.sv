@@ -5,8 +5,7 @@
 // Gray code keeps an unlucky sample within one count.
 module rouqa_fb_counter #(parameter int WIDTH = 10) (
   input  logic             ref_clk,
-  input  logic             ref_rst_n,
-  input  logic             fb_rst_n,
+  input  logic             rst_n,
   input  logic             fb,
   output logic [WIDTH-1:0] count
 );
@@ -22,8 +21,8 @@ module rouqa_fb_counter #(parameter int WIDTH = 10) (
   endfunction
 
   // fb domain
-  always_ff @(posedge fb or negedge fb_rst_n)
-    if (!fb_rst_n) begin
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) begin
       binary <= '0;
       gray   <= '0;
     end else begin
@@ -32,8 +31,8 @@ module rouqa_fb_counter #(parameter int WIDTH = 10) (
     end
 
   // sampled on ref falling edges
-  always_ff @(negedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) begin
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
       sample      <= '0;
       sample_sync <= '0;
     end else begin
@@ -41,8 +40,8 @@ module rouqa_fb_counter #(parameter int WIDTH = 10) (
       sample_sync <= sample;
     end
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n)
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n)
       count <= '0;
     else
       count <= to_binary(sample_sync);

@@ -10,8 +10,7 @@ module rouqa_ref_watchdog #(
   parameter int RUN_LIMIT = 8
 ) (
   input  logic ref_clk,
-  input  logic ref_rst_n,
-  input  logic fb_rst_n,
+  input  logic rst_n,
   input  logic fb,
   output logic stall_event
 );
@@ -21,8 +20,8 @@ module rouqa_ref_watchdog #(
   logic stall_toggle;
 
   // ref domain count
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) begin
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
       binary <= '0;
       gray   <= '0;
     end else begin
@@ -31,8 +30,8 @@ module rouqa_ref_watchdog #(
     end
 
   // samples on fb falling edges
-  always_ff @(negedge fb or negedge fb_rst_n)
-    if (!fb_rst_n) begin
+  always_ff @(negedge fb or negedge rst_n)
+    if (!rst_n) begin
       sample       <= '0;
       sample_sync  <= '0;
       sample_last  <= '0;
@@ -54,10 +53,10 @@ module rouqa_ref_watchdog #(
   // back into the ref domain
   logic toggle_sync, toggle_seen;
 
-  rouqa_sync u_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(stall_toggle), .q(toggle_sync));
+  rouqa_sync u_sync (.clk(ref_clk), .rst_n(rst_n), .d(stall_toggle), .q(toggle_sync));
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n)
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n)
       toggle_seen <= 1'b0;
     else
       toggle_seen <= toggle_sync;

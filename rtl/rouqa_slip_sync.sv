@@ -1,8 +1,7 @@
 // PFD slip flag seen in the ref domain: high in every cycle that the flag is high or has risen since
 module rouqa_slip_sync (
   input  logic ref_clk,
-  input  logic ref_rst_n,
-  input  logic flag_rst_n,
+  input  logic rst_n,
   input  logic slip,
   output logic slip_seen
 );
@@ -11,17 +10,17 @@ module rouqa_slip_sync (
 
   // A lone slip can be far shorter than a reference period, so it clocks its own toggle. A loop that
   // slips steadily holds the flag high for many cycles, which the level catches.
-  always_ff @(posedge slip or negedge flag_rst_n)
-    if (!flag_rst_n)
+  always_ff @(posedge slip or negedge rst_n)
+    if (!rst_n)
       toggle <= 1'b0;
     else
       toggle <= ~toggle;
 
-  rouqa_sync u_toggle_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(toggle), .q(toggle_sync));
-  rouqa_sync u_level_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(slip), .q(level_sync));
+  rouqa_sync u_toggle_sync (.clk(ref_clk), .rst_n(rst_n), .d(toggle), .q(toggle_sync));
+  rouqa_sync u_level_sync (.clk(ref_clk), .rst_n(rst_n), .d(slip), .q(level_sync));
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n)
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n)
       toggle_seen <= 1'b0;
     else
       toggle_seen <= toggle_sync;
