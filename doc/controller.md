@@ -215,10 +215,13 @@ there the table applies a neighbouring corner's trim, one code off in bands 3, 1
 
 | Check | Command | Result on this revision |
 | --- | --- | --- |
-| Reset test, DAC_BITS 6 and 7 | `make ctrl-reset` | `x_outputs = 0` of 588 and 590 bits checked, in reset and 16 cycles after it |
-| Synthesis, no latch, DAC_BITS 6 and 7 | `make rtl-synth` | passes; 2147 and 2279 generic cells, 291 and 302 flops, no latch |
+| Reset test, DAC_BITS 6 and 7 | `make ctrl-reset` | `x_outputs = 0` of 1764 and 1770 bits checked |
+| Synthesis, no latch, DAC_BITS 6 and 7 | `make rtl-synth` | passes; 2134 and 2287 generic cells, 291 and 302 flops, no latch |
 | Table generator | `python3 -m pytest tests/test_tables.py` | 15 passed |
 | Logic bench around the real-number model | `python3 benches/logic/run.py` at 7fe20a7 | `failures = 0`, `cal_fail_gated = 1`, `x_outputs = 0`, 34 CPU s |
 | Logic bench with `tests/faults/ctrl_edge_keeps_unlocked.patch` applied to a copy | same | `failures = 111`: ten cases (the three cold starts, both presets, the 7-bit DAC, half rate, acquisition, reference loss and disable) and all 101 skew steps read the high edge one code high |
 
-The reset test also counts every bit of `reg_rdata` at all 16 addresses.
+The reset test runs two controllers side by side. One gets a reset pulse while ref runs, and the other
+holds its reset low from time zero. Both are checked in reset, 16 cycles after its release and after a
+band search, and every bit of `reg_rdata` is read at all 16 addresses each time. fb follows the divider
+in it and stands still while `div_rst` is high.
