@@ -54,7 +54,7 @@ of them unlocked, which is 680 cycles (1.7 µs). Around the real-number model wi
 tt-like case values, the cold start from the CTRL write to `out_en` took 4.04, 4.08 and 4.16 µs at 2.4,
 2.8 and 3.2 GHz. It took 4.06 and 4.52 µs when the ILFD window lay below and above the preset, and
 5.02 µs with a 7-bit DAC whose window runs from about code 63 to 109 (`benches/logic/run.py` at
-7fe20a7). The model bench measures the cold start at each corner. The model bench measures the
+507df7f). The model bench measures the cold start at each corner. The model bench measures the
 cold start around the real-number model of the loop.
 
 ### Counting fb
@@ -218,7 +218,7 @@ there the table applies a neighbouring corner's trim, one code off in bands 3, 1
 | Reset test, DAC_BITS 6 and 7 | `make ctrl-reset` | `x_outputs = 0` of 1764 and 1770 bits checked |
 | Synthesis, no latch, DAC_BITS 6 and 7 | `make rtl-synth` | passes; 2134 and 2287 generic cells, 291 and 302 flops, no latch |
 | Table generator | `python3 -m pytest tests/test_tables.py` | 15 passed |
-| Logic bench around the real-number model | `python3 benches/logic/run.py` at 7fe20a7 | `failures = 0`, `cal_fail_gated = 1`, `x_outputs = 0`, 34 CPU s |
+| Logic bench around the real-number model | `python3 benches/logic/run.py` at 507df7f | `failures = 0`, `cal_fail_gated = 1`, `x_outputs = 0`, 39 CPU s |
 | Logic bench with `tests/faults/ctrl_edge_keeps_unlocked.patch` applied to a copy | same | `failures = 111`: ten cases (the three cold starts, both presets, the 7-bit DAC, half rate, acquisition, reference loss and disable) and all 101 skew steps read the high edge one code high |
 
 The reset test runs two controllers side by side. One gets a reset pulse while ref runs, and the other
