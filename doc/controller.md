@@ -54,8 +54,7 @@ of them unlocked, which is 680 cycles (1.7 µs). Around the real-number model wi
 tt-like case values, the cold start from the CTRL write to `out_en` took 4.04, 4.08 and 4.16 µs at 2.4,
 2.8 and 3.2 GHz. It took 4.06 and 4.52 µs when the ILFD window lay below and above the preset, and
 5.02 µs with a 7-bit DAC whose window runs from about code 63 to 109 (`benches/logic/run.py` at
-507df7f). The model bench measures the cold start at each corner. The model bench measures the
-cold start around the real-number model of the loop.
+507df7f). The model bench measures the cold start at each corner with the loop's own fitted values.
 
 ### Counting fb
 
