@@ -82,9 +82,9 @@ nearer 64 is kept, and a tie keeps the one counted last in the binary search. Wh
 ### Reference lock and time-out
 
 We hold the preset through the whole band search, so the loop starts from vmid on both filter nodes.
-If 800 cycles pass after the divider restart without a clean window, the preset is applied again for 40
-cycles, the other bracketing band is selected and the restart is repeated. A second time-out ends in the
-fail state with `cal_fail` set and `out_en` low.
+If 800 cycles pass after the divider restart without four clean windows in a row, the preset is applied
+again for 40 cycles, the other bracketing band is selected and the restart is repeated. A second
+time-out ends in the fail state with `cal_fail` set and `out_en` low.
 
 ### Edge search
 
@@ -129,8 +129,9 @@ the VCO and the bias off at that point, and a restart goes on to Start with the 
 
 refmon stops the outputs within four reference periods on its own. The controller sees the loss twice.
 `ref_lost` is read while `out_en` is high in the run state, and the watchdog covers every enabled
-state but the fail state, which holds the divider and waits for a register write. When either fires, `out_en` drops, the ref_lost bit of STATUS is set and the sequence restarts.
-The controller runs on ref, so it acts when the reference returns.
+state but the fail state, which holds the divider and waits for a register write. When either fires,
+`out_en` drops, the ref_lost bit of STATUS is set and the sequence restarts. The controller runs on ref,
+so it acts when the reference returns.
 
 The watchdog keeps an 8-bit Gray count of ref and samples it on fb falling edges through two flops. A
 run of 8 equal samples in a row flips a toggle, which the ref domain reads as an event. The widths come
