@@ -3,8 +3,8 @@
 // Clocked by the 400 MHz reference, it powers the loop up, picks the VCO band by counting fb through the
 // calibration path, locks the loop there, then searches the ILFD tail code for its two lock edges with
 // the VCO held and runs the loop through the ILFD at the midpoint. Lock is an exact fb count with no slip
-// over a window, and loss of lock, a lost reference or a register write gates the outputs first and
-// then restarts or stops the sequence.
+// in four windows in a row, and loss of lock, a lost reference or a register write gates the outputs
+// first and then restarts or stops the sequence.
 module rouqa_ctrl
   import rouqa_tables::*;
 #(
