@@ -323,6 +323,7 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
     else if (name == "cold_2g8") cold_start(name, 1, 0);
     else if (name == "cold_3g2") cold_start(name, 2, 0);
     else if (name == "preset_below" || name == "preset_above" || name == "dac7") cold_start(name, 2, 1);
+    else if (name == "narrow_lock") cold_start(name, 2, 0);
     else if (name == "acquisition") begin
       cold_start(name, 2, 0);
       if (starts != 1) fail($sformatf("acquisition: %0d restarts", starts - 1));

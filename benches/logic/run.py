@@ -59,6 +59,13 @@ def shift_ilfd(values):
     values["ilfd_free"] = [1.5e9, 2.30e9, 3.85e9, 5.0e9, 5.4e9]
 
 
+def narrow_lock(values):
+    # a lock range of 2 % leaves code 14 alone in the window, with codes 13 and 15 counting 31 and 33
+    values["ilfd_code"] = [0, 13, 14, 15, 63]
+    values["ilfd_free"] = [1.5e9, 3.1e9, 3.2e9, 3.3e9, 6.0e9]
+    values["ilfd_lock"] = [0.02, 0.02]
+
+
 def dac7_window(values):
     # the window at 6.4 GHz runs from about code 63 to 109, beyond a 6-bit DAC and away from the preset
     values["ilfd_code"] = [0, 40, 63, 127]
@@ -109,6 +116,8 @@ CASES = [
          change=shift_ilfd),
     Case("dac7", "logic_tb", "DR-39: 7-bit DAC, window about 63 to 109, preset outside it", dac_bits=7,
          change=dac7_window),
+    Case("narrow_lock", "logic_tb", "ILFD lock range of 2 %: the window is code 14 alone, and its neighbours "
+         "count 31 and 33, which the edge search must reject", change=narrow_lock),
     Case("band_gap", "logic_tb", "DR-11: 6.4 GHz between bands 4 and 5, the other band tried, then cal_fail and "
          "outputs gated", change=band_gap),
     Case("unreachable_trim", "logic_tb", "ILFD three times too fast at every code: cal_fail, outputs held gated",
