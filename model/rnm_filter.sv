@@ -96,8 +96,12 @@ module rnm_filter import rouqa_params::*; (
       schedule();
     end
 
-  // vctrl inside the pump's range
-  always @(vctrl)
-    if (vctrl < 0.0 || vctrl > vdd) $error("vctrl %.4f V is outside 0 to vdd %.3f V", vctrl, vdd);
+  // vctrl inside the pump's range, reported each time it leaves
+  bit outside = 0;
+
+  always @(vctrl) begin
+    if ((vctrl < 0.0 || vctrl > vdd) && !outside) $error("vctrl %.4f V is outside 0 to vdd %.3f V", vctrl, vdd);
+    outside = vctrl < 0.0 || vctrl > vdd;
+  end
 
 endmodule

@@ -36,9 +36,13 @@ module rouqa_loop_model import rouqa_params::*; #(parameter int DAC_BITS = 6) (
     .ilfd_locked, .vctrl, .vc1, .f_vco
   );
 
-  // every control known; a reduction finds X, since Icarus 13 gave wrong $isunknown results here
+  // every control known, reported for the first 20 cycles; a reduction finds X, since Icarus 13 gave
+  // wrong $isunknown results here
+  int unknown_cycles = 0;
+
   always @(posedge ref_clk)
-    if ((^{en_bias, en_vco, en_ilfd, band, dac, icp, msel, cal_sel, cal_en, hold, preset, div_rst, pfd_clr} === 1'bx))
+    if ((^{en_bias, en_vco, en_ilfd, band, dac, icp, msel, cal_sel, cal_en, hold, preset, div_rst, pfd_clr} === 1'bx) &&
+        unknown_cycles++ < 20)
       $error("unknown control: en %b%b%b band %b dac %b icp %b msel %b cal %b%b hold %b preset %b div_rst %b pfd_clr %b",
              en_bias, en_vco, en_ilfd, band, dac, icp, msel, cal_sel, cal_en, hold, preset, div_rst, pfd_clr);
 

@@ -53,22 +53,33 @@ module rouqa_model import rouqa_params::*; #(parameter int DAC_BITS = 6) (
   rnm_outgate u_gate_q (.clk(q), .en(out_en), .stop(ref_lost), .clr(~en_ilfd), .out(clk_q));
   rnm_outgate u_gate_qb (.clk(qb), .en(out_en), .stop(ref_lost), .clr(~en_ilfd), .out(clk_qb));
 
-  // every control known; a reduction finds X, since Icarus 13 gave wrong $isunknown results here once reset has been applied
+  // The first 20 assertion failures are reported, so that a broken run keeps a readable log.
+  localparam int REPORTS = 20;
+  int reported = 0;
+
+  task automatic report(string message);
+    if (reported < REPORTS) $error("%s", message);
+    else if (reported == REPORTS) $error("further assertion failures of rouqa_model are not reported");
+    reported++;
+  endtask
+
+  // every control known once reset has been applied; a reduction finds X, since Icarus 13 gave wrong
+  // $isunknown results here
   always @(posedge ref_clk)
     if (rst_n === 1'b1 &&
         (^{en_bias, en_vco, en_ilfd, band, dac, icp, msel, cal_sel, cal_en, hold, preset, div_rst,
-                    pfd_clr, out_en, locked, cal_done, cal_fail} === 1'bx))
-      $error("unknown control: en %b%b%b band %b dac %b icp %b msel %b cal %b%b hold %b preset %b div_rst %b pfd_clr %b out_en %b",
-             en_bias, en_vco, en_ilfd, band, dac, icp, msel, cal_sel, cal_en, hold, preset, div_rst, pfd_clr, out_en);
+           pfd_clr, out_en, locked, cal_done, cal_fail} === 1'bx))
+      report($sformatf("unknown control: en %b%b%b band %b dac %b icp %b msel %b cal %b%b hold %b preset %b div_rst %b pfd_clr %b out_en %b",
+                       en_bias, en_vco, en_ilfd, band, dac, icp, msel, cal_sel, cal_en, hold, preset, div_rst, pfd_clr, out_en));
 
   // control range once locked, until the reference monitor has flagged a lost reference
   always @(vctrl, locked)
     if (locked === 1'b1 && ref_lost !== 1'b1 && (vctrl < 0.15 || vctrl > vdd - 0.15))
-      $error("vctrl %.4f V is outside the control range 0.15 V to %.3f V while locked", vctrl, vdd - 0.15);
+      report($sformatf("vctrl %.4f V is outside the control range 0.15 V to %.3f V while locked", vctrl, vdd - 0.15));
 
   // outputs gated while unlocked
   always @(posedge clk_i or posedge clk_ib or posedge clk_q or posedge clk_qb)
-    if (locked !== 1'b1 || ilfd_locked !== 1'b1)
-      $error("output edge while %s", locked !== 1'b1 ? "the controller is unlocked" : "the ILFD is unlocked");
+    if (locked !== 1'b1) report("output edge while the controller is unlocked");
+    else if (ilfd_locked !== 1'b1) report("output edge while the ILFD is unlocked");
 
 endmodule

@@ -18,6 +18,7 @@ from rouqabench.sim import SimError  # noqa: E402
 HERE = Path(__file__).resolve().parent
 BASE = HERE / "base.params"
 TABLES = ("pump_up", "pump_dn", "vco_f")
+SHOWN = 5
 
 
 def read_params(path):
@@ -210,9 +211,11 @@ def main():
     for case, result in done:
         count = failures_of(result)
         total += count
-        for line in result.log.splitlines():
-            if line.startswith("fail:") or line.startswith("ERROR:"):
-                print(f"# {case.name}: {line}")
+        lines = [line for line in result.log.splitlines() if line.startswith(("fail:", "ERROR:"))]
+        for line in lines[:SHOWN]:
+            print(f"# {case.name}: {line}")
+        if len(lines) > SHOWN:
+            print(f"# {case.name}: {len(lines) - SHOWN} more in {folder / case.name / (case.name + '.log')}")
         print(f"case_{case.name} = {count}")
         if case.name == "unreachable_trim":
             gated = int(result.figures.get("cal_fail_gated", 0)) if count == 0 else 0
