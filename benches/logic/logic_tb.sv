@@ -152,27 +152,25 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
       end
   endtask
 
-  // The search must find the exact window of the held VCO and set its midpoint, and the held VCO must
-  // sit within 0.3 % of N times the reference, a tenth of a code of the table near the edges.
+  // The search must find the exact window of the held VCO and set its midpoint, and those edges must be
+  // the window at N times the reference, where the loop runs afterwards.
   task automatic check_edges(string name, int rate);
     logic [15:0] edges, code;
-    int low, high;
-    real target, error;
+    int low, high, target_low, target_high;
+    real target;
     target = 2.0 * (6 + rate) * 400.0e6;
-    error = 100.0 * (held_vco / target - 1.0);
     edges_at(held_vco, low, high);
+    edges_at(target, target_low, target_high);
     read(ADDR_EDGES, edges);
     read(ADDR_DAC, code);
     $display("%s_edges = %0d", name, edges[7:0] * 1000 + edges[15:8]);
-    $display("%s_held_error_pct = %.3f", name, error);
+    $display("%s_held_error_pct = %.3f", name, 100.0 * (held_vco / target - 1.0));
     if (edges[7:0] != low || edges[15:8] != high || code != (low + high) / 2)
       fail($sformatf("%s: edges %0d to %0d, code %0d, against %0d to %0d, code %0d at the held %.4f GHz", name,
                      edges[7:0], edges[15:8], code, low, high, (low + high) / 2, held_vco * 1.0e-9));
-    if (error > 0.3 || error < -0.3) begin
-      edges_at(target, low, high);
+    else if (low != target_low || high != target_high)
       fail($sformatf("%s: VCO held %.2f %% off the target, so the edges are %0d to %0d against %0d to %0d at %.1f GHz",
-                     name, error, edges[7:0], edges[15:8], low, high, target * 1.0e-9));
-    end
+                     name, 100.0 * (held_vco / target - 1.0), low, high, target_low, target_high, target * 1.0e-9));
   endtask
 
   task automatic preset_code(int rate, int band, output int code);
