@@ -329,7 +329,7 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
     else if (name == "band_gap") band_gap_case();
     else if (name == "unreachable_trim") begin
       cal_fail_case(name, 2, 400, gated);
-      $display("cal_fail_gated = %0d", gated);
+      $display("unreachable_trim_gated = %0d", gated);
     end
     else if (name == "half_rate") half_rate_case();
     else if (name == "ref_loss") ref_loss_case();

@@ -216,9 +216,12 @@ def main():
             print(f"# {case.name}: {line}")
         if len(lines) > SHOWN:
             print(f"# {case.name}: {len(lines) - SHOWN} more in {folder / case.name / (case.name + '.log')}")
+        for key, value in result.figures.items():
+            if key != "failures":
+                print(f"{key} = {value:g}")
         print(f"case_{case.name} = {count}")
         if case.name == "unreachable_trim":
-            gated = int(result.figures.get("cal_fail_gated", 0)) if count == 0 else 0
+            gated = int(result.figures.get("unreachable_trim_gated", 0)) if count == 0 else 0
     x_outputs = sum(int(result.figures["x_outputs"]) for result in resets)
     for bits, result in zip((6, 7), resets):
         print(f"x_outputs_dac{bits} = {int(result.figures['x_outputs'])}")
