@@ -176,3 +176,85 @@ the CPU seconds of the run. `run` does both and raises `SimError` on a missing t
 `tests/test_rnm.py` runs a known answer through the runner and checks that a missing key, a garbled
 line, a value out of range, a missing params file, an X control, vctrl off the VCO grid, a testbench
 without figures, a missing iverilog, a compile error and a `$fatal` each fail.
+
+## Logic bench
+
+The logic bench (`benches/logic/run.py`, signoff bench `logic`) runs the controller's self-checking
+cases around the model and the controller's reset test. It compiles each testbench once for each DAC
+width, writes each case's params file into the case's run folder, and runs the cases side by side on
+the cores it may use. A case's failures are the checks its testbench counted as failed plus every
+assertion failure of the model. The bench exits non-zero when a testbench cannot run (a failed
+compile, a `$fatal`, a missing reset test, or a case that prints no `failures` line).
+
+Every case starts from the base set in `benches/logic/base.params`. These are tt-like values typed from
+the block figures in the README (the VCO band ends of the tuning sweep, an ILFD window of codes 8 to 21
+at 6.4 GHz, Icp = 15 µA + 3 µA × code). They are the cases' values and not measurements, and each case
+changes only what its rule needs.
+
+Most cases run the controller around `rouqa_model` (`logic_tb.sv`). The long sweeps would not fit the
+bench's 60 CPU seconds on the model, so three cases replace the analog loop by a direct fb harness
+(`fb_harness.sv`, around `rouqa_ctrl` in `harness_tb.sv`). The harness reads the same params file and
+answers the controls as the loop would. With the loop closed on a band that reaches the target inside
+the control range, fb locks to ref after 24 slipping cycles and then follows each ref edge by the
+case's skew plus a uniform jitter. Otherwise fb runs free at the frequency that the band, the held
+vctrl and the ILFD code give, and slip stays high while the loop is closed and not in lock, as the
+PFD's would.
+
+| Case | Rule | Loop | Passes when |
+| --- | --- | --- | --- |
+| `cold_2g4`, `cold_2g8`, `cold_3g2` | cold start at each rate | model | lock, the edges found are the window of the held VCO and equal the window at N·400 MHz, the code is their midpoint, and the outputs run at the rate 1 µs later |
+| `preset_below`, `preset_above` | DR-4 | model | as a cold start, with the ILFD 35 % faster (window 2 to 12) or moved up 12 codes (window 20 to 33), and the preset read from the PRESET register outside the window |
+| `dac7` | DR-39 | model, DAC_BITS 7 | as a cold start, with the window at about codes 63 to 108 and the preset outside it |
+| `narrow_lock` | exact count | model | as a cold start, with a lock range of 2 %, so that code 14 alone locks and codes 13 and 15 count 31 and 33 |
+| `band_gap` | DR-11 | model | 6.4 GHz lies between band 4 (6.49 GHz at its bottom) and band 5 (6.36 GHz at its top): a second preset shows the other band tried, then cal_fail with no output edge |
+| `unreachable_trim` | cal_fail | model | the ILFD runs three times too fast at every code: cal_fail, and no output edge before it or in the 1 µs after it (`cal_fail_gated`) |
+| `half_rate` | DR-16 | model | codes below the window free-run at 1.6 GHz, so fb runs at exactly half the reference rate while they are counted: lock, right edges, no reference loss in STATUS and no restart |
+| `acquisition` | DR-15 | model | the pump at 40 % of the base set, so acquisition is slow and slips: lock with no restart |
+| `ref_loss` | loss and return of the reference | model | the reference stopped high for 20 periods in lock: the last output edge within 4 periods, STATUS flags the loss after it returns, and the loop locks again with outputs at the rate |
+| `disable` | disable and enable | model | disable 5 cycles after enable, in the band search (200 cycles), in the edge search (700 cycles) and in lock: out_en falls at the write, the VCO and ILFD two cycles later, and the last enable locks |
+| `skew` | DR-5 | harness | fb −50 to +50 ps from ref in 1 ps steps with ±2 ps of jitter, a cold start and 1000 cycles in lock at each skew (about 230,000 reference cycles): the same right edges and no loss of lock at every skew |
+| `in_lock` | DR-6 | harness | fb at −25, −5, 0, +5 and +25 ps with ±3 ps of jitter, 8000 cycles in lock at each (46,000 cycles with the cold starts): no restart |
+| `band_edges` | DR-13 | harness | the VCO table scaled so that each end of each band lies 0.5 % above or below 6.4 GHz (64 cold starts): the band kept holds the target, and where no band holds it cal_fail is set |
+
+The skew and in-lock sweeps are shorter than the 10⁴ cycles a skew and 100 µs a skew of the design
+review, to fit the bench's CPU share. Every analog case also holds the PFD start rule: hold is high
+whenever div_rst rises and stays high until div_rst falls, and pfd_clr is high up to the last reference
+cycle before the release. out_en may rise only with locked. The model's own assertions (control range
+while locked, no output edge while the controller or the ILFD is unlocked, no unknown control) count as
+failures of the case.
+
+The bench prints `case_<name>` (the failures of each case), the cases' own figures (lock time, edges as
+low × 1000 + high, the held VCO's error against N·400 MHz), `x_outputs_dac6` and `x_outputs_dac7` from
+the reset test, and the rows' figures `failures`, `cal_fail_gated`, `x_outputs` and `cpu_s`.
+
+### Results
+
+`python3 benches/logic/run.py`, pinned to one core, on the model branch at ddcd377 with the controller
+of ctrl at dc83e41:
+
+| Figure | Value |
+| --- | --- |
+| failures | 34 |
+| cal_fail_gated | 1 |
+| x_outputs | 0 (DAC_BITS 6 and 7) |
+| cpu_s | 28.4 |
+| cold start to lock at 2.4 / 2.8 / 3.2 GHz (µs) | 2.84 / 3.20 / 3.20 |
+| held VCO during the edge search, against N·400 MHz (%) | +1.53 / +0.96 / +2.01 |
+
+The cases that fail, and why:
+
+| Case | Failures | Cause |
+| --- | --- | --- |
+| `cold_2g8`, `cold_3g2`, `preset_below`, `preset_above`, `dac7`, `half_rate`, `acquisition`, `ref_loss`, `disable` | 1 each | reference lock is declared after one clean 32-cycle window, while vc1 still lags vctrl, and on hold the VCO moves 1 to 2.3 % from the target, so the edges found are one code off those at the target (for example 9 to 22 against 8 to 21 at 3.2 GHz) |
+| `narrow_lock` | 22 | the same held error leaves code 14 unlocked, so the search settles where the ILFD does not lock at the target, and the outputs run with the ILFD unlocked |
+| `band_gap`, `band_edges` | 1, 2 | slip is a level that stays high through a steady slip, and the controller counts only its rising edges, so a band 0.5 to 0.7 % short of the target passes the 32-cycle count and is declared locked |
+
+`cold_2g4` passes only because the 1.53 % error moves no edge there. Both causes are in the controller
+and are described in `doc/failures/logic-hold-before-settling.md` and `doc/failures/logic-slip-level.md`.
+On a scratch copy of the controller with both repaired (not committed), every case passed in 33 CPU s,
+and the bench caught each of these slips planted in that copy: hold released one cycle before the
+divider, pfd_clr released three cycles early, the low edge taken from the last unlocked code, a count
+of 31 taken as locked (`narrow_lock`), the other band never tried (`band_gap`), out_en raised before
+lock, the rings turned off one cycle after out_en (`disable`), and loss of lock armed during acquisition
+(`acquisition`). Removing the restart on the reference monitor's flag was not caught, because the
+watchdog restarts the sequence as well.
