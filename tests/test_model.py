@@ -78,7 +78,7 @@ def test_unlocked_ilfd_count_differs_from_locked(tmp_path):
         assert figures[f"count_code{code}"] == pytest.approx(figures[f"f_free_code{code}"] / 8 * window, abs=1.01)
         assert abs(figures[f"count_code{code}"] - figures["count_code15"]) >= 3
     assert figures["f_free_code40"] == pytest.approx(5.0e9)
-    assert figures["f_free_code3"] == pytest.approx(1.5e9 + 3 * (2.30e9 - 1.5e9) / 8)
+    assert figures["f_free_code3"] == pytest.approx(1.53e9 + 3 * (2.30e9 - 1.53e9) / 8)
 
 
 def test_pump_charge_of_known_pulses(tmp_path):

@@ -1,6 +1,6 @@
 """The Icarus runner and the params reader: known answer, and every way a run must fail."""
 
-import os
+import re
 
 import pytest
 
@@ -47,7 +47,7 @@ def test_start_state_comes_from_params(tmp_path):
     (lambda text: text.replace("vmid 0.35\n", "vmid 0.95\n"), "outside"),
     (lambda text: text.replace("pump_v 0.05 0.15", "pump_v 0.15 0.05"), "not ascending"),
     (lambda text: text.replace("ilfd_code 0 8 21 40 63", "ilfd_code 0 8 21 40 64"), "does not fit"),
-    (lambda text: text.replace("ilfd_free 1.5e9 ", "ilfd_free "), "4 values for 5 codes"),
+    (lambda text: re.sub(r"^ilfd_free \S+ ", "ilfd_free ", text, flags=re.M), "4 values for 5 codes"),
 ])
 def test_bad_params_stop_the_run(tmp_path, change, message):
     with pytest.raises(SimError, match=message):
