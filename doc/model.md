@@ -229,32 +229,37 @@ the reset test, and the rows' figures `failures`, `cal_fail_gated`, `x_outputs` 
 
 ### Results
 
-`python3 benches/logic/run.py`, pinned to one core, on the model branch at ddcd377 with the controller
-of ctrl at dc83e41:
+`python3 benches/logic/run.py`, pinned to one core, on the model branch at 02d1d34 with the controller
+of ctrl at 99f7630:
 
 | Figure | Value |
 | --- | --- |
-| failures | 34 |
+| failures | 0 (every case) |
 | cal_fail_gated | 1 |
 | x_outputs | 0 (DAC_BITS 6 and 7) |
-| cpu_s | 28.4 |
-| cold start to lock at 2.4 / 2.8 / 3.2 GHz (µs) | 2.84 / 3.20 / 3.20 |
-| held VCO during the edge search, against N·400 MHz (%) | +1.53 / +0.96 / +2.01 |
+| cpu_s | 31.6 |
+| cold start to lock at 2.4 / 2.8 / 3.2 GHz (µs) | 3.80 / 4.08 / 4.16 |
+| cold start with the preset outside the window, below / above (µs) | 4.06 / 4.52 |
+| cold start with the 7-bit DAC, window 63 to 108 (µs) | 5.02 |
+| held VCO during the edge search, against N·400 MHz (%) | +0.03 / +0.04 / +0.04 |
+| last output edge after the reference stopped (reference periods) | 1.51 |
 
-The cases that fail, and why:
+The cold-start times are those of the base set, not of a corner; the model bench gives the cold start
+from characterised parameters.
 
-| Case | Failures | Cause |
-| --- | --- | --- |
-| `cold_2g8`, `cold_3g2`, `preset_below`, `preset_above`, `dac7`, `half_rate`, `acquisition`, `ref_loss`, `disable` | 1 each | reference lock is declared after one clean 32-cycle window, while vc1 still lags vctrl, and on hold the VCO moves 1 to 2.3 % from the target, so the edges found are one code off those at the target (for example 9 to 22 against 8 to 21 at 3.2 GHz) |
-| `narrow_lock` | 22 | the same held error leaves code 14 unlocked, so the search settles where the ILFD does not lock at the target, and the outputs run with the ILFD unlocked |
-| `band_gap`, `band_edges` | 1, 2 | slip is a level that stays high through a steady slip, and the controller counts only its rising edges, so a band 0.5 to 0.7 % short of the target passes the 32-cycle count and is declared locked |
+The same bench on a copy with the planted controller fault applied (`tests/faults/ctrl_edge_keeps_unlocked.patch`,
+the high edge taken from the first unlocked code) printed 112 failures in 36.1 CPU s: every case that
+calibrates the edges failed on them, and `skew` failed at all 101 skews.
 
-`cold_2g4` passes only because the 1.53 % error moves no edge there. Both causes are in the controller
-and are described in `doc/failures/logic-hold-before-settling.md` and `doc/failures/logic-slip-level.md`.
-On a scratch copy of the controller with both repaired (not committed), every case passed in 33 CPU s,
-and the bench caught each of these slips planted in that copy: hold released one cycle before the
-divider, pfd_clr released three cycles early, the low edge taken from the last unlocked code, a count
-of 31 taken as locked (`narrow_lock`), the other band never tried (`band_gap`), out_en raised before
-lock, the rings turned off one cycle after out_en (`disable`), and loss of lock armed during acquisition
-(`acquisition`). Removing the restart on the reference monitor's flag was not caught, because the
-watchdog restarts the sequence as well.
+The controller of ctrl at dc83e41 failed 34 checks in 11 cases. It declared reference lock after one
+clean window while the filter was still settling, so the VCO was held 1 to 2.3 % off during the edge
+search (`doc/failures/logic-hold-before-settling.md`), and it counted only rising edges of slip, so a
+band 0.5 to 0.7 % short of the target was declared locked (`doc/failures/logic-slip-level.md`). Both
+were repaired in the controller (four clean windows in a row, and slip read as a level too). On a
+scratch copy of that earlier controller with a similar repair (not committed), the bench also caught
+these slips planted in the copy: hold released one cycle before the divider, pfd_clr released three
+cycles early, the low edge taken from the last unlocked code, a count of 31 taken as locked
+(`narrow_lock`), the other band never tried (`band_gap`), out_en raised before lock, the rings turned
+off one cycle after out_en (`disable`), and loss of lock armed during acquisition (`acquisition`).
+Removing the restart on the reference monitor's flag was not caught, because the watchdog restarts the
+sequence as well.

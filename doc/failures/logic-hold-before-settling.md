@@ -12,3 +12,5 @@ target at all.
 
 The fix belongs to the controller: hold only once the tail has settled. On a scratch copy, eight further
 clean windows before hold (0.64 µs) brought every case to pass and added about 0.6 µs to the cold start.
+
+The controller at 99f7630 carries the repair, and the logic bench passes every case with it.

@@ -12,3 +12,5 @@ reach the target, the other band is never tried, and the run step times out into
 The fix belongs to the controller: read slip as a level on every reference cycle of the window (its
 synchronised level together with the edge event). On a scratch copy with this and the settling fix,
 both cases passed.
+
+The controller at 99f7630 carries the repair, and the logic bench passes every case with it.
