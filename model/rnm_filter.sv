@@ -83,6 +83,9 @@ module rnm_filter import rouqa_params::*; (
     charge = c2 * vctrl_start + c1 * vc1_start;
     diff = vctrl_start - vc1_start;
     update();
+
+    // again once every process listens, since an input may have moved earlier at time zero
+    #0 update();
   end
 
   always @(current, preset) update();

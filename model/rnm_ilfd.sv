@@ -59,6 +59,9 @@ module rnm_ilfd import rouqa_params::*; #(parameter int DAC_BITS = 6) (
     locked = 0;
     token = 0;
     set_code();
+
+    // again once every process listens, since an input may have moved earlier at time zero
+    #0 set_code();
   end
 
   always @(dac, en) set_code();

@@ -18,6 +18,9 @@ module rnm_pump import rouqa_params::*; (
   initial begin
     load();
     update();
+
+    // again once every process listens, since an input may have moved earlier at time zero
+    #0 update();
   end
 
   // Hold steers both sources to the idle node. The current is taken at vctrl when a switch moves

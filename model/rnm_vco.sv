@@ -20,7 +20,6 @@ module rnm_vco import rouqa_params::*; (
   int unsigned wake;
   bit running;
   bit outside;
-  real drift;
 
   // Table segment in use, searched again only when vctrl leaves it, because a search of the
   // table at every edge is most of the run time in Icarus.
@@ -58,7 +57,7 @@ module rnm_vco import rouqa_params::*; (
       $error("vctrl %.4f V is outside the VCO grid %.3f to %.3f V", v, vco_v[0], vco_v[vco_points-1]);
     outside = !vco_inside(v);
     if (band != segment_band || v < segment_low || v >= segment_high) find_segment(v);
-    return (segment_base + segment_slope * (v - segment_low)) * drift;
+    return (segment_base + segment_slope * (v - segment_low)) * (1.0 + vco_tc * (temp_c - temp));
   endfunction
 
   // The frequency over the next half cycle is taken at its midpoint, placed with the last frequency.
@@ -78,7 +77,6 @@ module rnm_vco import rouqa_params::*; (
     if (running) phase += freq * ($realtime - since) * 1.0e-12;
     since = $realtime;
     running = en === 1'b1 && !(^band === 1'bx);
-    drift = 1.0 + vco_tc * (temp_c - temp);
     if (!running) begin
       freq = 0.0;
       phase = 0.5;
@@ -98,6 +96,9 @@ module rnm_vco import rouqa_params::*; (
     token = 0;
     since = 0;
     update();
+
+    // again once every process listens, since an input may have moved earlier at time zero
+    #0 update();
   end
 
   always @(en, band, track_start, track_level, track_ramp, track_decay, temp_c) update();

@@ -91,3 +91,28 @@ def test_pump_charge_of_known_pulses(tmp_path):
     assert figures["slip_early_fb"] == 1
     assert figures["slip_short"] == 0
     assert figures["up_during_clear"] == 0
+
+
+def test_vco_integrates_its_phase_while_vctrl_moves(tmp_path):
+    figures = run("model_vco_ramp_tb", tmp_path)
+    values = {line.split()[0]: line.split()[1:] for line in BASE.read_text().splitlines()
+              if line.startswith("vco_v") or line.startswith("vco_f 5 ")}
+    grid = np.array([float(v) for v in values["vco_v"]])
+    row = np.array([float(f) for f in values["vco_f"][1:]])
+
+    # vctrl from the state equations, then the phase as the integral of f(vctrl)
+    step = 0.05e-12
+    times = np.arange(0.0, 45e-9, step)
+    a = np.array([[-1 / (R * C2), 1 / (R * C2)], [1 / (R * C1), -1 / (R * C1)]])
+    values_a, vectors = np.linalg.eig(a)
+    inverse = np.linalg.inv(vectors)
+    gain = inverse @ np.array([1 / C2, 0.0]) * 10e-6
+    ramp = np.array([(np.exp(v * times) - 1) / v if abs(v) > 1e-3 else times for v in values_a])
+    vctrl = VMID + (vectors[0] @ (gain[:, None] * ramp)).real
+    frequency = np.interp(vctrl, grid, row)
+    phase = 0.5 + 6.64e9 * 1e-9 + np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * step)))
+    for edge in (100, 200, 300):
+        expected = np.interp(7 + edge, phase, times)
+        assert figures[f"edge_{edge}_ps"] * 1e-12 == pytest.approx(expected, abs=0.5e-12)
+    # a VCO that ignored vctrl would place edge 300 at 300 cycles of 6.64 GHz
+    assert abs(figures["edge_300_ps"] * 1e-12 - 300 / 6.64e9) > 20e-12
