@@ -106,3 +106,32 @@ def test_params_text_writes_tables_and_refuses_nan():
                                      "pump_up 1 2e-06 3e-06"]
     with pytest.raises(SimError):
         rnm.params_text({"vdd": float("nan")})
+
+
+def run_top(tmp_path, mode, params=BASE):
+    files = rnm.model_sources(controller=False) + [CASES / "model_stub_ctrl.sv", rnm.MODEL / "rouqa_model.sv",
+                                                   CASES / "model_top_tb.sv"]
+    return rnm.run(files, "model_top_tb", tmp_path / mode, params, plusargs=(f"mode={mode}",))
+
+
+def test_top_runs_clean_with_outputs_open(tmp_path):
+    # 50 ns of clk_i at 3.08 GHz (the VCO at vmid in band 6)
+    assert run_top(tmp_path, "clean").figures["clk_i_edges"] == pytest.approx(154, abs=2)
+
+
+@pytest.mark.parametrize("mode, message", [
+    ("unlocked", "output edge while the controller is unlocked"),
+    ("ilfd_unlocked", "output edge while the ILFD is unlocked"),
+    ("unknown", "unknown control"),
+])
+def test_top_assertions_fail_the_run(tmp_path, mode, message):
+    with pytest.raises(rnm.AssertionFailure, match=message):
+        run_top(tmp_path, mode)
+
+
+def test_control_range_while_locked_fails_the_run(tmp_path):
+    # preset released at vctrl 0.1 V with the pump idle, while the stand-in reports lock
+    params = edited(tmp_path, lambda text: text.replace("vctrl_start 0\n", "vctrl_start 0.1\n")
+                    .replace("vc1_start 0\n", "vc1_start 0.1\n"))
+    with pytest.raises(rnm.AssertionFailure, match="outside the control range"):
+        run_top(tmp_path, "range", params)
