@@ -22,7 +22,9 @@ file that a bench writes from its own transistor runs at the corner. We keep one
 | `rouqa_model.sv` | the controller (`rouqa_ctrl`) around the loop, with refmon and four output gates |
 | `rouqa_loop_model.sv` | the loop with its controls as ports, for the model and loop benches |
 
-The timescale is 1 ps with a resolution of 1 fs, so VCO edges are placed to a femtosecond.
+The timescale is 1 ps with a resolution of 1 fs, so VCO edges are placed to a femtosecond. Every block
+evaluates its inputs once more after the events of time zero (`#0`), so that a value set there before
+the block listened is not missed.
 
 ## Blocks
 
@@ -100,6 +102,10 @@ left out of the model.
 clk_i, clk_ib, clk_q, clk_qb and fb. A testbench may read `u_ctrl.*`, `vctrl`, `vc1`, `ilfd_locked` and
 `f_vco` hierarchically, and write `temp_c`.
 
+A testbench should leave rst_n unassigned in its declaration and drive it low at time zero, because an
+initialised `logic rst_n = 0` gives Icarus no falling edge, and the controller's flops that run on fb
+stay unknown until fb moves.
+
 `rouqa_loop_model #(DAC_BITS)` takes the controller's outputs as input ports (en_bias, en_vco, en_ilfd,
 band, dac, icp, msel, cal_sel, cal_en, hold, preset, div_rst, pfd_clr) and ref_clk, and drives fb. It
 holds the same `temp_c`, `vctrl`, `vc1`, `ilfd_locked` and `f_vco`.
@@ -169,13 +175,17 @@ the CPU seconds of the run. `run` does both and raises `SimError` on a missing t
 | --- | --- |
 | Filter step | 30 µA for 10 ns from vmid, against the state equations solved by matrix exponential, within 0.1 mV |
 | VCO count | rising edges over 200 ns against the table's frequency at vmid, for two bands and 100 K of drift |
+| VCO phase | times of rising edges 100, 200 and 300 while 10 µA charges the filter, against the integral of f(vctrl) with vctrl from the state equations, within 0.5 ps |
 | Divider ratio | VCO edges per fb edge through the calibration path, 12, 14 and 16 |
 | ILFD count | 32 reference cycles through the ILFD at a locked code and two unlocked codes |
 | Pump charge | the charge of a 200 ps pulse either way and of a 20 ps pulse, with the reset overlap |
 
 `tests/test_rnm.py` runs a known answer through the runner and checks that a missing key, a garbled
 line, a value out of range, a missing params file, an X control, vctrl off the VCO grid, a testbench
-without figures, a missing iverilog, a compile error and a `$fatal` each fail.
+without figures, a missing iverilog, a compile error and a `$fatal` each fail. Around a stand-in
+controller (`tests/cases/logic/model_stub_ctrl.sv`) it checks that `rouqa_model` runs clean with its
+outputs open, and fails on output edges while the controller or the ILFD is unlocked, on an unknown
+control and on vctrl outside the control range while locked.
 
 ## Logic bench
 
