@@ -12,18 +12,25 @@ module rnm_divider (
   int count;          // div_in rising edges since the restart
   int edges_in_reset;
   int modulus;
+  bit restarting;
 
   initial begin
     fb = 0;
     count = 0;
     edges_in_reset = 0;
+    restarting = 0;
   end
 
-  always @(posedge rst) edges_in_reset = 0;
+  always @(posedge rst) begin
+    edges_in_reset = 0;
+    restarting = 1;
+  end
 
   // The restart clears the counter by shifting zeros in, so it needs four clock edges.
-  always @(negedge rst)
-    if (edges_in_reset < 4) $error("divider restart released after %0d div_in edges, not 4", edges_in_reset);
+  always @(negedge rst) begin
+    if (restarting && edges_in_reset < 4) $error("divider restart released after %0d div_in edges, not 4", edges_in_reset);
+    restarting = 0;
+  end
 
   // fb rises on the second div_in edge after the restart, then every 6 + msel edges
   always @(posedge div_in) begin

@@ -64,6 +64,11 @@ def test_unknown_control_is_an_assertion_failure(tmp_path):
         run_assert(tmp_path, plusargs=("unknown",))
 
 
+def test_short_divider_restart_is_an_assertion_failure(tmp_path):
+    with pytest.raises(rnm.AssertionFailure, match="divider restart released after 1 div_in edges"):
+        run_assert(tmp_path, plusargs=("short_restart",))
+
+
 def test_vctrl_outside_vco_grid_is_an_assertion_failure(tmp_path):
     params = edited(tmp_path, lambda text: text.replace("vco_v 0 0.15", "vco_v 0.1 0.15"))
     with pytest.raises(rnm.AssertionFailure, match="outside the VCO grid"):
