@@ -278,30 +278,45 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
     check_outputs("ref_loss", 2);
   endtask
 
-  // Disable at the start, in the band search, in the edge search and in lock, then enable to lock.
-  // out_en must fall first and the rings two reference cycles later.
+  // the step of the sequence, read from the controls
+  function automatic bit in_step(int step);
+    case (step)
+      0: return dut.preset === 1'b1 && dut.div_rst === 1'b1;
+      1: return dut.preset === 1'b1 && dut.div_rst === 1'b0 && dut.cal_sel === 1'b1;
+      2: return dut.en_ilfd === 1'b1 && dut.hold === 1'b1 && dut.cal_sel === 1'b0;
+      default: return dut.locked === 1'b1;
+    endcase
+  endfunction
+
+  // Disable in the start step, the band search, the edge search and in lock, each reached from an
+  // enable, then enable to lock. out_en must fall at the write and the rings two reference cycles later.
   task automatic disable_case();
+    string steps[4] = '{"start", "band search", "edge search", "lock"};
     int cycles;
     bit was_on, ilfd_on;
     realtime written;
-    int waits[4] = '{5, 200, 700, 0};
     power_on();
-    foreach (waits[k]) begin
+    foreach (steps[k]) begin
       enable(2);
-      if (waits[k] > 0) repeat (waits[k]) @(posedge ref_clk);
-      else wait_outcome(4000, cycles);
+      cycles = 0;
+      while (!in_step(k) && cycles < 4000) begin
+        @(posedge ref_clk);
+        cycles++;
+      end
+      if (k == 1 || k == 2) repeat (20) @(posedge ref_clk);
+      if (!in_step(k)) fail($sformatf("disable: the %s step was not reached", steps[k]));
       was_on = dut.out_en;
       ilfd_on = dut.en_ilfd;
-      if (waits[k] == 0 && !was_on) fail("disable: no lock before the last disable");
       write(ADDR_CTRL, 16'(2 << 1));
       written = $realtime - REF_PS / 2.0;
       repeat (8) @(posedge ref_clk);
       if (dut.en_vco !== 1'b0 || dut.en_ilfd !== 1'b0 || dut.out_en !== 1'b0)
-        fail($sformatf("disable %0d: rings or outputs still on (vco %b ilfd %b out_en %b)", k, dut.en_vco, dut.en_ilfd, dut.out_en));
+        fail($sformatf("disable in %s: rings or outputs still on (vco %b ilfd %b out_en %b)", steps[k], dut.en_vco,
+                       dut.en_ilfd, dut.out_en));
       if (was_on && out_en_fell > written + 1)
-        fail($sformatf("disable %0d: out_en fell %.0f ps after the write", k, out_en_fell - written));
+        fail($sformatf("disable in %s: out_en fell %.0f ps after the write", steps[k], out_en_fell - written));
       if (vco_off < written + 2 * REF_PS - 1 || (ilfd_on && ilfd_off < written + 2 * REF_PS - 1))
-        fail($sformatf("disable %0d: rings off %.0f ps after the write, not two reference cycles", k,
+        fail($sformatf("disable in %s: rings off %.0f ps after the write, not two reference cycles", steps[k],
                        (ilfd_on && ilfd_off < vco_off ? ilfd_off : vco_off) - written));
     end
     enable(2);

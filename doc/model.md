@@ -221,7 +221,7 @@ PFD's would.
 | `half_rate` | DR-16 | model | codes below the window free-run at 1.6 GHz, so fb runs at exactly half the reference rate while they are counted: lock, right edges, no reference loss in STATUS and no restart |
 | `acquisition` | DR-15 | model | the pump at 40 % of the base set, so acquisition is slow and slips: lock with no restart |
 | `ref_loss` | loss and return of the reference | model | the reference stopped high for 20 periods in lock: the last output edge within 4 periods, STATUS flags the loss after it returns, and the loop locks again with outputs at the rate |
-| `disable` | disable and enable | model | disable 5 cycles after enable, in the band search (200 cycles), in the edge search (700 cycles) and in lock: out_en falls at the write, the VCO and ILFD two cycles later, and the last enable locks |
+| `disable` | disable and enable | model | disable in the start step, 20 cycles into the band search, 20 cycles into the edge search (each step read from the controls) and in lock: out_en falls at the write, the VCO and ILFD two cycles later, and the last enable locks |
 | `skew` | DR-5 | harness | fb −50 to +50 ps from ref in 1 ps steps with ±2 ps of jitter, a cold start and 1000 cycles in lock at each skew (about 230,000 reference cycles): the same right edges and no loss of lock at every skew |
 | `in_lock` | DR-6 | harness | fb at −25, −5, 0, +5 and +25 ps with ±3 ps of jitter, 8000 cycles in lock at each (46,000 cycles with the cold starts): no restart |
 | `band_edges` | DR-13 | harness | the VCO table scaled so that each end of each band lies 0.5 % above or below 6.4 GHz (64 cold starts): the band kept holds the target, and where no band holds it cal_fail is set |
@@ -261,15 +261,16 @@ The same bench on a copy with the planted controller fault applied (`tests/fault
 the high edge taken from the first unlocked code) printed 112 failures in 36.1 CPU s: every case that
 calibrates the edges failed on them, and `skew` failed at all 101 skews.
 
+The bench also caught each of these slips planted by hand in scratch copies of the same controller (not
+committed): hold released one cycle before the divider and pfd_clr released three cycles early
+(`cold_3g2`, PFD start rule), the low edge taken from the last unlocked code (`cold_3g2`), a count of 31
+taken as locked (`narrow_lock`), the other band never tried (`band_gap`), out_en raised before lock
+(`cold_3g2`, 22 failures), the rings turned off one cycle after out_en (`disable`), and loss of lock armed
+during acquisition (`acquisition`). Removing the restart on the reference monitor's flag was not caught,
+because the watchdog restarts the sequence as well.
+
 The controller of ctrl at dc83e41 failed 34 checks in 11 cases. It declared reference lock after one
 clean window while the filter was still settling, so the VCO was held 1 to 2.3 % off during the edge
 search (`doc/failures/logic-hold-before-settling.md`), and it counted only rising edges of slip, so a
 band 0.5 to 0.7 % short of the target was declared locked (`doc/failures/logic-slip-level.md`). Both
-were repaired in the controller (four clean windows in a row, and slip read as a level too). On a
-scratch copy of that earlier controller with a similar repair (not committed), the bench also caught
-these slips planted in the copy: hold released one cycle before the divider, pfd_clr released three
-cycles early, the low edge taken from the last unlocked code, a count of 31 taken as locked
-(`narrow_lock`), the other band never tried (`band_gap`), out_en raised before lock, the rings turned
-off one cycle after out_en (`disable`), and loss of lock armed during acquisition (`acquisition`).
-Removing the restart on the reference monitor's flag was not caught, because the watchdog restarts the
-sequence as well.
+were repaired in the controller (four clean windows in a row, and slip read as a level too).
