@@ -26,12 +26,10 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
 
   // reference, stopped while ref_stopped
   bit ref_stopped = 0;
-  realtime last_ref_edge;
 
   always begin
     #(REF_PS / 2.0);
     if (!ref_stopped) ref_clk = ~ref_clk;
-    if (ref_clk) last_ref_edge = $realtime;
   end
 
   int failures = 0;
@@ -49,6 +47,7 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
   realtime last_output_edge;
   realtime shortest_high = 1.0e9;
   realtime rise_i;
+  real output_period = REF_PS / 8.0;
 
   always @(posedge dut.preset) presets++;
 
@@ -95,7 +94,7 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
     if (dut.pfd_clr !== 1'b1 && $realtime - clr_fell > REF_PS)
       fail($sformatf("divider released %.0f ps after pfd_clr fell", $realtime - clr_fell));
 
-  // enable raises out_en only at lock, and disable drops it two reference cycles ahead of the rings
+  // out_en rises only with lock
   always @(posedge dut.out_en) begin
     #1;
     if (dut.locked !== 1'b1) fail("out_en raised without lock");
@@ -196,6 +195,7 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
   task automatic cold_start(string name, int rate, bit expect_preset_outside);
     int cycles, band_found, preset;
     realtime start;
+    output_period = REF_PS / (6 + rate);
     power_on();
     start = $realtime;
     enable(rate);
@@ -350,8 +350,8 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
     else if (name == "ref_loss") ref_loss_case();
     else if (name == "disable") disable_case();
     else $fatal(1, "unknown case %s", name);
-    if (shortest_high < 0.4 * (REF_PS / 8.0) && output_edges > 0)
-      fail($sformatf("shortest clk_i pulse %.1f ps", shortest_high));
+    if (output_edges > 0 && shortest_high < 0.4 * output_period)
+      fail($sformatf("shortest clk_i pulse %.1f ps, under 40 %% of %.1f ps", shortest_high, output_period));
     $display("failures = %0d", failures);
     $finish;
   end
