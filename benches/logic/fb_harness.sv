@@ -1,10 +1,4 @@
-// Direct fb harness for the long logic cases: the loop's response to the controls, without the analog model.
-//
-// It takes the same controls as rouqa_loop_model and reads the same params file. With the loop closed
-// on a band that can reach the target inside the control range, fb locks to ref after a short
-// acquisition and then follows each ref rising edge by skew_ps plus a uniform jitter of ±jitter_ps.
-// Otherwise fb runs free at the frequency that the band, the held vctrl and the ILFD code give, and
-// slip stays set while the loop is closed and not in lock, as the PFD's would.
+// Direct fb harness: the loop's answer to the controls for the long logic cases, without the analog model
 
 `timescale 1ps / 1fs
 
@@ -39,7 +33,6 @@ module logic_fb_harness import rouqa_params::*; #(parameter int DAC_BITS = 6) (
   real f_vco, f_fb;
   bit  closed, reachable, ilfd_locked, in_lock;
   int  acquired;
-  realtime last_edge;
 
   function automatic real band_frequency(real v);
     return vco_frequency(band, v) * vco_scale;
@@ -66,7 +59,7 @@ module logic_fb_harness import rouqa_params::*; #(parameter int DAC_BITS = 6) (
   endtask
 
   // fb rate and lock from the controls
-  always @(en_vco, en_ilfd, band, dac, msel, cal_sel, cal_en, hold, preset, div_rst) begin
+  always @(en_bias, en_vco, en_ilfd, band, dac, msel, cal_sel, cal_en, hold, preset, div_rst) begin
     closed = en_bias === 1'b1 && hold === 1'b0 && preset === 1'b0 && div_rst === 1'b0;
     if (preset === 1'b1) vctrl = vmid;
     if (closed) settle_vctrl();
@@ -82,6 +75,7 @@ module logic_fb_harness import rouqa_params::*; #(parameter int DAC_BITS = 6) (
       in_lock = 0;
       acquired = 0;
     end
+    // A closed loop out of lock keeps slip high, as the PFD's latched flag does through a steady slip.
     slip = closed && !in_lock;
   end
 
@@ -92,7 +86,6 @@ module logic_fb_harness import rouqa_params::*; #(parameter int DAC_BITS = 6) (
     vctrl = vctrl_start;
     acquired = 0;
     in_lock = 0;
-    last_edge = 0;
   end
 
   // locked: one fb pulse on each ref edge, skewed and jittered
