@@ -21,7 +21,7 @@ class AssertionFailure(SimError):
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 _ERROR = re.compile(r"^\s*(ERROR:|Error:|.*[Aa]ssertion failed)")
-_FATAL = re.compile(r"^\s*(FATAL:|VVP error|.*internal error|Segmentation fault|Aborted)")
+_FATAL = re.compile(r"^\s*(FATAL:|(?i:vvp error)|.*internal error|Segmentation fault|Aborted)")
 
 
 def model_sources(controller=True):
@@ -111,17 +111,23 @@ def simulate(vvp, folder, params=None, plusargs=(), name="sim"):
         child.returncode = os.waitstatus_to_exitcode(status)
     log = log_path.read_text()
     cpu = usage.ru_utime + usage.ru_stime
-    lines = log.splitlines()
-    fatal = [line.strip() for line in lines if _FATAL.match(line)]
+    figures, errors, fatal = judge(log)
     if child.returncode != 0 or fatal:
         raise SimError(f"{name}: vvp failed ({child.returncode}): {'; '.join(fatal[:3]) or log[-300:]}; see {log_path}")
+    return Result(log, figures, errors, cpu)
+
+
+def judge(log):
+    """The figures, the $error lines and the fatal lines of a vvp log."""
+    lines = log.splitlines()
+    fatal = [line.strip() for line in lines if _FATAL.match(line)]
     errors = [line.strip() for line in lines if _ERROR.match(line)]
     figures = {}
     for line in lines:
         found = _FIGURE.match(line)
         if found:
             figures[found.group(1)] = float(found.group(2))
-    return Result(log, figures, errors, cpu)
+    return figures, errors, fatal
 
 
 def run(sources, top, folder, params, plusargs=(), parameters=None, name="sim", need=()):

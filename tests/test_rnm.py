@@ -140,3 +140,13 @@ def test_control_range_while_locked_fails_the_run(tmp_path):
                     .replace("vc1_start 0\n", "vc1_start 0.1\n"))
     with pytest.raises(rnm.AssertionFailure, match="outside the control range"):
         run_top(tmp_path, "range", params)
+
+
+def test_log_reading():
+    log = "\n".join(["lock_us = 3.25", "edges = 8021", "x = 1.2.3", "note: lock_us was 3", "  ratio = -1e-3 ",
+                     "ERROR: model.sv:12: output edge while the ILFD is unlocked", "       Time: 100 Scope: tb",
+                     "VVP ERROR: %cmp/u operand width mismatch", "FATAL: rouqa_params.sv:80: key c2 is missing"])
+    figures, errors, fatal = rnm.judge(log)
+    assert figures == {"lock_us": 3.25, "edges": 8021.0, "ratio": -1e-3}
+    assert errors == ["ERROR: model.sv:12: output edge while the ILFD is unlocked"]
+    assert len(fatal) == 2
