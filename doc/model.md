@@ -164,8 +164,10 @@ uses an XOR reduction compared with `1'bx`.
 `rouqabench/rnm.py` compiles a testbench with `iverilog -g2012` into a run folder (`compile`), runs it
 with `vvp` and `+params=` (`simulate`), and returns every line of the form `name = number` along with
 the CPU seconds of the run. `run` does both and raises `SimError` on a missing tool, a failed compile, a
-`$fatal`, a non-zero exit or no figure, and `AssertionFailure` on any `$error`. `params_text` and
-`write_params` write a params file from a dictionary.
+`$fatal`, a runtime error of vvp, a non-zero exit or no figure, and `AssertionFailure` on any `$error`.
+`judge` reads a log into its figures, its `$error` lines and its fatal lines, and `params_text` and
+`write_params` write a params file from a dictionary. `model_sources` lists the model's files in compile
+order, with the controller's from `rtl/rouqa_ctrl.f` when the top needs it.
 
 ## Tests
 
