@@ -241,7 +241,7 @@ the reset test, and the rows' figures `failures`, `cal_fail_gated`, `x_outputs` 
 
 ### Results
 
-`python3 benches/logic/run.py`, pinned to one core, on the model branch at 02d1d34 with the controller
+`python3 benches/logic/run.py`, pinned to one core, on the model branch at 0608330 with the controller
 of ctrl at 99f7630:
 
 | Figure | Value |
@@ -249,12 +249,15 @@ of ctrl at 99f7630:
 | failures | 0 (every case) |
 | cal_fail_gated | 1 |
 | x_outputs | 0 (DAC_BITS 6 and 7) |
-| cpu_s | 31.6 |
+| cpu_s | 45.3 (31.6 for the same cases at 02d1d34; the machine was shared with other simulations, and the CPU of a case rises with that load) |
 | cold start to lock at 2.4 / 2.8 / 3.2 GHz (µs) | 3.80 / 4.08 / 4.16 |
 | cold start with the preset outside the window, below / above (µs) | 4.06 / 4.52 |
 | cold start with the 7-bit DAC, window 63 to 108 (µs) | 5.02 |
 | held VCO during the edge search, against N·400 MHz (%) | +0.03 / +0.04 / +0.04 |
 | last output edge after the reference stopped (reference periods) | 1.51 |
+
+Run one at a time on the quieter machine at 02d1d34, the cases took 0.8 to 2.5 CPU s each on the model
+and 1.4 to 7.9 s on the harness (`skew` 7.9 s, `band_edges` 3.0 s, `in_lock` 1.4 s).
 
 The cold-start times are those of the base set, not of a corner; the model bench gives the cold start
 from characterised parameters.
