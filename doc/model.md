@@ -256,7 +256,7 @@ of ctrl at 99f7630:
 | held VCO during the edge search, against N·400 MHz (%) | +0.03 / +0.04 / +0.04 |
 | last output edge after the reference stopped (reference periods) | 1.51 |
 
-Run one at a time on the quieter machine at 02d1d34, the cases took 0.8 to 2.5 CPU s each on the model
+Run one case at a time at 203d55e, the cases took 0.8 to 2.5 CPU s each on the model
 and 1.4 to 7.9 s on the harness (`skew` 7.9 s, `band_edges` 3.0 s, `in_lock` 1.4 s).
 
 The cold-start times are those of the base set, not of a corner; the model bench gives the cold start
