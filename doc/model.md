@@ -150,12 +150,14 @@ run (`AssertionFailure`), as it does a `$fatal`, a crash or a testbench that pri
 | Check | Where | Rule |
 | --- | --- | --- |
 | Pump range | `rnm_filter` | vctrl within 0 V to vdd at all times |
-| Control range | `rouqa_model` | vctrl within 0.15 V to vdd − 0.15 V while `locked` is high |
+| Control range | `rouqa_model` | vctrl within 0.15 V to vdd − 0.15 V while `locked` is high, until refmon flags a lost reference (the pump then runs vctrl down before the controller, which has lost its clock, can drop `locked`) |
 | VCO grid | `rnm_vco` | vctrl inside the VCO table's grid while the VCO runs |
 | Known controls | both tops | no X or Z on any control at a ref rising edge (in `rouqa_model`, once rst_n has been high) |
 | Gated outputs | `rouqa_model` | no rising edge on clk_i, clk_ib, clk_q or clk_qb while the controller or the ILFD is unlocked |
 | Divider restart | `rnm_divider` | div_rst high for at least four div_in edges, msel 0 to 2 |
 
+`rouqa_model` reports its first 20 assertion failures and then one line saying that it stops, so that a
+broken run keeps a readable log, and the blocks report vctrl outside a range each time it leaves it.
 Icarus 13 returned wrong `$isunknown` results on concatenations of ports in these tops, so the X check
 uses an XOR reduction compared with `1'bx`.
 
@@ -184,7 +186,8 @@ order, with the controller's from `rtl/rouqa_ctrl.f` when the top needs it.
 
 `tests/test_rnm.py` runs a known answer through the runner and checks that a missing key, a garbled
 line, a value out of range, a missing params file, an X control, vctrl off the VCO grid, a testbench
-without figures, a missing iverilog, a compile error and a `$fatal` each fail. Around a stand-in
+without figures, a missing iverilog, a compile error, a `$fatal` and a divider restart of one div_in
+edge each fail, and it reads figures, errors and fatal lines from a sample log. Around a stand-in
 controller (`tests/cases/logic/model_stub_ctrl.sv`) it checks that `rouqa_model` runs clean with its
 outputs open, and fails on output edges while the controller or the ILFD is unlocked, on an unknown
 control and on vctrl outside the control range while locked.
