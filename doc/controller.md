@@ -54,8 +54,7 @@ of them unlocked, which is 680 cycles (1.7 µs). Around the real-number model wi
 tt-like case values, the cold start from the CTRL write to `out_en` took 4.04, 4.08 and 4.16 µs at 2.4,
 2.8 and 3.2 GHz. It took 4.06 and 4.52 µs when the ILFD window lay below and above the preset, and
 5.02 µs with a 7-bit DAC whose window runs from about code 63 to 109 (`benches/logic/run.py` at
-7fe20a7). The model bench measures the cold start at each corner. The model bench measures the
-cold start around the real-number model of the loop.
+507df7f). The model bench measures the cold start at each corner with the loop's own fitted values.
 
 ### Counting fb
 
@@ -83,9 +82,9 @@ nearer 64 is kept, and a tie keeps the one counted last in the binary search. Wh
 ### Reference lock and time-out
 
 We hold the preset through the whole band search, so the loop starts from vmid on both filter nodes.
-If 800 cycles pass after the divider restart without a clean window, the preset is applied again for 40
-cycles, the other bracketing band is selected and the restart is repeated. A second time-out ends in the
-fail state with `cal_fail` set and `out_en` low.
+If 800 cycles pass after the divider restart without four clean windows in a row, the preset is applied
+again for 40 cycles, the other bracketing band is selected and the restart is repeated. A second
+time-out ends in the fail state with `cal_fail` set and `out_en` low.
 
 ### Edge search
 
@@ -130,8 +129,9 @@ the VCO and the bias off at that point, and a restart goes on to Start with the 
 
 refmon stops the outputs within four reference periods on its own. The controller sees the loss twice.
 `ref_lost` is read while `out_en` is high in the run state, and the watchdog covers every enabled
-state but the fail state, which holds the divider and waits for a register write. When either fires, `out_en` drops, the ref_lost bit of STATUS is set and the sequence restarts.
-The controller runs on ref, so it acts when the reference returns.
+state but the fail state, which holds the divider and waits for a register write. When either fires,
+`out_en` drops, the ref_lost bit of STATUS is set and the sequence restarts. The controller runs on ref,
+so it acts when the reference returns.
 
 The watchdog keeps an 8-bit Gray count of ref and samples it on fb falling edges through two flops. A
 run of 8 equal samples in a row flips a toggle, which the ref domain reads as an event. The widths come
@@ -215,10 +215,13 @@ there the table applies a neighbouring corner's trim, one code off in bands 3, 1
 
 | Check | Command | Result on this revision |
 | --- | --- | --- |
-| Reset test, DAC_BITS 6 and 7 | `make ctrl-reset` | `x_outputs = 0` of 588 and 590 bits checked, in reset and 16 cycles after it |
-| Synthesis, no latch, DAC_BITS 6 and 7 | `make rtl-synth` | passes; 2147 and 2279 generic cells, 291 and 302 flops, no latch |
+| Reset test, DAC_BITS 6 and 7 | `make ctrl-reset` | `x_outputs = 0` of 1764 and 1770 bits checked |
+| Synthesis, no latch, DAC_BITS 6 and 7 | `make rtl-synth` | passes; 2134 and 2287 generic cells, 291 and 302 flops, no latch |
 | Table generator | `python3 -m pytest tests/test_tables.py` | 15 passed |
-| Logic bench around the real-number model | `python3 benches/logic/run.py` at 7fe20a7 | `failures = 0`, `cal_fail_gated = 1`, `x_outputs = 0`, 34 CPU s |
+| Logic bench around the real-number model | `python3 benches/logic/run.py` at 507df7f | `failures = 0`, `cal_fail_gated = 1`, `x_outputs = 0`, 39 CPU s |
 | Logic bench with `tests/faults/ctrl_edge_keeps_unlocked.patch` applied to a copy | same | `failures = 111`: ten cases (the three cold starts, both presets, the 7-bit DAC, half rate, acquisition, reference loss and disable) and all 101 skew steps read the high edge one code high |
 
-The reset test also counts every bit of `reg_rdata` at all 16 addresses.
+The reset test runs two controllers side by side. One gets a reset pulse while ref runs, and the other
+holds its reset low from time zero. Both are checked in reset, 16 cycles after its release and after a
+band search, and every bit of `reg_rdata` is read at all 16 addresses each time. fb follows the divider
+in it and stands still while `div_rst` is high.
