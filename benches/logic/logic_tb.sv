@@ -179,16 +179,16 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
     code = data;
   endtask
 
-  // Outputs run at the rate once the loop has settled, 400 reference cycles after lock: four outputs
+  // Outputs run at the rate once the loop has settled, 200 reference cycles after lock: four outputs
   // with 6 + msel periods each a reference cycle.
   task automatic check_outputs(string name, int rate);
     int counted;
-    repeat (400) @(posedge ref_clk);
+    repeat (200) @(posedge ref_clk);
     counted = output_edges;
     repeat (40) @(posedge ref_clk);
     if (output_edges - counted < 4 * 40 * (6 + rate) - 4 || output_edges - counted > 4 * 40 * (6 + rate) + 4)
       fail($sformatf("%s: %0d output edges in 40 reference cycles, not %0d", name, output_edges - counted, 4 * 40 * (6 + rate)));
-    if (dut.locked !== 1'b1) fail($sformatf("%s: lock lost after 400 cycles", name));
+    if (dut.locked !== 1'b1) fail($sformatf("%s: lock lost after 200 cycles", name));
   endtask
 
   // lock from power-up at a rate, with edges and outputs checked

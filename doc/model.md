@@ -217,7 +217,7 @@ PFD's would.
 
 | Case | Rule | Loop | Passes when |
 | --- | --- | --- | --- |
-| `cold_2g4`, `cold_2g8`, `cold_3g2` | cold start at each rate | model | lock, the edges found are the window of the held VCO and equal the window at N·400 MHz, the code is their midpoint, and the outputs run at the rate 1 µs later |
+| `cold_2g4`, `cold_2g8`, `cold_3g2` | cold start at each rate | model | lock, the edges found are the window of the held VCO and equal the window at N·400 MHz, the code is their midpoint, and the outputs run at the rate 0.5 µs later |
 | `preset_below`, `preset_above` | DR-4 | model | as a cold start, with the ILFD 35 % faster (window 2 to 12) or moved up 12 codes (window 20 to 33), and the preset read from the PRESET register outside the window |
 | `dac7` | DR-39 | model, DAC_BITS 7 | as a cold start, with the window at about codes 63 to 108 and the preset outside it |
 | `narrow_lock` | exact count | model | as a cold start, with a lock range of 2 %, so that code 14 alone locks and codes 13 and 15 count 31 and 33 |
