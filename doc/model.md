@@ -244,15 +244,16 @@ the reset test, and the rows' figures `failures`, `cal_fail_gated`, `x_outputs` 
 
 ### Results
 
-`python3 benches/logic/run.py`, pinned to one core, on the model branch at ab5ee43 with the controller
-of ctrl at bec2566 (the same figures came from 0608330 with ctrl at 99f7630, in 45.3 CPU s):
+`python3 benches/logic/run.py`, pinned to one core, on the model branch at b066bc3 with the controller
+of ctrl at bec2566 (the same figures came from ab5ee43, which checked the outputs 1 µs after lock, in
+47.1 CPU s):
 
 | Figure | Value |
 | --- | --- |
 | failures | 0 (every case) |
 | cal_fail_gated | 1 |
 | x_outputs | 0 (DAC_BITS 6 and 7) |
-| cpu_s | 47.1 (31.6 for the same cases at 02d1d34; the machine was shared with other simulations, and the CPU of a case rises with that load) |
+| cpu_s | 37.4 (the machine was shared with other simulations, and the CPU of a case rises with that load) |
 | cold start to lock at 2.4 / 2.8 / 3.2 GHz (µs) | 3.80 / 4.08 / 4.16 |
 | cold start with the preset outside the window, below / above (µs) | 4.06 / 4.52 |
 | cold start with the 7-bit DAC, window 63 to 108 (µs) | 5.02 |
