@@ -1,6 +1,6 @@
 """The Icarus runner and the params reader: known answer, and every way a run must fail."""
 
-import os
+import re
 
 import pytest
 
@@ -47,7 +47,7 @@ def test_start_state_comes_from_params(tmp_path):
     (lambda text: text.replace("vmid 0.35\n", "vmid 0.95\n"), "outside"),
     (lambda text: text.replace("pump_v 0.05 0.15", "pump_v 0.15 0.05"), "not ascending"),
     (lambda text: text.replace("ilfd_code 0 8 21 40 63", "ilfd_code 0 8 21 40 64"), "does not fit"),
-    (lambda text: text.replace("ilfd_free 1.5e9 ", "ilfd_free "), "4 values for 5 codes"),
+    (lambda text: re.sub(r"^ilfd_free \S+ ", "ilfd_free ", text, flags=re.M), "4 values for 5 codes"),
 ])
 def test_bad_params_stop_the_run(tmp_path, change, message):
     with pytest.raises(SimError, match=message):
@@ -62,6 +62,11 @@ def test_missing_params_file_fails(tmp_path):
 def test_unknown_control_is_an_assertion_failure(tmp_path):
     with pytest.raises(rnm.AssertionFailure, match="unknown control"):
         run_assert(tmp_path, plusargs=("unknown",))
+
+
+def test_short_divider_restart_is_an_assertion_failure(tmp_path):
+    with pytest.raises(rnm.AssertionFailure, match="divider restart released after 1 div_in edges"):
+        run_assert(tmp_path, plusargs=("short_restart",))
 
 
 def test_vctrl_outside_vco_grid_is_an_assertion_failure(tmp_path):
@@ -106,3 +111,42 @@ def test_params_text_writes_tables_and_refuses_nan():
                                      "pump_up 1 2e-06 3e-06"]
     with pytest.raises(SimError):
         rnm.params_text({"vdd": float("nan")})
+
+
+def run_top(tmp_path, mode, params=BASE):
+    files = rnm.model_sources(controller=False) + [CASES / "model_stub_ctrl.sv", rnm.MODEL / "rouqa_model.sv",
+                                                   CASES / "model_top_tb.sv"]
+    return rnm.run(files, "model_top_tb", tmp_path / mode, params, plusargs=(f"mode={mode}",))
+
+
+def test_top_runs_clean_with_outputs_open(tmp_path):
+    # 50 ns of clk_i at 3.08 GHz (the VCO at vmid in band 6)
+    assert run_top(tmp_path, "clean").figures["clk_i_edges"] == pytest.approx(154, abs=2)
+
+
+@pytest.mark.parametrize("mode, message", [
+    ("unlocked", "output edge while the controller is unlocked"),
+    ("ilfd_unlocked", "output edge while the ILFD is unlocked"),
+    ("unknown", "unknown control"),
+])
+def test_top_assertions_fail_the_run(tmp_path, mode, message):
+    with pytest.raises(rnm.AssertionFailure, match=message):
+        run_top(tmp_path, mode)
+
+
+def test_control_range_while_locked_fails_the_run(tmp_path):
+    # preset released at vctrl 0.1 V with the pump idle, while the stand-in reports lock
+    params = edited(tmp_path, lambda text: text.replace("vctrl_start 0\n", "vctrl_start 0.1\n")
+                    .replace("vc1_start 0\n", "vc1_start 0.1\n"))
+    with pytest.raises(rnm.AssertionFailure, match="outside the control range"):
+        run_top(tmp_path, "range", params)
+
+
+def test_log_reading():
+    log = "\n".join(["lock_us = 3.25", "edges = 8021", "x = 1.2.3", "note: lock_us was 3", "  ratio = -1e-3 ",
+                     "ERROR: model.sv:12: output edge while the ILFD is unlocked", "       Time: 100 Scope: tb",
+                     "VVP ERROR: %cmp/u operand width mismatch", "FATAL: rouqa_params.sv:80: key c2 is missing"])
+    figures, errors, fatal = rnm.judge(log)
+    assert figures == {"lock_us": 3.25, "edges": 8021.0, "ratio": -1e-3}
+    assert errors == ["ERROR: model.sv:12: output edge while the ILFD is unlocked"]
+    assert len(fatal) == 2

@@ -18,6 +18,7 @@ from rouqabench.sim import SimError  # noqa: E402
 HERE = Path(__file__).resolve().parent
 BASE = HERE / "base.params"
 TABLES = ("pump_up", "pump_dn", "vco_f")
+SHOWN = 5
 
 
 def read_params(path):
@@ -57,6 +58,13 @@ def scale_ilfd(factor):
 def shift_ilfd(values):
     values["ilfd_code"] = [0, 20, 33, 52, 63]
     values["ilfd_free"] = [1.5e9, 2.30e9, 3.85e9, 5.0e9, 5.4e9]
+
+
+def narrow_lock(values):
+    # a lock range of 2 % leaves code 14 alone in the window, with codes 13 and 15 counting 31 and 33
+    values["ilfd_code"] = [0, 13, 14, 15, 63]
+    values["ilfd_free"] = [1.5e9, 3.1e9, 3.2e9, 3.3e9, 6.0e9]
+    values["ilfd_lock"] = [0.02, 0.02]
 
 
 def dac7_window(values):
@@ -109,6 +117,8 @@ CASES = [
          change=shift_ilfd),
     Case("dac7", "logic_tb", "DR-39: 7-bit DAC, window about 63 to 109, preset outside it", dac_bits=7,
          change=dac7_window),
+    Case("narrow_lock", "logic_tb", "ILFD lock range of 2 %: the window is code 14 alone, and its neighbours "
+         "count 31 and 33, which the edge search must reject", change=narrow_lock),
     Case("band_gap", "logic_tb", "DR-11: 6.4 GHz between bands 4 and 5, the other band tried, then cal_fail and "
          "outputs gated", change=band_gap),
     Case("unreachable_trim", "logic_tb", "ILFD three times too fast at every code: cal_fail, outputs held gated",
@@ -201,12 +211,17 @@ def main():
     for case, result in done:
         count = failures_of(result)
         total += count
-        for line in result.log.splitlines():
-            if line.startswith("fail:") or line.startswith("ERROR:"):
-                print(f"# {case.name}: {line}")
+        lines = [line for line in result.log.splitlines() if line.startswith(("fail:", "ERROR:"))]
+        for line in lines[:SHOWN]:
+            print(f"# {case.name}: {line}")
+        if len(lines) > SHOWN:
+            print(f"# {case.name}: {len(lines) - SHOWN} more in {folder / case.name / (case.name + '.log')}")
+        for key, value in result.figures.items():
+            if key != "failures":
+                print(f"{key} = {value:g}")
         print(f"case_{case.name} = {count}")
         if case.name == "unreachable_trim":
-            gated = int(result.figures.get("cal_fail_gated", 0)) if count == 0 else 0
+            gated = int(result.figures.get("unreachable_trim_gated", 0)) if count == 0 else 0
     x_outputs = sum(int(result.figures["x_outputs"]) for result in resets)
     for bits, result in zip((6, 7), resets):
         print(f"x_outputs_dac{bits} = {int(result.figures['x_outputs'])}")

@@ -22,7 +22,9 @@ file that a bench writes from its own transistor runs at the corner. We keep one
 | `rouqa_model.sv` | the controller (`rouqa_ctrl`) around the loop, with refmon and four output gates |
 | `rouqa_loop_model.sv` | the loop with its controls as ports, for the model and loop benches |
 
-The timescale is 1 ps with a resolution of 1 fs, so VCO edges are placed to a femtosecond.
+The timescale is 1 ps with a resolution of 1 fs, so VCO edges are placed to a femtosecond. Every block
+evaluates its inputs once more after the events of time zero (`#0`), so that a value set there before
+the block listened is not missed.
 
 ## Blocks
 
@@ -100,6 +102,10 @@ left out of the model.
 clk_i, clk_ib, clk_q, clk_qb and fb. A testbench may read `u_ctrl.*`, `vctrl`, `vc1`, `ilfd_locked` and
 `f_vco` hierarchically, and write `temp_c`.
 
+A testbench should leave rst_n unassigned in its declaration and drive it low at time zero, because an
+initialised `logic rst_n = 0` gives Icarus no falling edge, and the controller's flops that run on fb
+stay unknown until fb moves.
+
 `rouqa_loop_model #(DAC_BITS)` takes the controller's outputs as input ports (en_bias, en_vco, en_ilfd,
 band, dac, icp, msel, cal_sel, cal_en, hold, preset, div_rst, pfd_clr) and ref_clk, and drives fb. It
 holds the same `temp_c`, `vctrl`, `vc1`, `ilfd_locked` and `f_vco`.
@@ -144,12 +150,14 @@ run (`AssertionFailure`), as it does a `$fatal`, a crash or a testbench that pri
 | Check | Where | Rule |
 | --- | --- | --- |
 | Pump range | `rnm_filter` | vctrl within 0 V to vdd at all times |
-| Control range | `rouqa_model` | vctrl within 0.15 V to vdd − 0.15 V while `locked` is high |
+| Control range | `rouqa_model` | vctrl within 0.15 V to vdd − 0.15 V while `locked` is high, until refmon flags a lost reference (the pump then runs vctrl down before the controller, which has lost its clock, can drop `locked`) |
 | VCO grid | `rnm_vco` | vctrl inside the VCO table's grid while the VCO runs |
 | Known controls | both tops | no X or Z on any control at a ref rising edge (in `rouqa_model`, once rst_n has been high) |
 | Gated outputs | `rouqa_model` | no rising edge on clk_i, clk_ib, clk_q or clk_qb while the controller or the ILFD is unlocked |
 | Divider restart | `rnm_divider` | div_rst high for at least four div_in edges, msel 0 to 2 |
 
+`rouqa_model` reports its first 20 assertion failures and then one line saying that it stops, so that a
+broken run keeps a readable log, and the blocks report vctrl outside a range each time it leaves it.
 Icarus 13 returned wrong `$isunknown` results on concatenations of ports in these tops, so the X check
 uses an XOR reduction compared with `1'bx`.
 
@@ -158,8 +166,10 @@ uses an XOR reduction compared with `1'bx`.
 `rouqabench/rnm.py` compiles a testbench with `iverilog -g2012` into a run folder (`compile`), runs it
 with `vvp` and `+params=` (`simulate`), and returns every line of the form `name = number` along with
 the CPU seconds of the run. `run` does both and raises `SimError` on a missing tool, a failed compile, a
-`$fatal`, a non-zero exit or no figure, and `AssertionFailure` on any `$error`. `params_text` and
-`write_params` write a params file from a dictionary.
+`$fatal`, a runtime error of vvp, a non-zero exit or no figure, and `AssertionFailure` on any `$error`.
+`judge` reads a log into its figures, its `$error` lines and its fatal lines, and `params_text` and
+`write_params` write a params file from a dictionary. `model_sources` lists the model's files in compile
+order, with the controller's from `rtl/rouqa_ctrl.f` when the top needs it.
 
 ## Tests
 
@@ -169,10 +179,107 @@ the CPU seconds of the run. `run` does both and raises `SimError` on a missing t
 | --- | --- |
 | Filter step | 30 µA for 10 ns from vmid, against the state equations solved by matrix exponential, within 0.1 mV |
 | VCO count | rising edges over 200 ns against the table's frequency at vmid, for two bands and 100 K of drift |
+| VCO phase | times of rising edges 100, 200 and 300 while 10 µA charges the filter, against the integral of f(vctrl) with vctrl from the state equations, within 0.5 ps |
 | Divider ratio | VCO edges per fb edge through the calibration path, 12, 14 and 16 |
 | ILFD count | 32 reference cycles through the ILFD at a locked code and two unlocked codes |
 | Pump charge | the charge of a 200 ps pulse either way and of a 20 ps pulse, with the reset overlap |
 
 `tests/test_rnm.py` runs a known answer through the runner and checks that a missing key, a garbled
 line, a value out of range, a missing params file, an X control, vctrl off the VCO grid, a testbench
-without figures, a missing iverilog, a compile error and a `$fatal` each fail.
+without figures, a missing iverilog, a compile error, a `$fatal` and a divider restart of one div_in
+edge each fail, and it reads figures, errors and fatal lines from a sample log. Around a stand-in
+controller (`tests/cases/logic/model_stub_ctrl.sv`) it checks that `rouqa_model` runs clean with its
+outputs open, and fails on output edges while the controller or the ILFD is unlocked, on an unknown
+control and on vctrl outside the control range while locked.
+
+## Logic bench
+
+The logic bench (`benches/logic/run.py`, signoff bench `logic`) runs the controller's self-checking
+cases around the model and the controller's reset test. It compiles each testbench once for each DAC
+width, writes each case's params file into the case's run folder, and runs the cases side by side on
+the cores it may use. A case's failures are the checks its testbench counted as failed plus every
+assertion failure of the model. The bench exits non-zero when a testbench cannot run (a failed
+compile, a `$fatal`, a missing reset test, or a case that prints no `failures` line).
+
+Every case starts from the base set in `benches/logic/base.params`. These are tt-like values typed from
+the block figures in the README (the VCO band ends of the tuning sweep, an ILFD window of codes 8 to 21
+at 6.4 GHz, Icp = 15 µA + 3 µA × code). They are the cases' values and not measurements, and each case
+changes only what its rule needs.
+
+Most cases run the controller around `rouqa_model` (`logic_tb.sv`). The long sweeps would not fit the
+bench's 60 CPU seconds on the model, so three cases replace the analog loop by a direct fb harness
+(`fb_harness.sv`, around `rouqa_ctrl` in `harness_tb.sv`). The harness reads the same params file and
+answers the controls as the loop would. With the loop closed on a band that reaches the target inside
+the control range, fb locks to ref after 24 slipping cycles and then follows each ref edge by the
+case's skew plus a uniform jitter. Otherwise fb runs free at the frequency that the band, the held
+vctrl and the ILFD code give, and slip stays high while the loop is closed and not in lock, as the
+PFD's would.
+
+| Case | Rule | Loop | Passes when |
+| --- | --- | --- | --- |
+| `cold_2g4`, `cold_2g8`, `cold_3g2` | cold start at each rate | model | lock, the edges found are the window of the held VCO and equal the window at N·400 MHz, the code is their midpoint, and the outputs run at the rate 0.5 µs later |
+| `preset_below`, `preset_above` | DR-4 | model | as a cold start, with the ILFD 35 % faster (window 2 to 12) or moved up 12 codes (window 20 to 33), and the preset read from the PRESET register outside the window |
+| `dac7` | DR-39 | model, DAC_BITS 7 | as a cold start, with the window at about codes 63 to 108 and the preset outside it |
+| `narrow_lock` | exact count | model | as a cold start, with a lock range of 2 %, so that code 14 alone locks and codes 13 and 15 count 31 and 33 |
+| `band_gap` | DR-11 | model | 6.4 GHz lies between band 4 (6.49 GHz at its bottom) and band 5 (6.36 GHz at its top): a second preset shows the other band tried, then cal_fail with no output edge |
+| `unreachable_trim` | cal_fail | model | the ILFD runs three times too fast at every code: cal_fail, and no output edge before it or in the 1 µs after it (`cal_fail_gated`) |
+| `half_rate` | DR-16 | model | codes below the window free-run at 1.6 GHz, so fb runs at exactly half the reference rate while they are counted: lock, right edges, no reference loss in STATUS and no restart |
+| `acquisition` | DR-15 | model | the pump at 40 % of the base set, so acquisition is slow and slips: lock with no restart |
+| `ref_loss` | loss and return of the reference | model | the reference stopped high for 20 periods in lock: the last output edge within 4 periods, STATUS flags the loss after it returns, and the loop locks again with outputs at the rate |
+| `disable` | disable and enable | model | disable in the start step, 20 cycles into the band search, 20 cycles into the edge search (each step read from the controls) and in lock: out_en falls at the write, the VCO and ILFD two cycles later, and the last enable locks |
+| `skew` | DR-5 | harness | fb −50 to +50 ps from ref in 1 ps steps with ±2 ps of jitter, a cold start and 1000 cycles in lock at each skew (about 230,000 reference cycles): the same right edges and no loss of lock at every skew |
+| `in_lock` | DR-6 | harness | fb at −25, −5, 0, +5 and +25 ps with ±3 ps of jitter, 8000 cycles in lock at each (46,000 cycles with the cold starts): no restart |
+| `band_edges` | DR-13 | harness | the VCO table scaled so that each end of each band lies 0.5 % above or below 6.4 GHz (64 cold starts): the band kept holds the target, and where no band holds it cal_fail is set |
+
+The skew and in-lock sweeps are shorter than the 10⁴ cycles a skew and 100 µs a skew of the design
+review, to fit the bench's CPU share. Every analog case also holds the PFD start rule: hold is high
+whenever div_rst rises and stays high until div_rst falls, and pfd_clr is high up to the last reference
+cycle before the release. out_en may rise only with locked. The model's own assertions (control range
+while locked, no output edge while the controller or the ILFD is unlocked, no unknown control) count as
+failures of the case.
+
+The bench prints `case_<name>` (the failures of each case), the cases' own figures (lock time, edges as
+low × 1000 + high, the held VCO's error against N·400 MHz), `x_outputs_dac6` and `x_outputs_dac7` from
+the reset test, and the rows' figures `failures`, `cal_fail_gated`, `x_outputs` and `cpu_s`.
+
+### Results
+
+`python3 benches/logic/run.py`, pinned to one core, on the model branch at b066bc3 with the controller
+of ctrl at bec2566 (the same figures came from ab5ee43, which checked the outputs 1 µs after lock, in
+47.1 CPU s):
+
+| Figure | Value |
+| --- | --- |
+| failures | 0 (every case) |
+| cal_fail_gated | 1 |
+| x_outputs | 0 (DAC_BITS 6 and 7) |
+| cpu_s | 37.4 (the machine was shared with other simulations, and the CPU of a case rises with that load) |
+| cold start to lock at 2.4 / 2.8 / 3.2 GHz (µs) | 3.80 / 4.08 / 4.16 |
+| cold start with the preset outside the window, below / above (µs) | 4.06 / 4.52 |
+| cold start with the 7-bit DAC, window 63 to 108 (µs) | 5.02 |
+| held VCO during the edge search, against N·400 MHz (%) | +0.03 / +0.04 / +0.04 |
+| last output edge after the reference stopped (reference periods) | 1.51 |
+
+Run one case at a time at 203d55e, the cases took 0.8 to 2.5 CPU s each on the model
+and 1.4 to 7.9 s on the harness (`skew` 7.9 s, `band_edges` 3.0 s, `in_lock` 1.4 s).
+
+The cold-start times are those of the base set, not of a corner; the model bench gives the cold start
+from characterised parameters.
+
+The same bench on a copy with the planted controller fault applied (`tests/faults/ctrl_edge_keeps_unlocked.patch`,
+the high edge taken from the first unlocked code) printed 112 failures in 49.8 CPU s at ab5ee43: every
+case that calibrates the edges failed on them, and `skew` failed at all 101 skews.
+
+The bench also caught each of these slips planted by hand in scratch copies of the same controller (not
+committed): hold released one cycle before the divider and pfd_clr released three cycles early
+(`cold_3g2`, PFD start rule), the low edge taken from the last unlocked code (`cold_3g2`), a count of 31
+taken as locked (`narrow_lock`), the other band never tried (`band_gap`), out_en raised before lock
+(`cold_3g2`, 22 failures), the rings turned off one cycle after out_en (`disable`), and loss of lock armed
+during acquisition (`acquisition`). Removing the restart on the reference monitor's flag was not caught,
+because the watchdog restarts the sequence as well.
+
+The controller of ctrl at dc83e41 failed 34 checks in 11 cases. It declared reference lock after one
+clean window while the filter was still settling, so the VCO was held 1 to 2.3 % off during the edge
+search (`doc/failures/logic-hold-before-settling.md`), and it counted only rising edges of slip, so a
+band 0.5 to 0.7 % short of the target was declared locked (`doc/failures/logic-slip-level.md`). Both
+were repaired in the controller (four clean windows in a row, and slip read as a level too).
