@@ -44,19 +44,25 @@ Findings of the first review
      - A divider preset fixed per rate is unlocked at the slow and fast corners.
      - high
      - Preset table indexed by rate and band found, with the scan as a fallback.
-     - Open: controller and model not built yet. The ``ilfd`` bench prints the free-running frequency
-       against the lock edges.
+     - ``logic`` bench cases ``preset_below`` and ``preset_above`` (window below or above the preset read
+       from the PRESET register): lock at the right edges and midpoint. The ``model`` bench's cold start
+       prints at each corner and rate whether the preset locked and how many count windows it took. The
+       ``ilfd`` bench prints the free-running frequency against the lock edges.
    * - DR-5
      - Counting fb in windows bounded by ref edges that coincide with fb edges in lock reads 31 or 33.
      - medium
      - fb counted in its own domain in Gray code and sampled on the falling edge of ref.
-     - Open: logic bench skew sweep.
+     - ``logic`` bench case ``skew``: fb −50 to +50 ps from ref in 1 ps steps with ±2 ps of jitter, a
+       cold start and 1000 cycles in lock at each skew (about 230,000 reference cycles, fewer than the
+       10⁴ cycles a skew of the finding, to fit the bench's CPU share): the same edges and no loss of
+       lock at every skew.
    * - DR-6
      - A watchdog sampling a ref toggle on the fb rising edge samples at the aligned instant and restarts
        the part.
      - high
      - Sample on fb falling edges through two flops.
-     - Open: logic bench in lock at five fb skews.
+     - ``logic`` bench case ``in_lock``: fb at −25, −5, 0, +5 and +25 ps with ±3 ps of jitter, 8000
+       cycles in lock at each (20 µs, shorter than the 100 µs of the finding): no restart.
    * - DR-7
      - The output gate has no reset and closes only while its own clock runs, so power-up, disable and the
        return of the reference can give runt pulses or unlocked clocks.
@@ -84,7 +90,8 @@ Findings of the first review
      - The reference-lock step has no time-out, so a target in a band gap hangs.
      - medium
      - After 2 µs the other bracketing band is tried, then cal_fail.
-     - Open: logic bench band-gap case.
+     - ``logic`` bench case ``band_gap``: the other band is tried after the time-out, then cal_fail with
+       no output edge.
    * - DR-12
      - A starved ring's local Kvco is far from its average slope, so bandwidth misses at mid-range and at
        the ends.
@@ -95,19 +102,22 @@ Findings of the first review
      - Keeping the nearer of the last two searched bands can drop the band that brackets the target.
      - high
      - Count both bracketing bands r and r+1 and keep the nearer.
-     - Open: logic bench band-edge cases.
+     - ``logic`` bench case ``band_edges``: each end of each band 0.5 % above and below 6.4 GHz (64 cold
+       starts), and the band kept always holds the target.
    * - DR-14
      - An uncompensated ring drifts about 10 % from −40 to 110 °C at fixed vctrl.
      - medium
      - Temperature-compensating ring bias, with drift stated in the datasheet.
-     - ``vco`` bench prints ``drift_pct``. The model temperature ramp is open.
+     - ``vco`` bench prints ``drift_pct``. The ``model`` bench ramps the fitted VCO from −40 to 110 °C and
+       back in lock at every rate and prints the vctrl excursion and whether lock held.
    * - DR-15
      - Loss of lock armed during acquisition restarts the sequence, a slow ILFD beat escapes a 32-cycle
        count, and a ÷2 clocked from vp alone skews vp against vn.
      - low
      - Arm loss of lock after lock, ILFD lock range over ±10 %, calibration path loads vp and vn equally.
      - ``vco`` bench prints the vp/vn skew with the calibration path attached. The ``ilfd`` bench prints the
-       lock range. The logic acquisition case is open.
+       lock range. ``logic`` bench case ``acquisition`` (pump at 40 % so that acquisition slips): lock
+       with no restart.
 
 Findings of the second review
 -----------------------------
@@ -128,7 +138,9 @@ Findings of the second review
      - high
      - The watchdog samples a Gray-coded count of ref wide enough that no fb rate reachable in any step
        aliases it to a constant, and it needs a run of equal samples longer than any such alias.
-     - Open: logic bench case with fb at half the reference rate.
+     - ``logic`` bench case ``half_rate``: codes below the window run fb at exactly half the reference
+       rate while they are counted, with no reference loss and no restart. The watchdog samples an 8-bit
+       Gray count of ref (``doc/controller.md``).
    * - DR-17
      - With resistors 20 % high against typical transistors the ILFD tail current falls while the VCO
        barely moves, so the preset chosen by band misses lock. A scan from code 0 in steps of 4 then adds
@@ -136,7 +148,8 @@ Findings of the second review
      - medium
      - The fallback scans outward from the preset and the budget counts two windows for each unlocked
        code.
-     - Open: model cold start with resistors crossed against transistors, held to 6 µs.
+     - ``model`` bench cold start with R and C at the other extreme of the corner against its
+       transistors (R alone is not run), held to 6 µs by the ``cold_start`` row.
 
 Findings of the review of the first closed loop
 -----------------------------------------------
@@ -263,7 +276,7 @@ Findings of the review of the quadrature repairs
 A second review read the pump, the loop and divider-and-buffer figures and the CPU of the sign-off after
 the quadrature repairs, and a study followed on the VCO tap and the ILFD drivers. DR-34, DR-37, DR-39,
 DR-40 and DR-41 stay open. The quadrature rows wait for the next ILFD, which is chosen once the rest of the
-design is built, and the controller of DR-39 is not built yet.
+design is built. The controller of DR-39 is built and its logic bench case passes.
 
 .. list-table::
    :header-rows: 1
@@ -390,8 +403,10 @@ design is built, and the controller of DR-39 is not built yet.
    * - DR-39
      - The controller was sized for a 6-bit DAC.
      - low
-     - Open. The DAC width is a parameter of the controller, which is not built yet.
-     - Open: logic bench with a 7-bit DAC.
+     - The DAC width is the parameter ``DAC_BITS`` of the controller, its registers and the preset
+       table, and a preset that does not lock starts a bisection for a locked code.
+     - ``logic`` bench case ``dac7`` (DAC_BITS 7, window codes 63 to 108, preset outside it): lock at the
+       right edges in 5.02 µs. The reset test runs at DAC_BITS 6 and 7.
    * - DR-40
      - At ss two VCO mismatch samples of a study topped out below 6.4 GHz.
      - high
