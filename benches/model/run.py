@@ -1,0 +1,478 @@
+#!/usr/bin/env python3
+"""Model bench: block characterisation at the corner, the model's parameters, loop response and cold start."""
+
+import argparse
+import importlib.util
+import re
+import resource
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+import numpy as np
+
+from rouqabench import divbuf, divider, modelfit, pump, quadrature, sim, wave
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+TABLES = ROOT / "rtl" / "rouqa_tables.sv"
+
+# VCO decks
+PERIODS = 3
+SETTLE = 0.25e-9
+RAMP = 20e-12
+STEPS_A_PERIOD = 35
+MARGIN = 1.25
+# Timing guesses only: band 0 at mid control runs about 9.6 GHz at tt and each code is about 8 %
+# slower. A guess that is too fast makes a measure fail loudly rather than read a wrong figure.
+SPEED = {"tt": 1.0, "ss": 0.66, "ff": 1.5}
+COLD, HOT = -40.0, 110.0
+
+# ILFD
+FREE_CODES = (4, 6, 8, 12, 18, 28, 42, 63)
+VARIANT_CODES = (8, 28)
+LOCK_SETTLE = 3e-9
+LOCK_EDGES = 13
+# first guesses of the lock range, from the divbuf bench's lock range at tt
+HIGH_GUESS = 0.6
+LOW_GUESS = 0.22
+
+PUMP_ENDS = (0, 15)
+
+
+def load_bench(name):
+    """A block bench's run.py as a module, for its deck builders."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / name / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+chargepump = load_bench("chargepump")
+
+# Every ngspice run of the bench waits for a free core, whichever helper starts it, so nested pools
+# never run more simulations than the cores the process may use.
+_SLOTS = threading.BoundedSemaphore(sim.workers())
+_run = sim.run
+
+
+def _limited_run(*args, **kwargs):
+    with _SLOTS:
+        return _run(*args, **kwargs)
+
+
+sim.run = _limited_run
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def pool_map(function, items):
+    items = list(items)
+    with ThreadPoolExecutor(sim.workers(len(items))) as pool:
+        return list(pool.map(function, items))
+
+
+def deck(where, cells, name, params, lines="", options=()):
+    """A bench deck of this folder around the corner's header and cells."""
+    text = f"* Rouqa model bench, {name}\n" + sim.header(where) + sim.netlist(cells)
+    text += "".join(f".param {key}={value:.6g}\n" for key, value in params.items())
+    text += lines + f".include {HERE / name}\n" + sim.control(*options, "run") + ".end\n"
+    return text
+
+
+def bits(band):
+    return dict(zip(("b3", "b2", "b1", "b0"), ((band >> shift) & 1 for shift in (3, 2, 1, 0))))
+
+
+def vco_options(where):
+    # gmin stepping fails before source stepping solves the ring's operating point, except cold
+    return ("option gminsteps=0",) if where.temp >= 0 else ()
+
+
+def vco_timing(where, band):
+    """Start time, step and the period guess of one band."""
+    guess = 9.6e9 * SPEED.get(where.process, 1.0) / 1.083 ** band
+    period = 1 / guess
+    start = max(0.8e-9, 2.0e-9 * 1.078 ** (band - 15))
+    # the calibration divider stops on "Timestep too small" above 6 ps, and above 3 ps at ff
+    cap = 3e-12 if where.process == "ff" else 6e-12
+    return start, min(period / STEPS_A_PERIOD, cap), period
+
+
+def run_vco(where, name, params, folder):
+    """A VCO deck, run once more at half the step when the OSDI devices stall trap."""
+    try:
+        return sim.run(deck(where, ["vco", "calpath"], name, params, options=vco_options(where)), folder, "vco")
+    except sim.SimError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        params = dict(params, step=params["step"] / 2)
+        return sim.run(deck(where, ["vco", "calpath"], name, params, options=vco_options(where)), folder, "vco")
+
+
+def vco_point(where, folder, band, level, name):
+    start, step, period = vco_timing(where, band)
+    params = dict(bits(band), v1=level, start=start, step=step, periods=PERIODS,
+                  stop=start + (PERIODS + 1.5) * period * MARGIN)
+    return run_vco(where, "vco_point.sp", params, folder / name)["f1"]
+
+
+def vco_tuning(where, folder, band, levels, name, mid_hz=None):
+    """Frequencies at five control levels; mid_hz, when known, sets the windows instead of the guess."""
+    start, step, period = vco_timing(where, band)
+    if mid_hz:
+        period = 1 / mid_hz
+        step = min(step, period / STEPS_A_PERIOD)
+    params = dict(bits(band), start=start, step=step, periods=PERIODS, settle=SETTLE, ramp=RAMP,
+                  dwell=SETTLE + (PERIODS + 1.5) * period * MARGIN,
+                  **{f"v{index + 1}": level for index, level in enumerate(levels)})
+    done = run_vco(where, "vco_tuning.sp", params, folder / name)
+    return np.array([done[f"f{index + 1}"] for index in range(len(levels))])
+
+
+def pfd_instance(where):
+    """The pfd instance line, with its clear input tied low where the cell has one."""
+    text = pump.cell_text("pfd")
+    match = re.search(r"^\.subckt\s+pfd\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise sim.SimError("no subckt pfd in the netlist")
+    ports = match.group(1).split()
+    wiring = {"ref": "ref", "fb": "fb", "clr": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+              "slip": "slip", "vdd": "vddp", "vss": "0"}
+    unknown = [port for port in ports if port.lower() not in wiring]
+    if unknown:
+        raise sim.SimError(f"pfd ports {unknown} are not known to the model bench")
+    return "Xpfd " + " ".join(wiring[port.lower()] for port in ports) + " pfd\n"
+
+
+def pfd_figures(where, folder):
+    done = sim.run(deck(where, ["pfd"], "pfd.sp", {}, pfd_instance(where)), folder / "pfd", "pfd")
+    widths = [done[f"up{cycle}"] for cycle in range(3, 11)]
+    slips = [done[f"slip{cycle}"] for cycle in range(3, 11)]
+    if not done["slip2"] < where.vdd / 2:
+        raise sim.SimError("pfd: the slip flag is set with fb on ref")
+    return done["overlap"], modelfit.slip_width(widths, slips, where.vdd)
+
+
+def ilfd_free(where, folder, code):
+    try:
+        return _ilfd_free(where, folder, code)
+    except sim.SimError as error:
+        raise sim.SimError(f"ILFD free-running at code {code}: {error}") from None
+
+
+def _ilfd_free(where, folder, code):
+    run = divider.run_divider(where, folder, code, divider.RATES_HZ[0], inject=False, stop=3.5e-9,
+                              probes=["v(ip)", "v(in)"])
+    data = run.wave("wave")
+    if divider.differential_swing(run, 1.5e-9) < divider.MIN_SWING_V:
+        raise sim.SimError(f"ILFD code {code}: the ring does not run")
+    return wave.frequency(data["time"], data["v(ip)"] - data["v(in)"], 0.0, start=1.5e-9)
+
+
+def ilfd_locked(where, folder, code, injection_hz):
+    """A short lock test: 13 output edges after 3 ns, periods and phase drift against the injection."""
+    out_hz = injection_hz / 2
+    run = divider.run_divider(where, folder, code, injection_hz, stop=LOCK_SETTLE + (LOCK_EDGES + 1.5) / out_hz,
+                              probes=["v(ip)", "v(in)"])
+    edges = divider.differential_edges(run, start=LOCK_SETTLE)
+    if edges.size < LOCK_EDGES or divider.differential_swing(run, LOCK_SETTLE) < divider.MIN_SWING_V:
+        return False
+    return quadrature.lock_state(edges[:LOCK_EDGES], injection_hz, least=LOCK_EDGES - 1)["locked"]
+
+
+def ilfd_figures(where, folder):
+    free = np.array(pool_map(lambda code: ilfd_free(where, folder / f"free{code}", code), FREE_CODES))
+    injection = divider.RATES_HZ[0]
+    out_hz = injection / 2
+    start = round(divider.code_at(FREE_CODES, free, out_hz))
+    low_guess = round(divider.code_at(FREE_CODES, free, out_hz / (1 + HIGH_GUESS)))
+    high_guess = round(divider.code_at(FREE_CODES, free, out_hz / (1 - LOW_GUESS)))
+    tests = []
+
+    def edge(guess, direction):
+        def locked(code):
+            tests.append(code)
+            return ilfd_locked(where, folder / f"lock{code}", code, injection)
+        return modelfit.walk_edge(locked, start, guess, direction, 0, divider.CODES - 1)
+
+    (low, _), (high, at_end) = pool_map(lambda job: edge(*job), [(low_guess, -1), (high_guess, +1)])
+    fractions = modelfit.lock_fractions(FREE_CODES, free, low, high, out_hz, at_end)
+    return {"free": free, "low_edge": low, "high_edge": high, "high_at_end": at_end, "lock": fractions,
+            "tests": len(tests)}
+
+
+def pump_rows(where, folder, codes):
+    """Up and down current of each code on the pump's sweep points, and vmid from its operating point."""
+    bench = chargepump.Bench(where, folder)
+    points, tables = chargepump.dc_tables(bench, sorted(codes), held=True)
+    log = (folder / "dc_op.log").read_text()
+    found = re.search(r"^\s*vmid\s*=\s*([-+\d.eE]+)", log, re.M)
+    if not found:
+        raise sim.SimError("the pump operating point printed no vmid")
+    return np.array(points), {code: (tables[code]["up"], tables[code]["dn"]) for code in codes}, float(found.group(1))
+
+
+def pump_sample(where, folder, sample, code):
+    name = f"chargepump_s{sample}"
+    copy, _ = pump.mismatched_copy(pump.cell_text("chargepump"), "chargepump", name, sample, where.sigma_vt)
+    bias_copy, _ = pump.mismatched_copy(pump.cell_text("bias"), "bias", f"bias_s{sample}", sample, where.sigma_vt)
+    bench = chargepump.Bench(where, folder / f"s{sample}", name, copy + bias_copy, f"bias_s{sample}")
+    points, tables = chargepump.dc_tables(bench, [code], held=False)
+    return np.array(points), tables[code]["up"], tables[code]["dn"]
+
+
+class Passives:
+    """One setting of the resistors and capacitors against the corner's transistors."""
+
+    def __init__(self, where, rscale, cscale, label):
+        self.rscale, self.cscale, self.label = rscale, cscale, label
+        self.corner = sim.corner(where.name, {"rscale": rscale, "cscale": cscale})
+
+
+def passive_sets(where):
+    """The corner's own passives and the other extreme of their spread (both at tt, which sits between)."""
+    own = Passives(where, where.rscale, where.cscale, "corner")
+    others = [scale for scale in (0.8, 1.2) if not (np.isclose(scale, where.rscale) and np.isclose(scale, where.cscale))]
+    return own, [Passives(where, scale, scale, f"rc{round(scale * 100)}") for scale in others]
+
+
+def characterise(where, folder, icp_codes):
+    """Every block figure the model needs, at the corner and at the other extreme of the passives."""
+    own, crossed = passive_sets(where)
+    levels = np.linspace(0.15, where.vdd - 0.15, 5)
+    middle = where.vdd / 2
+    targets = {rate: n * modelfit.REFERENCE_HZ for rate, (n, _) in modelfit.RATES.items()}
+    result = {"levels": levels, "own": own, "crossed": crossed, "targets": targets}
+
+    with ThreadPoolExecutor(64) as pool:
+        mids = [pool.submit(vco_point, where, folder / "vco", band, middle, f"mid{band}") for band in range(16)]
+        pfd_job = pool.submit(pfd_figures, where, folder)
+        ilfd_job = pool.submit(ilfd_figures, where, folder / "ilfd")
+        mids = np.array([job.result() for job in mids])
+        bands = {rate: modelfit.band_search(mids, target)[0] for rate, target in targets.items()}
+        tuned_bands = sorted(set(bands.values()))
+        codes = sorted({icp_codes[band] for band in tuned_bands} | set(PUMP_ENDS))
+        landing_code = icp_codes[bands[2]]
+
+        tuning = {band: pool.submit(vco_tuning, where, folder / "vco", band, levels, f"tune{band}", mids[band])
+                  for band in tuned_bands}
+        drift = [pool.submit(vco_point, sim.corner(where.name, {"temp": temp}), folder / "vco", bands[2], middle,
+                             name) for temp, name in ((COLD, "cold"), (HOT, "hot"))]
+        pump_job = pool.submit(pump_rows, where, folder / "pump", codes)
+        samples = [pool.submit(pump_sample, where, folder / "pump_mismatch", sample, landing_code)
+                   for sample in range(int(where.mismatch_samples))]
+        variants = {passives.label: pool.submit(variant_blocks, pool, passives, folder / passives.label, mids,
+                                                bands[2], levels)
+                    for passives in crossed}
+
+        result["mids"] = mids
+        result["bands"] = bands
+        result["tuning"] = {band: job.result() for band, job in tuning.items()}
+        result["cold_hz"], result["hot_hz"] = (job.result() for job in drift)
+        result["pump"] = pump_job.result()
+        result["samples"] = [job.result() for job in samples]
+        result["landing_code"] = landing_code
+        result["pfd"] = pfd_job.result()
+        result["ilfd"] = ilfd_job.result()
+        result["variants"] = {label: job.result() for label, job in variants.items()}
+    return result
+
+
+def variant_blocks(pool, passives, folder, mids, band, levels):
+    """VCO, pump and ILFD under other passives.
+
+    A mid-control point in the corner's 6.4 GHz band predicts the bands the search keeps, which are then
+    tuned. Their own mid-control frequencies refine the prediction, and a band kept only by the refined
+    one is tuned in a second round.
+    """
+    where = passives.corner
+    pump_job = pool.submit(pump_rows, where, folder / "pump", PUMP_ENDS)
+    ilfd_jobs = [pool.submit(ilfd_free, where, folder / "ilfd" / f"free{code}", code) for code in VARIANT_CODES]
+    point = vco_point(where, folder / "vco", band, where.vdd / 2, f"mid{band}")
+    measured = {band: point}
+    tuning = {}
+    for _ in range(2):
+        guess = modelfit.scaled_mids(mids, measured)
+        kept = {modelfit.band_search(guess, n * modelfit.REFERENCE_HZ)[0] for n, _ in modelfit.RATES.values()}
+        jobs = {other: pool.submit(vco_tuning, where, folder / "vco", other, levels, f"tune{other}", guess[other])
+                for other in sorted(kept - set(tuning))}
+        tuning.update({other: job.result() for other, job in jobs.items()})
+        measured.update({other: row[2] for other, row in tuning.items()})
+    return {"point": (band, point), "tuning": tuning, "pump": pump_job.result(),
+            "ilfd": np.array([job.result() for job in ilfd_jobs])}
+
+
+class Fit:
+    """The model's tables under one setting of the passives."""
+
+    def __init__(self, where, passives, levels, rows, mids, pump_points, pump_up, pump_dn, vmid, ilfd_free):
+        self.where, self.passives, self.levels = where, passives, levels
+        self.rows, self.mids = rows, mids
+        self.pump_points, self.pump_up, self.pump_dn, self.vmid = pump_points, pump_up, pump_dn, vmid
+        self.ilfd_free = ilfd_free
+        self.tuned = set()
+
+
+def fits(where, found, icp_codes):
+    """The corner's fit and one for each other extreme of the passives."""
+    levels = found["levels"]
+    mid_index = 2
+    tuned = found["tuning"]
+    rows = modelfit.vco_rows(levels, tuned, dict(enumerate(found["mids"])), mid_index)
+    points, pump_codes, vmid = found["pump"]
+    up = modelfit.code_table({code: pair[0] for code, pair in pump_codes.items()})
+    down = modelfit.code_table({code: pair[1] for code, pair in pump_codes.items()})
+    result = [Fit(where, found["own"], levels, rows, found["mids"], points, up, down, vmid, found["ilfd"]["free"])]
+    result[0].tuned = set(tuned)
+
+    for passives in found["crossed"]:
+        variant = found["variants"][passives.label]
+        measured = {band: row[mid_index] for band, row in variant["tuning"].items()}
+        measured.setdefault(*variant["point"])
+        mids = modelfit.scaled_mids(found["mids"], measured)
+        rows = modelfit.vco_rows(levels, variant["tuning"], dict(enumerate(mids)), mid_index)
+        points, pump_codes, vmid = variant["pump"]
+        up = modelfit.code_table({code: pair[0] for code, pair in pump_codes.items()})
+        down = modelfit.code_table({code: pair[1] for code, pair in pump_codes.items()})
+        ratio = variant["ilfd"] / np.interp(VARIANT_CODES, FREE_CODES, found["ilfd"]["free"])
+        free = found["ilfd"]["free"] * np.interp(FREE_CODES, VARIANT_CODES, ratio)
+        result.append(Fit(passives.corner, passives, levels, rows, mids, points, up, down, vmid, free))
+        result[-1].tuned = set(variant["tuning"])
+    return result
+
+
+def loop_cases(fit, icp_codes, drift, filter_values, pump_ratio=(1.0, 1.0), tag=""):
+    """Bandwidth and peaking of each rate in the band the search keeps, at the lowest and highest loop gain
+    over where lock can land in that band."""
+    where = fit.where
+    levels = fit.levels
+    control = (0.15, where.vdd - 0.15)
+    r = filter_values[0] * fit.passives.rscale
+    c1, c2 = (value * fit.passives.cscale for value in filter_values[1:])
+    cases = []
+    for rate, (n, _) in modelfit.RATES.items():
+        target = n * modelfit.REFERENCE_HZ
+        band = modelfit.band_search(fit.mids, target)[0]
+        row = fit.rows[band]
+        landed = modelfit.landing(levels, row, target)
+        if landed is None or not control[0] <= landed <= control[1]:
+            raise sim.SimError(f"{fit.passives.label}: band {band} does not reach {target / 1e9:g} GHz inside "
+                               f"the control range")
+        low_hz, high_hz = modelfit.selection_span(fit.mids, band, drift)
+        bottom, top = modelfit.span_volts(levels, row, low_hz, high_hz, control)
+        bottom, top = min(bottom, landed), max(top, landed)
+        kvco = modelfit.over_span(levels, modelfit.local_kvco(levels, row), bottom, top)
+        code = icp_codes[band]
+        sides = [modelfit.over_span(fit.pump_points, table[code], bottom, top) for table in (fit.pump_up, fit.pump_dn)]
+        icp = (min(side[0] for side in sides) * pump_ratio[0], max(side[1] for side in sides) * pump_ratio[1])
+        for end, index in (("low", 0), ("high", 1)):
+            case = modelfit.response(r, c1, c2, icp[index], kvco[index], n)
+            case.update(name=f"{tag}{fit.passives.label}_rate{rate}_b{band}_{end}", band=band, code=code,
+                        landing_v=landed, span=(bottom, top), kvco=kvco[index], icp=icp[index],
+                        tuned=band in fit.tuned)
+            cases.append(case)
+    return cases
+
+
+def params_values(fit, found, start, temperature_tc, filter_values):
+    where = fit.where
+    grid, rows = modelfit.extend_to_rails(fit.levels, fit.rows, where.vdd)
+    ilfd = found["ilfd"]
+    return {
+        "corner": where.name, "vdd": where.vdd, "temp": where.temp,
+        "r": filter_values[0] * fit.passives.rscale, "c1": filter_values[1] * fit.passives.cscale,
+        "c2": filter_values[2] * fit.passives.cscale, "vmid": fit.vmid,
+        "vctrl_start": start, "vc1_start": start,
+        "pump_v": fit.pump_points, "pump_up": fit.pump_up, "pump_dn": fit.pump_dn,
+        "vco_v": grid, "vco_f": rows, "vco_tc": temperature_tc,
+        "ilfd_code": FREE_CODES, "ilfd_free": fit.ilfd_free, "ilfd_lock": ilfd["lock"],
+        "pfd_reset": found["pfd"][0], "pfd_slip": found["pfd"][1],
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", choices=("tt", "ss", "ff"))
+    args = parser.parse_args()
+    where = sim.corner(args.corner)
+    folder = sim.ROOT / "build" / "model" / where.name
+    folder.mkdir(parents=True, exist_ok=True)
+    if not TABLES.is_file():
+        raise sim.SimError(f"no table file {TABLES.relative_to(ROOT)}")
+    icp_codes = modelfit.icp_table(TABLES.read_text())
+    filter_values = modelfit.filter_values(pump.cell_text("loopfilter"))
+
+    found = characterise(where, folder, icp_codes)
+    figures = {"cpu_characterise_s": cpu_seconds()}
+    tc = modelfit.vco_tc(found["cold_hz"], found["hot_hz"], found["mids"][found["bands"][2]])
+    drift = abs(tc) * modelfit.TEMPERATURE_SPAN
+    all_fits = fits(where, found, icp_codes)
+
+    # pump mismatch: extreme samples over the sample-free pump at the 6.4 GHz landing code
+    landing = modelfit.landing(found["levels"], all_fits[0].rows[found["bands"][2]], 6.4e9)
+    points = all_fits[0].pump_points
+    code = found["landing_code"]
+    nominal = {"up": np.interp(landing, points, all_fits[0].pump_up[code]),
+               "dn": np.interp(landing, points, all_fits[0].pump_dn[code])}
+    samples = {"up": [np.interp(landing, sample[0], sample[1]) for sample in found["samples"]],
+               "dn": [np.interp(landing, sample[0], sample[2]) for sample in found["samples"]]}
+    ratios = modelfit.pump_ratios(samples, nominal)
+
+    nominal_cases = loop_cases(all_fits[0], icp_codes, drift, filter_values)
+    crossed_cases = [case for fit in all_fits[1:] for case in loop_cases(fit, icp_codes, drift, filter_values)]
+    extreme_fits = all_fits if where.name != "tt" else all_fits[1:]
+    pump_cases = []
+    for fit in extreme_fits:
+        pump_cases += [case for case in loop_cases(fit, icp_codes, drift, filter_values, (ratios[0], ratios[0]),
+                                                   "pumplow_") if case["name"].endswith("_low")]
+        pump_cases += [case for case in loop_cases(fit, icp_codes, drift, filter_values, (ratios[1], ratios[1]),
+                                                   "pumphigh_") if case["name"].endswith("_high")]
+
+    nominal_figures = modelfit.extremes(nominal_cases)
+    crossed_figures = modelfit.extremes(crossed_cases)
+    pump_figures = modelfit.extremes(pump_cases)
+    every = modelfit.extremes(nominal_cases + crossed_cases + pump_cases)
+    figures.update({
+        "bw_min_mhz": nominal_figures["bw_min_mhz"], "bw_max_mhz": nominal_figures["bw_max_mhz"],
+        "peaking_db": nominal_figures["peaking_db"],
+        "bw_min_crossed_mhz": crossed_figures["bw_min_mhz"], "bw_max_crossed_mhz": crossed_figures["bw_max_mhz"],
+        "peaking_crossed_db": crossed_figures["peaking_db"],
+        "bw_min_pump_mhz": pump_figures["bw_min_mhz"], "bw_max_pump_mhz": pump_figures["bw_max_mhz"],
+        "peaking_pump_db": pump_figures["peaking_db"],
+        "loop_gain_min": every["loop_gain_min"], "loop_gain_max": every["loop_gain_max"],
+        "pump_sample_low": ratios[0], "pump_sample_high": ratios[1],
+        "vco_tc_ppm_per_k": tc * 1e6,
+        "pfd_reset_ps": found["pfd"][0] * 1e12, "pfd_slip_ps": found["pfd"][1] * 1e12,
+        "ilfd_low_edge": found["ilfd"]["low_edge"], "ilfd_high_edge": found["ilfd"]["high_edge"],
+        "ilfd_lock_low_pct": found["ilfd"]["lock"][0] * 100, "ilfd_lock_high_pct": found["ilfd"]["lock"][1] * 100,
+        "ilfd_lock_tests": found["ilfd"]["tests"],
+    })
+    for rate, band in found["bands"].items():
+        figures[f"band_rate{rate}"] = band
+    for case in nominal_cases + crossed_cases + pump_cases:
+        figures[f"case_{case['name']}_bw_mhz"] = case["bw_mhz"]
+        figures[f"case_{case['name']}_peaking_db"] = case["peaking_db"]
+        figures[f"case_{case['name']}_gain"] = case["gain"]
+        figures[f"case_{case['name']}_kvco_ghz_per_v"] = case["kvco"] / 1e9
+        figures[f"case_{case['name']}_icp_ua"] = case["icp"] * 1e6
+        figures[f"case_{case['name']}_landing_v"] = case["landing_v"]
+        figures[f"case_{case['name']}_band_tuned"] = int(case["tuned"])
+
+    for fit in all_fits:
+        for start, label in ((0.0, "from0"), (where.vdd, "fromvdd")):
+            text = modelfit.params_text(params_values(fit, found, start, tc, filter_values))
+            (folder / f"params_{fit.passives.label}_{label}.txt").write_text(text)
+
+    figures["cpu_s"] = cpu_seconds()
+    sim.print_figures(figures)
+
+
+if __name__ == "__main__":
+    sys.exit(sim.bench_main(main))
