@@ -100,6 +100,33 @@ def extend_to_rails(levels, rows, vdd):
     return grid, extended
 
 
+def interpolated_mids(measured):
+    """Mid-control frequencies of every band, log-linear in code between the measured bands.
+
+    Band 0 and band 15 must be measured, so no band is extrapolated.
+    """
+    if 0 not in measured or BANDS - 1 not in measured:
+        raise SimError("bands 0 and 15 must be measured")
+    codes = sorted(measured)
+    values = _finite([measured[code] for code in codes], "measured mid-control frequencies")
+    if np.any(values <= 0) or np.any(np.diff(values) >= 0):
+        raise SimError("measured mid-control frequencies must be positive and fall with code")
+    return np.exp(np.interp(np.arange(BANDS), codes, np.log(values)))
+
+
+def bands_to_measure(mids, measured, targets):
+    """Bands next to each target's kept band that are not measured yet.
+
+    The search compares the bands that bracket a target, and the landing span reaches the
+    neighbours' midpoints, so the kept band and both neighbours must be measured.
+    """
+    wanted = set()
+    for target in targets:
+        band = band_search(mids, target)[0]
+        wanted |= {other for other in (band - 1, band, band + 1) if 0 <= other < BANDS}
+    return sorted(wanted - set(measured))
+
+
 def scaled_mids(mids, measured):
     """Mid-control frequencies of every band under other passives, from the bands measured under them.
 

@@ -330,3 +330,25 @@ def test_params_text_fails_on_bad_values():
         modelfit.params_text(params(pfd_slip=0.0))
     with pytest.raises(SimError):
         modelfit.params_text(params(ilfd_free=[3e9, 2e9, 4.8e9]))
+
+
+def test_interpolated_mids_are_log_linear_between_measured_bands():
+    mids = geometric_mids()
+    found = modelfit.interpolated_mids({0: mids[0], 5: mids[5], 15: mids[15]})
+    assert found == pytest.approx(mids)
+    bent = modelfit.interpolated_mids({0: 9e9, 10: 4e9, 15: 2e9})
+    assert bent[5] == pytest.approx(6e9)
+
+
+def test_interpolated_mids_need_both_ends_and_a_falling_bank():
+    with pytest.raises(SimError):
+        modelfit.interpolated_mids({0: 9e9, 10: 4e9})
+    with pytest.raises(SimError):
+        modelfit.interpolated_mids({0: 9e9, 10: 4e9, 15: 5e9})
+
+
+def test_bands_to_measure_are_the_kept_bands_and_their_neighbours():
+    mids = geometric_mids()
+    measured = {0: 1, 5: 1, 10: 1, 15: 1}
+    assert modelfit.bands_to_measure(mids, measured, [mids[7] * 0.995]) == [6, 7, 8]
+    assert modelfit.bands_to_measure(mids, measured, [mids[0] * 1.5]) == [1]

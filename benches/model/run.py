@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import numpy as np
 
-from rouqabench import divbuf, divider, modelfit, pump, quadrature, sim, wave
+from rouqabench import divbuf, divider, modelfit, pump, quadrature, rnm, sim, wave
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -32,8 +32,8 @@ SPEED = {"tt": 1.0, "ss": 0.66, "ff": 1.5}
 COLD, HOT = -40.0, 110.0
 
 # ILFD
-FREE_CODES = (4, 6, 8, 12, 18, 28, 42, 63)
-VARIANT_CODES = (8, 28)
+FREE_CODES = (4, 6, 9, 14, 24, 63)
+VARIANT_CODES = (9, 24)
 LOCK_SETTLE = 3e-9
 LOCK_EDGES = 13
 # first guesses of the lock range, from the divbuf bench's lock range at tt
@@ -41,6 +41,15 @@ HIGH_GUESS = 0.6
 LOW_GUESS = 0.22
 
 PUMP_ENDS = (0, 15)
+# bands measured first; the rest are measured only next to a target
+FIRST_BANDS = (0, 5, 10, 15)
+
+# model runs
+LIMIT_US = 20
+HOLD_NS = 500
+OFFSETS = (0.25, 0.5, 0.75)
+RAMP_US = 10
+RAMP_SETTLE_US = 1
 
 
 def load_bench(name):
@@ -124,7 +133,7 @@ def vco_point(where, folder, band, level, name):
 
 
 def vco_tuning(where, folder, band, levels, name, mid_hz=None):
-    """Frequencies at five control levels; mid_hz, when known, sets the windows instead of the guess."""
+    """Frequencies at three or five control levels; mid_hz, when known, sets the windows instead of the guess."""
     start, step, period = vco_timing(where, band)
     if mid_hz:
         period = 1 / mid_hz
@@ -132,7 +141,7 @@ def vco_tuning(where, folder, band, levels, name, mid_hz=None):
     params = dict(bits(band), start=start, step=step, periods=PERIODS, settle=SETTLE, ramp=RAMP,
                   dwell=SETTLE + (PERIODS + 1.5) * period * MARGIN,
                   **{f"v{index + 1}": level for index, level in enumerate(levels)})
-    done = run_vco(where, "vco_tuning.sp", params, folder / name)
+    done = run_vco(where, {3: "vco_three.sp", 5: "vco_tuning.sp"}[len(levels)], params, folder / name)
     return np.array([done[f"f{index + 1}"] for index in range(len(levels))])
 
 
@@ -252,10 +261,15 @@ def characterise(where, folder, icp_codes):
     result = {"levels": levels, "own": own, "crossed": crossed, "targets": targets}
 
     with ThreadPoolExecutor(64) as pool:
-        mids = [pool.submit(vco_point, where, folder / "vco", band, middle, f"mid{band}") for band in range(16)]
         pfd_job = pool.submit(pfd_figures, where, folder)
         ilfd_job = pool.submit(ilfd_figures, where, folder / "ilfd")
-        mids = np.array([job.result() for job in mids])
+        measured = {}
+        wanted = list(FIRST_BANDS)
+        while wanted:
+            jobs = {band: pool.submit(vco_point, where, folder / "vco", band, middle, f"mid{band}") for band in wanted}
+            measured.update({band: job.result() for band, job in jobs.items()})
+            mids = modelfit.interpolated_mids(measured)
+            wanted = modelfit.bands_to_measure(mids, measured, targets.values())
         bands = {rate: modelfit.band_search(mids, target)[0] for rate, target in targets.items()}
         tuned_bands = sorted(set(bands.values()))
         codes = sorted({icp_codes[band] for band in tuned_bands} | set(PUMP_ENDS))
@@ -269,10 +283,11 @@ def characterise(where, folder, icp_codes):
         samples = [pool.submit(pump_sample, where, folder / "pump_mismatch", sample, landing_code)
                    for sample in range(int(where.mismatch_samples))]
         variants = {passives.label: pool.submit(variant_blocks, pool, passives, folder / passives.label, mids,
-                                                bands[2], levels)
+                                                bands[2], levels[::2])
                     for passives in crossed}
 
         result["mids"] = mids
+        result["measured_bands"] = sorted(measured)
         result["bands"] = bands
         result["tuning"] = {band: job.result() for band, job in tuning.items()}
         result["cold_hz"], result["hot_hz"] = (job.result() for job in drift)
@@ -304,7 +319,7 @@ def variant_blocks(pool, passives, folder, mids, band, levels):
         jobs = {other: pool.submit(vco_tuning, where, folder / "vco", other, levels, f"tune{other}", guess[other])
                 for other in sorted(kept - set(tuning))}
         tuning.update({other: job.result() for other, job in jobs.items()})
-        measured.update({other: row[2] for other, row in tuning.items()})
+        measured.update({other: row[len(levels) // 2] for other, row in tuning.items()})
     return {"point": (band, point), "tuning": tuning, "pump": pump_job.result(),
             "ilfd": np.array([job.result() for job in ilfd_jobs])}
 
@@ -334,16 +349,17 @@ def fits(where, found, icp_codes):
 
     for passives in found["crossed"]:
         variant = found["variants"][passives.label]
-        measured = {band: row[mid_index] for band, row in variant["tuning"].items()}
+        coarse = levels[::2]
+        measured = {band: row[1] for band, row in variant["tuning"].items()}
         measured.setdefault(*variant["point"])
         mids = modelfit.scaled_mids(found["mids"], measured)
-        rows = modelfit.vco_rows(levels, variant["tuning"], dict(enumerate(mids)), mid_index)
+        rows = modelfit.vco_rows(coarse, variant["tuning"], dict(enumerate(mids)), 1)
         points, pump_codes, vmid = variant["pump"]
         up = modelfit.code_table({code: pair[0] for code, pair in pump_codes.items()})
         down = modelfit.code_table({code: pair[1] for code, pair in pump_codes.items()})
         ratio = variant["ilfd"] / np.interp(VARIANT_CODES, FREE_CODES, found["ilfd"]["free"])
         free = found["ilfd"]["free"] * np.interp(FREE_CODES, VARIANT_CODES, ratio)
-        result.append(Fit(passives.corner, passives, levels, rows, mids, points, up, down, vmid, free))
+        result.append(Fit(passives.corner, passives, coarse, rows, mids, points, up, down, vmid, free))
         result[-1].tuned = set(variant["tuning"])
     return result
 
@@ -397,6 +413,70 @@ def params_values(fit, found, start, temperature_tc, filter_values):
     }
 
 
+def model_run(vvp, folder, params, plusargs, name):
+    """One run of a compiled testbench; an $error or a failed assertion raises as in rnm.run."""
+    result = rnm.simulate(vvp, folder, params=params, plusargs=plusargs, name=name)
+    if result.errors:
+        raise rnm.AssertionFailure(f"{name}: {len(result.errors)} error(s): {'; '.join(result.errors[:3])}; "
+                                   f"see {Path(folder) / (name + '.log')}")
+    return result.figures
+
+
+def offset_params(text, factor):
+    """The params text with every band's frequency multiplied by factor."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "vco_f":
+            line = " ".join(words[:2] + [f"{float(word) * factor:.6g}" for word in words[2:]])
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def cold_starts(where, folder, files, step):
+    """Every rate from reset to lock: each passive setting from both rails, and the corner's bank offset by
+    parts of a step."""
+    sources = rnm.model_sources(controller=True) + [HERE / "cold_start_tb.sv"]
+    vvp = rnm.compile(folder / "cold", sources, "cold_start_tb", name="cold_start")
+    cases = dict(files)
+    own = files["corner_from0"].read_text()
+    for part in OFFSETS:
+        path = folder / f"params_corner_offset{round(part * 100)}.txt"
+        path.write_text(offset_params(own, step ** part))
+        cases[f"corner_offset{round(part * 100)}"] = path
+    jobs = [(label, path, rate) for label, path in cases.items() for rate in modelfit.RATES]
+
+    def one(job):
+        label, path, rate = job
+        name = f"{label}_rate{rate}"
+        figures = model_run(vvp, folder / "cold" / name, path,
+                            (f"rate={rate}", f"limit_us={LIMIT_US}", f"hold_ns={HOLD_NS}"), "cold_start")
+        for key in ("locked", "cal_fail", "band", "windows", "preset_code", "preset_locked"):
+            if key not in figures:
+                raise sim.SimError(f"cold start {name}: no figure {key}")
+        return name, figures
+
+    return dict(pool_map(one, jobs))
+
+
+def temperature_ramps(folder, params):
+    """Lock at one end of the temperature range, then ramp to the other at every rate."""
+    sources = rnm.model_sources(controller=True) + [HERE / "temperature_tb.sv"]
+    vvp = rnm.compile(folder / "ramp", sources, "temperature_tb", name="temperature")
+    jobs = [(rate, cold_first) for rate in modelfit.RATES for cold_first in (True, False)]
+
+    def one(job):
+        rate, cold_first = job
+        ends = (COLD, HOT) if cold_first else (HOT, COLD)
+        name = f"rate{rate}_{'up' if cold_first else 'down'}"
+        figures = model_run(vvp, folder / "ramp" / name, params,
+                            (f"rate={rate}", f"limit_us={LIMIT_US}", f"ramp_us={RAMP_US}",
+                             f"settle_us={RAMP_SETTLE_US}", f"from={ends[0]:g}", f"to={ends[1]:g}"), "temperature")
+        return name, figures
+
+    return dict(pool_map(one, jobs))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=("tt", "ss", "ff"))
@@ -410,7 +490,7 @@ def main():
     filter_values = modelfit.filter_values(pump.cell_text("loopfilter"))
 
     found = characterise(where, folder, icp_codes)
-    figures = {"cpu_characterise_s": cpu_seconds()}
+    figures = {}
     tc = modelfit.vco_tc(found["cold_hz"], found["hot_hz"], found["mids"][found["bands"][2]])
     drift = abs(tc) * modelfit.TEMPERATURE_SPAN
     all_fits = fits(where, found, icp_codes)
@@ -454,8 +534,10 @@ def main():
         "ilfd_lock_low_pct": found["ilfd"]["lock"][0] * 100, "ilfd_lock_high_pct": found["ilfd"]["lock"][1] * 100,
         "ilfd_lock_tests": found["ilfd"]["tests"],
     })
+    figures["cpu_characterise_s"] = cpu_seconds()
     for rate, band in found["bands"].items():
         figures[f"band_rate{rate}"] = band
+    figures["vco_bands_measured"] = len(found["measured_bands"])
     for case in nominal_cases + crossed_cases + pump_cases:
         figures[f"case_{case['name']}_bw_mhz"] = case["bw_mhz"]
         figures[f"case_{case['name']}_peaking_db"] = case["peaking_db"]
@@ -465,13 +547,45 @@ def main():
         figures[f"case_{case['name']}_landing_v"] = case["landing_v"]
         figures[f"case_{case['name']}_band_tuned"] = int(case["tuned"])
 
+    files = {}
     for fit in all_fits:
-        for start, label in ((0.0, "from0"), (where.vdd, "fromvdd")):
+        # The model's filter asserts on vctrl above vdd, and a start exactly at the rail reads a rounding
+        # above it, so the upper start sits 0.1 mV below.
+        for start, label in ((0.0, "from0"), (where.vdd - 1e-4, "fromvdd")):
             text = modelfit.params_text(params_values(fit, found, start, tc, filter_values))
-            (folder / f"params_{fit.passives.label}_{label}.txt").write_text(text)
-
-    figures["cpu_s"] = cpu_seconds()
+            path = folder / f"params_{fit.passives.label}_{label}.txt"
+            path.write_text(text)
+            files[f"{fit.passives.label}_{label}"] = path
     sim.print_figures(figures)
+
+    # cold start and temperature ramp in the model
+    step = (found["mids"][0] / found["mids"][-1]) ** (1 / 15)
+    started = cold_starts(where, folder, files, step)
+    failed = []
+    times = []
+    for name, result in started.items():
+        good = result["locked"] == 1 and result["cal_fail"] == 0 and "cold_start_us" in result
+        print(f"cold_{name}_locked = {int(good)}")
+        if good:
+            print(f"cold_{name}_us = {result['cold_start_us']:.4g}")
+            times.append(result["cold_start_us"])
+        else:
+            failed.append(name)
+        for key in ("band", "windows", "preset_code", "preset_locked", "codes_tried", "edge_low", "edge_high", "dac"):
+            if key in result:
+                print(f"cold_{name}_{key} = {result[key]:g}")
+    ramps = temperature_ramps(folder, files["corner_from0"])
+    for name, result in ramps.items():
+        for key, value in result.items():
+            print(f"ramp_{name}_{key} = {value:.4g}")
+        excursion = (result["vctrl_high_v"] - result["vctrl_low_v"]) * 1e3
+        print(f"ramp_{name}_excursion_mv = {excursion:.4g}")
+        print(f"ramp_{name}_held = {int(result['lock_lost'] == 0 and result['locked_at_end'] == 1)}")
+    if failed:
+        print(f"cold_start_failures = {len(failed)}")
+        raise sim.SimError(f"cold start did not lock in {', '.join(failed)}")
+    print(f"cold_start_us = {max(times):.4g}")
+    print(f"cpu_s = {cpu_seconds():.4g}")
 
 
 if __name__ == "__main__":
