@@ -445,3 +445,18 @@ def params_text(values):
             raise SimError(f"{key} must be positive")
         lines.append(f"{key} {value:.6g}")
     return "\n".join(lines) + "\n"
+
+
+def offset_bank(text, factor):
+    """A params text with every band's frequency multiplied by factor."""
+    lines, rows = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "vco_f":
+            values = _finite([float(word) for word in words[2:]], "vco_f row") * factor
+            line = " ".join(words[:2] + [f"{value:.6g}" for value in values])
+            rows += 1
+        lines.append(line)
+    if rows != BANDS:
+        raise SimError(f"the params text holds {rows} vco_f rows, not 16")
+    return "\n".join(lines) + "\n"

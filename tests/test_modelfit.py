@@ -352,3 +352,20 @@ def test_bands_to_measure_are_the_kept_bands_and_their_neighbours():
     measured = {0: 1, 5: 1, 10: 1, 15: 1}
     assert modelfit.bands_to_measure(mids, measured, [mids[7] * 0.995]) == [6, 7, 8]
     assert modelfit.bands_to_measure(mids, measured, [mids[0] * 1.5]) == [1]
+
+
+def test_offset_bank_scales_every_band_and_nothing_else():
+    text = modelfit.params_text(params())
+    moved = modelfit.offset_bank(text, 1.02)
+    for before, after in zip(text.splitlines(), moved.splitlines()):
+        if before.startswith("vco_f "):
+            old, new = [float(word) for word in before.split()[2:]], [float(word) for word in after.split()[2:]]
+            assert new == pytest.approx([value * 1.02 for value in old], rel=1e-5)
+        else:
+            assert before == after
+
+
+def test_offset_bank_fails_on_a_missing_band():
+    text = modelfit.params_text(params())
+    with pytest.raises(SimError):
+        modelfit.offset_bank(text.replace("vco_f 7 ", "# vco_f 7 "), 1.02)

@@ -39,6 +39,7 @@ LOCK_EDGES = 13
 # first guesses of the lock range, from the divbuf bench's lock range at tt
 HIGH_GUESS = 0.6
 LOW_GUESS = 0.22
+EDGE_TESTS = 12
 
 PUMP_ENDS = (0, 15)
 # bands measured first; the rest are measured only next to a target
@@ -126,10 +127,18 @@ def run_vco(where, name, params, folder):
 
 
 def vco_point(where, folder, band, level, name):
+    """Frequency at one band and level; a window too short for a band slower than its guess is run once
+    more at three times the length."""
     start, step, period = vco_timing(where, band)
-    params = dict(bits(band), v1=level, start=start, step=step, periods=PERIODS,
-                  stop=start + (PERIODS + 1.5) * period * MARGIN)
-    return run_vco(where, "vco_point.sp", params, folder / name)["f1"]
+    for margin in (MARGIN, 3 * MARGIN):
+        params = dict(bits(band), v1=level, start=start, step=step, periods=PERIODS,
+                      stop=start + (PERIODS + 1.5) * period * margin)
+        try:
+            return run_vco(where, "vco_point.sp", params, folder / name)["f1"]
+        except sim.SimError:
+            log = folder / name / "vco.log"
+            if margin > MARGIN or not log.is_file() or "out of interval" not in log.read_text():
+                raise
 
 
 def vco_tuning(where, folder, band, levels, name, mid_hz=None):
@@ -209,7 +218,7 @@ def ilfd_figures(where, folder):
         def locked(code):
             tests.append(code)
             return ilfd_locked(where, folder / f"lock{code}", code, injection)
-        return modelfit.walk_edge(locked, start, guess, direction, 0, divider.CODES - 1)
+        return modelfit.walk_edge(locked, start, guess, direction, 0, divider.CODES - 1, EDGE_TESTS)
 
     (low, _), (high, at_end) = pool_map(lambda job: edge(*job), [(low_guess, -1), (high_guess, +1)])
     fractions = modelfit.lock_fractions(FREE_CODES, free, low, high, out_hz, at_end)
@@ -422,17 +431,6 @@ def model_run(vvp, folder, params, plusargs, name):
     return result.figures
 
 
-def offset_params(text, factor):
-    """The params text with every band's frequency multiplied by factor."""
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0] == "vco_f":
-            line = " ".join(words[:2] + [f"{float(word) * factor:.6g}" for word in words[2:]])
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def cold_starts(where, folder, files, step):
     """Every rate from reset to lock: each passive setting from both rails, and the corner's bank offset by
     parts of a step."""
@@ -442,7 +440,7 @@ def cold_starts(where, folder, files, step):
     own = files["corner_from0"].read_text()
     for part in OFFSETS:
         path = folder / f"params_corner_offset{round(part * 100)}.txt"
-        path.write_text(offset_params(own, step ** part))
+        path.write_text(modelfit.offset_bank(own, step ** part))
         cases[f"corner_offset{round(part * 100)}"] = path
     jobs = [(label, path, rate) for label, path in cases.items() for rate in modelfit.RATES]
 
