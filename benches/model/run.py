@@ -292,7 +292,7 @@ def characterise(where, folder, icp_codes):
         samples = [pool.submit(pump_sample, where, folder / "pump_mismatch", sample, landing_code)
                    for sample in range(int(where.mismatch_samples))]
         variants = {passives.label: pool.submit(variant_blocks, pool, passives, folder / passives.label, mids,
-                                                bands[2], levels[::2])
+                                                bands[2], levels[::2], icp_codes)
                     for passives in crossed}
 
         result["mids"] = mids
@@ -309,7 +309,7 @@ def characterise(where, folder, icp_codes):
     return result
 
 
-def variant_blocks(pool, passives, folder, mids, band, levels):
+def variant_blocks(pool, passives, folder, mids, band, levels, icp_codes):
     """VCO, pump and ILFD under other passives.
 
     A mid-control point in the corner's 6.4 GHz band predicts the bands the search keeps, which are then
@@ -317,7 +317,6 @@ def variant_blocks(pool, passives, folder, mids, band, levels):
     one is tuned in a second round.
     """
     where = passives.corner
-    pump_job = pool.submit(pump_rows, where, folder / "pump", PUMP_ENDS)
     ilfd_jobs = [pool.submit(ilfd_free, where, folder / "ilfd" / f"free{code}", code) for code in VARIANT_CODES]
     point = vco_point(where, folder / "vco", band, where.vdd / 2, f"mid{band}")
     measured = {band: point}
@@ -329,7 +328,8 @@ def variant_blocks(pool, passives, folder, mids, band, levels):
                 for other in sorted(kept - set(tuning))}
         tuning.update({other: job.result() for other, job in jobs.items()})
         measured.update({other: row[len(levels) // 2] for other, row in tuning.items()})
-    return {"point": (band, point), "tuning": tuning, "pump": pump_job.result(),
+    codes = sorted({icp_codes[other] for other in tuning} | set(PUMP_ENDS))
+    return {"point": (band, point), "tuning": tuning, "pump": pump_rows(where, folder / "pump", codes),
             "ilfd": np.array([job.result() for job in ilfd_jobs])}
 
 
@@ -447,8 +447,13 @@ def cold_starts(where, folder, files, step):
     def one(job):
         label, path, rate = job
         name = f"{label}_rate{rate}"
-        figures = model_run(vvp, folder / "cold" / name, path,
-                            (f"rate={rate}", f"limit_us={LIMIT_US}", f"hold_ns={HOLD_NS}"), "cold_start")
+        try:
+            figures = model_run(vvp, folder / "cold" / name, path,
+                                (f"rate={rate}", f"limit_us={LIMIT_US}", f"hold_ns={HOLD_NS}"), "cold_start")
+        except rnm.AssertionFailure as error:
+            # the model's own checks failed the case, which is a result, not a broken run
+            print(f"# cold start {name}: {error}", file=sys.stderr)
+            return name, {"locked": 0, "cal_fail": 0, "assertion": 1}
         for key in ("locked", "cal_fail", "band", "windows", "preset_code", "preset_locked"):
             if key not in figures:
                 raise sim.SimError(f"cold start {name}: no figure {key}")
@@ -467,9 +472,17 @@ def temperature_ramps(folder, params):
         rate, cold_first = job
         ends = (COLD, HOT) if cold_first else (HOT, COLD)
         name = f"rate{rate}_{'up' if cold_first else 'down'}"
-        figures = model_run(vvp, folder / "ramp" / name, params,
-                            (f"rate={rate}", f"limit_us={LIMIT_US}", f"ramp_us={RAMP_US}",
-                             f"settle_us={RAMP_SETTLE_US}", f"from={ends[0]:g}", f"to={ends[1]:g}"), "temperature")
+        try:
+            figures = model_run(vvp, folder / "ramp" / name, params,
+                                (f"rate={rate}", f"limit_us={LIMIT_US}", f"ramp_us={RAMP_US}",
+                                 f"settle_us={RAMP_SETTLE_US}", f"from={ends[0]:g}", f"to={ends[1]:g}"), "temperature")
+        except rnm.AssertionFailure as error:
+            # vctrl leaving the control range in lock is the drift not held
+            print(f"# temperature ramp {name}: {error}", file=sys.stderr)
+            return name, {"assertion": 1}
+        for key in ("vctrl_low_v", "vctrl_high_v", "lock_lost", "locked_at_end"):
+            if key not in figures:
+                raise sim.SimError(f"temperature ramp {name}: no figure {key}")
         return name, figures
 
     return dict(pool_map(one, jobs))
@@ -562,8 +575,11 @@ def main():
     failed = []
     times = []
     for name, result in started.items():
-        good = result["locked"] == 1 and result["cal_fail"] == 0 and "cold_start_us" in result
+        good = (result["locked"] == 1 and result["cal_fail"] == 0 and "cold_start_us" in result
+                and not result.get("assertion"))
         print(f"cold_{name}_locked = {int(good)}")
+        if result.get("assertion"):
+            print(f"cold_{name}_assertion = 1")
         if good:
             print(f"cold_{name}_us = {result['cold_start_us']:.4g}")
             times.append(result["cold_start_us"])
@@ -574,16 +590,21 @@ def main():
                 print(f"cold_{name}_{key} = {result[key]:g}")
     ramps = temperature_ramps(folder, files["corner_from0"])
     for name, result in ramps.items():
+        if result.get("assertion"):
+            print(f"ramp_{name}_assertion = 1")
+            print(f"ramp_{name}_held = 0")
+            continue
         for key, value in result.items():
             print(f"ramp_{name}_{key} = {value:.4g}")
         excursion = (result["vctrl_high_v"] - result["vctrl_low_v"]) * 1e3
         print(f"ramp_{name}_excursion_mv = {excursion:.4g}")
         print(f"ramp_{name}_held = {int(result['lock_lost'] == 0 and result['locked_at_end'] == 1)}")
+    if times and not failed:
+        print(f"cold_start_us = {max(times):.4g}")
+    print(f"cpu_s = {cpu_seconds():.4g}")
     if failed:
         print(f"cold_start_failures = {len(failed)}")
-        raise sim.SimError(f"cold start did not lock in {', '.join(failed)}")
-    print(f"cold_start_us = {max(times):.4g}")
-    print(f"cpu_s = {cpu_seconds():.4g}")
+        raise sim.SimError(f"cold start did not lock, or failed the model's checks, in {', '.join(failed)}")
 
 
 if __name__ == "__main__":
