@@ -130,15 +130,17 @@ def bands_to_measure(mids, measured, targets):
 def scaled_mids(mids, measured):
     """Mid-control frequencies of every band under other passives, from the bands measured under them.
 
-    measured maps a band to its frequency at vmid under the other passives; every band takes the ratio
-    of the nearest measured band.
+    measured maps a band to its frequency at vmid under the other passives. The ratio to the corner's
+    frequency is interpolated in code, log-linear, between measured bands and held beyond them.
     """
     mids = _finite(mids, "mid-control frequencies")
     if mids.shape != (BANDS,) or not measured:
         raise SimError("16 mid-control frequencies and one or more measured bands are needed")
-    ratios = {band: _finite([value], f"band {band}")[0] / mids[band] for band, value in measured.items()}
-    return np.array([mids[band] * ratios[min(ratios, key=lambda other: (abs(other - band), other))]
-                     for band in range(BANDS)])
+    codes = sorted(measured)
+    ratios = [_finite([measured[band]], f"band {band}")[0] / mids[band] for band in codes]
+    if min(ratios) <= 0:
+        raise SimError("measured frequencies must be positive")
+    return mids * np.exp(np.interp(np.arange(BANDS), codes, np.log(ratios)))
 
 
 def band_search(mids, target):

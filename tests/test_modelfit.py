@@ -132,13 +132,18 @@ def test_span_volts_clips_to_the_control_range_and_fails_outside_it():
         modelfit.span_volts(LEVELS, row, 8e9, 9e9, (0.15, 0.55))
 
 
-def test_scaled_mids_take_the_nearest_measured_ratio():
+def test_scaled_mids_interpolate_the_measured_ratios():
     mids = geometric_mids()
-    scaled = modelfit.scaled_mids(mids, {5: mids[5] * 1.1, 12: mids[12] * 1.3})
+    scaled = modelfit.scaled_mids(mids, {5: mids[5] * 1.1, 12: mids[12] * 1.1 ** 2})
     assert scaled[0] == pytest.approx(mids[0] * 1.1)
-    assert scaled[8] == pytest.approx(mids[8] * 1.1)
-    assert scaled[9] == pytest.approx(mids[9] * 1.3)
-    assert scaled[15] == pytest.approx(mids[15] * 1.3)
+    assert scaled[5] == pytest.approx(mids[5] * 1.1)
+    assert scaled[8] == pytest.approx(mids[8] * 1.1 ** (1 + 3 / 7))
+    assert scaled[15] == pytest.approx(mids[15] * 1.21)
+
+
+def test_scaled_mids_fail_without_a_measured_band():
+    with pytest.raises(SimError):
+        modelfit.scaled_mids(geometric_mids(), {})
 
 
 # ILFD and PFD

@@ -292,7 +292,7 @@ def characterise(where, folder, icp_codes):
         samples = [pool.submit(pump_sample, where, folder / "pump_mismatch", sample, landing_code)
                    for sample in range(int(where.mismatch_samples))]
         variants = {passives.label: pool.submit(variant_blocks, pool, passives, folder / passives.label, mids,
-                                                bands[2], levels[::2], icp_codes)
+                                                levels[::2], icp_codes)
                     for passives in crossed}
 
         result["mids"] = mids
@@ -309,17 +309,17 @@ def characterise(where, folder, icp_codes):
     return result
 
 
-def variant_blocks(pool, passives, folder, mids, band, levels, icp_codes):
+def variant_blocks(pool, passives, folder, mids, levels, icp_codes):
     """VCO, pump and ILFD under other passives.
 
-    A mid-control point in the corner's 6.4 GHz band predicts the bands the search keeps, which are then
-    tuned. Their own mid-control frequencies refine the prediction, and a band kept only by the refined
-    one is tuned in a second round.
+    Bands 0 and 15 at vmid give the ratio to the corner's bank, which predicts the bands the search keeps,
+    and those are tuned. Their own mid-control frequencies refine the prediction, and a band kept only by
+    the refined one is tuned in a second round.
     """
     where = passives.corner
     ilfd_jobs = [pool.submit(ilfd_free, where, folder / "ilfd" / f"free{code}", code) for code in VARIANT_CODES]
-    point = vco_point(where, folder / "vco", band, where.vdd / 2, f"mid{band}")
-    measured = {band: point}
+    ends = {end: pool.submit(vco_point, where, folder / "vco", end, where.vdd / 2, f"mid{end}") for end in (0, 15)}
+    measured = {end: job.result() for end, job in ends.items()}
     tuning = {}
     for _ in range(2):
         guess = modelfit.scaled_mids(mids, measured)
@@ -329,7 +329,7 @@ def variant_blocks(pool, passives, folder, mids, band, levels, icp_codes):
         tuning.update({other: job.result() for other, job in jobs.items()})
         measured.update({other: row[len(levels) // 2] for other, row in tuning.items()})
     codes = sorted({icp_codes[other] for other in tuning} | set(PUMP_ENDS))
-    return {"point": (band, point), "tuning": tuning, "pump": pump_rows(where, folder / "pump", codes),
+    return {"points": {end: measured[end] for end in (0, 15)}, "tuning": tuning, "pump": pump_rows(where, folder / "pump", codes),
             "ilfd": np.array([job.result() for job in ilfd_jobs])}
 
 
@@ -360,7 +360,7 @@ def fits(where, found, icp_codes):
         variant = found["variants"][passives.label]
         coarse = levels[::2]
         measured = {band: row[1] for band, row in variant["tuning"].items()}
-        measured.setdefault(*variant["point"])
+        measured.update({end: value for end, value in variant["points"].items() if end not in measured})
         mids = modelfit.scaled_mids(found["mids"], measured)
         rows = modelfit.vco_rows(coarse, variant["tuning"], dict(enumerate(mids)), 1)
         points, pump_codes, vmid = variant["pump"]

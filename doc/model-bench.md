@@ -40,9 +40,9 @@ is at most half a code wider than the transistors' (DR-35).
 R and C spread over ±20 % independently of the transistors, so every run is repeated with R and C at
 the other extreme of their spread: 0.8 at ss, 1.2 at ff and both at tt, which sits between. The
 resistors move the pump current (vdd across an R-type resistor), the VCO's fixed current (Rfix) and the
-ILFD bias, and the capacitors move the VCO bank. Under each of these settings the bench measures the
-6.4 GHz band at vmid, predicts the bands the search would keep from that ratio, and tunes each of them
-at three levels (0.15 V, vmid, vdd − 0.15 V). A band kept only after that refinement is tuned in a
+ILFD bias, and the capacitors move the VCO bank. Under each of these settings the bench measures bands
+0 and 15 at vmid, interpolates their ratio to the corner's bank over the codes, predicts the bands the
+search would keep, and tunes each of them at three levels (0.15 V, vmid, vdd − 0.15 V). A band kept only after that refinement is tuned in a
 second round. The pump is measured at codes 0 and 15 and at those the table gives the tuned bands, and
 the ILFD runs free at codes 9 and 24, whose ratios scale the corner's curve.
 
