@@ -462,3 +462,18 @@ def offset_bank(text, factor):
     if rows != BANDS:
         raise SimError(f"the params text holds {rows} vco_f rows, not 16")
     return "\n".join(lines) + "\n"
+
+
+def instance_line(text, instance, cell, wiring):
+    """An instance of cell wired by port name, in the port order of its .subckt line in text.
+
+    A port that wiring does not name fails, so a cell that gains a port is never wired by position.
+    """
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise SimError(f"no subckt {cell} in the netlist")
+    ports = match.group(1).split()
+    unknown = [port for port in ports if port.lower() not in wiring]
+    if unknown:
+        raise SimError(f"{cell} ports {unknown} have no net in the testbench")
+    return f"{instance} " + " ".join(wiring[port.lower()] for port in ports) + f" {cell}\n"

@@ -374,3 +374,21 @@ def test_offset_bank_fails_on_a_missing_band():
     text = modelfit.params_text(params())
     with pytest.raises(SimError):
         modelfit.offset_bank(text.replace("vco_f 7 ", "# vco_f 7 "), 1.02)
+
+
+PFD_WIRING = {"ref": "ref", "fb": "fb", "clr": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+              "slip": "slip", "vdd": "vddp", "vss": "0"}
+
+
+def test_instance_line_follows_the_cell_port_order():
+    old = ".subckt pfd ref fb up upb dn dnb slip vdd vss\n.ends pfd\n"
+    new = ".subckt pfd ref fb clr up upb dn dnb slip vdd vss\n.ends pfd\n"
+    assert modelfit.instance_line(old, "Xpfd", "pfd", PFD_WIRING) == "Xpfd ref fb up upb dn dnb slip vddp 0 pfd\n"
+    assert modelfit.instance_line(new, "Xpfd", "pfd", PFD_WIRING) == "Xpfd ref fb 0 up upb dn dnb slip vddp 0 pfd\n"
+
+
+def test_instance_line_fails_on_an_unknown_port_or_cell():
+    with pytest.raises(SimError):
+        modelfit.instance_line(".subckt pfd ref fb rst up upb dn dnb slip vdd vss\n", "Xpfd", "pfd", PFD_WIRING)
+    with pytest.raises(SimError):
+        modelfit.instance_line(".subckt other a b\n", "Xpfd", "pfd", PFD_WIRING)

@@ -155,18 +155,10 @@ def vco_tuning(where, folder, band, levels, name, mid_hz=None):
 
 
 def pfd_instance(where):
-    """The pfd instance line, with its clear input tied low where the cell has one."""
-    text = pump.cell_text("pfd")
-    match = re.search(r"^\.subckt\s+pfd\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise sim.SimError("no subckt pfd in the netlist")
-    ports = match.group(1).split()
+    """The pfd instance, with its clear input tied low where the cell has one."""
     wiring = {"ref": "ref", "fb": "fb", "clr": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
               "slip": "slip", "vdd": "vddp", "vss": "0"}
-    unknown = [port for port in ports if port.lower() not in wiring]
-    if unknown:
-        raise sim.SimError(f"pfd ports {unknown} are not known to the model bench")
-    return "Xpfd " + " ".join(wiring[port.lower()] for port in ports) + " pfd\n"
+    return modelfit.instance_line(pump.cell_text("pfd"), "Xpfd", "pfd", wiring)
 
 
 def pfd_figures(where, folder):
