@@ -83,6 +83,9 @@ module rnm_filter import rouqa_params::*; (
     charge = c2 * vctrl_start + c1 * vc1_start;
     diff = vctrl_start - vc1_start;
     update();
+
+    // again once every process listens, since an input may have moved earlier at time zero
+    #0 update();
   end
 
   always @(current, preset) update();
@@ -96,8 +99,12 @@ module rnm_filter import rouqa_params::*; (
       schedule();
     end
 
-  // vctrl inside the pump's range
-  always @(vctrl)
-    if (vctrl < 0.0 || vctrl > vdd) $error("vctrl %.4f V is outside 0 to vdd %.3f V", vctrl, vdd);
+  // vctrl inside the pump's range, reported each time it leaves
+  bit outside = 0;
+
+  always @(vctrl) begin
+    if ((vctrl < 0.0 || vctrl > vdd) && !outside) $error("vctrl %.4f V is outside 0 to vdd %.3f V", vctrl, vdd);
+    outside = vctrl < 0.0 || vctrl > vdd;
+  end
 
 endmodule

@@ -26,12 +26,10 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
 
   // reference, stopped while ref_stopped
   bit ref_stopped = 0;
-  realtime last_ref_edge;
 
   always begin
     #(REF_PS / 2.0);
     if (!ref_stopped) ref_clk = ~ref_clk;
-    if (ref_clk) last_ref_edge = $realtime;
   end
 
   int failures = 0;
@@ -49,6 +47,7 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
   realtime last_output_edge;
   realtime shortest_high = 1.0e9;
   realtime rise_i;
+  real output_period = REF_PS / 8.0;
 
   always @(posedge dut.preset) presets++;
 
@@ -95,7 +94,7 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
     if (dut.pfd_clr !== 1'b1 && $realtime - clr_fell > REF_PS)
       fail($sformatf("divider released %.0f ps after pfd_clr fell", $realtime - clr_fell));
 
-  // enable raises out_en only at lock, and disable drops it two reference cycles ahead of the rings
+  // out_en rises only with lock
   always @(posedge dut.out_en) begin
     #1;
     if (dut.locked !== 1'b1) fail("out_en raised without lock");
@@ -152,27 +151,25 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
       end
   endtask
 
-  // The search must find the exact window of the held VCO and set its midpoint, and the held VCO must
-  // sit within 0.3 % of N times the reference, a tenth of a code of the table near the edges.
+  // The search must find the exact window of the held VCO and set its midpoint, and those edges must be
+  // the window at N times the reference, where the loop runs afterwards.
   task automatic check_edges(string name, int rate);
     logic [15:0] edges, code;
-    int low, high;
-    real target, error;
+    int low, high, target_low, target_high;
+    real target;
     target = 2.0 * (6 + rate) * 400.0e6;
-    error = 100.0 * (held_vco / target - 1.0);
     edges_at(held_vco, low, high);
+    edges_at(target, target_low, target_high);
     read(ADDR_EDGES, edges);
     read(ADDR_DAC, code);
     $display("%s_edges = %0d", name, edges[7:0] * 1000 + edges[15:8]);
-    $display("%s_held_error_pct = %.3f", name, error);
+    $display("%s_held_error_pct = %.3f", name, 100.0 * (held_vco / target - 1.0));
     if (edges[7:0] != low || edges[15:8] != high || code != (low + high) / 2)
       fail($sformatf("%s: edges %0d to %0d, code %0d, against %0d to %0d, code %0d at the held %.4f GHz", name,
                      edges[7:0], edges[15:8], code, low, high, (low + high) / 2, held_vco * 1.0e-9));
-    if (error > 0.3 || error < -0.3) begin
-      edges_at(target, low, high);
+    else if (low != target_low || high != target_high)
       fail($sformatf("%s: VCO held %.2f %% off the target, so the edges are %0d to %0d against %0d to %0d at %.1f GHz",
-                     name, error, edges[7:0], edges[15:8], low, high, target * 1.0e-9));
-    end
+                     name, 100.0 * (held_vco / target - 1.0), low, high, target_low, target_high, target * 1.0e-9));
   endtask
 
   task automatic preset_code(int rate, int band, output int code);
@@ -198,6 +195,7 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
   task automatic cold_start(string name, int rate, bit expect_preset_outside);
     int cycles, band_found, preset;
     realtime start;
+    output_period = REF_PS / (6 + rate);
     power_on();
     start = $realtime;
     enable(rate);
@@ -280,30 +278,45 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
     check_outputs("ref_loss", 2);
   endtask
 
-  // Disable at the start, in the band search, in the edge search and in lock, then enable to lock.
-  // out_en must fall first and the rings two reference cycles later.
+  // the step of the sequence, read from the controls
+  function automatic bit in_step(int step);
+    case (step)
+      0: return dut.preset === 1'b1 && dut.div_rst === 1'b1;
+      1: return dut.preset === 1'b1 && dut.div_rst === 1'b0 && dut.cal_sel === 1'b1;
+      2: return dut.en_ilfd === 1'b1 && dut.hold === 1'b1 && dut.cal_sel === 1'b0;
+      default: return dut.locked === 1'b1;
+    endcase
+  endfunction
+
+  // Disable in the start step, the band search, the edge search and in lock, each reached from an
+  // enable, then enable to lock. out_en must fall at the write and the rings two reference cycles later.
   task automatic disable_case();
+    string steps[4] = '{"start", "band search", "edge search", "lock"};
     int cycles;
     bit was_on, ilfd_on;
     realtime written;
-    int waits[4] = '{5, 200, 700, 0};
     power_on();
-    foreach (waits[k]) begin
+    foreach (steps[k]) begin
       enable(2);
-      if (waits[k] > 0) repeat (waits[k]) @(posedge ref_clk);
-      else wait_outcome(4000, cycles);
+      cycles = 0;
+      while (!in_step(k) && cycles < 4000) begin
+        @(posedge ref_clk);
+        cycles++;
+      end
+      if (k == 1 || k == 2) repeat (20) @(posedge ref_clk);
+      if (!in_step(k)) fail($sformatf("disable: the %s step was not reached", steps[k]));
       was_on = dut.out_en;
       ilfd_on = dut.en_ilfd;
-      if (waits[k] == 0 && !was_on) fail("disable: no lock before the last disable");
       write(ADDR_CTRL, 16'(2 << 1));
       written = $realtime - REF_PS / 2.0;
       repeat (8) @(posedge ref_clk);
       if (dut.en_vco !== 1'b0 || dut.en_ilfd !== 1'b0 || dut.out_en !== 1'b0)
-        fail($sformatf("disable %0d: rings or outputs still on (vco %b ilfd %b out_en %b)", k, dut.en_vco, dut.en_ilfd, dut.out_en));
+        fail($sformatf("disable in %s: rings or outputs still on (vco %b ilfd %b out_en %b)", steps[k], dut.en_vco,
+                       dut.en_ilfd, dut.out_en));
       if (was_on && out_en_fell > written + 1)
-        fail($sformatf("disable %0d: out_en fell %.0f ps after the write", k, out_en_fell - written));
+        fail($sformatf("disable in %s: out_en fell %.0f ps after the write", steps[k], out_en_fell - written));
       if (vco_off < written + 2 * REF_PS - 1 || (ilfd_on && ilfd_off < written + 2 * REF_PS - 1))
-        fail($sformatf("disable %0d: rings off %.0f ps after the write, not two reference cycles", k,
+        fail($sformatf("disable in %s: rings off %.0f ps after the write, not two reference cycles", steps[k],
                        (ilfd_on && ilfd_off < vco_off ? ilfd_off : vco_off) - written));
     end
     enable(2);
@@ -323,6 +336,7 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
     else if (name == "cold_2g8") cold_start(name, 1, 0);
     else if (name == "cold_3g2") cold_start(name, 2, 0);
     else if (name == "preset_below" || name == "preset_above" || name == "dac7") cold_start(name, 2, 1);
+    else if (name == "narrow_lock") cold_start(name, 2, 0);
     else if (name == "acquisition") begin
       cold_start(name, 2, 0);
       if (starts != 1) fail($sformatf("acquisition: %0d restarts", starts - 1));
@@ -330,14 +344,14 @@ module logic_tb import rouqa_params::*; #(parameter int DAC_BITS = 6) ();
     else if (name == "band_gap") band_gap_case();
     else if (name == "unreachable_trim") begin
       cal_fail_case(name, 2, 400, gated);
-      $display("cal_fail_gated = %0d", gated);
+      $display("unreachable_trim_gated = %0d", gated);
     end
     else if (name == "half_rate") half_rate_case();
     else if (name == "ref_loss") ref_loss_case();
     else if (name == "disable") disable_case();
     else $fatal(1, "unknown case %s", name);
-    if (shortest_high < 0.4 * (REF_PS / 8.0) && output_edges > 0)
-      fail($sformatf("shortest clk_i pulse %.1f ps", shortest_high));
+    if (output_edges > 0 && shortest_high < 0.4 * output_period)
+      fail($sformatf("shortest clk_i pulse %.1f ps, under 40 %% of %.1f ps", shortest_high, output_period));
     $display("failures = %0d", failures);
     $finish;
   end

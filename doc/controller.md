@@ -15,7 +15,7 @@ sets the width of `dac`, of the DAC and EDGES fields and of every code the searc
 | `ref_clk` | in | reference, 400 MHz |
 | `rst_n` | in | power-on reset, low active, asserted asynchronously and released on ref |
 | `fb` | in | divider output |
-| `slip` | in | PFD flag, high while an up or dn pulse is wider than about 100 ps |
+| `slip` | in | PFD flag, set by an up or dn pulse wider than about 100 ps and cleared by a narrower one |
 | `ref_lost` | in | refmon flag, latched until `out_en` is low (tie low where there is no refmon) |
 | `reg_addr`, `reg_write`, `reg_wdata` | in | register port, written on the rising edge of ref |
 | `reg_rdata` | out | read data, following `reg_addr` without a clock |
@@ -44,15 +44,17 @@ start bit or with a new rate restarts it, and a write with enable clear turns th
 | --- | --- | --- |
 | Start | bias and VCO on, ILFD off, calibration path selected, pump on hold, PFD cleared, both filter nodes preset to vmid, band 8 | 40 |
 | Band search | divider released on the calibration path, fb counted for 64 cycles after 8 of settling at each band, four binary steps and then the other of the two bracketing bands | 5 × 72 |
-| Reference lock | preset released, divider restart, loop closed through the calibration path until one clean lock window; 800 cycles (2 µs) without lock tries the other bracketing band after a fresh preset, and a second time-out sets `cal_fail` | 5 + acquisition + 32 to 64 |
+| Reference lock | preset released, divider restart, loop closed through the calibration path until four clean lock windows in a row; 800 cycles (2 µs) without lock tries the other bracketing band after a fresh preset, and a second time-out sets `cal_fail` | 5 + acquisition + 128 to 160 |
 | Divider setup | pump on hold and PFD cleared, divider held, ILFD on at the preset code, divider moved onto the ILFD | 18 |
 | Edge search | at each code the divider restarts on a ref edge, 8 cycles of settling, then fb is counted for 32 cycles (twice when the first count is not exact) | 40 a locked code, 72 an unlocked one |
-| Run | code set to the midpoint, divider restart, loop closed through the ILFD, `out_en` and `locked` raised at the first clean lock window | 13 + acquisition + 32 to 64 |
+| Run | code set to the midpoint, divider restart, loop closed through the ILFD, `out_en` and `locked` raised after four clean lock windows in a row | 13 + acquisition + 128 to 160 |
 
 With the edges of the tt 6.4 GHz window (8 and 21) and the preset 16 the edge search takes 13 codes, 5
-of them unlocked, which is 680 cycles (1.7 µs). Against a stand-in loop that acquires in 300 ns at
-each lock step the cold start took 3.59 µs from the CTRL write to `out_en`. The model bench measures the
-cold start around the real-number model of the loop.
+of them unlocked, which is 680 cycles (1.7 µs). Around the real-number model with the logic bench's
+tt-like case values, the cold start from the CTRL write to `out_en` took 4.04, 4.08 and 4.16 µs at 2.4,
+2.8 and 3.2 GHz. It took 4.06 and 4.52 µs when the ILFD window lay below and above the preset, and
+5.02 µs with a 7-bit DAC whose window runs from about code 63 to 109 (`benches/logic/run.py` at
+507df7f). The model bench measures the cold start at each corner with the loop's own fitted values.
 
 ### Counting fb
 
@@ -63,9 +65,11 @@ a locked loop reads exactly 32 in a 32-cycle window at any skew within about ±1
 code keeps a sample taken during an fb edge within one count. Ten bits hold the band search's largest
 count, 216 in 64 cycles from the fastest band at ff (16.2 GHz ÷ 2 ÷ 6), without wrapping.
 
-A window is clean when it counts exactly 32 and no slip was seen in it. slip clocks a toggle of its own,
-which is synchronised into the ref domain, so a slip pulse far shorter than a reference period still
-counts.
+A window is clean when it counts exactly 32 and no slip was seen in it. Lock needs four clean windows
+in a row, because the filter's slow tail (R·C1 = 231 ns) keeps vctrl away from vc1 for a while after
+the first one, and the pump's hold would then move the VCO. The PFD holds slip high for as long as the
+loop keeps slipping, so its level is synchronised and read in every cycle. slip also clocks a toggle of
+its own, which catches a lone slip far shorter than a reference period.
 
 ### Band search
 
@@ -77,10 +81,10 @@ nearer 64 is kept, and a tie keeps the one counted last in the binary search. Wh
 
 ### Reference lock and time-out
 
-The preset is held through the whole band search, so the loop starts from vmid on both filter nodes.
-If 800 cycles pass after the divider restart without a clean window, the preset is applied again for 40
-cycles, the other bracketing band is selected and the restart is repeated. A second time-out ends in the
-fail state with `cal_fail` set and `out_en` low.
+We hold the preset through the whole band search, so the loop starts from vmid on both filter nodes.
+If 800 cycles pass after the divider restart without four clean windows in a row, the preset is applied
+again for 40 cycles, the other bracketing band is selected and the restart is repeated. A second
+time-out ends in the fail state with `cal_fail` set and `out_en` low.
 
 ### Edge search
 
@@ -99,7 +103,8 @@ reaches the end of the range, and the edge found is then the range end. The code
 (low + high) / 2, rounded down, and EDGES holds both edges.
 
 Every code starts with a divider restart on a ref edge. An unlocked code lets fb slide against ref, and
-without the restart a later locked code could leave its fb edges next to the sampling edge.
+without the restart a later locked code could leave its fb edges next to the sampling edge, where we
+would read 31 or 33.
 
 ### Divider restart and the PFD
 
@@ -112,10 +117,10 @@ restarted the divider.
 
 ### Run, loss of lock and disable
 
-`out_en` and `locked` rise at the first clean window after the run restart, and `cal_done` rises when the
-run restart begins. Loss of lock is armed only from then on. A window that does not count exactly 32, or
-slips seen in two windows in a row, drops `out_en` and restarts the sequence from Start. A run that
-does not reach a clean window in 800 cycles ends in the fail state.
+`cal_done` rises when the run restart begins, and `out_en` and `locked` rise after four clean windows in
+a row. Loss of lock is armed only once `locked` is up. From then on a window that does not count
+exactly 32, or slips seen in two windows in a row, drops `out_en` and restarts the sequence from Start.
+A run that does not reach four clean windows in a row within 800 cycles ends in the fail state.
 
 Every stop drops `out_en` first and turns the ILFD off two reference cycles later. A disable also turns
 the VCO and the bias off at that point, and a restart goes on to Start with the VCO running.
@@ -124,8 +129,9 @@ the VCO and the bias off at that point, and a restart goes on to Start with the 
 
 refmon stops the outputs within four reference periods on its own. The controller sees the loss twice.
 `ref_lost` is read while `out_en` is high in the run state, and the watchdog covers every enabled
-state but the fail state, which holds the divider and waits for a register write. When either fires, `out_en` drops, the ref_lost bit of STATUS is set and the sequence restarts.
-The controller runs on ref, so it acts when the reference returns.
+state but the fail state, which holds the divider and waits for a register write. When either fires,
+`out_en` drops, the ref_lost bit of STATUS is set and the sequence restarts. The controller runs on ref,
+so it acts when the reference returns.
 
 The watchdog keeps an 8-bit Gray count of ref and samples it on fb falling edges through two flops. A
 run of 8 equal samples in a row flips a toggle, which the ref domain reads as an event. The widths come
@@ -197,17 +203,25 @@ upward.
 | Preset, 2.8 GHz | 15 | 15 | 14 | 13 | 13 | 12 | 11 | 10 | 9 | 9 | 9 | 9 | 8 | 8 | 8 | 8 |
 | Preset, 3.2 GHz | 36 | 32 | 28 | 24 | 20 | 16 | 14 | 14 | 13 | 13 | 12 | 12 | 11 | 11 | 11 | 11 |
 
-The pump codes above 3 in bands 0 to 4 raise the loop gain at ss, where Kvco/f is lower. The table
-cannot correct the crossed corners, where the same band is found with the passives at the other
-extreme.
+The pump codes above 3 in bands 0 to 4 raise the loop gain at ss, where Kvco/f is lower, and the codes
+of 2 in bands 11 to 15 lower it at ff. At tt alone the bands differ by under half a code, so every band
+but band 0 would take code 3. The trim therefore works only while the band found follows the
+transistors. With the passives crossed against them the band moves with R instead, because the VCO's
+fixed current follows 1/R. At tt the model bench found bands 9, 11 and 13 with R and C at −20 % and
+bands 3, 5 and 6 with them at +20 % (`benches/model/run.py --corner tt`, model bench at 7a847ba), so
+there the table applies a neighbouring corner's trim, one code off in bands 3, 11 and 13.
 
 ## Verification
 
 | Check | Command | Result on this revision |
 | --- | --- | --- |
-| Reset test, DAC_BITS 6 and 7 | `make ctrl-reset` | `x_outputs = 0` of 588 and 590 bits checked, in reset and 16 cycles after it |
-| Synthesis, no latch | `make rtl-synth` | passes; 2157 generic cells, 286 flops, no latch |
+| Reset test, DAC_BITS 6 and 7 | `make ctrl-reset` | `x_outputs = 0` of 1764 and 1770 bits checked |
+| Synthesis, no latch, DAC_BITS 6 and 7 | `make rtl-synth` | passes; 2134 and 2287 generic cells, 291 and 302 flops, no latch |
 | Table generator | `python3 -m pytest tests/test_tables.py` | 15 passed |
+| Logic bench around the real-number model | `python3 benches/logic/run.py` at 507df7f | `failures = 0`, `cal_fail_gated = 1`, `x_outputs = 0`, 39 CPU s |
+| Logic bench with `tests/faults/ctrl_edge_keeps_unlocked.patch` applied to a copy | same | `failures = 111`: ten cases (the three cold starts, both presets, the 7-bit DAC, half rate, acquisition, reference loss and disable) and all 101 skew steps read the high edge one code high |
 
-The reset test also counts every bit of `reg_rdata` at all 16 addresses. The self-checking cases of the
-sequence run in the logic bench around the real-number model.
+The reset test runs two controllers side by side. One gets a reset pulse while ref runs, and the other
+holds its reset low from time zero. Both are checked in reset, 16 cycles after its release and after a
+band search, and every bit of `reg_rdata` is read at all 16 addresses each time. fb follows the divider
+in it and stands still while `div_rst` is high.
