@@ -79,8 +79,10 @@ band step. `cold_start_tb.sv` applies reset with the reference running, enables 
 rate and waits for `locked` and `cal_done`. Every case prints whether it locked, its time from the
 release of reset, the band kept, the divider restarts (one for each count window of the edge search,
 and those of the band search and lock), the preset code and whether the ILFD was locked there, the
-edges and the final code. `cold_start_us` is the worst case, and the bench fails when any case does not
-lock within 20 µs or sets `cal_fail`.
+edges and the final code. `cold_start_us` is the worst case. A case that does not lock within 20 µs,
+sets `cal_fail` or trips one of the model's assertions is counted in `cold_start_failures`, and then
+`cold_start_us` is left out, so that the cold-start row fails while the bench's other figures stand. A
+model run that cannot give its figures (a compile error, a crash, a missing figure) fails the bench.
 
 `temperature_tb.sv` locks at one end of −40 to 110 °C and moves the model's `temp_c` to the other end
 over 10 µs, at every rate and in both directions. It prints the vctrl excursion, whether lock was lost,
@@ -119,7 +121,8 @@ With the corner's own passives every rate meets the bandwidth and peaking rows, 
 Kvco/f does not follow R while Icp·R does (`doc/failures/model-bench-crossed-loop-gain.md`). At ff one
 cold-start case fails: with every band raised by three quarters of a step, 4.8 GHz falls below band 15,
 the slowest band, within the control range, and the model asserts when vctrl locks at 0.1496 V
-(`doc/failures/model-bench-ff-bank-bottom.md`). The bench prints every other case and exits non-zero.
+(`doc/failures/model-bench-ff-bank-bottom.md`). The bench prints every other case and leaves
+`cold_start_us` out.
 The presets lock in every case at ss. At tt and ff the 2.4 GHz preset misses its window in most cases
 and the bisection finds a locked code within the 6 µs.
 
