@@ -31,7 +31,7 @@ along the end slopes, because vctrl can sit there before the preset takes hold.
 
 The lock range follows from the edges. The slowest locked code gives the upper fraction
 (f_out / f_free − 1, taken half a code below the edge) and the fastest gives the lower one. Where the
-window still locks at code 63, as at ss, the lower fraction is only a bound, taken at code 63. The lock
+window still locks at code 63, the lower fraction is only a bound, taken at code 63. The lock
 tests are short, so a beat slower than about 0.1 % near an edge reads as locked, and the model's window
 is at most half a code wider than the transistors' (DR-35).
 
@@ -42,9 +42,10 @@ the other extreme of their spread: 0.8 at ss, 1.2 at ff and both at tt, which si
 resistors move the pump current (vdd across an R-type resistor), the VCO's fixed current (Rfix) and the
 ILFD bias, and the capacitors move the VCO bank. Under each of these settings the bench measures bands
 0 and 15 at vmid, interpolates their ratio to the corner's bank over the codes, predicts the bands the
-search would keep, and tunes each of them at three levels (0.15 V, vmid, vdd − 0.15 V). A band kept only after that refinement is tuned in a
-second round. The pump is measured at codes 0 and 15 and at those the table gives the tuned bands, and
-the ILFD runs free at codes 9 and 24, whose ratios scale the corner's curve.
+search would keep, and tunes each of them at three levels (0.15 V, vmid, vdd − 0.15 V). A band kept
+only after that refinement is tuned in a second round. The pump is measured at codes 0 and 15 and at
+those the table gives the tuned bands, and the ILFD runs free at codes 9 and 24, whose ratios scale the
+corner's curve.
 
 ## Loop figures
 
@@ -133,15 +134,17 @@ to vmid at once. The preset's own settling is not in the model.
 
 The bench's `cpu_s` is the CPU of all its child processes, ngspice, iverilog and vvp, and
 `cpu_characterise_s` the part before the model runs. Both exceed the model bench's share of 200 s a
-corner. A run at tt with every ngspice run timed alone on one core (at 7a847ba, before the
-crossed-passive decks were cut to three levels) split 307 s of characterisation into 186 s for the VCO
-(27 decks, half of them under the crossed passives), 50 s for the ILFD (free-running runs and lock
-tests), 39 s for the 12 pump mismatch samples (four ngspice runs each), 26 s for the pump's sample-free
-and crossed-passive tables and 6 s for the PFD. The model runs add about 45 s (27 cold starts of about
-1.3 s and six ramps). ff costs most, because its VCO decks need a 3 ps step.
+corner. A run at tt at 55301c4 with every ngspice run timed alone on one core of the shared machine
+took 308 s to characterise: 182 s for the VCO (9 bands at vmid, 3 tuned bands, the two temperatures
+and, under each crossed setting, bands 0 and 15 and 3 tuned bands, 22 decks of 3 to 20 s), 45 s for the
+ILFD (10 free-running runs, four of them under the crossed passives, and 4 lock tests), 35 s for the 12 pump mismatch samples (four ngspice runs
+each), 37 s for the pump's sample-free and crossed tables and 10 s for the PFD. The model runs added
+45 s (27 cold starts of about 1.3 s and six ramps), 353 s in all. ff costs most, because its VCO decks
+need a 3 ps step, and ss needed 12 lock tests to find its high edge at code 46. The same decks ran up to
+1.6 times longer when the machine was busier, so these figures move by that much from run to run.
 
-The cuts already taken are the measured bands (8 or 9 of 16), three levels for the crossed passives,
-short lock tests and a 10 µs ramp. What remains to take is the pump mismatch samples in one ngspice run
-(about 25 s), fewer lock tests from a better first guess of the edges (up to 35 s at ss), and the second
-round of crossed-passive tuning, which a better first prediction of the bands would avoid (up to 20 s at
-ff).
+The cuts already taken are the measured bands (8 or 9 of 16), three levels for the crossed passives
+with their bands predicted from bands 0 and 15, short lock tests and a 10 µs ramp. What remains to
+take is the pump mismatch samples in one ngspice run (about 25 s), fewer lock tests from a better first
+guess of the edges (up to 35 s at ss), and a shorter start of the VCO point decks, whose ring and bank
+start-up is half their time.
