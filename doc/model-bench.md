@@ -91,7 +91,7 @@ how many recalibrations followed, and whether the loop is locked at the end (`ra
 
 ## Results
 
-The figures below are from `python3 benches/model/run.py --corner tt`, `ss` and `ff` at 1bbf534, each
+The figures below are from `python3 benches/model/run.py --corner tt`, `ss` and `ff` at 6235f9a, each
 run alone on three cores of a shared machine. Every figure is the model's (linear model for the loop
 figures, real-number model for cold start and the ramp), fitted to schematic runs at the corner.
 
@@ -100,22 +100,23 @@ figures, real-number model for cold start and the ramp), fitted to schematic run
 | `bw_min_mhz` | 8.60 | 6.60 | 9.54 | ≥ 5 |
 | `bw_max_mhz` | 11.08 | 10.89 | 12.37 | ≤ 15 |
 | `peaking_db` | 0.79 | 0.72 | 1.02 | ≤ 1.5 |
-| `bw_min_crossed_mhz` | 5.46 | 3.81 | 17.59 | ≥ 5 |
-| `bw_max_crossed_mhz` | 14.95 | 5.88 | 18.99 | ≤ 15 |
-| `peaking_crossed_db` | 1.514 | 2.02 | 1.04 | ≤ 1.5 |
-| `bw_min_pump_mhz` | 5.09 | 3.53 | 8.87 | ≥ 5 |
-| `bw_max_pump_mhz` | 16.24 | 12.11 | 20.17 | ≤ 15 |
+| `bw_min_crossed_mhz` | 5.44 | 3.81 | 17.57 | ≥ 5 |
+| `bw_max_crossed_mhz` | 14.95 | 5.88 | 18.98 | ≤ 15 |
+| `peaking_crossed_db` | 1.52 | 2.02 | 1.04 | ≤ 1.5 |
+| `bw_min_pump_mhz` | 5.07 | 3.53 | 8.87 | ≥ 5 |
+| `bw_max_pump_mhz` | 16.23 | 12.11 | 20.16 | ≤ 15 |
 | `peaking_pump_db` | 1.60 | 2.15 | 1.25 | ≤ 1.5 |
 | `loop_gain_min` | 0.55 | 0.36 | 0.96 | ≥ 0.60 |
 | `loop_gain_max` | 1.63 | 1.21 | 2.10 | ≤ 1.45 |
-| `cold_start_us`, worst case | 4.24 | 4.56 | not printed, one case fails | ≤ 6 |
+| `cold_start_us`, worst case | 4.24 | 4.56 | left out, 1 of 21 cases fails | ≤ 6 |
+| Worst cold start among the cases that lock (µs) | 4.24 | 4.56 | 3.66 | |
 | Bands kept for 2.4 / 2.8 / 3.2 GHz | 9 / 7 / 5 | 4 / 2 / 0 | 15 / 14 / 12 | |
 | Pump samples, lowest and highest Icp over nominal | 0.927 / 1.093 | 0.910 / 1.104 | 0.935 / 1.076 | |
 | `vco_tc` (ppm/K) | −251 | −342 | −310 | |
 | PFD reset overlap, slip width (ps) | 39.8, 121 | 57.5, 183 | 28.6, 86.3 | |
 | ILFD lock edges at 6.4 GHz (code), lock range low / high (%) | 5–19, 21.1 / 49.3 | 5–46, 13.1 / 70.4 | 5–13, 28.2 / 30.7 | |
 | Temperature ramp, vctrl excursion (mV), held at every rate both ways | 76 to 83, yes | 124 to 136, yes | 76 to 85, yes | |
-| `cpu_s` (characterisation) | 339 (293) | 357 (308) | 465 (420) | 200 |
+| `cpu_s` (characterisation) | 397 (347) | 304 (256) | 433 (384) | 200 |
 
 With the corner's own passives every rate meets the bandwidth and peaking rows, and cold start meets
 6 µs at tt and ss. The crossed-passive, pump-extreme and loop-gain rows fail at every corner, because
@@ -124,11 +125,21 @@ cold-start case fails: with every band raised by three quarters of a step, 4.8 G
 the slowest band, within the control range, and the model asserts when vctrl locks at 0.1496 V
 (`doc/failures/model-bench-ff-bank-bottom.md`). The bench prints every other case and leaves
 `cold_start_us` out.
-The presets lock in every case at ss. At tt and ff the 2.4 GHz preset misses its window in most cases
-and the bisection finds a locked code within the 6 µs.
+The presets lock in every case at ss. At tt the preset misses its window in 7 of 27 cases (mostly at
+2.4 GHz) and at ff in 6 of 21 (all at 2.4 GHz, where the controller finds a window of codes 4 to 6), and
+in each case that locks the bisection finds a locked code within the 6 µs.
 
 The starts from 0 V and from vdd give the same times, because the model's preset sets both filter nodes
 to vmid at once. The preset's own settling is not in the model.
+
+## Planted fault
+
+`tests/faults/pump_bit1_wiring.patch` wires the switch of pump DAC bit 1 to the bit-3 current group, a
+slip of one node name, so bit 1 switches 24 µA instead of 6 µA. At tt the table gives code 3 to all
+three kept bands (5, 7 and 9), and code 3 has bit 1 set, so Icp rises from about 24 µA to about 42 µA.
+The patched copy read `bw_max_mhz` 20.31 against 11.08 clean (`bw_min_mhz` 15.24 against 8.60), so the
+row `bw_high` fails while the clean bench meets it. Run: `python3 benches/model/run.py --corner tt` at
+6235f9a, on a copy with the patch applied.
 
 ## CPU
 
