@@ -36,7 +36,7 @@ FREE_CODES = (4, 6, 9, 14, 24, 63)
 VARIANT_CODES = (9, 24)
 LOCK_SETTLE = 3e-9
 LOCK_EDGES = 13
-# first guesses of the lock range, from the divbuf bench's lock range at tt
+# first guesses of the lock range, near what tt gives; the walk corrects them at the other corners
 HIGH_GUESS = 0.6
 LOW_GUESS = 0.22
 EDGE_TESTS = 12
