@@ -204,6 +204,9 @@ def ilfd_figures(where, folder):
     start = round(divider.code_at(FREE_CODES, free, out_hz))
     low_guess = round(divider.code_at(FREE_CODES, free, out_hz / (1 + HIGH_GUESS)))
     high_guess = round(divider.code_at(FREE_CODES, free, out_hz / (1 - LOW_GUESS)))
+    if out_hz / (1 - LOW_GUESS) > free[-1]:
+        # the curve never runs that fast, so the guess would sit at the end of the range
+        high_guess = (start + divider.CODES - 1) // 2
     tests = []
 
     def edge(guess, direction):
