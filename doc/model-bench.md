@@ -91,8 +91,9 @@ how many recalibrations followed, and whether the loop is locked at the end (`ra
 
 ## Results
 
-The figures below are from `python3 benches/model/run.py --corner tt`, `ss` and `ff` at 6235f9a, each
-run alone on three cores of a shared machine. Every figure is the model's (linear model for the loop
+The figures below are from `python3 benches/model/run.py --corner tt` and `--corner ff` at 6235f9a and
+`--corner ss` at cb79c02, whose only change is the first guess of the ILFD high edge (8 lock tests at ss
+instead of 12, the same edges and figures), each run alone on three cores of a shared machine. Every figure is the model's (linear model for the loop
 figures, real-number model for cold start and the ramp), fitted to schematic runs at the corner.
 
 | Figure | tt | ss | ff | Limit |
@@ -116,7 +117,7 @@ figures, real-number model for cold start and the ramp), fitted to schematic run
 | PFD reset overlap, slip width (ps) | 39.8, 121 | 57.5, 183 | 28.6, 86.3 | |
 | ILFD lock edges at 6.4 GHz (code), lock range low / high (%) | 5–19, 21.1 / 49.3 | 5–46, 13.1 / 70.4 | 5–13, 28.2 / 30.7 | |
 | Temperature ramp, vctrl excursion (mV), held at every rate both ways | 76 to 83, yes | 124 to 136, yes | 76 to 85, yes | |
-| `cpu_s` (characterisation) | 397 (347) | 304 (256) | 433 (384) | 200 |
+| `cpu_s` (characterisation) | 397 (347) | 258 (211) | 433 (384) | 200 |
 
 With the corner's own passives every rate meets the bandwidth and peaking rows, and cold start meets
 6 µs at tt and ss. The crossed-passive, pump-extreme and loop-gain rows fail at every corner, because
@@ -151,11 +152,10 @@ and, under each crossed setting, bands 0 and 15 and 3 tuned bands, 22 decks of 3
 ILFD (10 free-running runs, four of them under the crossed passives, and 4 lock tests), 35 s for the 12 pump mismatch samples (four ngspice runs
 each), 37 s for the pump's sample-free and crossed tables and 10 s for the PFD. The model runs added
 45 s (27 cold starts of about 1.3 s and six ramps), 353 s in all. ff costs most, because its VCO decks
-need a 3 ps step, and ss needed 12 lock tests to find its high edge at code 46. The same decks ran up to
+need a 3 ps step. The same decks ran up to
 1.6 times longer when the machine was busier, so these figures move by that much from run to run.
 
 The cuts already taken are the measured bands (8 or 9 of 16), three levels for the crossed passives
 with their bands predicted from bands 0 and 15, short lock tests and a 10 µs ramp. What remains to
-take is the pump mismatch samples in one ngspice run (about 25 s), fewer lock tests from a better first
-guess of the edges (up to 35 s at ss), and a shorter start of the VCO point decks, whose ring and bank
+take is the pump mismatch samples in one ngspice run (about 25 s) and a shorter start of the VCO point decks, whose ring and bank
 start-up is half their time.
