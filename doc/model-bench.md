@@ -93,8 +93,9 @@ how many recalibrations followed, and whether the loop is locked at the end (`ra
 
 The figures below are from `python3 benches/model/run.py --corner tt` and `--corner ff` at 6235f9a and
 `--corner ss` at cb79c02, whose only change is the first guess of the ILFD high edge (8 lock tests at ss
-instead of 12, the same edges and figures), each run alone on three cores of a shared machine. Every figure is the model's (linear model for the loop
-figures, real-number model for cold start and the ramp), fitted to schematic runs at the corner.
+instead of 12, the same edges and figures), each run alone on three cores of a shared machine. Every
+figure is the model's (linear model for the loop figures, real-number model for cold start and the
+ramp), fitted to schematic runs at the corner.
 
 | Figure | tt | ss | ff | Limit |
 | --- | --- | --- | --- | --- |
@@ -146,16 +147,16 @@ row `bw_high` fails while the clean bench meets it. Run: `python3 benches/model/
 
 The bench's `cpu_s` is the CPU of all its child processes, ngspice, iverilog and vvp, and
 `cpu_characterise_s` the part before the model runs. Both exceed the model bench's share of 200 s a
-corner. A run at tt at 55301c4 with every ngspice run timed alone on one core of the shared machine
-took 308 s to characterise: 182 s for the VCO (9 bands at vmid, 3 tuned bands, the two temperatures
-and, under each crossed setting, bands 0 and 15 and 3 tuned bands, 22 decks of 3 to 20 s), 45 s for the
-ILFD (10 free-running runs, four of them under the crossed passives, and 4 lock tests), 35 s for the 12 pump mismatch samples (four ngspice runs
-each), 37 s for the pump's sample-free and crossed tables and 10 s for the PFD. The model runs added
-45 s (27 cold starts of about 1.3 s and six ramps), 353 s in all. ff costs most, because its VCO decks
-need a 3 ps step. The same decks ran up to
-1.6 times longer when the machine was busier, so these figures move by that much from run to run.
+corner. A run at tt at 55301c4 with every ngspice run timed alone on one core of the shared machine took
+308 s to characterise: 182 s for the VCO (9 bands at vmid, 3 tuned bands, the two temperatures and,
+under each crossed setting, bands 0 and 15 and 3 tuned bands, 22 decks of 3 to 20 s), 45 s for the ILFD
+(10 free-running runs, four of them under the crossed passives, and 4 lock tests), 35 s for the 12 pump
+mismatch samples (four ngspice runs each), 37 s for the pump's sample-free and crossed tables and 10 s
+for the PFD. The model runs added 45 s (27 cold starts of about 1.3 s and six ramps), 353 s in all. ff
+costs most, because its VCO decks need a 3 ps step. The same decks ran up to 1.6 times longer when the
+machine was busier, so these figures move by that much from run to run.
 
-The cuts already taken are the measured bands (8 or 9 of 16), three levels for the crossed passives
-with their bands predicted from bands 0 and 15, short lock tests and a 10 µs ramp. What remains to
-take is the pump mismatch samples in one ngspice run (about 25 s) and a shorter start of the VCO point decks, whose ring and bank
-start-up is half their time.
+The cuts already taken are the measured bands (8 or 9 of 16), three levels for the crossed passives with
+their bands predicted from bands 0 and 15, short lock tests and a 10 µs ramp. What remains to take is
+the pump mismatch samples in one ngspice run (about 25 s) and a shorter start of the VCO point decks,
+whose ring and bank start-up is half their time.
