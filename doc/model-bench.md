@@ -76,14 +76,16 @@ named by passives, rate, band and end, so that a reader can see which one sets a
 The bench writes one params file for each setting of the passives and each start of the filter (both
 nodes at 0 V, and at vdd less 0.1 mV, because the model's filter asserts on a value a rounding above
 vdd), and three more with every band's frequency raised by a quarter, a half and three quarters of a
-band step. `cold_start_tb.sv` applies reset with the reference running, enables the controller at a
-rate and waits for `locked` and `cal_done`. Every case prints whether it locked, its time from the
-release of reset, the band kept, the divider restarts (one for each count window of the edge search,
-and those of the band search and lock), the preset code and whether the ILFD was locked there, the
-edges and the final code. `cold_start_us` is the worst case. A case that does not lock within 20 µs,
-sets `cal_fail` or trips one of the model's assertions is counted in `cold_start_failures`, and then
-`cold_start_us` is left out, so that the cold-start row fails while the bench's other figures stand. A
-model run that cannot give its figures (a compile error, a crash, a missing figure) fails the bench.
+band step. The resistor cases of the cold start are these crossed settings, so C moves with R there; a
+case with R alone at ±20 % was not run. `cold_start_tb.sv` applies reset with the reference running,
+enables the controller at a rate and waits for `locked` and `cal_done`. Every case prints whether it
+locked, its time from the release of reset, the band kept, the divider restarts (one for each count
+window of the edge search, and those of the band search and lock), the preset code and whether the ILFD
+was locked there, the edges and the final code. `cold_start_us` is the worst case. A case that does not
+lock within 20 µs, sets `cal_fail` or trips one of the model's assertions is counted in
+`cold_start_failures`, and then `cold_start_us` is left out, so that the cold-start row fails while the
+bench's other figures stand. A model run that cannot give its figures (a compile error, a crash, a
+missing figure) fails the bench.
 
 `temperature_tb.sv` locks at one end of −40 to 110 °C and moves the model's `temp_c` to the other end
 over 10 µs, at every rate and in both directions. It prints the vctrl excursion, whether lock was lost,
