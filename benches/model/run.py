@@ -63,7 +63,7 @@ def load_bench(name):
 
 chargepump = load_bench("chargepump")
 
-# Every ngspice run of the bench waits for a free core, whichever helper starts it, so nested pools
+# Every ngspice run of the bench waits for a free core, whichever function starts it, so nested pools
 # never run more simulations than the cores the process may use.
 _SLOTS = threading.BoundedSemaphore(sim.workers())
 _run = sim.run
