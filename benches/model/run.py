@@ -36,9 +36,9 @@ FREE_CODES = (4, 6, 9, 14, 24, 63)
 VARIANT_CODES = (9, 24)
 LOCK_SETTLE = 3e-9
 LOCK_EDGES = 13
-# first guesses of the lock range, near what tt gives; the walk corrects them at the other corners
-HIGH_GUESS = 0.6
-LOW_GUESS = 0.22
+# First guesses of the lock range (high, low) for each process, near what its corner gave. The walk
+# finds the same edges from any guess, but a guess on the edge takes two lock tests an edge.
+LOCK_GUESS = {"tt": (0.49, 0.21), "ss": (0.70, 0.13), "ff": (0.31, 0.28)}
 EDGE_TESTS = 12
 
 PUMP_ENDS = (0, 15)
@@ -92,7 +92,9 @@ def deck(where, cells, name, params, lines="", options=()):
     """A bench deck of this folder around the corner's header and cells."""
     text = f"* Rouqa model bench, {name}\n" + sim.header(where) + sim.netlist(cells)
     text += "".join(f".param {key}={value:.6g}\n" for key, value in params.items())
-    text += lines + f".include {HERE / name}\n" + sim.control(*options, "run") + ".end\n"
+    # ngspice -b runs the deck's own analysis after the control block, so a run command there would
+    # simulate every deck twice.
+    text += lines + f".include {HERE / name}\n" + sim.control(*options) + ".end\n"
     return text
 
 
@@ -202,9 +204,10 @@ def ilfd_figures(where, folder):
     injection = divider.RATES_HZ[0]
     out_hz = injection / 2
     start = round(divider.code_at(FREE_CODES, free, out_hz))
-    low_guess = round(divider.code_at(FREE_CODES, free, out_hz / (1 + HIGH_GUESS)))
-    high_guess = round(divider.code_at(FREE_CODES, free, out_hz / (1 - LOW_GUESS)))
-    if out_hz / (1 - LOW_GUESS) > free[-1]:
+    high_fraction, low_fraction = LOCK_GUESS.get(where.process, LOCK_GUESS["tt"])
+    low_guess = round(divider.code_at(FREE_CODES, free, out_hz / (1 + high_fraction)))
+    high_guess = round(divider.code_at(FREE_CODES, free, out_hz / (1 - low_fraction)))
+    if out_hz / (1 - low_fraction) > free[-1]:
         # the curve never runs that fast, so the guess would sit at the end of the range
         high_guess = (start + divider.CODES - 1) // 2
     tests = []
@@ -221,24 +224,91 @@ def ilfd_figures(where, folder):
             "tests": len(tests)}
 
 
-def pump_rows(where, folder, codes):
-    """Up and down current of each code on the pump's sweep points, and vmid from its operating point."""
-    bench = chargepump.Bench(where, folder)
-    points, tables = chargepump.dc_tables(bench, sorted(codes), held=True)
-    log = (folder / "dc_op.log").read_text()
-    found = re.search(r"^\s*vmid\s*=\s*([-+\d.eE]+)", log, re.M)
-    if not found:
-        raise sim.SimError("the pump operating point printed no vmid")
-    return np.array(points), {code: (tables[code]["up"], tables[code]["dn"]) for code in codes}, float(found.group(1))
+def pump_tables(bench, codes, names=None, guesses=None):
+    """Up and down current of each code on the pump's sweep points, measured as the pump's own DC decks
+    measure them: an idle sweep lets the amplifier settle vbp, and the up and dn sweeps hold vbp there.
+
+    Every sweep saves every node, so its solution at the first point can start another pump's sweeps.
+    guesses gives such a solution for each state ("idle", "up", "dn"), and names the node list, which then
+    needs no operating point run. Returns the points, {code: (up, dn)}, vmid (None without the
+    operating point run) and {code: {state: solution}}.
+    """
+    where = bench.where
+    points = chargepump.sweep_points(where)
+    sweep = f"dc vsweep {points[0]:g} {points[-1] + chargepump.SWEEP_STEP / 2:g} {chargepump.SWEEP_STEP:g}"
+    guesses = guesses or {}
+
+    # operating point, for the node names and vmid
+    vmid = None
+    if names is None:
+        probe = chargepump.levels(where, chargepump.LOOP_CODE) + chargepump.state(where, 0, 0, 0)
+        probe += [f"alter vsweep = {where.vdd / 2:g}", "op", "print all"]
+        op, _ = chargepump.run_dc(bench, "dc_op", "pump operating point", chargepump.STATIC
+                                  + chargepump.nodeset(where, guesses.get("idle", {}), "idle"), sim.control(*probe))
+        names = chargepump.node_names(op.log)
+        found = re.search(r"^\s*vmid\s*=\s*([-+\d.eE]+)", op.log, re.M)
+        if not found:
+            raise sim.SimError("the pump operating point printed no vmid")
+        vmid = float(found.group(1))
+    saved = " ".join(f"v({node})" for node in names)
+
+    def solution(wave):
+        return {node: float(wave[f"v({node})"][0]) for node in names}
+
+    # idle sweeps of every code
+    lines = []
+    for code in codes:
+        lines += chargepump.levels(where, code) + chargepump.state(where, 0, 0, 0)
+        lines += [sweep, f"wrdata idle{code}.txt {saved}"]
+    idle, _ = chargepump.run_dc(bench, "dc_idle", "pump idle sweeps", chargepump.STATIC
+                                + chargepump.nodeset(where, guesses.get("idle", {}), "idle"), sim.control(*lines))
+
+    # up and dn with vbp held at its idle value
+    rows, solutions = {}, {}
+    for code in codes:
+        wave = idle.wave(f"idle{code}")
+        sweep_v = chargepump.check_sweep(wave, points, f"code {code} idle")
+        pairs = ", ".join(f"{v:.5f}, {g:.6f}" for v, g in zip(sweep_v, wave["v(xpump.vbp)"]))
+        source = f"Bvbp vbpheld 0 V = pwl(v(vx), {pairs})\nRvbp vbpheld xpump.vbp 1\n"
+        solutions[code] = {"idle": solution(wave)}
+        currents = {}
+        for side, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+            start = guesses.get(side, solutions[code]["idle"])
+            body = chargepump.STATIC + source + chargepump.nodeset(where, start, side)
+            control = sim.control(*chargepump.levels(where, code), *chargepump.state(where, up, dn, 0),
+                                  f"alter vsweep = {points[0]:g}", sweep, f"wrdata {side}.txt i(vmeter) {saved}")
+            run, shunt = chargepump.run_dc(bench, f"dc_{side}", f"pump {side} current at code {code}, vbp held",
+                                           body, control, bench.folder / f"dc_c{code}")
+            held = run.wave(side)
+            current = (np.interp(points, chargepump.check_sweep(held, points, f"code {code} {side}"),
+                                 held["i(vmeter)"]) + chargepump.shunt_current(points, shunt))
+            # vmeter carries current from vctrl into the sweep source, so dn reads negative
+            currents[side] = current if side == "up" else -current
+            solutions[code][side] = solution(held)
+        rows[code] = (currents["up"], currents["dn"])
+    return np.array(points), rows, vmid, solutions
 
 
-def pump_sample(where, folder, sample, code):
+def pump_rows(where, folder, codes, nominal=None):
+    """The pump's rows at the given codes and vmid; nominal, the corner's own pump rows (a future), gives
+    the start of every sweep."""
+    guesses = None
+    if nominal is not None:
+        solutions = nominal.result()[3]
+        guesses = solutions[min(solutions)]
+    return pump_tables(chargepump.Bench(where, folder), sorted(codes), guesses=guesses)
+
+
+def pump_sample(where, folder, sample, code, nominal):
+    """Up and down current of one mismatch sample at one code. A copy differs from the cell only in its
+    offsets, so the sample-free pump's solutions give its node names and start its sweeps."""
     name = f"chargepump_s{sample}"
     copy, _ = pump.mismatched_copy(pump.cell_text("chargepump"), "chargepump", name, sample, where.sigma_vt)
     bias_copy, _ = pump.mismatched_copy(pump.cell_text("bias"), "bias", f"bias_s{sample}", sample, where.sigma_vt)
     bench = chargepump.Bench(where, folder / f"s{sample}", name, copy + bias_copy, f"bias_s{sample}")
-    points, tables = chargepump.dc_tables(bench, [code], held=False)
-    return np.array(points), tables[code]["up"], tables[code]["dn"]
+    guesses = nominal.result()[3][code]
+    points, rows, _, _ = pump_tables(bench, [code], names=list(guesses["idle"]), guesses=guesses)
+    return points, rows[code][0], rows[code][1]
 
 
 class Passives:
@@ -284,10 +354,10 @@ def characterise(where, folder, icp_codes):
         drift = [pool.submit(vco_point, sim.corner(where.name, {"temp": temp}), folder / "vco", bands[2], middle,
                              name) for temp, name in ((COLD, "cold"), (HOT, "hot"))]
         pump_job = pool.submit(pump_rows, where, folder / "pump", codes)
-        samples = [pool.submit(pump_sample, where, folder / "pump_mismatch", sample, landing_code)
+        samples = [pool.submit(pump_sample, where, folder / "pump_mismatch", sample, landing_code, pump_job)
                    for sample in range(int(where.mismatch_samples))]
         variants = {passives.label: pool.submit(variant_blocks, pool, passives, folder / passives.label, mids,
-                                                levels[::2], icp_codes)
+                                                levels[::2], icp_codes, pump_job)
                     for passives in crossed}
 
         result["mids"] = mids
@@ -295,7 +365,7 @@ def characterise(where, folder, icp_codes):
         result["bands"] = bands
         result["tuning"] = {band: job.result() for band, job in tuning.items()}
         result["cold_hz"], result["hot_hz"] = (job.result() for job in drift)
-        result["pump"] = pump_job.result()
+        result["pump"] = pump_job.result()[:3]
         result["samples"] = [job.result() for job in samples]
         result["landing_code"] = landing_code
         result["pfd"] = pfd_job.result()
@@ -304,7 +374,7 @@ def characterise(where, folder, icp_codes):
     return result
 
 
-def variant_blocks(pool, passives, folder, mids, levels, icp_codes):
+def variant_blocks(pool, passives, folder, mids, levels, icp_codes, nominal_pump):
     """VCO, pump and ILFD under other passives.
 
     Bands 0 and 15 at vmid give the ratio to the corner's bank, which predicts the bands the search keeps,
@@ -324,7 +394,8 @@ def variant_blocks(pool, passives, folder, mids, levels, icp_codes):
         tuning.update({other: job.result() for other, job in jobs.items()})
         measured.update({other: row[len(levels) // 2] for other, row in tuning.items()})
     codes = sorted({icp_codes[other] for other in tuning} | set(PUMP_ENDS))
-    return {"points": {end: measured[end] for end in (0, 15)}, "tuning": tuning, "pump": pump_rows(where, folder / "pump", codes),
+    rows = pump_rows(where, folder / "pump", codes, nominal_pump)[:3]
+    return {"points": {end: measured[end] for end in (0, 15)}, "tuning": tuning, "pump": rows,
             "ilfd": np.array([job.result() for job in ilfd_jobs])}
 
 
@@ -556,8 +627,11 @@ def main():
     files = {}
     for fit in all_fits:
         # The model's filter asserts on vctrl above vdd, and a start exactly at the rail reads a rounding
-        # above it, so the upper start sits 0.1 mV below.
-        for start, label in ((0.0, "from0"), (where.vdd - 1e-4, "fromvdd")):
+        # above it, so the upper start sits 0.1 mV below. The start is lost when the controller presets
+        # both nodes, before it enables the VCO or releases the divider, so the other passives start
+        # from 0 V alone.
+        starts = ((0.0, "from0"), (where.vdd - 1e-4, "fromvdd")) if fit is all_fits[0] else ((0.0, "from0"),)
+        for start, label in starts:
             text = modelfit.params_text(params_values(fit, found, start, tc, filter_values))
             path = folder / f"params_{fit.passives.label}_{label}.txt"
             path.write_text(text)
