@@ -194,6 +194,19 @@ def test_walk_edge_finds_the_low_edge_from_any_guess(guess):
     assert modelfit.walk_edge(_window(5, 19), 10, guess, -1, limit=12) == (5, False)
 
 
+@pytest.mark.parametrize("guess, direction, edge", [(19, +1, 19), (20, +1, 19), (5, -1, 5), (4, -1, 5)])
+def test_walk_edge_takes_two_tests_from_a_guess_on_or_just_past_the_edge(guess, direction, edge):
+    tested = []
+    window = _window(5, 19)
+
+    def locked(code):
+        tested.append(code)
+        return window(code)
+
+    assert modelfit.walk_edge(locked, 10, guess, direction, limit=2) == (edge, False)
+    assert sorted(tested) == sorted({edge, edge + direction})
+
+
 def test_walk_edge_reports_a_window_that_reaches_the_end_of_the_range():
     assert modelfit.walk_edge(_window(5, 63), 10, 40, +1, limit=12) == (63, True)
 
