@@ -117,15 +117,28 @@ def vco_timing(where, band):
     return start, min(period / STEPS_A_PERIOD, cap), period
 
 
+def vco_instances():
+    """The VCO and its calibration path, wired by port name."""
+    vco = {"vctrl": "vctrl", "band3": "band3", "band2": "band2", "band1": "band1", "band0": "band0", "en": "en",
+           "vp": "vp", "vn": "vn", "vdd": "vdd", "vss": "0"}
+    calpath = {"vp": "vp", "vn": "vn", "i_tap": "itap", "cal_sel": "calsel", "cal_en": "calen", "div_in": "divin",
+               "vdd": "vdrv", "vss": "0"}
+    return (modelfit.instance_line(pump.cell_text("vco"), "xvco", "vco", vco)
+            + modelfit.instance_line(pump.cell_text("calpath"), "xcal", "calpath", calpath))
+
+
 def run_vco(where, name, params, folder):
     """A VCO deck, run once more at half the step when the OSDI devices stall trap."""
+    def attempt(values):
+        text = deck(where, ["vco", "calpath"], name, values, vco_instances(), options=vco_options(where))
+        return sim.run(text, folder, "vco")
+
     try:
-        return sim.run(deck(where, ["vco", "calpath"], name, params, options=vco_options(where)), folder, "vco")
+        return attempt(params)
     except sim.SimError as error:
         if "Timestep too small" not in str(error):
             raise
-        params = dict(params, step=params["step"] / 2)
-        return sim.run(deck(where, ["vco", "calpath"], name, params, options=vco_options(where)), folder, "vco")
+        return attempt(dict(params, step=params["step"] / 2))
 
 
 def vco_point(where, folder, band, level, name):

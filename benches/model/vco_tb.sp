@@ -1,4 +1,4 @@
-* VCO with its tap loads, band code and control level from parameters
+* Around the VCO: enable, band code, control level and tap loads; the bench places the VCO and calpath
 
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
@@ -19,8 +19,6 @@ Rb1 b1s band1 10k
 Rb0 b0s band0 10k
 Rctrl vcs vctrl 100
 
-xvco vctrl band3 band2 band1 band0 en vp vn vdd 0 vco
-
 * tap loads: ILFD injection gates and the calibration path
 Ninjp injp vp 0 0 nmos_lvt l=20n nfin=2
 Ninjn injn vn 0 0 nmos_lvt l=20n nfin=2
@@ -29,7 +27,6 @@ Rinjn injn 0 1k
 Rcalen vdrv calen 10k
 Rcalsel vdrv calsel 10k
 Ritap itap 0 10k
-xcal vp vn itap calsel calen divin vdrv 0 calpath
 Ndivn divout divin 0 0 nmos_rvt l=20n nfin=3
 Ndivp divout divin vdrv vdrv pmos_rvt l=20n nfin=3
 Cdiv divout 0 1f
