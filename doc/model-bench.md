@@ -16,8 +16,8 @@ waits for one of the cores the process may use.
 | VCO | `vco_point.sp`: one band at vmid, three periods counted after the ring and bank have started | frequency at vmid of bands 0, 5, 10 and 15, then of each band next to a target, until the band the search keeps for every rate and both its neighbours are measured |
 | VCO | `vco_tuning.sp`: five control levels, 0.15 V to vdd − 0.15 V, in each band the search keeps | the tuning rows and local Kvco where lock can land |
 | VCO | `vco_point.sp` at −40 °C and 110 °C in the 6.4 GHz band | `vco_tc` |
-| Charge pump | the chargepump bench's DC decks (`dc_tables`), up and down current over the control range with the pump's own amplifier held as in lock | `pump_up`, `pump_dn` for codes 0, 15 and every code the pump table gives a kept band, the rest interpolated in code; `vmid` from the same operating point |
-| Charge pump | the same decks with a seeded `delvtrand` of sigma_vt on every pump and bias transistor, one run for each of the corner's mismatch samples, at the code of the 6.4 GHz band | the highest and lowest Icp at the 6.4 GHz landing over the sample-free pump, up and down sides together |
+| Charge pump | DC sweeps as in the chargepump bench: an idle sweep lets the pump's amplifier settle vbp, then the up and down sweeps hold vbp there, as it is held over a pulse in lock | `pump_up`, `pump_dn` for codes 0, 15 and every code the pump table gives a kept band, the rest interpolated in code; `vmid` from the operating point |
+| Charge pump | the same sweeps on a copy of the pump and bias cells with a seeded `delvtrand` of sigma_vt on every transistor, one copy for each of the corner's mismatch samples, at the code of the 6.4 GHz band | the highest and lowest Icp at the 6.4 GHz landing over the sample-free pump, up and down sides together |
 | ILFD | the divider testbench (`rouqabench.divider`), free running at codes 4, 6, 9, 14, 24 and 63 | `ilfd_code`, `ilfd_free` |
 | ILFD | short lock tests at 6.4 GHz (13 output edges after 3 ns, period and phase drift against the injection), walked out from the code that runs at 3.2 GHz | the low and high lock edges, and from them `ilfd_lock` |
 | PFD | `pfd.sp`: fb lags ref by 0 to 140 ps in ten cycles of 1 ns | `pfd_reset` (dn width with fb on ref) and `pfd_slip` (midway between the widest pulse that leaves slip clear and the narrowest that sets it) |
@@ -73,10 +73,14 @@ named by passives, rate, band and end, so that a reader can see which one sets a
 
 ## Cold start and temperature ramp
 
-The bench writes one params file for each setting of the passives and each start of the filter (both
-nodes at 0 V, and at vdd less 0.1 mV, because the model's filter asserts on a value a rounding above
-vdd), and three more with every band's frequency raised by a quarter, a half and three quarters of a
-band step. The resistor cases of the cold start are these crossed settings, so C moves with R there; a
+The bench writes one params file for each setting of the passives with both filter nodes starting at
+0 V, one more for the corner's own passives starting at vdd less 0.1 mV (the model's filter asserts on
+a value a rounding above vdd), and three more with every band's frequency raised by a quarter, a half
+and three quarters of a band step. The start from vdd is run with the corner's passives only, because
+it repeats the start from 0 V by construction. Until the controller is enabled the pump is held and
+both nodes sit at the same level, so no current flows, and in the same reference cycle that enables
+the VCO the preset replaces both nodes with vmid, while the divider is still held. The two starts
+give the same figures in every run so far. The resistor cases of the cold start are these crossed settings, so C moves with R there; a
 case with R alone at ±20 % was not run. `cold_start_tb.sv` applies reset with the reference running,
 enables the controller at a rate and waits for `locked` and `cal_done`. Every case prints whether it
 locked, its time from the release of reset, the band kept, the divider restarts (one for each count
@@ -93,34 +97,33 @@ how many recalibrations followed, and whether the loop is locked at the end (`ra
 
 ## Results
 
-The figures below are from `python3 benches/model/run.py --corner tt` and `--corner ff` at 6235f9a and
-`--corner ss` at cb79c02, whose only change is the first guess of the ILFD high edge (8 lock tests at ss
-instead of 12, the same edges and figures), each run alone on three cores of a shared machine. Every
-figure is the model's (linear model for the loop figures, real-number model for cold start and the
-ramp), fitted to schematic runs at the corner.
+The figures below are from `python3 benches/model/run.py --corner tt`, `--corner ss` and `--corner ff`
+at 7c998bb, each run alone on cores 2 to 4 of a shared machine. Every figure is the model's (linear model
+for the loop figures, real-number model for cold start and the ramp), fitted to schematic runs at the
+corner.
 
 | Figure | tt | ss | ff | Limit |
 | --- | --- | --- | --- | --- |
-| `bw_min_mhz` | 8.60 | 6.60 | 9.54 | ≥ 5 |
-| `bw_max_mhz` | 11.08 | 10.89 | 12.37 | ≤ 15 |
+| `bw_min_mhz` | 8.62 | 6.60 | 9.54 | ≥ 5 |
+| `bw_max_mhz` | 11.05 | 10.89 | 12.35 | ≤ 15 |
 | `peaking_db` | 0.79 | 0.72 | 1.02 | ≤ 1.5 |
-| `bw_min_crossed_mhz` | 5.44 | 3.81 | 17.57 | ≥ 5 |
+| `bw_min_crossed_mhz` | 5.43 | 3.81 | 17.58 | ≥ 5 |
 | `bw_max_crossed_mhz` | 14.95 | 5.88 | 18.98 | ≤ 15 |
 | `peaking_crossed_db` | 1.52 | 2.02 | 1.04 | ≤ 1.5 |
 | `bw_min_pump_mhz` | 5.07 | 3.53 | 8.87 | ≥ 5 |
-| `bw_max_pump_mhz` | 16.23 | 12.11 | 20.16 | ≤ 15 |
-| `peaking_pump_db` | 1.60 | 2.15 | 1.25 | ≤ 1.5 |
+| `bw_max_pump_mhz` | 16.24 | 12.11 | 20.16 | ≤ 15 |
+| `peaking_pump_db` | 1.61 | 2.15 | 1.25 | ≤ 1.5 |
 | `loop_gain_min` | 0.55 | 0.36 | 0.96 | ≥ 0.60 |
 | `loop_gain_max` | 1.63 | 1.21 | 2.10 | ≤ 1.45 |
-| `cold_start_us`, worst case | 4.24 | 4.56 | left out, 1 of 21 cases fails | ≤ 6 |
-| Worst cold start among the cases that lock (µs) | 4.24 | 4.56 | 3.66 | |
+| `cold_start_us`, worst case | 4.16 | 4.56 | left out, 1 of 18 cases fails | ≤ 6 |
+| Worst cold start among the cases that lock (µs) | 4.16 | 4.56 | 3.66 | |
 | Bands kept for 2.4 / 2.8 / 3.2 GHz | 9 / 7 / 5 | 4 / 2 / 0 | 15 / 14 / 12 | |
 | Pump samples, lowest and highest Icp over nominal | 0.927 / 1.093 | 0.910 / 1.104 | 0.935 / 1.076 | |
-| `vco_tc` (ppm/K) | −251 | −342 | −310 | |
+| `vco_tc` (ppm/K) | −250 | −341 | −309 | |
 | PFD reset overlap, slip width (ps) | 39.8, 121 | 57.5, 183 | 28.6, 86.3 | |
 | ILFD lock edges at 6.4 GHz (code), lock range low / high (%) | 5–19, 21.1 / 49.3 | 5–46, 13.1 / 70.4 | 5–13, 28.2 / 30.7 | |
-| Temperature ramp, vctrl excursion (mV), held at every rate both ways | 76 to 83, yes | 124 to 136, yes | 76 to 85, yes | |
-| `cpu_s` (characterisation) | 397 (347) | 258 (211) | 433 (384) | 200 |
+| Temperature ramp, vctrl excursion (mV), held at every rate both ways | 75 to 82, yes | 124 to 136, yes | 76 to 84, yes | |
+| `cpu_s` (characterisation) | 172 (127) | 130 (96) | 170 (139) | 200 |
 
 With the corner's own passives every rate meets the bandwidth and peaking rows, and cold start meets
 6 µs at tt and ss. The crossed-passive, pump-extreme and loop-gain rows fail at every corner, because
@@ -129,9 +132,9 @@ cold-start case fails: with every band raised by three quarters of a step, 4.8 G
 the slowest band, within the control range, and the model asserts when vctrl locks at 0.1496 V
 (`doc/failures/model-bench-ff-bank-bottom.md`). The bench prints every other case and leaves
 `cold_start_us` out.
-The presets lock in every case at ss. At tt the preset misses its window in 7 of 27 cases (mostly at
-2.4 GHz) and at ff in 6 of 21 (all at 2.4 GHz, where the controller finds a window of codes 4 to 6), and
-in each case that locks the bisection finds a locked code within the 6 µs.
+The presets lock in every case at ss. At tt the preset misses its window in 5 of 21 cases (mostly at
+2.4 GHz) and at ff in 5 of the 17 that lock (all at 2.4 GHz, where the controller finds a window of
+codes 4 to 6), and in each case that locks the bisection finds a locked code within the 6 µs.
 
 The starts from 0 V and from vdd give the same times, because the model's preset sets both filter nodes
 to vmid at once. The preset's own settling is not in the model.
@@ -148,17 +151,63 @@ row `bw_high` fails while the clean bench meets it. Run: `python3 benches/model/
 ## CPU
 
 The bench's `cpu_s` is the CPU of all its child processes, ngspice, iverilog and vvp, and
-`cpu_characterise_s` the part before the model runs. Both exceed the model bench's share of 200 s a
-corner. A run at tt at 55301c4 with every ngspice run timed alone on one core of the shared machine took
-308 s to characterise: 182 s for the VCO (9 bands at vmid, 3 tuned bands, the two temperatures and,
-under each crossed setting, bands 0 and 15 and 3 tuned bands, 22 decks of 3 to 20 s), 45 s for the ILFD
-(10 free-running runs, four of them under the crossed passives, and 4 lock tests), 35 s for the 12 pump
-mismatch samples (four ngspice runs each), 37 s for the pump's sample-free and crossed tables and 10 s
-for the PFD. The model runs added 45 s (27 cold starts of about 1.3 s and six ramps), 353 s in all. ff
-costs most, because its VCO decks need a 3 ps step. The same decks ran up to 1.6 times longer when the
-machine was busier, so these figures move by that much from run to run.
+`cpu_characterise_s` the part before the model runs. The share of the model bench is 200 s a corner.
 
-The cuts already taken are the measured bands (8 or 9 of 16), three levels for the crossed passives with
-their bands predicted from bands 0 and 15, short lock tests and a 10 µs ramp. What remains to take is
-the pump mismatch samples in one ngspice run (about 25 s) and a shorter start of the VCO point decks,
-whose ring and bank start-up is half their time.
+| Corner | `cpu_s` at 47ad774 | `cpu_s` at 7c998bb | Characterisation, before and after |
+| --- | --- | --- | --- |
+| tt | 372 | 172 | 318, 127 |
+| ss | 277 | 130 | 236, 96 |
+| ff | 398 | 170 | 349, 139 |
+
+The split below comes from the tt runs of the table, with the CPU of each ngspice run read from its
+process. Before the change every VCO and PFD deck ran twice: with `.meas` lines in the deck, `ngspice -b`
+runs the `.tran` once for the control block's `run` command and again on its own, and the second run,
+which starts from a worse point, cost about three times the first
+(`doc/failures/model-bench-double-run.md`). The control blocks now hold only options.
+
+| Runs at tt | Decks | Simulated (ns) | CPU before (s) | CPU after (s) |
+| --- | --- | --- | --- | --- |
+| VCO, bands at vmid | 9 | 20.3 | 48.3 | 13.3 |
+| VCO, tuning rows | 3 | 22.1 | 46.8 | 17.1 |
+| VCO, −40 and 110 °C | 2 | 3.6 | 9.0 | 2.9 |
+| VCO, crossed passives (bands 0 and 15, tuning rows) | 10 | 40.9 | 71.0 | 33.0 |
+| PFD | 1 | 10.2 | 8.6 | 2.2 |
+| ILFD, free-running, own and crossed passives | 11 | 38.5 | 30.3 | 22.3 |
+| ILFD, lock tests | 4 | 30.1 | 22.6 | 20.5 |
+| Pump, tables, own and crossed passives | 28 | DC | 42.3 | 10.9 |
+| Pump, 12 mismatch samples | 48, then 36 | DC | 38.5 | 4.9 |
+| Model: 27, then 21 cold starts of about 1.4 s, and six ramps of about 3.7 s | | | 55 | 45 |
+
+Before the change the VCO decks cost 1.7 to 2.5 s for each nanosecond of their own length, and after
+it 0.65 to 0.8 s (0.5 to 1.5 s for single decks, the dearer ones being the fast bands at a fine step).
+The ILFD runs take 0.6 to 0.7 s a nanosecond at a 2.5 ps step. The pump's DC decks cost their
+operating points, which take gmin stepping from a cold start (0.4 to 1 s each), while ngspice itself
+starts in about 10 ms.
+
+The other changes are these. The pump's sample copies and its crossed-passive runs start every sweep
+from the sample-free pump's solution at the first sweep point, so each converges in a few iterations
+(0.1 s instead of 0.5 to 1 s) and the samples need no operating point run of their own. In a check on
+one sample the up current agreed with a start from scratch to 5·10⁻⁸ of its value, and the sample
+ratios agree with the earlier runs to the printed digits at every corner. The hold-current sweeps, which the model does not read, are
+no longer run. The first guesses of the ILFD lock range are set for each process, so each edge takes
+two lock tests (4 in all instead of 8 at ss and 6 at ff), and the edges are those the walk found
+before. The cold start from vdd runs only with the corner's own passives (6 fewer cases at tt, 3 at ss
+and ff), for the reason given under Cold start and temperature ramp. The VCO and calpath are now wired by port name and
+placed ahead of the testbench lines, which changes the solver's order of equations. This moved the VCO
+table by up to 3·10⁻⁵ at ss and 5·10⁻⁴ at ff, local Kvco and the loop figures by up to 0.3 % and
+`vco_tc` by 0.3 %, and three tt cold starts by one count window (`cold_start_us` 4.24 to 4.16 µs).
+Every other figure agrees with the runs at 47ad774 to the printed digits.
+
+Three proposed cuts were measured and not taken. A deck that steps the band code pays the ring's
+start-up once, but a bank switch that turns bits off leaves their switch nodes floating, and the ring
+does not settle within a few nanoseconds (from band 15 to band 0 it ran at 9.02 GHz after 2.5 ns
+against 9.63 GHz from a fresh start, and from band 10 to band 5 it was still 0.6 % fast), while a
+switch that turns bits on settles in about 0.4 ns. Most band sequences turn a bit off, so the bands
+keep their own decks. A free-running ILFD run that steps the DAC code read 0.1 to 0.25 % below the
+single-code runs after 0.5 ns of settling, because the tail current settles with a time constant of
+about 0.3 ns, and the code-63 step needed the 1 ps retry, so it saved nothing at tt. Running the two
+temperatures in one ngspice session saves only ngspice's start, about 10 ms.
+
+The same runs on a busier machine can take up to 1.6 times longer, and runs of the same decks at tt
+differed by a third (ILFD free-running, 21.7 and 14.0 s), so the figures above move by that much from
+run to run.
