@@ -196,7 +196,9 @@ and ff), for the reason given under Cold start and temperature ramp. The VCO and
 placed ahead of the testbench lines, which changes the solver's order of equations. This moved the VCO
 table by up to 3·10⁻⁵ at ss and 5·10⁻⁴ at ff, local Kvco and the loop figures by up to 0.3 % and
 `vco_tc` by 0.3 %, and three tt cold starts by one count window (`cold_start_us` 4.24 to 4.16 µs).
-Every other figure agrees with the runs at 47ad774 to the printed digits.
+The crossed passives' pump currents, which now converge from another start, moved within the solver's
+tolerance (up to 0.05 %, the last printed digit of a few cases at tt). Every other figure agrees with
+the runs at 47ad774 to the printed digits.
 
 Three proposed cuts were measured and not taken. A deck that steps the band code pays the ring's
 start-up once, but a bank switch that turns bits off leaves their switch nodes floating, and the ring
