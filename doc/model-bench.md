@@ -144,9 +144,9 @@ to vmid at once. The preset's own settling is not in the model.
 `tests/faults/pump_bit1_wiring.patch` wires the switch of pump DAC bit 1 to the bit-3 current group, a
 slip of one node name, so bit 1 switches 24 µA instead of 6 µA. At tt the table gives code 3 to all
 three kept bands (5, 7 and 9), and code 3 has bit 1 set, so Icp rises from about 24 µA to about 42 µA.
-The patched copy read `bw_max_mhz` 20.31 against 11.08 clean (`bw_min_mhz` 15.24 against 8.60), so the
+The patched copy read `bw_max_mhz` 20.27 against 11.05 clean (`bw_min_mhz` 15.27 against 8.62), so the
 row `bw_high` fails while the clean bench meets it. Run: `python3 benches/model/run.py --corner tt` at
-6235f9a, on a copy with the patch applied.
+7c998bb, on a copy with the patch applied (at 6235f9a it read 20.31 against 11.08).
 
 ## CPU
 
