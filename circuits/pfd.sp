@@ -1,11 +1,16 @@
 * pfd: dynamic three-state PFD with delayed reset and a latched slip flag
 
-.subckt pfd ref fb up upb dn dnb slip vdd vss
+.subckt pfd ref fb clr up upb dn dnb slip vdd vss
+
+* clr pulls ra and fa low and cuts their precharge, so up and dn stay low and an edge
+* during clr sets nothing. An input still high when clr falls precharges only after it falls.
 
 * ref side, bu falls on a ref rising edge
-Nrp1 ra1 ref vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nrp0 ra2 clr vdd vdd pmos_lvt l=20n nfin=2 $ no precharge during clear, two fins so the stack keeps its speed
+Nrp1 ra1 ref ra2 vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
 Nrp2 ra rst ra1 vdd pmos_lvt l=20n nfin=1 $ no precharge during reset
 Nrn1 ra rst vss vss nmos_lvt l=20n nfin=1 $ reset discharge
+Nrnc ra clr vss vss nmos_lvt l=20n nfin=1 $ clear discharge, minimum to keep ra light
 Nrp3 bu ra vdd vdd pmos_lvt l=20n nfin=1 $ restores bu on reset
 Nrn2 bu ref rb1 vss nmos_lvt l=20n nfin=2 $ two-stack at speed
 Nrn3 rb1 ra vss vss nmos_lvt l=20n nfin=2 $ two-stack at speed
@@ -15,9 +20,11 @@ Nrbp upb up vdd vdd pmos_lvt l=20n nfin=2 $ pump switch gate
 Nrbn upb up vss vss nmos_lvt l=20n nfin=1 $ pump switch gate
 
 * fb side, bd falls on a fb rising edge
-Nfp1 fa1 fb vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nfp0 fa2 clr vdd vdd pmos_lvt l=20n nfin=2 $ no precharge during clear, two fins so the stack keeps its speed
+Nfp1 fa1 fb fa2 vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
 Nfp2 fa rst fa1 vdd pmos_lvt l=20n nfin=1 $ no precharge during reset
 Nfn1 fa rst vss vss nmos_lvt l=20n nfin=1 $ reset discharge
+Nfnc fa clr vss vss nmos_lvt l=20n nfin=1 $ clear discharge, minimum to keep fa light
 Nfp3 bd fa vdd vdd pmos_lvt l=20n nfin=1 $ restores bd on reset
 Nfn2 bd fb fb1 vss nmos_lvt l=20n nfin=2 $ two-stack at speed
 Nfn3 fb1 fa vss vss nmos_lvt l=20n nfin=2 $ two-stack at speed
@@ -56,10 +63,12 @@ Nsn4 slip wb s3 vss nmos_lvt l=20n nfin=1 $ TSPC, minimum
 Nsn5 s3 sy vss vss nmos_lvt l=20n nfin=1 $ TSPC, minimum
 
 * wire load
+Cra2 ra2 vss {cwire}
 Cra1 ra1 vss {cwire}
 Cra ra vss {cwire}
 Cbu bu vss {cwire}
 Crb1 rb1 vss {cwire}
+Cfa2 fa2 vss {cwire}
 Cfa1 fa1 vss {cwire}
 Cfa fa vss {cwire}
 Cbd bd vss {cwire}

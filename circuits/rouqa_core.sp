@@ -1,12 +1,12 @@
 * Rouqa loop top: the leaf cells wired into the PLL, outputs ungated
 
 .subckt rouqa_core ref en_bias en_vco en_ilfd band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0
-+ icp3 icp2 icp1 icp0 msel1 msel0 cal_sel cal_en hold preset rst
++ icp3 icp2 icp1 icp0 msel1 msel0 cal_sel cal_en hold preset rst pfd_clr
 + clk_i clk_ib clk_q clk_qb fb slip vctrl vdd vss
 
 * reference and loop
 xbias en_bias ibcp ibdiv vmid vdd vss bias
-xpfd ref fb up upb dn dnb slip vdd vss pfd
+xpfd ref fb pfd_clr up upb dn dnb slip vdd vss pfd
 xpump up upb dn dnb icp3 icp2 icp1 icp0 hold preset vmid ibcp vctrl vc1 vdd vss chargepump
 xfilter vctrl vc1 vss loopfilter
 xvco vctrl band3 band2 band1 band0 en_vco vp vn vdd vss vco

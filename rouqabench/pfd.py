@@ -32,3 +32,50 @@ def net_width(time, up, dn, level, start=None, stop=None, least=1):
     """Mean up width minus mean dn width, positive while ref leads fb."""
     return (mean_width(time, up, level, start, stop, least)
             - mean_width(time, dn, level, start, stop, least))
+
+
+def first_pulse(time, value, level, after):
+    """Width of the first high pulse still high at or after the time after, from its rise to its fall.
+
+    A pulse already high at the start of the record counts from there, so an output left set by an
+    earlier edge reads as one long pulse.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    falls = crossings(time, value, level, "fall")
+    falls = falls[falls >= after]
+    if falls.size == 0:
+        raise SimError(f"no pulse ends after {after * 1e9:.3f} ns")
+    rises = crossings(time, value, level, "rise")
+    rises = rises[rises < falls[0]]
+    begin = rises[-1] if rises.size else time[0]
+    if not rises.size and not value[0] >= level:
+        raise SimError("a pulse ends that never began")
+    return float(falls[0] - begin)
+
+
+def clear_figures(time, up, dn, clear, level, since):
+    """Outputs during clear and the first up and dn pulses after it falls.
+
+    Returns the highest up or dn level while clear is high from the time since on, the time clear
+    falls, and the widths of the first pulses after it. A clear that is not high after since, or
+    never falls, is an error.
+    """
+    time = np.asarray(time, dtype=float)
+    up, dn, clear = (np.asarray(value, dtype=float) for value in (up, dn, clear))
+    for value in (up, dn, clear):
+        if value.shape != time.shape or not np.all(np.isfinite(value)):
+            raise SimError("clear case: a waveform is missing samples or holds non-finite values")
+    held = (clear >= level) & (time >= since)
+    if not held.any():
+        raise SimError(f"clear is not asserted after {since * 1e9:.3f} ns")
+    falls = crossings(time, clear, level, "fall")
+    if falls.size == 0:
+        raise SimError("clear never falls")
+    released = float(falls[-1])
+    return {
+        "held_v": float(max(up[held].max(), dn[held].max())),
+        "released": released,
+        "up": first_pulse(time, up, level, released),
+        "dn": first_pulse(time, dn, level, released),
+    }

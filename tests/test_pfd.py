@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rouqabench.pfd import mean_width, net_width, pulses
+from rouqabench.pfd import clear_figures, mean_width, net_width, pulses
 from rouqabench.sim import SimError
 
 
@@ -43,7 +43,67 @@ def test_pulse_cut_by_window_is_left_out():
 def test_flat_or_garbled_input_fails():
     time = np.arange(0, 5e-9, 1e-12)
     with pytest.raises(SimError):
-        mean_width(time, np.zeros_like(time), 0.35)
+        mean_width(time, np.zeros_like(time), 0.35, 0.1e-9)
     garbled = np.full_like(time, np.nan)
     with pytest.raises(SimError):
         mean_width(time, garbled, 0.35)
+
+
+def clear_case(up_at, up_width, dn_at, dn_width, release=2.2e-9, stop=7.6e-9, step=1e-12, edge=10e-12):
+    time = np.arange(0, stop, step)
+
+    def pulse(at, width):
+        return 0.7 * (np.clip((time - at) / edge, 0, 1) - np.clip((time - at - width) / edge, 0, 1))
+
+    clear = 0.7 * (1 - np.clip((time - release) / edge, 0, 1))
+    return time, pulse(up_at, up_width), pulse(dn_at, dn_width), clear
+
+
+def test_clear_known_widths():
+    time, up, dn, clear = clear_case(3.7e-9, 50e-12, 3.73e-9, 20e-12)
+    found = clear_figures(time, up, dn, clear, 0.35, 0.1e-9)
+    assert found["up"] == pytest.approx(50e-12, abs=0.5e-12)
+    assert found["dn"] == pytest.approx(20e-12, abs=0.5e-12)
+    assert found["released"] == pytest.approx(2.205e-9, abs=1e-12)
+    assert found["held_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_clear_swapped_outputs_swap_widths():
+    time, up, dn, clear = clear_case(3.73e-9, 20e-12, 3.7e-9, 50e-12)
+    found = clear_figures(time, up, dn, clear, 0.35, 0.1e-9)
+    assert found["up"] == pytest.approx(20e-12, abs=0.5e-12)
+    assert found["dn"] == pytest.approx(50e-12, abs=0.5e-12)
+
+
+def test_edge_kept_through_clear_reads_a_period():
+    # a lone ref edge at 1.2 ns that sets up and stays until the fb edge of the next cycle
+    time, up, dn, clear = clear_case(1.2e-9, 2.53e-9, 3.73e-9, 20e-12)
+    found = clear_figures(time, up, dn, clear, 0.35, 0.1e-9)
+    assert found["held_v"] > 0.6
+    assert found["up"] == pytest.approx(2.53e-9, abs=1e-12)
+
+
+def test_edge_set_inside_clear_and_shown_after_it():
+    # an output held low during clear but set by its edge as clear falls
+    time, up, dn, clear = clear_case(2.21e-9, 1.52e-9, 3.73e-9, 20e-12)
+    found = clear_figures(time, up, dn, clear, 0.35, 0.1e-9)
+    assert found["held_v"] < 0.35
+    assert found["up"] > 1e-9
+
+
+def test_clear_missing_or_garbled_fails():
+    time, up, dn, clear = clear_case(3.7e-9, 50e-12, 3.73e-9, 20e-12)
+    with pytest.raises(SimError):
+        clear_figures(time, up, dn, np.zeros_like(time), 0.35, 0.1e-9)
+    with pytest.raises(SimError):
+        clear_figures(time, up, dn, np.full_like(time, 0.7), 0.35, 0.1e-9)
+    with pytest.raises(SimError):
+        clear_figures(time, np.zeros_like(time), dn, clear, 0.35, 0.1e-9)
+    with pytest.raises(SimError):
+        clear_figures(time, up, dn[:-5], clear, 0.35, 0.1e-9)
+    with pytest.raises(SimError):
+        clear_figures(time, up, dn, clear, 0.35, 3e-9)
+    broken = up.copy()
+    broken[100] = np.nan
+    with pytest.raises(SimError):
+        clear_figures(time, broken, dn, clear, 0.35, 0.1e-9)

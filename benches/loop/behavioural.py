@@ -126,7 +126,7 @@ def build_deck(where, config, delay):
     if config.transistors:
         header += sim.netlist(list(TRANSISTOR_CELLS))
         text = _cell_text(list(TRANSISTOR_CELLS))
-        nets = {"ref": "ref", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "slip": "slip",
+        nets = {"ref": "ref", "fb": "fb", "clr": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "slip": "slip",
                 "icp3": "icp3", "icp2": "icp2", "icp1": "icp1", "icp0": "icp0", "hold": "hold",
                 "preset": "preset", "vmid": "vmid", "ib": "ibcp", "vctrl": "pumpout", "vc1": "vc1",
                 "en": "en", "ibcp": "ibcp", "ibdiv": "ibdiv", "vdd": "vdd", "vss": "0"}

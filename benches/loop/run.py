@@ -67,10 +67,9 @@ SETTLE_SHIFT = 120e-12
 SETTLE_STOP = {"ss": 135e-9}
 SETTLE_STEP = 2e-12
 
-# transistor run: the pump holds and the divider rests until RESTART, then the loop runs
+# transistor run: the pump holds, the PFD is cleared and the divider rests until RESTART, then the
+# loop runs
 RESTART = 2e-9
-CLEAR = RESTART - 1e-9
-CLEAR_WIDTH = 300e-12
 START_OFFSET = 20e-12
 TRANSISTOR_CYCLES = 10
 # the reference inverter's delay from the source's mid-swing, so the first ref edge lands where asked
@@ -261,26 +260,15 @@ def divider_state(where, clock_high, folder):
 
 # deck parts
 
-def reference(first, clear=None):
+def reference(first):
     """400 MHz square through an inverter built like the kit's INVx1, on the bench supply.
 
-    ref stays low until its first rising edge at first, or for the whole run with None. With clear,
-    one lone ref pulse rises at that time before the train.
+    ref stays low until its first rising edge at first, or for the whole run with None.
     """
-    if first is None and clear is None:
+    if first is None:
         source = "{vdd}"
-    elif clear is None:
-        source = f"pulse({{vdd}} 0 {first - DRIVER_DELAY:.6e} 30p 30p {PERIOD / 2 - 30e-12:.6e} {PERIOD:.6e})"
     else:
-        # the source is inverted by the driver, so it falls for each ref pulse
-        pulses = [(clear, CLEAR_WIDTH)]
-        if first is not None:
-            pulses += [(first + k * PERIOD, PERIOD / 2) for k in range(TRANSISTOR_CYCLES + 3)]
-        corners = [(0.0, 1)]
-        for edge, width in pulses:
-            start = edge - DRIVER_DELAY
-            corners += [(start, 1), (start + 30e-12, 0), (start + width, 0), (start + width + 30e-12, 1)]
-        source = "pwl(" + " ".join(f"{time:.6e} {'{vdd}' if high else 0}" for time, high in corners) + ")"
+        source = f"pulse({{vdd}} 0 {first - DRIVER_DELAY:.6e} 30p 30p {PERIOD / 2 - 30e-12:.6e} {PERIOD:.6e})"
     return (f"Vrefsrc refsrc 0 {source}\n"
             "Nrefn ref refsrc 0 0 nmos_rvt l=20n nfin=3\n"
             "Nrefp ref refsrc bench bench pmos_rvt l=20n nfin=3\n")
@@ -312,7 +300,7 @@ def codes(preset):
 
 
 CORE_PORTS = ("Xcore ref en_bias en_vco en_ilfd band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0\n"
-              "+ icp3 icp2 icp1 icp0 msel1 msel0 cal_sel cal_en hold preset rst\n"
+              "+ icp3 icp2 icp1 icp0 msel1 msel0 cal_sel cal_en hold preset rst pfd_clr\n"
               "+ clk_i clk_ib clk_q clk_qb fb slip vctrl vdd 0 {top}\n")
 LOADS = "".join(f"Cload_{name} {name} 0 20f\n" for name in ("clk_i", "clk_ib", "clk_q", "clk_qb"))
 
@@ -399,7 +387,7 @@ def drive_deck(where, preset, vctrl, stop, max_step, state=None, nodes=(), probe
     else:
         text += sim.netlist(DRIVE_CELLS) + drive_top()[0]
     text += "Vdd vdd 0 {vdd}\nVbench bench 0 {vdd}\n" + reference(None) + codes(preset)
-    text += level("en_vco", 1) + level("en_ilfd", 1) + level("hold", 1) + level("rst", 1)
+    text += level("en_vco", 1) + level("en_ilfd", 1) + level("hold", 1) + level("rst", 1) + level("pfd_clr", 1)
     # vctrl is held at DC only, and the filter sets its impedance as in the loop
     text += f"Vctrl vctrlsrc 0 {vctrl:.6f}\nRctrl vctrlsrc vctrl 100k\n"
     text += CORE_PORTS.format(top="rouqa_drive") + LOADS
@@ -612,9 +600,9 @@ def settling_deck(where, preset, stop, max_step):
     phase = 2 * np.pi * (F_VCO * first_fb / N)
     text = f"* closed loop settling run, {where.name}\n" + sim.header(where) + sim.netlist(LOOP_CELLS)
     text += "Vdd vdd 0 {vdd}\nVbench bench 0 {vdd}\n" + reference(1e-9)
-    text += codes(preset) + level("hold", 0)
+    text += codes(preset) + level("hold", 0) + level("pfd_clr", 0)
     text += "Xbias en_bias ibcp ibdiv vmid vdd 0 bias\n"
-    text += "Xpfd ref fb up upb dn dnb slip vdd 0 pfd\n"
+    text += "Xpfd ref fb pfd_clr up upb dn dnb slip vdd 0 pfd\n"
     text += "Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold preset vmid ibcp pumpout vc1 vdd 0 chargepump\n"
     text += "Vsense pumpout vctrl 0\n"
     text += "Xfilter vctrl vc1 0 loopfilter\n"
@@ -690,17 +678,17 @@ def settling_run(where, preset, icp, folder, stop):
 
 # transistor run
 
-def core_deck(where, preset, state, first_ref, stop, max_step, clear=None):
+def core_deck(where, preset, state, first_ref, stop, max_step):
     """The whole transistor loop from the drive top's operating point, the pump held until RESTART.
 
-    rst frees the divider at RESTART. The first ref edge comes at first_ref (none with None), and ref
-    stays low before it, so the PFD starts idle.
+    rst frees the divider and pfd_clr the PFD at RESTART, as the controller does around a divider
+    restart. The first ref edge comes at first_ref (none with None), and ref stays low before it.
     """
     text = f"* closed loop on transistors, {where.name}\n" + sim.header(where) + sim.netlist(ALL_CELLS)
     text += sim.include("circuits/rouqa_core.sp")
-    text += "Vdd vdd 0 {vdd}\nVbench bench 0 {vdd}\n" + reference(first_ref, clear) + codes(preset)
+    text += "Vdd vdd 0 {vdd}\nVbench bench 0 {vdd}\n" + reference(first_ref) + codes(preset)
     text += level("en_vco", 1) + level("en_ilfd", 1)
-    text += step("rst", 1, 0, RESTART) + step("hold", 1, 0, RESTART)
+    text += step("rst", 1, 0, RESTART) + step("hold", 1, 0, RESTART) + step("pfd_clr", 1, 0, RESTART)
     text += CORE_PORTS.format(top="rouqa_core") + LOADS
     start = {**state, "vctrl": preset.vctrl, "xcore.vc1": preset.vctrl, "xcore.xpfd.bu": where.vdd,
              "xcore.xpfd.bd": where.vdd}
@@ -725,16 +713,15 @@ def hold_figures(data):
     return drift, trend * TRANSISTOR_CYCLES * PERIOD
 
 
-def core_run(where, preset, state, settled, folder):
-    """The transistor loop released with fb START_OFFSET from its settled error, toward zero.
+def core_run(where, preset, state, wanted, folder, cycles=TRANSISTOR_CYCLES):
+    """The transistor loop released with fb at the error wanted, for a number of reference cycles.
 
     A first run with the pump held and ref quiet finds the first fb edge after the divider restart,
     which does not depend on ref while the pump holds. The second run puts the first ref edge so that
     this fb edge meets it at the wanted error. A PFD that has seen a lone edge pairs every later fb
-    edge with the wrong ref edge, so ref stays quiet until that first pair. The divider starts from
-    an operating point that can put an fb edge into the PFD before its reset takes hold; the first
-    run shows it as dn held high, and the second run then clears it with one ref pulse while the
-    pump still holds. A VCO outside TRIM_TOLERANCE in the first run gets one Newton step on vctrl.
+    edge with the wrong ref edge, so ref stays quiet until that first pair, and pfd_clr holds the PFD
+    idle through the divider's start, whose operating point can put an fb edge into it. A VCO
+    outside TRIM_TOLERANCE in the first run gets one Newton step on vctrl.
     """
     for attempt in range(2):
         # the divider's first edge comes 0.5 to 0.65 ns after the restart
@@ -750,27 +737,21 @@ def core_run(where, preset, state, settled, folder):
         raise SimError(f"the loop top's VCO moves {trend * 100:+.4f} % over the window before release, "
                        f"against {DRIFT_LIMIT * 100:g} %")
     level = where.vdd / 2
-    up, down = (int(column(data, name)[np.searchsorted(data["time"], CLEAR)] > level)
-                for name in ("v(xcore.up)", "v(xcore.dn)"))
-    if up:
-        raise SimError("hold run: the PFD holds up high while ref is quiet")
     fb_rises = edges(data["time"], column(data, "v(fb)"), where)
-    if np.any((fb_rises > CLEAR - PERIOD / 2) & (fb_rises <= RESTART)):
+    if np.any(fb_rises <= RESTART):
         raise SimError("hold run: fb rises while the divider rests")
     fb_rises = fb_rises[fb_rises > RESTART]
     if fb_rises.size < 1:
         raise SimError("hold run: fb does not rise within half a reference period of the divider restart")
-    wanted = settled - START_OFFSET * (1 if settled > 0 else -1)
     first = float(fb_rises[0]) - wanted
-    stop = first + (TRANSISTOR_CYCLES + 0.6) * PERIOD
-    clear = CLEAR if down else None
-    run = simulate(lambda max_step: core_deck(where, preset, state, first, stop, max_step, clear), folder / "loop",
+    stop = first + (cycles + 0.6) * PERIOD
+    run = simulate(lambda max_step: core_deck(where, preset, state, first, stop, max_step), folder / "loop",
                    "core", core_step(where))
     data = run.wave("core")
     at = np.searchsorted(data["time"], RESTART)
     if column(data, "v(xcore.up)")[at] > level or column(data, "v(xcore.dn)")[at] > level:
         raise SimError("the PFD is not idle when the pump is released")
-    return data, wanted, clear is not None, preset
+    return data, preset
 
 
 def filter_values(where):
@@ -798,7 +779,6 @@ def core_figures(where, data, settled, icp, loop_model):
     time = data["time"]
     rises = vco_rises(data)
     drift = loop.release_drift(rises, RESTART, DRIFT_SPAN, N, PERIOD)
-    # the pulse that clears the PFD comes before RESTART and belongs to no pair
     ref_rises = edges(time, column(data, "v(ref)"), where)
     ref_rises = ref_rises[ref_rises > RESTART]
     fb_rises = edges(time, column(data, "v(fb)"), where)
@@ -930,7 +910,8 @@ def main():
 
     rest = divider_state(where, drive.state["xcore.div_in"] > where.vdd / 2, folder / "divider")
     state = {**drive.state, **pump_ic, **rest}
-    data, wanted, cleared, released = core_run(where, trimmed, state, settled, folder / "transistors")
+    wanted = settled - START_OFFSET * (1 if settled > 0 else -1)
+    data, released = core_run(where, trimmed, state, wanted, folder / "transistors")
     clock.book("transistors")
     loop_model = lambda offset, cycles: loopmodel.phase_step(resistor, capacitor, shunt, icp, kvco, N, offset,
                                                              cycles, PERIOD)
@@ -940,8 +921,6 @@ def main():
     show("vctrl_release_v", released.vctrl)
     show("release_drift_ps", core["release_drift"] * 1e12)
     show("release_drift_pct", core["release_drift"] / PERIOD * 100)
-    if cleared:
-        print("# the divider's start put an fb edge into the PFD in hold; one ref pulse cleared it before release")
     print(f"count_error = {core['count_error']}")
     show("transistor_start_error_ps", core["start_error_ps"])
     show("transistor_end_error_ps", core["end_error_ps"])
