@@ -159,3 +159,31 @@ def search(kvco, n, target=9.6e6, peaking_nominal=0.8, bw_range=(5e6, 15e6), pea
     return {"r": float(r[index]), "c1": float(c1[index]), "c2": float(c2[index]), "icp": float(icp[index]),
             "icp_code": int(code[index]), "bw": bw, "peaking": peak, "bw_min": low, "bw_max": high,
             "peaking_max": worst}
+
+
+# least start error against which a trajectory difference is judged
+LEAST_START = 5e-12
+
+
+def trajectory_error_pct(measured, modelled):
+    """Largest cycle-by-cycle difference of two phase-error trajectories, in % of the measured start.
+
+    Both are t(fb) - t(ref) at the same reference edges from the same start, so they must be of equal
+    length. A start under LEAST_START cannot scale the difference and fails.
+    """
+    arrays = []
+    for name, values in (("measured", measured), ("modelled", modelled)):
+        if values is None:
+            raise SimError(f"the {name} trajectory is missing")
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or values.size < 2:
+            raise SimError(f"the {name} trajectory holds {values.size} phase errors, two or more needed")
+        if not np.all(np.isfinite(values)):
+            raise SimError(f"the {name} trajectory holds a phase error that is not finite")
+        arrays.append(values)
+    measured, modelled = arrays
+    if measured.size != modelled.size:
+        raise SimError(f"{measured.size} measured phase errors against {modelled.size} modelled")
+    if abs(measured[0]) < LEAST_START:
+        raise SimError(f"a start error of {measured[0] * 1e12:.3g} ps is under the {LEAST_START * 1e12:g} ps needed")
+    return float(np.max(np.abs(modelled - measured)) / abs(measured[0]) * 100)

@@ -96,3 +96,50 @@ def test_phase_step_bad_parameters_fail():
                        ("cycles", 2.5)):
         with pytest.raises(SimError):
             loopmodel.phase_step(**{**good, key: value})
+
+
+TT_LOOP = dict(r=8.9e3, c1=26e-12, c2=0.65e-12, icp=23.85e-6, kvco=3.16e9, n=16)
+
+
+def test_trajectory_error_known_answer():
+    measured = np.array([100, 50, 20, 0]) * 1e-12
+    modelled = np.array([100, 60, 15, 0]) * 1e-12
+    assert loopmodel.trajectory_error_pct(measured, modelled) == pytest.approx(10.0)
+    # the largest difference is taken wherever it falls, and in both directions
+    assert loopmodel.trajectory_error_pct(measured, np.array([100, 50, 20, -30]) * 1e-12) == pytest.approx(30.0)
+    assert loopmodel.trajectory_error_pct(modelled, measured) == pytest.approx(10.0)
+    # scaled by the measured start, not the modelled one
+    assert loopmodel.trajectory_error_pct(measured, np.array([120, 50, 20, 0]) * 1e-12) == pytest.approx(20.0)
+    assert loopmodel.trajectory_error_pct(np.array([120, 50, 20, 0]) * 1e-12, measured) == pytest.approx(16.667, rel=1e-4)
+
+
+def test_trajectory_error_catches_twice_and_half_the_gain():
+    measured = loopmodel.phase_step(**TT_LOOP, start=120e-12, cycles=80)
+    for key in ("icp", "kvco"):
+        for factor in (2.0, 0.5):
+            modelled = loopmodel.phase_step(**{**TT_LOOP, key: TT_LOOP[key] * factor}, start=120e-12, cycles=80)
+            assert loopmodel.trajectory_error_pct(measured, modelled) > 20
+            assert loopmodel.trajectory_error_pct(modelled, measured) > 20
+    close = loopmodel.phase_step(**{**TT_LOOP, "icp": TT_LOOP["icp"] * 1.1}, start=120e-12, cycles=80)
+    assert loopmodel.trajectory_error_pct(measured, close) < 20
+
+
+def test_trajectory_error_catches_a_swapped_sign_and_a_dead_loop():
+    measured = loopmodel.phase_step(**TT_LOOP, start=120e-12, cycles=80)
+    assert loopmodel.trajectory_error_pct(measured, -measured) == pytest.approx(200.0)
+    # a model that corrects the wrong way runs away from its start
+    runaway = 2 * measured[0] - measured
+    assert loopmodel.trajectory_error_pct(measured, runaway) > 100
+    dead = np.full_like(measured, measured[0])
+    assert loopmodel.trajectory_error_pct(measured, dead) > 90
+
+
+def test_trajectory_error_bad_input_fails():
+    measured = loopmodel.phase_step(**TT_LOOP, start=120e-12, cycles=80)
+    for modelled in (None, measured[:-1], np.array([]), np.append(measured[:-1], np.nan), measured.reshape(8, 10)):
+        with pytest.raises(SimError):
+            loopmodel.trajectory_error_pct(measured, modelled)
+        with pytest.raises(SimError):
+            loopmodel.trajectory_error_pct(modelled, measured)
+    with pytest.raises(SimError):
+        loopmodel.trajectory_error_pct(measured * 0.01, measured * 0.01)

@@ -225,6 +225,34 @@ def pump_state(where, preset, folder):
     return down, up, state
 
 
+PUMP_GRID = 13
+
+
+def pump_row(where, preset, folder):
+    """Down current of the pump against vctrl at the loop's code, and vmid, for the real-number model.
+
+    The grid runs from 50 mV above ground to 50 mV below vdd. Up is not swept, because the pump
+    trims its up source to the down source only while it switches.
+    """
+    low, high = 0.05, where.vdd - 0.05
+    text = f"* pump current against vctrl, {where.name}\n" + sim.header(where) + sim.netlist(["bias", "chargepump"])
+    text += "Vdd vdd 0 {vdd}\n" + codes(preset)
+    text += "Vhold hold 0 0\nVup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 {vdd}\nVdnb dnb 0 0\n"
+    text += "Xbias en_bias ibcp ibdiv vmid vdd 0 bias\n"
+    text += "Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold preset vmid ibcp pumpout vctrl vdd 0 chargepump\n"
+    text += f"Vsense pumpout vctrl 0\nVctrl vctrl 0 {preset.vctrl:.5f}\n" + OPTIONS
+    steps = ["op", "let vmid_level = v(vmid)", "print vmid_level", f"dc vctrl {low:.6f} {high + 1e-6:.6f} {(high - low) / (PUMP_GRID - 1):.7f}",
+             "let sunk = -i(vsense)", "wrdata pumprow.txt sunk"]
+    run = sim.run(text + sim.control(*steps) + ".end\n", folder, "pumprow")
+    data = run.wave("pumprow")
+    volts, current = data.get("v-sweep", data.get("vctrl")), data.get("sunk")
+    if volts is None or current is None or volts.size != PUMP_GRID:
+        raise SimError(f"pump sweep: {PUMP_GRID} points of the down current not written")
+    if not np.all(np.diff(volts) > 0) or not np.all(current > 0):
+        raise SimError("pump sweep: the grid does not ascend or the down current is not positive")
+    return volts, current, run["vmid_level"]
+
+
 # divider rest state
 
 def divider_state(where, clock_high, folder):
@@ -801,6 +829,71 @@ def core_figures(where, data, settled, icp, loop_model):
     return result, errors
 
 
+@dataclass
+class Characterised:
+    preset: Preset
+    trimmed: Preset
+    fitted: Preset
+    drive: Drive
+    icp: float
+    kvco: float
+    pump_ic: dict
+    filter: tuple
+
+
+def characterise(where, folder, clock):
+    """Band, tuning row, ILFD code, trimmed vctrl, pump current and filter of the loop at this corner."""
+    resistor, capacitor, shunt = filter_values(where)
+    preset, counted = characterise_vco(where, folder / "vco")
+    clock.book("vco")
+    nodes = drive_nodes(where, preset, folder / "nodes")
+    probe_nodes = drive_nodes(where, preset, folder / "probe_nodes", probe=True)
+    low, high, probes = ilfd_window(where, preset, probe_nodes, folder / "ilfd")
+    preset = replace(preset, code=(low + high) // 2, edges=(low, high))
+    clock.book("ilfd")
+    start = probes[min(probes, key=lambda code: (not probes[code].locked, abs(code - preset.code)))]
+    trimmed, drive, runs = settle_and_trim(where, preset, nodes, start, folder / "trim")
+    clock.book("trim")
+    icp, pump_up, pump_ic = pump_state(where, trimmed, folder / "pump")
+    clock.book("pump")
+    # The tuning row of the VCO testbench is measured before the band bank settles, so the model is
+    # scaled to the settled drive top's 6.4 GHz at the trimmed vctrl. The pump then works at the
+    # transistor loop's own control voltage, and the linear model takes the local gain there.
+    scale = F_VCO / float(np.interp(trimmed.vctrl, preset.volts, preset.freqs))
+    slope = np.gradient(preset.freqs, preset.volts, edge_order=2)
+    kvco = scale * float(np.interp(trimmed.vctrl, preset.volts, slope))
+    fitted = replace(trimmed, freqs=preset.freqs * scale, kvco=kvco)
+
+    print("# characterisation at this corner (schematic)")
+    print("# bands counted at mid-range vctrl (GHz): "
+          + ", ".join(f"{band}: {hz / 1e9:.4f}" for band, hz in sorted(counted.items())))
+    print(f"band = {preset.band}")
+    show("vctrl_preset_v", preset.vctrl)
+    show("kvco_ghz_per_v", preset.kvco / 1e9)
+    print("# ILFD probes under VCO drive (code: locked): "
+          + ", ".join(f"{code}: {int(probe.locked)}" for code, probe in sorted(probes.items())))
+    print(f"ilfd_code = {preset.code}")
+    print(f"ilfd_lock_low_code = {low}")
+    print(f"ilfd_lock_high_code = {high}")
+    show("vctrl_trimmed_v", trimmed.vctrl)
+    show("vco_drive_ghz", drive.vco_hz / 1e9, 7)
+    print(f"trim_runs = {runs}")
+    show("model_scale_pct", (scale - 1) * 100)
+    show("kvco_lock_ghz_per_v", kvco / 1e9)
+    show("icp_ua", icp * 1e6)
+    show("filter_r_kohm", resistor / 1e3)
+    show("filter_c1_pf", capacitor * 1e12)
+    show("filter_c2_pf", shunt * 1e12)
+
+    return Characterised(preset, trimmed, fitted, drive, icp, kvco, pump_ic, (resistor, capacitor, shunt))
+
+
+def start_state(where, found, folder):
+    """Node voltages that start the loop top: the drive top, the held pump and the divider at rest."""
+    rest = divider_state(where, found.drive.state["xcore.div_in"] > where.vdd / 2, folder / "divider")
+    return {**found.drive.state, **found.pump_ic, **rest}
+
+
 def plot(trace, path, title, offset):
     import matplotlib
     matplotlib.use("Agg")
@@ -844,50 +937,10 @@ def main():
     where = sim.corner(args.corner, {"wire_div": args.wire_div} if args.wire_div else None)
     folder = sim.ROOT / "build" / "loop" / (args.build or f"{where.name}_wire{where.wire_div:g}")
     stop = args.stop or SETTLE_STOP.get(where.process, 120e-9)
-    resistor, capacitor, shunt = filter_values(where)
     clock = Clock()
-
-    # characterisation
-    preset, counted = characterise_vco(where, folder / "vco")
-    clock.book("vco")
-    nodes = drive_nodes(where, preset, folder / "nodes")
-    probe_nodes = drive_nodes(where, preset, folder / "probe_nodes", probe=True)
-    low, high, probes = ilfd_window(where, preset, probe_nodes, folder / "ilfd")
-    preset = replace(preset, code=(low + high) // 2, edges=(low, high))
-    clock.book("ilfd")
-    start = probes[min(probes, key=lambda code: (not probes[code].locked, abs(code - preset.code)))]
-    trimmed, drive, runs = settle_and_trim(where, preset, nodes, start, folder / "trim")
-    clock.book("trim")
-    icp, pump_up, pump_ic = pump_state(where, trimmed, folder / "pump")
-    clock.book("pump")
-    # The tuning row of the VCO testbench is measured before the band bank settles, so the model is
-    # scaled to the settled drive top's 6.4 GHz at the trimmed vctrl. The pump then works at the
-    # transistor loop's own control voltage, and the linear model takes the local gain there.
-    scale = F_VCO / float(np.interp(trimmed.vctrl, preset.volts, preset.freqs))
-    slope = np.gradient(preset.freqs, preset.volts, edge_order=2)
-    kvco = scale * float(np.interp(trimmed.vctrl, preset.volts, slope))
-    fitted = replace(trimmed, freqs=preset.freqs * scale, kvco=kvco)
-
-    print("# characterisation at this corner (schematic)")
-    print("# bands counted at mid-range vctrl (GHz): "
-          + ", ".join(f"{band}: {hz / 1e9:.4f}" for band, hz in sorted(counted.items())))
-    print(f"band = {preset.band}")
-    show("vctrl_preset_v", preset.vctrl)
-    show("kvco_ghz_per_v", preset.kvco / 1e9)
-    print("# ILFD probes under VCO drive (code: locked): "
-          + ", ".join(f"{code}: {int(probe.locked)}" for code, probe in sorted(probes.items())))
-    print(f"ilfd_code = {preset.code}")
-    print(f"ilfd_lock_low_code = {low}")
-    print(f"ilfd_lock_high_code = {high}")
-    show("vctrl_trimmed_v", trimmed.vctrl)
-    show("vco_drive_ghz", drive.vco_hz / 1e9, 7)
-    print(f"trim_runs = {runs}")
-    show("model_scale_pct", (scale - 1) * 100)
-    show("kvco_lock_ghz_per_v", kvco / 1e9)
-    show("icp_ua", icp * 1e6)
-    show("filter_r_kohm", resistor / 1e3)
-    show("filter_c1_pf", capacitor * 1e12)
-    show("filter_c2_pf", shunt * 1e12)
+    found = characterise(where, folder, clock)
+    resistor, capacitor, shunt = found.filter
+    trimmed, fitted, icp, kvco = found.trimmed, found.fitted, found.icp, found.kvco
 
     settle, settle_errors, trace = settling_run(where, fitted, icp, folder / "settling", stop)
     clock.book("settling")
@@ -908,8 +961,7 @@ def main():
     show("settle_move_share", settle["move_share"])
     print(f"settle_correction_sign = {settle['correction_sign']}")
 
-    rest = divider_state(where, drive.state["xcore.div_in"] > where.vdd / 2, folder / "divider")
-    state = {**drive.state, **pump_ic, **rest}
+    state = start_state(where, found, folder)
     wanted = settled - START_OFFSET * (1 if settled > 0 else -1)
     data, released = core_run(where, trimmed, state, wanted, folder / "transistors")
     clock.book("transistors")
