@@ -79,3 +79,17 @@ def clear_figures(time, up, dn, clear, level, since):
         "up": first_pulse(time, up, level, released),
         "dn": first_pulse(time, dn, level, released),
     }
+
+
+def overlap_width(time, up, dn, level, start=None, stop=None, least=3):
+    """Reset overlap of up and dn: the median over cycles of the shorter of the two pulses.
+
+    Every cycle must hold one whole up and one whole dn pulse in the window.
+    """
+    ups = pulses(time, up, level, start, stop)
+    dns = pulses(time, dn, level, start, stop)
+    if ups.size != dns.size:
+        raise SimError(f"{ups.size} up pulses against {dns.size} dn pulses in the window")
+    if ups.size < least:
+        raise SimError(f"only {ups.size} pulse pairs in the window, {least} needed")
+    return float(np.median(np.minimum(ups, dns)))

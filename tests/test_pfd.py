@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rouqabench.pfd import clear_figures, mean_width, net_width, pulses
+from rouqabench.pfd import clear_figures, mean_width, net_width, overlap_width, pulses
 from rouqabench.sim import SimError
 
 
@@ -107,3 +107,22 @@ def test_clear_missing_or_garbled_fails():
     broken[100] = np.nan
     with pytest.raises(SimError):
         clear_figures(time, broken, dn, clear, 0.35, 0.1e-9)
+
+
+def test_overlap_is_the_shorter_pulse():
+    time, up = train(60e-12, 0.3e-9)
+    _, dn = train(38e-12, 0.322e-9)
+    assert overlap_width(time, up, dn, 0.35) == pytest.approx(38e-12, abs=0.5e-12)
+    assert overlap_width(time, dn, up, 0.35) == pytest.approx(38e-12, abs=0.5e-12)
+    _, wide = train(76e-12, 0.3e-9)
+    assert overlap_width(time, wide, wide, 0.35) == pytest.approx(76e-12, abs=0.5e-12)
+
+
+def test_overlap_with_a_missing_pulse_fails():
+    time, up = train(60e-12, 0.3e-9)
+    _, dn = train(38e-12, 0.322e-9)
+    dn[time > 7e-9] = 0.0
+    with pytest.raises(SimError):
+        overlap_width(time, up, dn, 0.35)
+    with pytest.raises(SimError):
+        overlap_width(time, np.zeros_like(time), np.zeros_like(time), 0.35)

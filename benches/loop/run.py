@@ -17,6 +17,7 @@ import numpy as np
 
 from rouqabench import loop, loopmodel, quadrature, sim, vco, wave
 from rouqabench.sim import SimError
+from rouqabench.pfd import overlap_width
 from rouqabench.wave import crossings
 
 PERIOD = 2.5e-9
@@ -94,6 +95,7 @@ def _load(name, path):
 
 
 vco_bench = _load("vco_bench", sim.ROOT / "benches" / "vco" / "run.py")
+real_model = _load("loop_model_run", sim.ROOT / "benches" / "loop" / "model.py")
 
 
 def core_step(where):
@@ -640,7 +642,7 @@ def settling_deck(where, preset, stop, max_step):
             "xpfd.bd": where.vdd}
     text += initial(idle)
     text += OPTIONS + f".tran 1p {stop:.6e} 0 {max_step:g}\n"
-    saved = "v(ref) v(fb) v(vctrl) i(vsense)"
+    saved = "v(ref) v(fb) v(vctrl) i(vsense) v(up) v(dn)"
     text += sim.control(f"save {saved}", "run", f"wrdata settling.txt {saved}") + ".end\n"
     return text
 
@@ -699,6 +701,8 @@ def settling_run(where, preset, icp, folder, stop):
         "mean_error_ps": loop.settled_error(errors) * 1e12,
         "settling_ns": settling_time(paired, errors, settled),
         "fb_per_ref": loop.fb_per_ref_error(ref_rises, fb_rises, time[-1]),
+        "overlap": overlap_width(time, column(data, "v(up)"), column(data, "v(dn)"), where.vdd / 2,
+                                 paired[0] - PERIOD / 2, paired[-1] + PERIOD / 2),
     }
     result.update(loop.correction(time, current, paired, errors, settled, icp))
     return result, errors, (paired, errors, time, column(data, "v(vctrl)"))
@@ -960,6 +964,20 @@ def main():
     show("settle_charge_share", settle["charge_share"])
     show("settle_move_share", settle["move_share"])
     print(f"settle_correction_sign = {settle['correction_sign']}")
+
+    volts, sunk, vmid = pump_row(where, trimmed, folder / "pumprow")
+    record = {"band": fitted.band, "code": fitted.code, "icp_code": ICP_CODE, "vco_v": fitted.volts.tolist(),
+              "vco_f": fitted.freqs.tolist(), "vctrl": fitted.vctrl, "pump_v": volts.tolist(),
+              "pump_dn": sunk.tolist(), "vmid": vmid, "filter": list(found.filter), "edges": list(fitted.edges),
+              "pfd_reset": settle["overlap"], "errors": settle_errors.tolist()}
+    modelled = real_model.trajectory(where, record, folder / "model")
+    clock.book("model")
+    print("# the real-number loop model (rouqa_loop_model) from the settling run's start, with the pump row, tuning")
+    print("# row, filter and PFD overlap of this bench's own characterisation (model against the settling run)")
+    show("rnm_pfd_reset_ps", settle["overlap"] * 1e12)
+    show("rnm_start_error_ps", modelled[0] * 1e12)
+    show("rnm_end_error_ps", modelled[-1] * 1e12)
+    show("model_error_pct", loopmodel.trajectory_error_pct(settle_errors, modelled))
 
     state = start_state(where, found, folder)
     wanted = settled - START_OFFSET * (1 if settled > 0 else -1)
