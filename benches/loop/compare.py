@@ -75,7 +75,7 @@ def table(record, modelled, every=4):
     return "\n".join(lines) + "\n"
 
 
-def write_record(record, modelled, error_pct, doc):
+def write_record(record, modelled, error_pct, model_cpu_s, doc):
     """Replace the all-transistor section of the agreement document with this run."""
     text = doc.read_text()
     heading = "## All-transistor step"
@@ -85,9 +85,14 @@ def write_record(record, modelled, error_pct, doc):
     start = record["errors"][0] * 1e12
     body = (f"{heading}\n\n"
             f"The section below is written by `make loop-model-compare` (benches/loop/compare.py) from its last run.\n\n"
+            f"Every block of the loop top runs on transistors (schematic). The bench characterises the loop as the "
+            f"loop bench does, holds the pump, clears the PFD and rests the divider for 2 ns, and releases them "
+            f"with fb lagging its first ref edge by the start error. The model starts from the same vctrl, C1 "
+            f"voltage and error, with parameters from the same characterisation.\n\n"
             f"Corner {record['corner']}, band {record['band']}, ILFD code {record['code']}, pump code "
             f"{record['icp_code']}, start error {start:.2f} ps, {len(record['errors'])} reference cycles. "
-            f"The largest difference is {error_pct:.1f} % of the start error.\n\n" + table(record, modelled))
+            f"The largest difference is {error_pct:.1f} % of the start error. The transistor step took {record['cpu_s']:.0f} CPU "
+            f"seconds and the model {model_cpu_s:.1f} s.\n\n" + table(record, modelled))
     doc.write_text(head + body)
 
 
@@ -107,6 +112,7 @@ def main():
         record = json.loads(Path(args.transistor_run).read_text())
     else:
         record = transistor_step(where, folder, args.start_ps * 1e-12, args.cycles, clock)
+        record["cpu_s"] = sum(clock.parts.values())
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "step.json").write_text(json.dumps(record, indent=1))
     print(f"start_error_ps = {record['errors'][0] * 1e12:.4g}")
@@ -117,8 +123,9 @@ def main():
     print(f"model_error_pct = {error_pct:.4g}")
     for part, seconds in clock.parts.items():
         print(f"cpu_{part}_s = {seconds:.0f}")
+    print(f"cpu_s = {sum(clock.parts.values()):.0f}")
     if args.doc:
-        write_record(record, modelled, error_pct, sim.ROOT / args.doc)
+        write_record(record, modelled, error_pct, clock.parts["model"], sim.ROOT / args.doc)
 
 
 if __name__ == "__main__":
