@@ -26,3 +26,11 @@ when the pump is released.
 
 `python3 benches/loop/run.py --corner tt` (outside CI), and a copy of its transistor deck saving the
 PFD and pump nodes over the first 7.5 ns.
+
+## With the PFD clear
+
+The PFD now has a clear input, and the transistor run holds pfd_clr high with hold and rst until the
+divider restart, as the controller does. A start edge from the divider then sets nothing, so the
+clearing ref pulse and the hold run's check of up and dn are gone. The run still fails if fb rises
+while the divider rests or if the PFD is not idle when the pump is released. At tt the loop figures
+came out within 0.04 ps of the run before the change.

@@ -27,3 +27,9 @@ edge, and the second run places the first ref edge from it.
 
 Single-deck runs of the PFD alone with fb held low for 10 ns while ref runs (outside CI), and
 `python3 benches/loop/run.py --corner tt`.
+
+## Later
+
+The PFD now has a clear input (pfd_clr on the loop top). While it is high, both sides stay reset and
+an edge sets nothing, so the controller holds it with the pump around every divider restart, and the
+transistor run of the loop bench does the same.
