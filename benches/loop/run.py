@@ -66,7 +66,8 @@ SETTLE_SHIFT = 120e-12
 # The lock window must lie past the crossing of the static offset, which came 21 cycles after the
 # start at tt, 17 at ff and 28 at ss. Each run leaves 6 to 7 cycles to spare at tt and ss.
 SETTLE_STOP = {"ss": 135e-9}
-SETTLE_STEP = 2e-12
+# At ff the settling run with the clearing PFD stalled at 2 ps on a ref edge and ran through at 1.5 ps.
+SETTLE_STEP = {"ff": 1.5e-12}
 
 # transistor run: the pump holds, the PFD is cleared and the divider rests until RESTART, then the
 # loop runs
@@ -679,7 +680,8 @@ def settling_time(paired, errors, settled):
 
 
 def settling_run(where, preset, icp, folder, stop):
-    run = simulate(lambda max_step: settling_deck(where, preset, stop, max_step), folder, "settling", SETTLE_STEP)
+    run = simulate(lambda max_step: settling_deck(where, preset, stop, max_step), folder, "settling",
+                   SETTLE_STEP.get(where.process, 2e-12))
     data = run.wave("settling")
     time = data["time"]
     ref_rises = edges(time, column(data, "v(ref)"), where)

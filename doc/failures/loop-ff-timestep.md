@@ -63,3 +63,16 @@ At tt a copy of the transistor run at 2.5 ps stalled at 0.15 ns on ref, so tt ke
 
 Run: `python3 benches/loop/run.py --corner ff` before and after the change, a copy of its first trim
 deck at 1.2 ps, and a copy of the tt transistor deck at 2.5 ps (outside CI).
+
+## With the clearing PFD
+
+With the clear input in the PFD, the ff settling run stalled again at its 2 ps step, at 111.0 ns on a
+ref edge ("trouble with node ref"), and its retry at 1 ps took the bench's settling run to 615 CPU
+seconds and the whole ff bench to 1227 s. The same deck with the PFD before the change ran through
+at 2 ps. Copies of the deck ran through at 1.8 ps (213 s) and 1.5 ps (242 s). The ff settling run
+now starts at 1.5 ps. The step, not the PFD, moves the figures: at 1.5 ps the static offset is
+5.608 ps with either PFD, against 5.389 ps for the old PFD at 2 ps and 5.589 ps for the new one at
+1 ps, so the ff lock figure reads about 0.2 ps higher than before.
+
+Run: `python3 benches/loop/run.py --corner ff` before and after the clear, and copies of its
+settling deck at 2, 1.8 and 1.5 ps with each PFD (outside CI).
