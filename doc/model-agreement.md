@@ -47,13 +47,65 @@ The pump's static offset (about 6.6 ps at tt) is not in the model, whose pump ha
 tail of the two trajectories differs by about that much. At a 125 ps start that takes about 5 % of the
 20 %.
 
+## Results in the loop bench
+
+The figures below come from `python3 benches/loop/run.py --corner <corner>` on this revision, run by
+hand on two cores beside other benches (model against the settling run, schematic and fitted
+oscillator). The cycle of the largest difference and the differences along the way were read from
+the waveforms and the model log that the same runs left in their run folders.
+
+| Figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| model_error_pct (%) | 6.74 | 8.31 | 6.03 |
+| Cycle of the largest difference, of the run's cycles | 47 of 48 | 53 of 54 | 45 of 48 |
+| Settling run start error (ps) | 125.7 | 125.6 | 125.6 |
+| Model start and end error (ps) | 125.5 / −10.33 | 125.5 / −10.18 | 125.3 / −10.53 |
+| Static offset of the settling run (ps) | 6.64 | 8.97 | 5.61 |
+| PFD overlap given to the model (ps) | 39.2 | 56.9 | 26.9 |
+
+At every corner the two trajectories part slowly and evenly, and the largest difference falls in the
+last few cycles. The settling run heads for its static offset while the model, whose pump has no
+mismatch, heads for zero and undershoots to about −10 ps on the slow tail of the filter zero, as the
+loop's linear model does. At tt the difference is 2.0 ps after 4 cycles, 6.3 ps after 16 and 8.5 ps
+at the end.
+
 ## Tests
 
 `tests/test_loopmodel.py` holds the tests of `loopmodel.trajectory_error_pct`: a known answer, a model
 with twice or half the pump current or Kvco (31 % and 35 % at tt, failing the 20 % row), a model
 of the wrong sign or a dead model loop, and unequal, missing or garbled trajectories, which must
-fail.
+fail. `tests/test_loop_model.py` runs `rouqa_loop_model` through the loop bench's own params file
+and testbench: with a flat pump and a straight tuning row it follows the sampled linear loop within
+1 %, twice the pump current or twice the Kvco in its parameters fails the 20 % row, and a start
+outside half a reference period is refused.
 
 ## All-transistor step
 
 The section below is written by `make loop-model-compare` (benches/loop/compare.py) from its last run.
+
+Every block of the loop top runs on transistors (schematic). The bench characterises the loop as the loop bench does, holds the pump, clears the PFD and rests the divider for 2 ns, and releases them with fb lagging its first ref edge by the start error. The model starts from the same vctrl, C1 voltage and error, with parameters from the same characterisation.
+
+Corner tt, band 5, ILFD code 15, pump code 3, start error 119.93 ps, 80 reference cycles. The largest difference is 6.5 % of the start error. The transistor step took 1841 CPU seconds and the model 0.2 s.
+
+| Cycle | Transistors (ps) | Model (ps) | Difference (ps) |
+| --- | --- | --- | --- |
+| 0 | 119.93 | 119.80 | -0.13 |
+| 4 | 94.21 | 90.74 | -3.47 |
+| 8 | 61.43 | 55.43 | -6.00 |
+| 12 | 36.21 | 29.20 | -7.01 |
+| 16 | 19.98 | 12.26 | -7.71 |
+| 20 | 9.71 | 2.00 | -7.70 |
+| 24 | 3.55 | -3.96 | -7.51 |
+| 28 | -0.08 | -7.28 | -7.20 |
+| 32 | -1.97 | -9.01 | -7.04 |
+| 36 | -2.75 | -9.80 | -7.05 |
+| 40 | -3.05 | -10.06 | -7.01 |
+| 44 | -2.92 | -10.01 | -7.10 |
+| 48 | -2.59 | -9.79 | -7.20 |
+| 52 | -2.27 | -9.47 | -7.20 |
+| 56 | -2.05 | -9.11 | -7.06 |
+| 60 | -1.83 | -8.73 | -6.90 |
+| 64 | -1.59 | -8.35 | -6.76 |
+| 68 | -1.27 | -7.97 | -6.70 |
+| 72 | -0.86 | -7.60 | -6.74 |
+| 76 | -0.51 | -7.25 | -6.74 |
