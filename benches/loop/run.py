@@ -17,6 +17,7 @@ import numpy as np
 
 from rouqabench import loop, loopmodel, quadrature, sim, vco, wave
 from rouqabench.sim import SimError
+from rouqabench.pfd import overlap_width
 from rouqabench.wave import crossings
 
 PERIOD = 2.5e-9
@@ -65,12 +66,12 @@ SETTLE_SHIFT = 120e-12
 # The lock window must lie past the crossing of the static offset, which came 21 cycles after the
 # start at tt, 17 at ff and 28 at ss. Each run leaves 6 to 7 cycles to spare at tt and ss.
 SETTLE_STOP = {"ss": 135e-9}
-SETTLE_STEP = 2e-12
+# At ff the settling run with the clearing PFD stalled at 2 ps on a ref edge and ran through at 1.5 ps.
+SETTLE_STEP = {"ff": 1.5e-12}
 
-# transistor run: the pump holds and the divider rests until RESTART, then the loop runs
+# transistor run: the pump holds, the PFD is cleared and the divider rests until RESTART, then the
+# loop runs
 RESTART = 2e-9
-CLEAR = RESTART - 1e-9
-CLEAR_WIDTH = 300e-12
 START_OFFSET = 20e-12
 TRANSISTOR_CYCLES = 10
 # the reference inverter's delay from the source's mid-swing, so the first ref edge lands where asked
@@ -95,6 +96,7 @@ def _load(name, path):
 
 
 vco_bench = _load("vco_bench", sim.ROOT / "benches" / "vco" / "run.py")
+real_model = _load("loop_model_run", sim.ROOT / "benches" / "loop" / "model.py")
 
 
 def core_step(where):
@@ -226,6 +228,34 @@ def pump_state(where, preset, folder):
     return down, up, state
 
 
+PUMP_GRID = 13
+
+
+def pump_row(where, preset, folder):
+    """Down current of the pump against vctrl at the loop's code, and vmid, for the real-number model.
+
+    The grid runs from 50 mV above ground to 50 mV below vdd. Up is not swept, because the pump
+    trims its up source to the down source only while it switches.
+    """
+    low, high = 0.05, where.vdd - 0.05
+    text = f"* pump current against vctrl, {where.name}\n" + sim.header(where) + sim.netlist(["bias", "chargepump"])
+    text += "Vdd vdd 0 {vdd}\n" + codes(preset)
+    text += "Vhold hold 0 0\nVup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 {vdd}\nVdnb dnb 0 0\n"
+    text += "Xbias en_bias ibcp ibdiv vmid vdd 0 bias\n"
+    text += "Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold preset vmid ibcp pumpout vctrl vdd 0 chargepump\n"
+    text += f"Vsense pumpout vctrl 0\nVctrl vctrl 0 {preset.vctrl:.5f}\n" + OPTIONS
+    steps = ["op", "let vmid_level = v(vmid)", "print vmid_level", f"dc vctrl {low:.6f} {high + 1e-6:.6f} {(high - low) / (PUMP_GRID - 1):.7f}",
+             "let sunk = -i(vsense)", "wrdata pumprow.txt sunk"]
+    run = sim.run(text + sim.control(*steps) + ".end\n", folder, "pumprow")
+    data = run.wave("pumprow")
+    volts, current = data.get("v-sweep", data.get("vctrl")), data.get("sunk")
+    if volts is None or current is None or volts.size != PUMP_GRID:
+        raise SimError(f"pump sweep: {PUMP_GRID} points of the down current not written")
+    if not np.all(np.diff(volts) > 0) or not np.all(current > 0):
+        raise SimError("pump sweep: the grid does not ascend or the down current is not positive")
+    return volts, current, run["vmid_level"]
+
+
 # divider rest state
 
 def divider_state(where, clock_high, folder):
@@ -261,26 +291,15 @@ def divider_state(where, clock_high, folder):
 
 # deck parts
 
-def reference(first, clear=None):
+def reference(first):
     """400 MHz square through an inverter built like the kit's INVx1, on the bench supply.
 
-    ref stays low until its first rising edge at first, or for the whole run with None. With clear,
-    one lone ref pulse rises at that time before the train.
+    ref stays low until its first rising edge at first, or for the whole run with None.
     """
-    if first is None and clear is None:
+    if first is None:
         source = "{vdd}"
-    elif clear is None:
-        source = f"pulse({{vdd}} 0 {first - DRIVER_DELAY:.6e} 30p 30p {PERIOD / 2 - 30e-12:.6e} {PERIOD:.6e})"
     else:
-        # the source is inverted by the driver, so it falls for each ref pulse
-        pulses = [(clear, CLEAR_WIDTH)]
-        if first is not None:
-            pulses += [(first + k * PERIOD, PERIOD / 2) for k in range(TRANSISTOR_CYCLES + 3)]
-        corners = [(0.0, 1)]
-        for edge, width in pulses:
-            start = edge - DRIVER_DELAY
-            corners += [(start, 1), (start + 30e-12, 0), (start + width, 0), (start + width + 30e-12, 1)]
-        source = "pwl(" + " ".join(f"{time:.6e} {'{vdd}' if high else 0}" for time, high in corners) + ")"
+        source = f"pulse({{vdd}} 0 {first - DRIVER_DELAY:.6e} 30p 30p {PERIOD / 2 - 30e-12:.6e} {PERIOD:.6e})"
     return (f"Vrefsrc refsrc 0 {source}\n"
             "Nrefn ref refsrc 0 0 nmos_rvt l=20n nfin=3\n"
             "Nrefp ref refsrc bench bench pmos_rvt l=20n nfin=3\n")
@@ -312,7 +331,7 @@ def codes(preset):
 
 
 CORE_PORTS = ("Xcore ref en_bias en_vco en_ilfd band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0\n"
-              "+ icp3 icp2 icp1 icp0 msel1 msel0 cal_sel cal_en hold preset rst\n"
+              "+ icp3 icp2 icp1 icp0 msel1 msel0 cal_sel cal_en hold preset rst pfd_clr\n"
               "+ clk_i clk_ib clk_q clk_qb fb slip vctrl vdd 0 {top}\n")
 LOADS = "".join(f"Cload_{name} {name} 0 20f\n" for name in ("clk_i", "clk_ib", "clk_q", "clk_qb"))
 
@@ -399,7 +418,7 @@ def drive_deck(where, preset, vctrl, stop, max_step, state=None, nodes=(), probe
     else:
         text += sim.netlist(DRIVE_CELLS) + drive_top()[0]
     text += "Vdd vdd 0 {vdd}\nVbench bench 0 {vdd}\n" + reference(None) + codes(preset)
-    text += level("en_vco", 1) + level("en_ilfd", 1) + level("hold", 1) + level("rst", 1)
+    text += level("en_vco", 1) + level("en_ilfd", 1) + level("hold", 1) + level("rst", 1) + level("pfd_clr", 1)
     # vctrl is held at DC only, and the filter sets its impedance as in the loop
     text += f"Vctrl vctrlsrc 0 {vctrl:.6f}\nRctrl vctrlsrc vctrl 100k\n"
     text += CORE_PORTS.format(top="rouqa_drive") + LOADS
@@ -612,9 +631,9 @@ def settling_deck(where, preset, stop, max_step):
     phase = 2 * np.pi * (F_VCO * first_fb / N)
     text = f"* closed loop settling run, {where.name}\n" + sim.header(where) + sim.netlist(LOOP_CELLS)
     text += "Vdd vdd 0 {vdd}\nVbench bench 0 {vdd}\n" + reference(1e-9)
-    text += codes(preset) + level("hold", 0)
+    text += codes(preset) + level("hold", 0) + level("pfd_clr", 0)
     text += "Xbias en_bias ibcp ibdiv vmid vdd 0 bias\n"
-    text += "Xpfd ref fb up upb dn dnb slip vdd 0 pfd\n"
+    text += "Xpfd ref fb pfd_clr up upb dn dnb slip vdd 0 pfd\n"
     text += "Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold preset vmid ibcp pumpout vc1 vdd 0 chargepump\n"
     text += "Vsense pumpout vctrl 0\n"
     text += "Xfilter vctrl vc1 0 loopfilter\n"
@@ -624,7 +643,7 @@ def settling_deck(where, preset, stop, max_step):
             "xpfd.bd": where.vdd}
     text += initial(idle)
     text += OPTIONS + f".tran 1p {stop:.6e} 0 {max_step:g}\n"
-    saved = "v(ref) v(fb) v(vctrl) i(vsense)"
+    saved = "v(ref) v(fb) v(vctrl) i(vsense) v(up) v(dn)"
     text += sim.control(f"save {saved}", "run", f"wrdata settling.txt {saved}") + ".end\n"
     return text
 
@@ -661,7 +680,8 @@ def settling_time(paired, errors, settled):
 
 
 def settling_run(where, preset, icp, folder, stop):
-    run = simulate(lambda max_step: settling_deck(where, preset, stop, max_step), folder, "settling", SETTLE_STEP)
+    run = simulate(lambda max_step: settling_deck(where, preset, stop, max_step), folder, "settling",
+                   SETTLE_STEP.get(where.process, 2e-12))
     data = run.wave("settling")
     time = data["time"]
     ref_rises = edges(time, column(data, "v(ref)"), where)
@@ -683,6 +703,8 @@ def settling_run(where, preset, icp, folder, stop):
         "mean_error_ps": loop.settled_error(errors) * 1e12,
         "settling_ns": settling_time(paired, errors, settled),
         "fb_per_ref": loop.fb_per_ref_error(ref_rises, fb_rises, time[-1]),
+        "overlap": overlap_width(time, column(data, "v(up)"), column(data, "v(dn)"), where.vdd / 2,
+                                 paired[0] - PERIOD / 2, paired[-1] + PERIOD / 2),
     }
     result.update(loop.correction(time, current, paired, errors, settled, icp))
     return result, errors, (paired, errors, time, column(data, "v(vctrl)"))
@@ -690,17 +712,17 @@ def settling_run(where, preset, icp, folder, stop):
 
 # transistor run
 
-def core_deck(where, preset, state, first_ref, stop, max_step, clear=None):
+def core_deck(where, preset, state, first_ref, stop, max_step):
     """The whole transistor loop from the drive top's operating point, the pump held until RESTART.
 
-    rst frees the divider at RESTART. The first ref edge comes at first_ref (none with None), and ref
-    stays low before it, so the PFD starts idle.
+    rst frees the divider and pfd_clr the PFD at RESTART, as the controller does around a divider
+    restart. The first ref edge comes at first_ref (none with None), and ref stays low before it.
     """
     text = f"* closed loop on transistors, {where.name}\n" + sim.header(where) + sim.netlist(ALL_CELLS)
     text += sim.include("circuits/rouqa_core.sp")
-    text += "Vdd vdd 0 {vdd}\nVbench bench 0 {vdd}\n" + reference(first_ref, clear) + codes(preset)
+    text += "Vdd vdd 0 {vdd}\nVbench bench 0 {vdd}\n" + reference(first_ref) + codes(preset)
     text += level("en_vco", 1) + level("en_ilfd", 1)
-    text += step("rst", 1, 0, RESTART) + step("hold", 1, 0, RESTART)
+    text += step("rst", 1, 0, RESTART) + step("hold", 1, 0, RESTART) + step("pfd_clr", 1, 0, RESTART)
     text += CORE_PORTS.format(top="rouqa_core") + LOADS
     start = {**state, "vctrl": preset.vctrl, "xcore.vc1": preset.vctrl, "xcore.xpfd.bu": where.vdd,
              "xcore.xpfd.bd": where.vdd}
@@ -725,16 +747,15 @@ def hold_figures(data):
     return drift, trend * TRANSISTOR_CYCLES * PERIOD
 
 
-def core_run(where, preset, state, settled, folder):
-    """The transistor loop released with fb START_OFFSET from its settled error, toward zero.
+def core_run(where, preset, state, wanted, folder, cycles=TRANSISTOR_CYCLES):
+    """The transistor loop released with fb at the error wanted, for a number of reference cycles.
 
     A first run with the pump held and ref quiet finds the first fb edge after the divider restart,
     which does not depend on ref while the pump holds. The second run puts the first ref edge so that
     this fb edge meets it at the wanted error. A PFD that has seen a lone edge pairs every later fb
-    edge with the wrong ref edge, so ref stays quiet until that first pair. The divider starts from
-    an operating point that can put an fb edge into the PFD before its reset takes hold; the first
-    run shows it as dn held high, and the second run then clears it with one ref pulse while the
-    pump still holds. A VCO outside TRIM_TOLERANCE in the first run gets one Newton step on vctrl.
+    edge with the wrong ref edge, so ref stays quiet until that first pair, and pfd_clr holds the PFD
+    idle through the divider's start, whose operating point can put an fb edge into it. A VCO
+    outside TRIM_TOLERANCE in the first run gets one Newton step on vctrl.
     """
     for attempt in range(2):
         # the divider's first edge comes 0.5 to 0.65 ns after the restart
@@ -750,27 +771,21 @@ def core_run(where, preset, state, settled, folder):
         raise SimError(f"the loop top's VCO moves {trend * 100:+.4f} % over the window before release, "
                        f"against {DRIFT_LIMIT * 100:g} %")
     level = where.vdd / 2
-    up, down = (int(column(data, name)[np.searchsorted(data["time"], CLEAR)] > level)
-                for name in ("v(xcore.up)", "v(xcore.dn)"))
-    if up:
-        raise SimError("hold run: the PFD holds up high while ref is quiet")
     fb_rises = edges(data["time"], column(data, "v(fb)"), where)
-    if np.any((fb_rises > CLEAR - PERIOD / 2) & (fb_rises <= RESTART)):
+    if np.any(fb_rises <= RESTART):
         raise SimError("hold run: fb rises while the divider rests")
     fb_rises = fb_rises[fb_rises > RESTART]
     if fb_rises.size < 1:
         raise SimError("hold run: fb does not rise within half a reference period of the divider restart")
-    wanted = settled - START_OFFSET * (1 if settled > 0 else -1)
     first = float(fb_rises[0]) - wanted
-    stop = first + (TRANSISTOR_CYCLES + 0.6) * PERIOD
-    clear = CLEAR if down else None
-    run = simulate(lambda max_step: core_deck(where, preset, state, first, stop, max_step, clear), folder / "loop",
+    stop = first + (cycles + 0.6) * PERIOD
+    run = simulate(lambda max_step: core_deck(where, preset, state, first, stop, max_step), folder / "loop",
                    "core", core_step(where))
     data = run.wave("core")
     at = np.searchsorted(data["time"], RESTART)
     if column(data, "v(xcore.up)")[at] > level or column(data, "v(xcore.dn)")[at] > level:
         raise SimError("the PFD is not idle when the pump is released")
-    return data, wanted, clear is not None, preset
+    return data, preset
 
 
 def filter_values(where):
@@ -798,7 +813,6 @@ def core_figures(where, data, settled, icp, loop_model):
     time = data["time"]
     rises = vco_rises(data)
     drift = loop.release_drift(rises, RESTART, DRIFT_SPAN, N, PERIOD)
-    # the pulse that clears the PFD comes before RESTART and belongs to no pair
     ref_rises = edges(time, column(data, "v(ref)"), where)
     ref_rises = ref_rises[ref_rises > RESTART]
     fb_rises = edges(time, column(data, "v(fb)"), where)
@@ -819,6 +833,71 @@ def core_figures(where, data, settled, icp, loop_model):
     }
     result.update(loop.correction(time, current, paired, errors, settled, icp, predicted=predicted, drift=drift))
     return result, errors
+
+
+@dataclass
+class Characterised:
+    preset: Preset
+    trimmed: Preset
+    fitted: Preset
+    drive: Drive
+    icp: float
+    kvco: float
+    pump_ic: dict
+    filter: tuple
+
+
+def characterise(where, folder, clock):
+    """Band, tuning row, ILFD code, trimmed vctrl, pump current and filter of the loop at this corner."""
+    resistor, capacitor, shunt = filter_values(where)
+    preset, counted = characterise_vco(where, folder / "vco")
+    clock.book("vco")
+    nodes = drive_nodes(where, preset, folder / "nodes")
+    probe_nodes = drive_nodes(where, preset, folder / "probe_nodes", probe=True)
+    low, high, probes = ilfd_window(where, preset, probe_nodes, folder / "ilfd")
+    preset = replace(preset, code=(low + high) // 2, edges=(low, high))
+    clock.book("ilfd")
+    start = probes[min(probes, key=lambda code: (not probes[code].locked, abs(code - preset.code)))]
+    trimmed, drive, runs = settle_and_trim(where, preset, nodes, start, folder / "trim")
+    clock.book("trim")
+    icp, pump_up, pump_ic = pump_state(where, trimmed, folder / "pump")
+    clock.book("pump")
+    # The tuning row of the VCO testbench is measured before the band bank settles, so the model is
+    # scaled to the settled drive top's 6.4 GHz at the trimmed vctrl. The pump then works at the
+    # transistor loop's own control voltage, and the linear model takes the local gain there.
+    scale = F_VCO / float(np.interp(trimmed.vctrl, preset.volts, preset.freqs))
+    slope = np.gradient(preset.freqs, preset.volts, edge_order=2)
+    kvco = scale * float(np.interp(trimmed.vctrl, preset.volts, slope))
+    fitted = replace(trimmed, freqs=preset.freqs * scale, kvco=kvco)
+
+    print("# characterisation at this corner (schematic)")
+    print("# bands counted at mid-range vctrl (GHz): "
+          + ", ".join(f"{band}: {hz / 1e9:.4f}" for band, hz in sorted(counted.items())))
+    print(f"band = {preset.band}")
+    show("vctrl_preset_v", preset.vctrl)
+    show("kvco_ghz_per_v", preset.kvco / 1e9)
+    print("# ILFD probes under VCO drive (code: locked): "
+          + ", ".join(f"{code}: {int(probe.locked)}" for code, probe in sorted(probes.items())))
+    print(f"ilfd_code = {preset.code}")
+    print(f"ilfd_lock_low_code = {low}")
+    print(f"ilfd_lock_high_code = {high}")
+    show("vctrl_trimmed_v", trimmed.vctrl)
+    show("vco_drive_ghz", drive.vco_hz / 1e9, 7)
+    print(f"trim_runs = {runs}")
+    show("model_scale_pct", (scale - 1) * 100)
+    show("kvco_lock_ghz_per_v", kvco / 1e9)
+    show("icp_ua", icp * 1e6)
+    show("filter_r_kohm", resistor / 1e3)
+    show("filter_c1_pf", capacitor * 1e12)
+    show("filter_c2_pf", shunt * 1e12)
+
+    return Characterised(preset, trimmed, fitted, drive, icp, kvco, pump_ic, (resistor, capacitor, shunt))
+
+
+def start_state(where, found, folder):
+    """Node voltages that start the loop top: the drive top, the held pump and the divider at rest."""
+    rest = divider_state(where, found.drive.state["xcore.div_in"] > where.vdd / 2, folder / "divider")
+    return {**found.drive.state, **found.pump_ic, **rest}
 
 
 def plot(trace, path, title, offset):
@@ -864,50 +943,10 @@ def main():
     where = sim.corner(args.corner, {"wire_div": args.wire_div} if args.wire_div else None)
     folder = sim.ROOT / "build" / "loop" / (args.build or f"{where.name}_wire{where.wire_div:g}")
     stop = args.stop or SETTLE_STOP.get(where.process, 120e-9)
-    resistor, capacitor, shunt = filter_values(where)
     clock = Clock()
-
-    # characterisation
-    preset, counted = characterise_vco(where, folder / "vco")
-    clock.book("vco")
-    nodes = drive_nodes(where, preset, folder / "nodes")
-    probe_nodes = drive_nodes(where, preset, folder / "probe_nodes", probe=True)
-    low, high, probes = ilfd_window(where, preset, probe_nodes, folder / "ilfd")
-    preset = replace(preset, code=(low + high) // 2, edges=(low, high))
-    clock.book("ilfd")
-    start = probes[min(probes, key=lambda code: (not probes[code].locked, abs(code - preset.code)))]
-    trimmed, drive, runs = settle_and_trim(where, preset, nodes, start, folder / "trim")
-    clock.book("trim")
-    icp, pump_up, pump_ic = pump_state(where, trimmed, folder / "pump")
-    clock.book("pump")
-    # The tuning row of the VCO testbench is measured before the band bank settles, so the model is
-    # scaled to the settled drive top's 6.4 GHz at the trimmed vctrl. The pump then works at the
-    # transistor loop's own control voltage, and the linear model takes the local gain there.
-    scale = F_VCO / float(np.interp(trimmed.vctrl, preset.volts, preset.freqs))
-    slope = np.gradient(preset.freqs, preset.volts, edge_order=2)
-    kvco = scale * float(np.interp(trimmed.vctrl, preset.volts, slope))
-    fitted = replace(trimmed, freqs=preset.freqs * scale, kvco=kvco)
-
-    print("# characterisation at this corner (schematic)")
-    print("# bands counted at mid-range vctrl (GHz): "
-          + ", ".join(f"{band}: {hz / 1e9:.4f}" for band, hz in sorted(counted.items())))
-    print(f"band = {preset.band}")
-    show("vctrl_preset_v", preset.vctrl)
-    show("kvco_ghz_per_v", preset.kvco / 1e9)
-    print("# ILFD probes under VCO drive (code: locked): "
-          + ", ".join(f"{code}: {int(probe.locked)}" for code, probe in sorted(probes.items())))
-    print(f"ilfd_code = {preset.code}")
-    print(f"ilfd_lock_low_code = {low}")
-    print(f"ilfd_lock_high_code = {high}")
-    show("vctrl_trimmed_v", trimmed.vctrl)
-    show("vco_drive_ghz", drive.vco_hz / 1e9, 7)
-    print(f"trim_runs = {runs}")
-    show("model_scale_pct", (scale - 1) * 100)
-    show("kvco_lock_ghz_per_v", kvco / 1e9)
-    show("icp_ua", icp * 1e6)
-    show("filter_r_kohm", resistor / 1e3)
-    show("filter_c1_pf", capacitor * 1e12)
-    show("filter_c2_pf", shunt * 1e12)
+    found = characterise(where, folder, clock)
+    resistor, capacitor, shunt = found.filter
+    trimmed, fitted, icp, kvco = found.trimmed, found.fitted, found.icp, found.kvco
 
     settle, settle_errors, trace = settling_run(where, fitted, icp, folder / "settling", stop)
     clock.book("settling")
@@ -928,9 +967,23 @@ def main():
     show("settle_move_share", settle["move_share"])
     print(f"settle_correction_sign = {settle['correction_sign']}")
 
-    rest = divider_state(where, drive.state["xcore.div_in"] > where.vdd / 2, folder / "divider")
-    state = {**drive.state, **pump_ic, **rest}
-    data, wanted, cleared, released = core_run(where, trimmed, state, settled, folder / "transistors")
+    volts, sunk, vmid = pump_row(where, trimmed, folder / "pumprow")
+    record = {"band": fitted.band, "code": fitted.code, "icp_code": ICP_CODE, "vco_v": fitted.volts.tolist(),
+              "vco_f": fitted.freqs.tolist(), "vctrl": fitted.vctrl, "pump_v": volts.tolist(),
+              "pump_dn": sunk.tolist(), "vmid": vmid, "filter": list(found.filter), "edges": list(fitted.edges),
+              "pfd_reset": settle["overlap"], "errors": settle_errors.tolist()}
+    modelled = real_model.trajectory(where, record, folder / "model")
+    clock.book("model")
+    print("# the real-number loop model (rouqa_loop_model) from the settling run's start, with the pump row, tuning")
+    print("# row, filter and PFD overlap of this bench's own characterisation (model against the settling run)")
+    show("rnm_pfd_reset_ps", settle["overlap"] * 1e12)
+    show("rnm_start_error_ps", modelled[0] * 1e12)
+    show("rnm_end_error_ps", modelled[-1] * 1e12)
+    show("model_error_pct", loopmodel.trajectory_error_pct(settle_errors, modelled))
+
+    state = start_state(where, found, folder)
+    wanted = settled - START_OFFSET * (1 if settled > 0 else -1)
+    data, released = core_run(where, trimmed, state, wanted, folder / "transistors")
     clock.book("transistors")
     loop_model = lambda offset, cycles: loopmodel.phase_step(resistor, capacitor, shunt, icp, kvco, N, offset,
                                                              cycles, PERIOD)
@@ -940,8 +993,6 @@ def main():
     show("vctrl_release_v", released.vctrl)
     show("release_drift_ps", core["release_drift"] * 1e12)
     show("release_drift_pct", core["release_drift"] / PERIOD * 100)
-    if cleared:
-        print("# the divider's start put an fb edge into the PFD in hold; one ref pulse cleared it before release")
     print(f"count_error = {core['count_error']}")
     show("transistor_start_error_ps", core["start_error_ps"])
     show("transistor_end_error_ps", core["end_error_ps"])
