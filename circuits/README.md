@@ -20,7 +20,7 @@ Each leaf block of Rouqa is one ngspice subcircuit in a file of its own name. Th
 | Cell | Ports before `vdd vss` | Notes |
 | --- | --- | --- |
 | bias | `en ibcp ibdiv vmid` | `ibcp` sinks the pump's amplifier tail current and `ibdiv` the ILFD DAC's reference, each from a diode in the receiving cell; `vmid` is the low-impedance preset level |
-| pfd | `ref fb up upb dn dnb slip` | `up` is high while ref leads fb; `slip` is high while up or dn is wider than about 100 ps |
+| pfd | `ref fb clr up upb dn dnb slip` | `up` is high while ref leads fb; `slip` is high while up or dn is wider than about 100 ps; `clr` high holds both sides reset, so an edge during it sets nothing |
 | chargepump | `up upb dn dnb icp3 icp2 icp1 icp0 hold preset vmid ib vctrl vc1` | `up` sources current into `vctrl`; Icp = 15 µA + 3 µA × code, set by vdd/2 across a resistor inside the cell; `ib` only biases the amplifiers and stops the pump when the bias cell is off; `hold` steers both sources to the idle node, which the idle amplifier keeps at `vctrl`; `upb` and `dnb` are unused; `preset` ties `vctrl` and `vc1` to `vmid` |
 | loopfilter | `vctrl vc1` (then `vss` alone) | R from `vctrl` to `vc1`, C1 from `vc1` to `vss`, C2 from `vctrl` to `vss` |
 | vco | `vctrl band3 band2 band1 band0 en vp vn` | frequency rises with `vctrl`; a higher band code adds capacitance and lowers it |
