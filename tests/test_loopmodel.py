@@ -14,6 +14,16 @@ def test_plan_filter():
     assert peaking == pytest.approx(0.73, abs=0.02)
 
 
+def test_first_filter_of_the_review():
+    # 9.5 kOhm, 8 pF, 0.5 pF at 40 uA and 0.35 f/V: the design review's 1.59 dB, read without the
+    # sampling delay, and more with it
+    first = dict(r=9.5e3, c1=8e-12, c2=0.5e-12, icp=40e-6, kvco=0.35 * 6.4e9, n=16)
+    _, peaking = loopmodel.response(**first, delay=0)
+    assert peaking == pytest.approx(1.59, abs=0.01)
+    _, peaking = loopmodel.response(**first)
+    assert peaking == pytest.approx(1.71, abs=0.01)
+
+
 def test_second_order_closed_form():
     # with C2 negligible and no delay: wn^2 = Icp Kvco / (N C1), 2 zeta wn = wn^2 R C1
     r, c1, icp, kvco, n = 5e3, 40e-12, 30e-6, 2.9e9, 16
