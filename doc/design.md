@@ -12,7 +12,29 @@ C1 = 26 pF, C2 = 0.65 pF and Icp = 24 µA (pump code 3). The linear model then g
 closed-loop bandwidth and 0.74 dB of peaking at nominal, and 6.4 to 13.6 MHz with at most 1.34 dB over
 loop gain ×0.7 to ×1.35 with R and C at ±20 %. The spread only stays inside the limits because the pump
 current follows vdd/R, so Icp·R does not move with the resistor corner. These are linear-model figures.
-The model bench that holds them at every corner is not built yet.
+The model bench now holds them at every corner from the pump current and local Kvco it measures there
+(`doc/model-bench.md`): 6.6 to 12.4 MHz with at most 1.02 dB over every rate, band in use and pump
+code, at each corner's own passives.
+
+### Loop gain with the passives crossed
+
+R and C spread by ±20 % on their own, so the model bench also runs each corner's transistors with R
+and C at the other extreme. There the loop gain leaves its ×0.60 to ×1.45 window (×0.36 with ss
+transistors and R and C at −20 %, ×2.10 with ff transistors and +20 %). The pump holds Icp·R, but the
+VCO's fixed current follows 1/R through Rfix while its fine path follows the transistors, so Kvco/f at
+the landing moves about as R. The band found moves by about four codes with the passives, so a pump
+table indexed by band cannot tell a crossed part from a corner part.
+
+We chose to make Kvco/f track Icp·R in the VCO rather than have the controller measure Kvco. A
+measurement needs two counts at control voltages either side of vmid, and the preset can only hold
+vmid. Even with a second preset level, a 0.1 V move changes a 64-cycle count through the calibration ÷2 by
+only about three counts at 3 GHz/V, so one count is a third of Kvco, far coarser than the ±25 % that the
+pump table would have to trim. The VCO attempt steered a resistor-degenerated fine path into the reference diode,
+so that both the fixed and the fine current follow 1/R. It halved the R dependence at tt (×1.26 over
+rscale 0.8 to 1.2 against ×1.54) and brought ff inside the window, but at ss the local Kvco then falls
+by a third across the control range at 110 °C and the window is missed further, and the loop bench at
+ss stopped on the drift check of its hold run. It is not in this revision, and its four attempts are
+recorded in `doc/failures/vco-gain-tracking.md`. The crossed-passive rows stay on the pending list.
 
 The loop was first closed on behavioural stand-ins (`benches/loop/behavioural.py`). With stand-ins
 for every block it settled from a 150 ps step in about 495 ns. Swapping in the transistor PFD, pump,
@@ -144,18 +166,10 @@ These are schematic figures of `benches/chargepump/run.py --corner <corner>` wit
 of 0.255, 0.296 and 0.329 V). Under mismatch the worst up/down mismatch at the ends of the control
 range is still 12.9 %, 31.3 % and 24.6 %.
 
-## Controller rules not built yet
+## Controller
 
-The controller is not built. The following rules came out of the reviews and of this loop, and each is a
-row of the pending list.
-
-- The reference watchdog samples a Gray-coded count of ref, not a one-bit toggle. During the divider
-  edge search an unlocked ILFD can put fb near half the reference rate, where a toggle sampled on fb
-  reads the same value every time and the sequence restarts for ever.
-- When the divider preset does not lock, the scan runs outward from the preset, and the cold-start
-  budget counts two windows for each unlocked code. Resistors at +20 % with typical transistors move the
-  ILFD lock window by several codes while the VCO band barely moves.
-- Around every divider restart the pump holds and the PFD is cleared, so the first fb edge meets its own
-  ref edge.
-- Divider lock edges are searched with the ILFD driven by the VCO, since the tap does not swing rail to
-  rail.
+The controller is described in `doc/controller.md`. The rules that came out of the reviews and of the
+first loop are built into it, and the logic bench holds each: the reference watchdog samples an 8-bit
+Gray count of ref on fb falling edges, a preset that does not lock starts a bisection for a locked
+code, the pump holds and the PFD is cleared around every divider restart, and the divider lock edges
+are searched with the ILFD driven by the VCO.
