@@ -200,14 +200,28 @@ Nrnb2 rxbn bn vss vss nmos_lvt l=20n nfin={rx_nfin} $ as Nrna1
 Nrpb2 rxbn bn vdd vdd pmos_lvt l=20n nfin={rx_nfin} $ as Nrna1
 
 * footer
-* The ring current is the fixed mirror plus Nctl and Nctr minus Nptl. Nptl carries the slope at low
-* vctrl, Nctl at mid-range and the rvt Nctr at the top, where Nctl falls into triode.
-Nfix vs vb vf vss nmos_slvt l=40n nfin=600 $ 60x mirror of Ndio, most of the ring current
-Ndio vb vb vf vss nmos_slvt l=40n nfin=10 $ V/R reference whose current rises with temperature
-Rfix vdd vb {3k*rscale}
-Nctl vs vctrl vf vss nmos_lvt l=40n nfin=50 $ fine path, middle of the control range
-Nctr vs vctrl vf vss nmos_rvt l=40n nfin=30 $ fine path, top of the range, higher threshold
-Nptl vs vctrl vdd vdd pmos_lvt l=40n nfin=60 $ fine path, low end, subtracts from the ring
+* The whole ring current is Nfix, a 60x mirror of Ndio, and the fine path steers Ndio's current
+* rather than the ring's. Its currents are then 60 times smaller and have room for resistor
+* degeneration, so the fixed and the fine current both follow 1/R and Kvco/f stays put when R
+* moves against the transistors, as Icp*R does.
+Nfix vs vb vf vss nmos_slvt l=20n nfin=1200 $ short and wide, so its overdrive stays under the room the ring leaves
+Ndio vb vb vf vss nmos_slvt l=20n nfin=20 $ V/R reference, density chosen for flat drift
+Rfix vdd vb {4.6k*rscale}
+
+* fine path
+* Nvp takes current out of Ndio at low vctrl and Nvn adds it from about 0.25 V up. Rvp returns to
+* a tap 0.15 V below vdd, so Nvp has let go where Nvn is well degenerated and the hand-over
+* sits below mid control.
+Nvn vx vctrl sn vss nmos_lvt l=40n nfin=8 $ upper half
+Rvn sn vf {20k*rscale}
+Npd vx vx vdd vdd pmos_lvt l=40n nfin=4 $ 4:12 into Ndio
+Npm vb vx vdd vdd pmos_lvt l=40n nfin=12 $ as Npd
+Nvp vy vctrl sp vdd pmos_sram l=40n nfin=8 $ lower half, high threshold to end below mid control
+Rvp vt sp {16k*rscale}
+Rta vdd vt {5k*rscale}
+Rtb vt vf {18.4k*rscale}
+Nnd vy vy vf vss nmos_lvt l=40n nfin=4 $ 4:12 out of Ndio
+Nnm vb vy vf vss nmos_lvt l=40n nfin=12 $ as Nnd
 Nen vf en vss vss nmos_lvt l=20n nfin=1000 $ enable, under 30 mV drop at full current
 Cdec vs vss {0.5p*cscale}
 
@@ -215,6 +229,11 @@ Cdec vs vss {0.5p*cscale}
 Cwvs vs vss {cwire}
 Cwvf vf vss {cwire}
 Cwvb vb vss {cwire}
+Cwvx vx vss {cwire}
+Cwvy vy vss {cwire}
+Cwsn sn vss {cwire}
+Cwsp sp vss {cwire}
+Cwvt vt vss {cwire}
 Cwrxap rxap vss {cwire}
 Cwinjap injap vss {cwire}
 Cwinjan injan vss {cwire}
