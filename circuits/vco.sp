@@ -214,14 +214,14 @@ Rfix vdd vb {4.6k*rscale}
 * sits below mid control.
 Nvn vx vctrl sn vss nmos_lvt l=40n nfin=8 $ upper half
 Rvn sn vf {20k*rscale}
-Npd vx vx vdd vdd pmos_lvt l=40n nfin=4 $ 4:12 into Ndio
-Npm vb vx vdd vdd pmos_lvt l=40n nfin=12 $ as Npd
+Npd vx vx vdd vdd pmos_lvt l=40n nfin=4 $ 4:11 into Ndio
+Npm vb vx vdd vdd pmos_lvt l=40n nfin=11 $ as Npd
 Nvp vy vctrl sp vdd pmos_sram l=40n nfin=8 $ lower half, high threshold to end below mid control
 Rvp vt sp {16k*rscale}
 Rta vdd vt {5k*rscale}
 Rtb vt vf {18.4k*rscale}
-Nnd vy vy vf vss nmos_lvt l=40n nfin=4 $ 4:12 out of Ndio
-Nnm vb vy vf vss nmos_lvt l=40n nfin=12 $ as Nnd
+Nnd vy vy vf vss nmos_lvt l=40n nfin=4 $ 4:11 out of Ndio
+Nnm vb vy vf vss nmos_lvt l=40n nfin=11 $ as Nnd
 Nen vf en vss vss nmos_lvt l=20n nfin=1000 $ enable, under 30 mV drop at full current
 Cdec vs vss {0.5p*cscale}
 
