@@ -200,23 +200,23 @@ Nrnb2 rxbn bn vss vss nmos_lvt l=20n nfin={rx_nfin} $ as Nrna1
 Nrpb2 rxbn bn vdd vdd pmos_lvt l=20n nfin={rx_nfin} $ as Nrna1
 
 * footer
-* The whole ring current is Nfix, a 60x mirror of Ndio, and the fine path steers Ndio's current
-* rather than the ring's. Its currents are then 60 times smaller and have room for resistor
-* degeneration, so the fixed and the fine current both follow 1/R and Kvco/f stays put when R
-* moves against the transistors, as Icp*R does.
-Nfix vs vb vf vss nmos_slvt l=20n nfin=1200 $ short and wide, so its overdrive stays under the room the ring leaves
-Ndio vb vb vf vss nmos_slvt l=20n nfin=20 $ V/R reference, density chosen for flat drift
+* The ring current is Nfix, a 60x mirror of Ndio, and the fine path steers Ndio's current instead
+* of the ring's. Its currents are then 60 times smaller, small enough for degeneration by R-type
+* resistors, so the fixed and the fine current both follow 1/R and Kvco/f at the landing holds
+* when R moves against the transistors, as Icp*R does.
+Nfix vs vb vf vss nmos_slvt l=20n nfin=1200 $ whole ring current
+Ndio vb vb vf vss nmos_slvt l=20n nfin=20 $ V/R reference; its current density sets the drift
 Rfix vdd vb {4.6k*rscale}
 
 * fine path
-* Nvp takes current out of Ndio at low vctrl and Nvn adds it from about 0.25 V up. Rvp returns to
-* a tap 0.15 V below vdd, so Nvp has let go where Nvn is well degenerated and the hand-over
-* sits below mid control.
+* Nvp takes current out of Ndio at low vctrl and Nvn adds it from about 0.2 V up. Rvp returns to a
+* tap at 0.79 vdd and Nvp has a high threshold, so Nvp lets go near mid control, where Nvn is
+* already well degenerated.
 Nvn vx vctrl sn vss nmos_lvt l=40n nfin=8 $ upper half
 Rvn sn vf {20k*rscale}
 Npd vx vx vdd vdd pmos_lvt l=40n nfin=4 $ 4:11 into Ndio
 Npm vb vx vdd vdd pmos_lvt l=40n nfin=11 $ as Npd
-Nvp vy vctrl sp vdd pmos_sram l=40n nfin=8 $ lower half, high threshold to end below mid control
+Nvp vy vctrl sp vdd pmos_sram l=40n nfin=8 $ lower half
 Rvp vt sp {16k*rscale}
 Rta vdd vt {5k*rscale}
 Rtb vt vf {18.4k*rscale}

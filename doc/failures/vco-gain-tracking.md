@@ -1,0 +1,64 @@
+# VCO gain does not track the passives
+
+## Symptom
+
+With R and C at the other extreme of their spread against the corner's transistors, the model bench
+found the loop gain Icp·R·Kvco/N at ×0.55 to ×1.63 of the design point at tt, ×0.36 to ×1.21 at ss
+and ×0.96 to ×2.10 at ff, pump extremes included (`python3 benches/model/run.py --corner <corner>`
+at 1bbf534). The window is ×0.60 to ×1.45. Kvco/f at the 6.4 GHz landing moved about as R
+(0.37, 0.51 and 0.58 /V at tt for rscale 0.8, 1.0 and 1.2).
+
+## Cause
+
+The pump holds Icp·R, because its reference is vdd/2 across an R-type resistor. The VCO's fixed
+current came from Rfix and followed 1/R, while the fine devices (Nctl, Nctr, Nptl) hung on the
+ring's virtual ground and followed the transistors only. At the landing the band search brings f
+back to the target, so Kvco/f ≈ α·G/I (G = dI/dvctrl, α = dln f/dln I, about 0.65) scaled as R.
+The fine devices had no room for degeneration, because vs sits near 0.22 V.
+
+## Attempts
+
+1. Fine path moved into Ndio, where its currents are 60 times smaller: an nmos and a pmos half,
+   each with a 20 kΩ·rscale source resistor, mirrored 1:4 into and out of Ndio, both halves in the
+   sram flavour so that their knees meet at mid control. A DC model that held vs at 0.24 V
+   predicted Kvco/f within ×1.19 over rscale 0.8 to 1.2, but the transient tuning deck of the model
+   bench, landed near 6.4 GHz, still gave 0.39, 0.51 and 0.59 /V at tt. With the ring modelled as
+   0.37 V behind 24 Ω the DC model agreed. Nfix (600 fins, 40 nm) ran with 0.2 V of drain room
+   and less than its overdrive, so its gain from vb fell as the current rose, and the diode loop
+   (Rfix in parallel with 1/gm of Ndio) took a share that grew with R.
+2. Nfix and Ndio shorter and four times wider (2400 and 40 fins, 20 nm, Rfix 5 kΩ) with an lvt
+   nmos half and the pmos half's resistor returned to a tap 0.15 V below vdd, which moves the
+   hand-over below mid control where the nmos half is well degenerated. Kvco/f at the landing
+   became 0.52, 0.61 and 0.66 /V at tt (×1.27), 0.45 to 0.58 at ss and 0.59 to 0.68 at ff. The
+   reference then runs in weak inversion and its current rises steeply with temperature, and the
+   drift from −40 to 110 °C at mid control turned to +5.5 % at tt, +5.4 % at ss and +3.7 % at ff
+   (−3.7, −4.8 and −4.7 % before). An lvt footer pair gave the same drift.
+3. Footer pair at half that width (1200 and 20 fins, 20 nm, Rfix 4 kΩ). Drift +2.1, +1.6 and
+   +0.6 %, Kvco/f 0.40, 0.50 and 0.55 /V at tt. The model bench at tt gave ×0.63 to ×1.51. The vco
+   bench at ff lost 4.8 GHz (band 15 started at 4.97 GHz), so Rfix went to 4.6 kΩ with the
+   mirrors at 4:12, which gave ×0.73 to ×1.54 at tt, ×0.84 to ×1.55 at ff and ×0.34 to ×1.70 at ss.
+   The ss figure is worse than before. There the local Kvco falls by a third from the bottom of
+   the range to the top (the ring's α and Nfix's gain both drop as vs falls to 0.19 V at 110 °C),
+   and the bench reads Kvco over the whole span where lock can land in a band. Variants that did
+   not help: 2400 fins at 40 nm (same shape), a 16-fin nmos half with an slvt mirror (same ss
+   droop), an sram nmos that adds slope at the top (ss flatter, tt and ff rise by 25 to 45 %), and
+   a three times wider enable switch (ss shape worse).
+4. Mirrors at 4:11, which puts the tt 6.4 GHz landing at 3.07 to 3.18 GHz/V against the design's
+   3.12 GHz/V. The model bench gave ×0.652 to ×1.627 at tt, ×0.317 to ×1.563 at ss and ×0.766 to
+   ×1.429 at ff. The tt high side comes from the pump table's code 5 in band 4, and with the table
+   refitted to this cell tt reads ×0.737 to ×1.319. At ss the low side stays at ×0.32, from the
+   droop described in attempt 3. The rest of the figures are in the VCO gain tracking note.
+
+## Fix
+
+The fine path is degenerated and injected into Ndio (attempt 4). At the corners' own passives
+Kvco/f at the 6.4 GHz landing now reads 0.48 to 0.50 /V at tt, 0.39 to 0.57 at ss and 0.44 to
+0.51 at ff (0.49 to 0.53, 0.36 to 0.40 and 0.56 to 0.61 before), and from rscale 0.8 to 1.2 it
+moves ×1.26 at tt against ×1.54 before. The ss droop, and with it the ss rows, are open. The pump
+table by band in the controller still holds codes fitted to the previous cell.
+
+## Runs
+
+Transient tuning decks of the model bench (`benches/model/vco_tuning.sp`, five levels) in bands
+near the 6.4 GHz landing, DC footer models and mid-control points at −40 and 110 °C, all run by
+hand in scratch folders outside the repository, and the model and vco benches as named.
