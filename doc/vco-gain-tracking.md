@@ -119,7 +119,7 @@ from `python3 benches/vco/run.py --corner <corner>`, the last three from the sam
 
 The reference runs at a lower current density than before, so its current rises more with
 temperature and the drift at fixed vctrl changed sign with about the same size. The supply power
-at the landing rose by 5.856WR.
+at the landing rose by 5 % at tt and 7 % at ss and fell by 4 % at ff.
 
 The loop bench (`python3 benches/loop/run.py --corner tt`) on this revision locks with a static
 offset of 7.02 ps (6.62 ps before), a count error of 0, both correction signs 1, a drift before

@@ -57,8 +57,27 @@ Kvco/f at the 6.4 GHz landing now reads 0.48 to 0.50 /V at tt, 0.39 to 0.57 at s
 moves ×1.26 at tt against ×1.54 before. The ss droop, and with it the ss rows, are open. The pump
 table by band in the controller still holds codes fitted to the previous cell.
 
+## Loop bench at ss
+
+With this cell and the refitted tables the loop bench stops at ss before its transistor run
+(`python3 benches/loop/run.py --corner ss` at 85b2d55). The trim reached 6.39989 GHz at vctrl
+0.2976 V in four runs, because the loop top now runs 1.72 % above the tuning row at ss against the
+0.23 % that the bench starts from. The settling run gave a static offset of 8.89 ps and a model error
+of 8.4 %, and the hold run drifted by −0.032 ps a cycle. The bench then stopped on the hold run's
+frequency trend, +0.050 % projected over the ten-cycle window against the 0.02 % it allows.
+
+Over the 1.5 ns that the trend is fitted to, the VCO stays within 2·10⁻⁵ of 6.4 GHz, but it steps up
+by about 1.7·10⁻⁵ near 1.2 ns while vb, vs and vt hold to 20 µV, and the straight line through the
+periods carries that step over 25 ns. The same hold deck rerun by hand at a 1 ps step read 6.4027 GHz,
+0.04 % above the 2 ps run, with a step of 0.5·10⁻⁵ and a projection of +0.026 %, still over the limit.
+The previous cell passed this check at ss. The cause of the step has not been found, and the cell is
+left as it is.
+
 ## Runs
 
 Transient tuning decks of the model bench (`benches/model/vco_tuning.sp`, five levels) in bands
 near the 6.4 GHz landing, DC footer models and mid-control points at −40 and 110 °C, all run by
 hand in scratch folders outside the repository, and the model and vco benches as named.
+
+The loop bench at ss as named, and its hold deck rerun at 1 ps and 2 ps with the VCO's bias and bank
+nodes saved, in a scratch folder outside the repository.
