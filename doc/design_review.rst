@@ -27,7 +27,9 @@ Findings of the first review
      - Filter redesigned from the measured Kvco and Icp (values in the datasheet). The pump reference is a
        share of vdd across the same resistor type as R, so Icp·R follows vdd only.
      - ``bias`` bench prints ``icp_r_v`` at each corner. The model bench (bandwidth and peaking at every
-       corner, with a known-answer test of the old values) is open.
+       corner, rate, band in use and pump code from the fitted Icp and local Kvco, ``doc/model-bench.md``)
+       reads 6.6 to 12.4 MHz and at most 1.02 dB in the clean-clone CI run, and
+       ``test_first_filter_of_the_review`` reproduces the 1.59 dB of the old values.
    * - DR-2
      - A binary-weighted bank over 3:1 leaves its fastest adjacent bands without overlap.
      - high
@@ -39,7 +41,10 @@ Findings of the first review
      - high
      - Preset switches on both filter nodes from a low-impedance vmid.
      - ``chargepump`` bench prints vctrl and V(C1) at the end of a 100 ns Start from 0 V and from vdd. The
-       model cold-start case is open.
+       ``model`` bench runs cold start from vctrl at 0 V and at vdd and with every band raised by ¼, ½
+       and ¾ of a step, and prints each case with its band, count windows and preset lock. The preset of
+       the model acts at once, so the two starts give the same time. At ff the ¾-step case leaves 4.8 GHz
+       below band 15 and fails (pending, ``cold_start``).
    * - DR-4
      - A divider preset fixed per rate is unlocked at the slow and fast corners.
      - high
@@ -247,8 +252,9 @@ Findings of the review of the first closed loop
      - The VCO drifts −4.85 % from −40 to 110 °C at ss, more than a bracketing band leaves.
      - medium
      - Not fixed in this revision.
-     - ``make vco-sweep`` prints ``drift_pct`` (recorded in ``doc/vco-sweep.md``). Open: the model's
-       temperature ramp.
+     - ``make vco-sweep`` prints ``drift_pct`` (recorded in ``doc/vco-sweep.md``). The ``model`` bench
+       ramps the fitted VCO from −40 to 110 °C and back in lock at every rate: lock held in every ramp
+       at tt, ss and ff, with vctrl moving up to 82 mV at tt (CI run).
    * - DR-26
      - The loop bench used 58 CPU minutes at tt and CI took 3040 s with two benches.
      - medium
@@ -267,8 +273,11 @@ Findings of the review of the first closed loop
    * - DR-28
      - With the passives crossed against the transistors the loop bandwidth reaches 5.4 to 19.3 MHz.
      - high
-     - Not fixed in this revision.
-     - Open: model bench with R and C at the other extreme of their spread.
+     - Not fixed in this revision. A VCO whose fine path follows 1/R was tried and not landed, and the
+       controller measurement was set aside (``doc/design.md``, ``doc/failures/vco-gain-tracking.md``).
+     - Open: the ``model`` bench's rows ``bw_low_crossed``, ``bw_high_crossed`` and ``peaking_crossed``
+       (the project's own) read 3.81 to 18.98 MHz and up to 2.02 dB in the clean-clone CI run and stand
+       on the pending list.
 
 Findings of the review of the quadrature repairs
 ------------------------------------------------
@@ -300,8 +309,9 @@ design is built. The controller of DR-39 is built and its logic bench case passe
        ff prints the spread of the up and down currents at the loop's landing: σ 4.2 / 4.8 / 4.1 %
        (up) and 3.7 / 4.3 / 3.7 % (down), every sample within −7.9 % and +11.7 %, with
        ``test_current_spread_of_known_samples_in_both_orders`` and
-       ``test_every_transistor_of_the_real_cells_gets_its_own_offset``. Open: the model bench's rows at
-       the extreme samples.
+       ``test_every_transistor_of_the_real_cells_gets_its_own_offset``. Open: the ``model`` bench's rows
+       at the extreme samples (``bw_low_pump``, ``bw_high_pump``, ``peaking_pump``) fail with the
+       crossed passives of DR-28.
    * - DR-30
      - In hold the idle node sat 54 to 104 mV from vctrl (−290 to +416 mV under mismatch), and release
        rang for about 70 ns and kicked one sample's phase from 6.9 to 18.2 ps.
@@ -398,8 +408,9 @@ design is built. The controller of DR-39 is built and its logic bench case passe
      - The pump now holds σ 4.8 % or better at every corner, inside the ±15 % that the window allows.
      - ``chargepump`` bench with ``--mismatch``: the up and down currents of all 12 samples lie within
        −7.9 % and +11.7 % of nominal at tt, ss and ff, inside the ±15 % that the loop-gain window leaves
-       the pump. Open: the model bench's bandwidth and peaking at the extreme samples with R and C at
-       both extremes.
+       the pump. Open: the ``model`` bench prints bandwidth and peaking at the extreme samples with R and
+       C at both extremes and the loop gain of every case (``loop_gain_low``, ``loop_gain_high``):
+       ×0.36 to ×2.10 in the clean-clone CI run, outside the window because of DR-28.
    * - DR-39
      - The controller was sized for a 6-bit DAC.
      - low

@@ -87,7 +87,8 @@ Over the 1.5 ns that the trend is fitted to, the VCO stays within 2·10⁻⁵ of
 by about 1.7·10⁻⁵ near 1.2 ns while vb, vs and vt hold to 20 µV, and the straight line through the
 periods carries that step over 25 ns. The same hold deck rerun by hand at a 1 ps step read 6.4027 GHz,
 0.04 % above the 2 ps run, with a step of 0.5·10⁻⁵ and a projection of +0.026 %, still over the limit.
-The previous cell passed this check at ss. The cause of the step has not been found, so the cell was not landed.
+The landed cell passes this check at ss. The cause of the step has not been found, so the cell was
+not landed.
 
 ## Runs
 
