@@ -10,7 +10,7 @@ module rouqa_fb_counter #(parameter int WIDTH = 10) (
   output logic [WIDTH-1:0] count
 );
 
-  logic [WIDTH-1:0] binary, gray, sample, sample_sync;
+  logic [WIDTH-1:0] sample_sync;
 
   function automatic logic [WIDTH-1:0] to_binary(input logic [WIDTH-1:0] code);
     logic [WIDTH-1:0] value;
@@ -20,25 +20,9 @@ module rouqa_fb_counter #(parameter int WIDTH = 10) (
     return value;
   endfunction
 
-  // fb domain
-  always_ff @(posedge fb or negedge rst_n)
-    if (!rst_n) begin
-      binary <= '0;
-      gray   <= '0;
-    end else begin
-      binary <= binary + 1'b1;
-      gray   <= (binary + 1'b1) ^ ((binary + 1'b1) >> 1);
-    end
-
-  // sampled on ref falling edges
-  always_ff @(negedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
-      sample      <= '0;
-      sample_sync <= '0;
-    end else begin
-      sample      <= gray;
-      sample_sync <= sample;
-    end
+  rouqa_gray_sample #(.WIDTH(WIDTH)) u_count (
+    .count_clk(fb), .sample_clk(ref_clk), .rst_n(rst_n), .sampled(sample_sync)
+  );
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n)

@@ -15,31 +15,21 @@ module rouqa_ref_watchdog #(
   output logic stall_event
 );
 
-  logic [WIDTH-1:0] binary, gray, sample, sample_sync, sample_last;
+  logic [WIDTH-1:0] sample_sync, sample_last;
   logic [$clog2(RUN_LIMIT+1)-1:0] run;
   logic stall_toggle;
 
-  // ref domain count
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
-      binary <= '0;
-      gray   <= '0;
-    end else begin
-      binary <= binary + 1'b1;
-      gray   <= (binary + 1'b1) ^ ((binary + 1'b1) >> 1);
-    end
+  rouqa_gray_sample #(.WIDTH(WIDTH)) u_count (
+    .count_clk(ref_clk), .sample_clk(fb), .rst_n(rst_n), .sampled(sample_sync)
+  );
 
-  // samples on fb falling edges
+  // runs of equal samples, on fb falling edges
   always_ff @(negedge fb or negedge rst_n)
     if (!rst_n) begin
-      sample       <= '0;
-      sample_sync  <= '0;
       sample_last  <= '0;
       run          <= '0;
       stall_toggle <= 1'b0;
     end else begin
-      sample      <= gray;
-      sample_sync <= sample;
       sample_last <= sample_sync;
       if (sample_sync != sample_last)
         run <= '0;
