@@ -4,12 +4,14 @@ Rouqa is a quadrature clock generator IP for the write-clock path of a wide stac
 on the ASAP7 FinFET PDK at 0.7 V. From a 400 MHz reference it delivers four phases (I, IB, Q, QB) at
 2.4, 2.8 or 3.2 GHz. It is an integer-N charge-pump PLL whose three-stage ring VCO runs at twice the
 output rate. An injection-locked two-stage ring divides the VCO by two and gives the quadrature phases
-directly, and its tail-current code is centred between its two lock edges. This revision repairs what
-the review of the quadrature repairs found. The charge pump is rebuilt so that its current holds under
-mismatch and leaving hold moves under 0.03 fC, the loop and divider-and-buffer benches use figures that their
-own start or window does not set, and the vco, loop and divbuf benches are cut toward a sign-off that
-fits a two-core machine. The quadrature rows are not met under mismatch and stay open until the next
-ILFD. The controller, the real-number model, output gating and the noise budget come next.
+directly, and its tail-current code is centred between its two lock edges. This revision adds the
+controller and the real-number model. The controller starts the loop, finds the VCO band and the
+ILFD's lock edges, watches lock and the reference and holds the registers, and a self-checking logic
+bench runs it around the model. The model bench fits the model to transistor runs at each corner and
+holds the loop's bandwidth, peaking and cold start, and the loop bench compares the model with the
+transistor loop. The loop gain does not yet hold when the passives cross the transistors, and the
+quadrature rows are not met under mismatch until the next ILFD. Output gating, the noise budget and
+the controller's place-and-route flow come next.
 
 ## Block diagram
 
@@ -19,10 +21,13 @@ ILFD. The controller, the real-number model, output gating and the noise budget 
           │               │ ibcp, vmid                            └──> calpath (÷2) ──┐    v
           │             bias ──ibdiv──────────────────────────────────> ilfd           │  outbuf x4 ──> clk_i clk_ib clk_q clk_qb
           └── fb 400 MHz <── divider ÷6/7/8 <── div_in (mux) <── i_tap <── outbuf (tap on I)
+
+ controller (rtl/, clocked by ref, fb counter on fb): band, dac, icp, msel, cal_sel, cal_en, hold, preset,
+   divider restart, pfd clr, enables, out_en <── fb, slip, registers
 ```
 
 The cells are listed with their ports in [circuits/README.md](circuits/README.md), and the loop top is
-`circuits/rouqa_core.sp`. Each cell is a hand-written ngspice subcircuit with the reason for every
+`circuits/rouqa_core.sp`. The controller and its registers are described in `doc/controller.md`. Each cell is a hand-written ngspice subcircuit with the reason for every
 device size beside it.
 
 ## Results
