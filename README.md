@@ -35,22 +35,24 @@ device size beside it.
 Every figure below names the run that made it. "Schematic" means transistor-level ngspice on the
 pre-layout netlist with the corner's wire load, and "fitted model" means a behavioural block fitted to
 a transistor testbench at the same corner. Mismatch figures put a seeded `delvtrand` of 15 mV on every
-transistor of the bench. The command is in the last column, with `--corner tt`, `ss` or `ff`. The loop,
-divider-and-buffer and VCO rows are from the clean-clone CI run at 150ad31, and the other rows from
-runs of the named command on this revision unless the row says otherwise.
+transistor of the bench. "Model" means the real-number model or the linear loop model, each fitted
+to transistor runs that its bench makes at the same corner. The command is in the last column, with
+`--corner tt`, `ss` or `ff`. The loop, divider-and-buffer, VCO, model and logic rows are from the
+clean-clone CI run at 9896d6f, and the other rows from runs of the named command on this revision
+unless the row says otherwise.
 
 | Figure | tt | ss | ff | Limit | Run and source |
 | --- | --- | --- | --- | --- | --- |
-| Loop lock figure (ps) | 6.62 | 8.95 | 5.39 | ≤ 25 | `benches/loop/run.py`, both runs |
-| Static offset, fb after ref (ps) | 6.62 | 8.95 | 5.39 | | settling run (transistor pump, fitted oscillator) |
-| Largest error over the settling run's last 20 cycles (ps) | 2.31 | 3.89 | 4.99 | | settling run; it ends 8.4 to 8.7 ps short of the offset |
+| Loop lock figure (ps) | 6.64 | 8.97 | 5.61 | ≤ 25 | `benches/loop/run.py`, both runs |
+| Static offset, fb after ref (ps) | 6.64 | 8.97 | 5.61 | | settling run (transistor pump, fitted oscillator) |
+| Largest error over the settling run's last 20 cycles (ps) | 2.32 | 3.91 | 4.87 | | settling run; it ends 8.5 to 8.7 ps short of the offset |
 | Phase error at the start (ps) | 125.7 | 125.6 | 125.6 | ≥ 100 | settling run |
 | Count error against N = 16 | 0 | 0 | 0 | 0 | transistor run (schematic) |
 | Correction sign | 1 | 1 | 1 | 1 | both runs |
-| Transistor run, start and end error, linear model's end error (ps) | −13.68 → −0.96 (−1.30) | −11.71 → −2.57 (−3.10) | −14.44 → +0.31 (+0.31) | | transistor run (schematic) and `rouqabench.loopmodel` |
+| Transistor run, start and end error, linear model's end error (ps) | −13.64 → −0.96 (−1.27) | −11.67 → −2.55 (−3.07) | −14.20 → +0.36 (+0.53) | | transistor run (schematic) and `rouqabench.loopmodel` |
 | Drift of fb before release (ps a cycle) | 0.116 | 0.075 | 0.043 | ≤ 0.25 | transistor run with the pump held |
 | Supply power at 3.2 GHz (mW) | 5.93 | 4.43 | 8.33 | ≤ 24 at tt | transistor run (schematic) |
-| Loop lock figure, divider wire doubled (ps) | 6.62 | | | ≤ 25 | `benches/loop/run.py --wire-div 2` |
+| Loop lock figure, divider wire doubled (ps) | 6.64 | | | ≤ 25 | `benches/loop/run.py --wire-div 2` |
 | Quadrature error, worst of 12 samples (°) | 12.48 | 9.68 | 13.61 | ≤ 4 | `benches/divbuf/run.py` (schematic, mismatch); ss fails, see below |
 | Duty, lowest and highest of 12 samples (%) | 47.55 / 51.70 | 47.71 / 51.67 | 47.59 / 51.77 | 47 to 53 | `benches/divbuf/run.py` (schematic, mismatch) |
 | Quadrature error at the preset code (°) | 12.68 | 9.90 | 13.60 | reported | `benches/divbuf/run.py` (schematic, mismatch), no sample unlocked there |
@@ -78,6 +80,20 @@ runs of the named command on this revision unless the row says otherwise.
 | Drift from −40 to 110 °C at fixed vctrl (%) | −3.65 | −4.85 | −4.67 | 4 (plan) | `make vco-sweep` (schematic) |
 | VCO samples holding 4.8 and 6.4 GHz, of 12 | 12 | 12 | 8 | 12 (plan) | `make vco-mismatch` (schematic, mismatch) |
 | Closed-loop bandwidth and peaking, nominal | 9.5 MHz, 0.74 dB | | | 5 to 15 MHz, ≤ 1.5 dB | `benches/loop/design.py` (linear model with measured Kvco) |
+| Model against the settling run, largest difference over the start error (%) | 6.74 | 8.31 | 6.03 | ≤ 20 | `benches/loop/run.py` (model and schematic) |
+| Model against the whole loop on transistors, same measure (%) | 6.48 | | | ≤ 20 | `make loop-model-compare` (model and schematic, 80 cycles from 119.9 ps) |
+| Closed-loop bandwidth, lowest and highest over rates, bands and pump codes (MHz) | 8.62 / 11.05 | 6.60 / 10.89 | 9.54 / 12.35 | 5 to 15 | `benches/model/run.py` (model) |
+| Peaking, largest (dB) | 0.79 | 0.72 | 1.02 | ≤ 1.5 | `benches/model/run.py` (model) |
+| Bandwidth with R and C at the other extreme (MHz) | 5.43 / 14.95 | 3.81 / 5.88 | 17.58 / 18.98 | 5 to 15 (own row) | `benches/model/run.py` (model); fails, DR-28 |
+| Peaking with R and C at the other extreme (dB) | 1.52 | 2.02 | 1.04 | ≤ 1.5 (own row) | `benches/model/run.py` (model); fails, DR-28 |
+| Bandwidth at the pump's extreme samples, R and C at both extremes (MHz) | 5.07 / 16.24 | 3.53 / 12.11 | 8.87 / 20.16 | 5 to 15 (own row) | `benches/model/run.py` (model); fails |
+| Peaking at the pump's extreme samples (dB) | 1.61 | 2.15 | 1.25 | ≤ 1.5 (own row) | `benches/model/run.py` (model); fails |
+| Loop gain over the design point, every case | ×0.55 to ×1.63 | ×0.36 to ×1.21 | ×0.96 to ×2.10 | ×0.60 to ×1.45 (own row) | `benches/model/run.py` (model); fails |
+| Cold start to lock, worst rate and case (µs) | 4.16 | 4.56 | 3.66 of the cases that lock | ≤ 6 | `benches/model/run.py` (model and controller); one ff case fails |
+| Temperature ramp −40 to 110 °C and back in lock, vctrl excursion (mV) | held, 75 to 82 | held, 124 to 136 | held, 76 to 84 | | `benches/model/run.py` (model), every rate |
+| Failed checks of the logic bench | 0 | | | 0 | `benches/logic/run.py` (model and controller, 16 cases) |
+| Trim out of reach flagged with outputs gated | 1 | | | 1 | `benches/logic/run.py` (model and controller) |
+| Controller outputs unknown after reset, DAC 6 and 7 bits | 0 | | | 0 | `benches/logic/reset_tb.sv` in Icarus |
 
 The vco bench reads each band's top one dwell after its step to vdd − 0.15 V, while the bank is still
 settling, so its highest frequency and overlap read 0.1 to 0.9 % below the full sweep's
@@ -217,32 +233,35 @@ same kind of samples (`doc/vco-mismatch.md`).
 
 ## CPU
 
-Every command bench prints the ngspice CPU of its children as `cpu_s`, one thread an ngspice run, and
-runs as many simulations side by side as it finds cores. The whole sign-off must stay within 11,000 CPU
-seconds, so that CI ends within about 95 minutes on a machine of two cores. The table gives two
-clean-clone runs of `bash .ci/run` on eight cores, each cell as "150ad31 / 120117d". The run at 150ad31
-took 984 s of wall time and the run at 120117d took 1252 s, and both ended SIGNOFF OPEN. Between the two
-commits only the measurement code was tidied, and every figure of the three benches came out the same in
-both. The share a run is the plan's.
+Every command bench prints the CPU of its children as `cpu_s`, one thread an ngspice run, and runs as
+many simulations side by side as it finds cores. The whole sign-off must stay within 11,000 CPU
+seconds, so that CI ends within about 95 minutes on a machine of two cores. The table gives the
+clean-clone run of `bash .ci/run` at 9896d6f on eight cores, which took 1464 s of wall time and ended
+SIGNOFF OPEN. A fault reruns the bench of its row at every corner on a patched copy. The share a run is
+the plan's.
 
 | Bench | Share a run (s) | Runs | tt | ss | ff | tt, wire_div 2 | ss, wire_div 2 | ff, wire_div 2 | Used (s) | Shares (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| `vco` | 150 | 3 | 60 / 75 | 54 / 69 | 100 / 133 | | | | 214 / 277 | 450 |
-| `loop` | 650 | 4 | 470 / 579 | 476 / 583 | 584 / 665 | 465 / 537 | | | 1995 / 2364 | 2600 |
-| `divbuf` | 700 | 6 | 563 / 777 | 459 / 632 | 638 / 860 | 485 / 679 | 367 / 515 | 550 / 739 | 3062 / 4202 | 4200 |
-| measurement tests | | 1 | | | | | | | 6 / 7 | 70 |
-| **Benches built** | | | | | | | | | **5278 / 6850** | **7320** |
-| Shares of the benches still to come (rates, model, gating, jitter and spur, logic, flow, faults) | | | | | | | | | | 3630 |
+| `vco` | 150 | 3 | 74 | 66 | 120 | | | | 260 | 450 |
+| `loop` | 650 | 4 | 587 | 601 | 764 | 548 | | | 2500 | 2600 |
+| `divbuf` | 700 | 6 | 789 | 637 | 852 | 687 | 493 | 723 | 4181 | 4200 |
+| `model` | 200 | 3 | 170 | 141 | 224 | | | | 534 | 600 |
+| `logic` | 60 | 1 | 30 | | | | | | 30 | 60 |
+| fault `pump_bit1_wiring` (model bench) | 200 | 3 | 208 | 165 | 247 | | | | 619 | 600 |
+| fault `ctrl_edge_keeps_unlocked` (logic bench) | 60 | 1 | 33 | | | | | | 33 | 60 |
+| measurement tests | | 1 | 13 | | | | | | 13 | 70 |
+| **Benches built** | | | | | | | | | **8170** | **8640** |
+| Shares of the benches still to come (rates, gating, jitter and spur, flow, two faults) | | | | | | | | | | 2310 |
 | **Sign-off** | | | | | | | | | | **10,950 of 11,000** |
 
-The benches built stay inside the sum of their shares in both runs. In the second, which used 30 %
-more CPU for the same work, the divbuf bench went over its 700 s share at tt, ff and ff with wire_div 2,
-and the loop bench over its 650 s share at ff, so both stay on the pending list. The previous clean-clone
-run, at ff462d4, used 14,087 s in the same three benches and took 2595 s of wall time. The cuts, each
-checked against the figures of the run before it, are recorded with their arithmetic in
-`doc/failures/vco-bench-cpu.md`, `loop-cpu-budget.md` and `divbuf-cpu.md`. CPU seconds move with the load
-of the machine: runs pinned to two cores beside three other benches took up to twice as long as the same
-runs on a quiet machine.
+The benches built stay inside the sum of their shares, but the divbuf bench went over its 700 s share
+at tt, ff and ff with wire_div 2, the loop bench over 650 s at ff, and the model bench and its fault over
+200 s at ff, so all three stay on the pending list. The vco, loop and divbuf benches used 6941 s here,
+against 5278 s and 6850 s in the clean-clone runs at 150ad31 and 120117d with the same figures. The cuts,
+each checked against the figures of the run before it, are recorded with their arithmetic in
+`doc/failures/vco-bench-cpu.md`, `loop-cpu-budget.md` and `divbuf-cpu.md`, and the model bench's in
+`doc/model-bench.md`. CPU seconds move with the load of the machine: runs pinned to two cores beside
+three other benches took up to twice as long as the same runs on a quiet machine.
 
 The other block benches run outside CI. On this revision `chargepump` took 239, 216 and 223 s at tt,
 ss and ff, and 353, 467 and 589 s with `--mismatch`. From the previous revision, `ilfd` took 1077 s
