@@ -175,8 +175,11 @@ the specification's two-run form at every corner:
   (135 ns at ss, where the error crosses the static offset later).
 - The transistor run holds every block in the loop top for ten reference cycles. vctrl is first
   trimmed in place, starting from the tuning row less the loop top's known offset, until the VCO is
-  within 0.006 % of 6.4 GHz. The pump then holds for 2 ns while the bench reads the drift of fb, and
-  is released with fb about 20 ps from the static offset, toward zero.
+  within 0.006 % of 6.4 GHz. The pump then holds for 2 ns while the bench reads the drift of fb, with
+  the PFD held cleared and the divider at rest, as the controller does around a restart, and is
+  released with fb about 20 ps from the static offset, toward zero.
+- The real-number model runs from the settling run's start with the bench's own parameters, and the
+  bench prints `model_error_pct` (`doc/model-agreement.md`).
 
 The figures are defined so that a loop which does not correct fails them, and so that the bench's own
 start does not set them:
