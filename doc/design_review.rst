@@ -102,7 +102,9 @@ Findings of the first review
        the ends.
      - high
      - Linearised fine path, loop designed from local Kvco.
-     - ``vco`` bench prints local Kvco at five or more control voltages in every band.
+     - ``vco`` bench prints local Kvco at five or more control voltages in every band. The ``model`` bench
+       takes bandwidth and peaking at the lowest and highest local Kvco over the span where lock can
+       land in each band in use.
    * - DR-13
      - Keeping the nearer of the last two searched bands can drop the band that brackets the target.
      - high
