@@ -7,9 +7,11 @@ header is written here from the corner table of signoff/rouqa.limits.toml.
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -113,6 +115,19 @@ def workers(most=None):
     """ngspice runs to keep side by side: one a core that this process may use."""
     cores = len(os.sched_getaffinity(0))
     return max(1, min(cores, most) if most else cores)
+
+
+def pool_map(function, items):
+    """function over items, one thread an item and as many side by side as workers() allows."""
+    items = list(items)
+    with ThreadPoolExecutor(workers(len(items))) as pool:
+        return list(pool.map(function, items))
+
+
+def cpu_seconds():
+    """User and system CPU of the finished child processes (ngspice, iverilog, vvp)."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def build_folder(name):

@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -97,11 +96,6 @@ def run_folder(where, suffix="", build=None):
         return sim.build_folder(build) / name
     base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else sim.ROOT / "build"
     return base / "divbuf" / name
-
-
-def cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 class Bench:
@@ -384,7 +378,7 @@ def compare(where, build=None):
     real = Bench(where, folder / "vco", frequency, with_vco=True)
     real.vco, real.tap = replay.vco, replay.tap
     print(f"# VCO in band {band} at vctrl {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz; both drives at that rate")
-    began = cpu()
+    began = sim.cpu_seconds()
     with ThreadPoolExecutor(sim.workers()) as pool:
         first = nominal(replay, pool, with_range=False)
         second = nominal(real, pool, with_range=False, centre=first["centre"])
@@ -402,7 +396,7 @@ def compare(where, build=None):
                                                                         second["window"]["spacings"]))
     figures["duty_difference_pct"] = max(abs(first["window"]["duty"][out] - second["window"]["duty"][out])
                                          for out in divbuf.OUTPUTS)
-    figures["cpu_s"] = cpu() - began
+    figures["cpu_s"] = sim.cpu_seconds() - began
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 
@@ -529,7 +523,7 @@ def drive_sample(where, folder, result):
 
 def seeded_vco(where, folder, results, pool):
     """Figures of the samples driven by their own seeded VCOs, beside the same samples on the replayed tap."""
-    began = cpu()
+    began = sim.cpu_seconds()
     # A sample that fails only on its window at the range end is still driven, so that ss has a record.
     measured = [result for result in results if result.get("centred", {}).get("locked")]
     driven = list(pool.map(lambda result: drive_sample(where, folder, result), measured))
@@ -564,7 +558,7 @@ def seeded_vco(where, folder, results, pool):
         shifts = np.array([found["spacings"] for found in vco_windows]) - \
             np.array([replay["spacings"] for replay in replay_windows])
         figures["vco_shift_rms_deg"] = float(np.sqrt(np.mean(shifts ** 2)))
-    figures["cpu_vco_seeded_s"] = cpu() - began
+    figures["cpu_vco_seeded_s"] = sim.cpu_seconds() - began
     return figures
 
 
@@ -591,16 +585,16 @@ def main():
     bench = Bench(where, folder)
     # The preset row is read only at the corner's own wire load, so the doubled-wire runs skip its window.
     with_preset = where.wire_div == sim.corner(where.name).wire_div
-    began = cpu()
+    began = sim.cpu_seconds()
 
     band, vctrl, frequency = bench.find_vco()
     print(f"# VCO tap recorded in band {band} at vctrl {vctrl:.4f} V ({frequency / 1e9:.4f} GHz), replayed at "
           f"6.4 GHz as {HARMONICS} harmonics through {TAP_RESISTANCE} ohm", flush=True)
-    vco_cpu = cpu() - began
+    vco_cpu = sim.cpu_seconds() - began
 
     with ThreadPoolExecutor(sim.workers(args.jobs)) as pool:
         edges = nominal(bench, pool)
-        nominal_cpu = cpu() - began - vco_cpu
+        nominal_cpu = sim.cpu_seconds() - began - vco_cpu
         print(f"# sample-free: start code {edges['start']}, edges {edges['low']} to {edges['high']}, "
               f"centre {edges['centre']}", flush=True)
         if divbuf.unbracketed(edges["low"], edges["high"]):
@@ -609,13 +603,13 @@ def main():
         if not with_preset:
             print(f"# no preset window: the preset row is read at wire_div {sim.corner(where.name).wire_div:g} only",
                   flush=True)
-        mark = cpu()
+        mark = sim.cpu_seconds()
         results = list(pool.map(lambda index: search(bench, index, edges), range(count)))
-        search_cpu = cpu() - mark
-        mark = cpu()
+        search_cpu = sim.cpu_seconds() - mark
+        mark = sim.cpu_seconds()
         preset = edges["centre"] if with_preset else None
         results = list(pool.map(lambda result: measure(bench, result, preset), results))
-        quadrature_cpu = cpu() - mark
+        quadrature_cpu = sim.cpu_seconds() - mark
         seeded = seeded_vco(where, folder / "seeded_vco", results, pool) if args.seeded_vco else {}
 
     _, devices = bench.cells(divbuf.no_offsets)
@@ -680,7 +674,7 @@ def main():
     figures["cpu_search_s"] = search_cpu
     figures["cpu_quadrature_s"] = quadrature_cpu
     figures.update(seeded)
-    figures["cpu_s"] = cpu() - began
+    figures["cpu_s"] = sim.cpu_seconds() - began
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     # The window of the sample-free divider must lie inside the code range. Where it does not, every

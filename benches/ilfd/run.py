@@ -2,7 +2,6 @@
 """Injection-locked divider under the VCO tap drive: lock edges, lock range, power and mismatch sensitivity."""
 
 import argparse
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,11 +20,6 @@ BOTH_SIGNS = 2
 # first guesses of the window edges, as free-running over output frequency
 LOW_RATIO = 0.75
 HIGH_RATIO = 1.12
-
-
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 def tag(rate):
@@ -220,7 +214,7 @@ def main():
             print(f"vco_locked_c{code} = {int(locked)}")
         print(f"vco_edges_agree = {int(agree)}")
 
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {sim.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@
 import argparse
 import importlib.util
 import re
-import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import numpy as np
 
-from rouqabench import divbuf, divider, modelfit, pump, quadrature, rnm, sim, wave
+from rouqabench import divider, modelfit, pump, quadrature, rnm, sim, wave
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -75,17 +74,6 @@ def _limited_run(*args, **kwargs):
 
 
 sim.run = _limited_run
-
-
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
-def pool_map(function, items):
-    items = list(items)
-    with ThreadPoolExecutor(sim.workers(len(items))) as pool:
-        return list(pool.map(function, items))
 
 
 def deck(where, cells, name, params, lines="", options=()):
@@ -213,7 +201,7 @@ def ilfd_locked(where, folder, code, injection_hz):
 
 
 def ilfd_figures(where, folder):
-    free = np.array(pool_map(lambda code: ilfd_free(where, folder / f"free{code}", code), FREE_CODES))
+    free = np.array(sim.pool_map(lambda code: ilfd_free(where, folder / f"free{code}", code), FREE_CODES))
     injection = divider.RATES_HZ[0]
     out_hz = injection / 2
     start = round(divider.code_at(FREE_CODES, free, out_hz))
@@ -231,7 +219,7 @@ def ilfd_figures(where, folder):
             return ilfd_locked(where, folder / f"lock{code}", code, injection)
         return modelfit.walk_edge(locked, start, guess, direction, 0, divider.CODES - 1, EDGE_TESTS)
 
-    (low, _), (high, at_end) = pool_map(lambda job: edge(*job), [(low_guess, -1), (high_guess, +1)])
+    (low, _), (high, at_end) = sim.pool_map(lambda job: edge(*job), [(low_guess, -1), (high_guess, +1)])
     fractions = modelfit.lock_fractions(FREE_CODES, free, low, high, out_hz, at_end)
     return {"free": free, "low_edge": low, "high_edge": high, "high_at_end": at_end, "lock": fractions,
             "tests": len(tests)}
@@ -538,7 +526,7 @@ def cold_starts(where, folder, files, step):
                 raise sim.SimError(f"cold start {name}: no figure {key}")
         return name, figures
 
-    return dict(pool_map(one, jobs))
+    return dict(sim.pool_map(one, jobs))
 
 
 def temperature_ramps(folder, params):
@@ -564,7 +552,7 @@ def temperature_ramps(folder, params):
                 raise sim.SimError(f"temperature ramp {name}: no figure {key}")
         return name, figures
 
-    return dict(pool_map(one, jobs))
+    return dict(sim.pool_map(one, jobs))
 
 
 def main():
@@ -624,7 +612,7 @@ def main():
         "ilfd_lock_low_pct": found["ilfd"]["lock"][0] * 100, "ilfd_lock_high_pct": found["ilfd"]["lock"][1] * 100,
         "ilfd_lock_tests": found["ilfd"]["tests"],
     })
-    figures["cpu_characterise_s"] = cpu_seconds()
+    figures["cpu_characterise_s"] = sim.cpu_seconds()
     for rate, band in found["bands"].items():
         figures[f"band_rate{rate}"] = band
     figures["vco_bands_measured"] = len(found["measured_bands"])
@@ -683,7 +671,7 @@ def main():
         print(f"ramp_{name}_held = {int(result['lock_lost'] == 0 and result['locked_at_end'] == 1)}")
     if times and not failed:
         print(f"cold_start_us = {max(times):.4g}")
-    print(f"cpu_s = {cpu_seconds():.4g}")
+    print(f"cpu_s = {sim.cpu_seconds():.4g}")
     # A case that does not lock is a result of the design, so the bench leaves cold_start_us out, which
     # fails that row alone, and keeps its exit code for runs that could not give a figure.
     print(f"cold_start_failures = {len(failed)}")

@@ -3,9 +3,7 @@
 
 import argparse
 import csv
-import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
@@ -207,12 +205,6 @@ def simulate(deck, corner, folder, name):
                   f"operating-point option", flush=True)
 
 
-def pool_map(function, items):
-    items = list(items)
-    with ThreadPoolExecutor(sim.workers(len(items))) as pool:
-        return list(pool.map(function, items))
-
-
 def run_tuning(corner, folder):
     count = sim.workers(len(BANDS))
     groups = [list(BANDS)[index::count] for index in range(count)]
@@ -224,7 +216,7 @@ def run_tuning(corner, folder):
                 for band in group}
 
     rows = {}
-    for part in pool_map(one, groups):
+    for part in sim.pool_map(one, groups):
         rows.update(part)
     return vco.Table(control_levels(corner), list(BANDS), [rows[band] for band in BANDS])
 
@@ -251,7 +243,7 @@ def run_ends(corner, folder, bands=BANDS, sample=None, parallel=True):
                 for band in group}
 
     found = {}
-    for part in (pool_map(one, groups) if parallel else map(one, groups)):
+    for part in (sim.pool_map(one, groups) if parallel else map(one, groups)):
         found.update(part)
     return {band: found[band] for band in bands}
 
@@ -369,11 +361,6 @@ def write_csv(table, folder):
                 writer.writerow([band, f"{volt:.4f}", f"{freq / 1e9:.5f}"])
 
 
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def sweep(corner, folder):
     """Every band over the whole control range: tuning curves, gain ratios, landing points and drift."""
     figures = {}
@@ -411,11 +398,11 @@ def bench(corner, folder):
     """The sign-off figures: band ends and overlap, and the landing points with their local gain and power."""
     figures = {}
     mid = corner.vdd / 2
-    began = cpu_seconds()
+    began = sim.cpu_seconds()
 
     # band ends
     found = run_ends(corner, folder)
-    figures["cpu_ends_s"] = cpu_seconds() - began
+    figures["cpu_ends_s"] = sim.cpu_seconds() - began
     ends = vco.Ends(end_levels(corner), list(BANDS), [found[band][0] for band in BANDS],
                     [found[band][1] for band in BANDS])
     figures["f_min_ghz"] = ends.row(max(ends.bands)).min() / 1e9
@@ -432,8 +419,8 @@ def bench(corner, folder):
         band, volt = vco.landing_guess(ends, target, mid)
         return label, run_landing(corner, folder / f"land_{label}", target, band, volt)
 
-    landings = dict(pool_map(land, TARGETS.items()))
-    figures["cpu_landing_s"] = cpu_seconds() - began - figures["cpu_ends_s"]
+    landings = dict(sim.pool_map(land, TARGETS.items()))
+    figures["cpu_landing_s"] = sim.cpu_seconds() - began - figures["cpu_ends_s"]
     for label, target in TARGETS.items():
         found = landings[label]
         figures[f"band_{label}"] = found["band"]
@@ -447,7 +434,7 @@ def bench(corner, folder):
 def drift(corner, folder, band):
     """Frequency at mid control in one band at -40 and 110 C, counted cycles only."""
     jobs = [(sim.corner(corner.name, {"temp": -40}), "cold"), (sim.corner(corner.name, {"temp": 110}), "hot")]
-    cold, hot = pool_map(lambda job: run_fixed(job[0], band, corner.vdd / 2, folder, job[1], 3e-12)[2], jobs)
+    cold, hot = sim.pool_map(lambda job: run_fixed(job[0], band, corner.vdd / 2, folder, job[1], 3e-12)[2], jobs)
     return {"f_cold_ghz": cold / 1e9, "f_hot_ghz": hot / 1e9, "drift_pct": 100 * (hot - cold) / cold}
 
 
@@ -518,7 +505,7 @@ def sample_table(results):
 def mismatch(corner, folder, count):
     """The seeded samples and the sample-free cell, each landed at 6.4 GHz by band and vctrl."""
     indices = [None] + list(range(count))
-    results = pool_map(lambda index: mismatch_sample(corner, folder, index), indices)
+    results = sim.pool_map(lambda index: mismatch_sample(corner, folder, index), indices)
     for result in results:
         if "high_p" in result:
             result["duty_p"] = result["high_p"] / result["period"]
@@ -576,7 +563,7 @@ def main():
         figures, failed = mismatch(corner, folder, count)
     else:
         figures = bench(corner, folder)
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = sim.cpu_seconds()
     text = "".join(f"{key} = {value:.6g}\n" for key, value in figures.items())
     (folder / "figures.txt").write_text(text)
     print(text, end="")
