@@ -364,6 +364,32 @@ def pump_ratios(samples, nominal):
     return float(min(ratios)), float(max(ratios))
 
 
+def kvco_spread(text, corner):
+    """Lowest and highest local Kvco over the sample-free cell at a corner, from the recorded mismatch run.
+
+    One line a corner: name, lowest ratio, highest ratio; '#' starts a comment.
+    """
+    found = {}
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].split()
+        if not line:
+            continue
+        if len(line) != 3:
+            raise SimError(f"Kvco spread line {number}: {raw.strip()!r} is not 'corner lowest highest'")
+        try:
+            low, high = float(line[1]), float(line[2])
+        except ValueError:
+            raise SimError(f"Kvco spread line {number}: {raw.strip()!r} has no numbers") from None
+        if line[0] in found:
+            raise SimError(f"Kvco spread line {number}: corner {line[0]} repeated")
+        if not (np.isfinite(low) and np.isfinite(high) and 0 < low <= 1 <= high):
+            raise SimError(f"Kvco spread line {number}: {low} and {high} must bracket 1")
+        found[line[0]] = (low, high)
+    if corner not in found:
+        raise SimError(f"no Kvco spread for corner {corner!r}")
+    return found[corner]
+
+
 def filter_values(text):
     """R, C1 and C2 of the loopfilter cell at rscale = cscale = 1."""
     block = re.search(r"^\.subckt\s+loopfilter\s.*?^\.ends", text, re.M | re.S | re.I)

@@ -405,3 +405,27 @@ def test_instance_line_fails_on_an_unknown_port_or_cell():
         modelfit.instance_line(".subckt pfd ref fb rst up upb dn dnb slip vdd vss\n", "Xpfd", "pfd", PFD_WIRING)
     with pytest.raises(SimError):
         modelfit.instance_line(".subckt other a b\n", "Xpfd", "pfd", PFD_WIRING)
+
+
+# Kvco spread record
+
+SPREAD = "# corner lowest highest\ntt 0.84 1.15\nss 0.85 1.17  # hot\n"
+
+
+def test_kvco_spread_reads_its_corner():
+    assert modelfit.kvco_spread(SPREAD, "ss") == pytest.approx((0.85, 1.17))
+    assert modelfit.kvco_spread(SPREAD, "tt") == pytest.approx((0.84, 1.15))
+
+
+@pytest.mark.parametrize("text", ["tt 1.15 0.84\n", "tt 0.84\n", "tt low 1.15\n", "tt 0.84 1.15\ntt 0.8 1.2\n",
+                                  "tt 0 1.15\n", "tt nan 1.15\n"])
+def test_kvco_spread_fails_on_a_garbled_or_swapped_line(text):
+    with pytest.raises(SimError):
+        modelfit.kvco_spread(text, "tt")
+
+
+def test_kvco_spread_fails_on_a_missing_corner():
+    with pytest.raises(SimError):
+        modelfit.kvco_spread(SPREAD, "ff")
+    with pytest.raises(SimError):
+        modelfit.kvco_spread("", "tt")

@@ -18,6 +18,7 @@ from rouqabench import divider, modelfit, pump, quadrature, rnm, sim, wave
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 TABLES = ROOT / "rtl" / "rouqa_tables.sv"
+KVCO_SPREAD = HERE / "vco_mismatch.txt"
 
 # VCO decks
 PERIODS = 3
@@ -440,7 +441,7 @@ def fits(where, found, icp_codes):
     return result
 
 
-def loop_cases(fit, icp_codes, drift, filter_values, pump_ratio=(1.0, 1.0), tag=""):
+def loop_cases(fit, icp_codes, drift, filter_values, pump_ratio=(1.0, 1.0), tag="", kvco_ratio=(1.0, 1.0)):
     """Bandwidth and peaking of each rate in the band the search keeps, at the lowest and highest loop gain
     over where lock can land in that band."""
     where = fit.where
@@ -461,6 +462,7 @@ def loop_cases(fit, icp_codes, drift, filter_values, pump_ratio=(1.0, 1.0), tag=
         bottom, top = modelfit.span_volts(levels, row, low_hz, high_hz, control)
         bottom, top = min(bottom, landed), max(top, landed)
         kvco = modelfit.over_span(levels, modelfit.local_kvco(levels, row), bottom, top)
+        kvco = (kvco[0] * kvco_ratio[0], kvco[1] * kvco_ratio[1])
         code = icp_codes[band]
         sides = [modelfit.over_span(fit.pump_points, table[code], bottom, top) for table in (fit.pump_up, fit.pump_dn)]
         icp = (min(side[0] for side in sides) * pump_ratio[0], max(side[1] for side in sides) * pump_ratio[1])
@@ -593,10 +595,21 @@ def main():
         pump_cases += [case for case in loop_cases(fit, icp_codes, drift, filter_values, (ratios[1], ratios[1]),
                                                    "pumphigh_") if case["name"].endswith("_high")]
 
+    # pump and VCO mismatch together, the VCO's from the recorded mismatch run
+    spread = modelfit.kvco_spread(KVCO_SPREAD.read_text(), where.name)
+    mismatch_cases = []
+    for fit in all_fits:
+        mismatch_cases += [case for case in loop_cases(fit, icp_codes, drift, filter_values, (ratios[0], ratios[0]),
+                                                       "mismatchlow_", (spread[0], spread[0]))
+                           if case["name"].endswith("_low")]
+        mismatch_cases += [case for case in loop_cases(fit, icp_codes, drift, filter_values, (ratios[1], ratios[1]),
+                                                       "mismatchhigh_", (spread[1], spread[1]))
+                           if case["name"].endswith("_high")]
+
     nominal_figures = modelfit.extremes(nominal_cases)
     crossed_figures = modelfit.extremes(crossed_cases)
     pump_figures = modelfit.extremes(pump_cases)
-    every = modelfit.extremes(nominal_cases + crossed_cases + pump_cases)
+    every = modelfit.extremes(nominal_cases + crossed_cases + pump_cases + mismatch_cases)
     figures.update({
         "bw_min_mhz": nominal_figures["bw_min_mhz"], "bw_max_mhz": nominal_figures["bw_max_mhz"],
         "peaking_db": nominal_figures["peaking_db"],
@@ -606,6 +619,7 @@ def main():
         "peaking_pump_db": pump_figures["peaking_db"],
         "loop_gain_min": every["loop_gain_min"], "loop_gain_max": every["loop_gain_max"],
         "pump_sample_low": ratios[0], "pump_sample_high": ratios[1],
+        "kvco_sample_low": spread[0], "kvco_sample_high": spread[1],
         "vco_tc_ppm_per_k": tc * 1e6,
         "pfd_reset_ps": found["pfd"][0] * 1e12, "pfd_slip_ps": found["pfd"][1] * 1e12,
         "ilfd_low_edge": found["ilfd"]["low_edge"], "ilfd_high_edge": found["ilfd"]["high_edge"],
@@ -616,7 +630,7 @@ def main():
     for rate, band in found["bands"].items():
         figures[f"band_rate{rate}"] = band
     figures["vco_bands_measured"] = len(found["measured_bands"])
-    for case in nominal_cases + crossed_cases + pump_cases:
+    for case in nominal_cases + crossed_cases + pump_cases + mismatch_cases:
         figures[f"case_{case['name']}_bw_mhz"] = case["bw_mhz"]
         figures[f"case_{case['name']}_peaking_db"] = case["peaking_db"]
         figures[f"case_{case['name']}_gain"] = case["gain"]

@@ -65,7 +65,14 @@ the jitter transfer, PFD sampling delay included (DR-1, DR-12).
 | `bw_min_mhz`, `bw_max_mhz`, `peaking_db` | the corner's own passives, every rate, low and high end |
 | `bw_min_crossed_mhz`, `bw_max_crossed_mhz`, `peaking_crossed_db` | R and C at the other extreme against the corner's transistors, each with its own band search, Kvco and pump current (DR-28) |
 | `bw_min_pump_mhz`, `bw_max_pump_mhz`, `peaking_pump_db` | the low end times the lowest sample's Icp ratio and the high end times the highest, with R and C at both extremes of their spread (DR-29, DR-38) |
-| `loop_gain_min`, `loop_gain_max` | Icp·R·Kvco/N of every case above, over the design point of the filter: Icp 24 µA (code 3), R 8.9 kΩ, Kvco 3.12 GHz/V and N 16 at tt |
+| `loop_gain_min`, `loop_gain_max` | Icp·R·Kvco/N of every case above and of the mismatch cases below, over the design point of the filter: Icp 24 µA (code 3), R 8.9 kΩ, Kvco 3.12 GHz/V and N 16 at tt |
+
+The mismatch cases (`mismatchlow_` and `mismatchhigh_`) put the pump's extreme sample and the VCO's
+extreme local Kvco together on every set of passives, low with low and high with high (DR-38, DR-40).
+The bench does not run the VCO under mismatch, since 12 landed samples cost more than its whole share.
+The Kvco ratios come from the recorded `make vco-mismatch` run in `benches/model/vco_mismatch.txt`
+(printed as `kvco_sample_low` and `kvco_sample_high`), so that file must be rewritten whenever the VCO
+cell changes.
 
 Every case is printed on its own lines (`case_<name>_bw_mhz`, `_peaking_db`, `_gain`, `_kvco_ghz_per_v`,
 `_icp_ua`, `_landing_v` and `_band_tuned`, which is 0 where the band's shape came from a neighbour),
