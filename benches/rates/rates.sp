@@ -55,7 +55,7 @@ Xbuf_ib in ip clk_ib vdd 0 outbuf
 Xbuf_q qp qn clk_q vdd 0 outbuf
 Xbuf_qb qn qp clk_qb vdd 0 outbuf
 Xbuf_tap ip in i_tap vdd 0 outbuf
-Xbuf_dummy qp qn q_dummy vdd 0 outbuf
+Xbuf_dummy qp qn q_dummy vdd 0 outbuf_dummy
 C_dummy q_dummy 0 {0.25f*cscale}
 Xcal vp vn i_tap cal_sel cal_en div_in vdd 0 calpath
 Xdivider div_in msel1 msel0 rst fb vdd 0 divider

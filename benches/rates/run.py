@@ -15,6 +15,8 @@ from rouqabench.sim import SimError
 
 HERE = Path(__file__).resolve().parent
 CHAIN_CELLS = ["bias", "vco", "ilfd", "outbuf", "calpath", "divider"]
+# The dummy buffer only loads Q as the tap buffer loads I, so it keeps its input stage alone.
+CHAIN_INSTANCES = {"outbuf_dummy": ("outbuf", "buf_dummy", ("inp", "inn"))}
 VCO_CELLS = ["vco", "ilfd", "calpath"]
 # The ILFD is off during the band search, so its ring nodes rest at ground and only its injector
 # gates load the tap. The VCO deck keeps that part of the cell.
@@ -30,13 +32,13 @@ LEVEL_STEP = 0.1
 CONTROL_MARGIN = 0.15
 STEPS_A_CYCLE = 50
 # Band 8 runs at 3.2 to 9.6 GHz over the corners. A guessed band lies within a band step or two of
-# its target.
+# its target, and its step is a fiftieth of the target's period.
 SEED_SPAN = (3e9, 10e9)
 GUESS_SPREAD = 1.25
 
 # chain runs: the divider restarts after this many output periods, and the window runs from the
 # first fb edge after the restart, at most three output periods later, to the next
-SETTLE_PERIODS = 5
+SETTLE_PERIODS = 4
 FB_DELAY_PERIODS = 3
 WINDOW_MARGIN = 0.15e-9
 # Above 2 ps the chain stalls on a tiny step during start-up at tt, and at ff above 1.5 ps
@@ -159,7 +161,7 @@ def land(where, folder, pool):
                 if 0 <= band < rates.BANDS and band not in landing.counted:
                     fast = band <= guess
                     wanted[band] = (landing.mid - LEVEL_STEP if fast else landing.mid + LEVEL_STEP,
-                                    (target / GUESS_SPREAD, target * GUESS_SPREAD))
+                                    (target / GUESS_SPREAD, target))
         if len(pairs) == len(rates.RATES):
             break
         if not wanted:
@@ -208,7 +210,8 @@ def chain(where, folder, entry, output, code):
                 f".tran 1p {stop:.6e} 0 {step:g}\n")
 
     steps = CHAIN_STEPS.get(where.process, CHAIN_STEPS_DEFAULT)
-    run, step = simulate(where, "rates", folder, sim.netlist(CHAIN_CELLS), setup, steps)
+    copies, _ = divbuf.instance_copies(divider.netlist_text(CHAIN_CELLS), CHAIN_INSTANCES, divbuf.no_offsets)
+    run, step = simulate(where, "rates", folder, sim.netlist(CHAIN_CELLS) + copies, setup, steps)
     figures, failures = rates.chain_check(run.figures, rate, output, f"chain at {output / 1e9:g} GHz")
     figures["step_ps"] = step * 1e12
     return figures, failures
