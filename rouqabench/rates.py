@@ -62,6 +62,15 @@ def band_count(frequency, target, window=BAND_WINDOW):
     return int(np.floor(window * frequency / target))
 
 
+def expected_frequency(known, band, ratio=1.085):
+    """VCO frequency at vmid expected in band, from the nearest counted band and a frequency step of ratio
+    a code; a higher code is slower."""
+    if not known:
+        raise SimError("no band counted to guess from")
+    nearest = min(known, key=lambda counted: abs(counted - band))
+    return float(known[nearest] * ratio ** (nearest - band))
+
+
 def band_guess(known, target, ratio=1.085):
     """The band expected to be the slowest still at or above target at vmid, from the nearest counted band.
 

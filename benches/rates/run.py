@@ -31,8 +31,8 @@ VCO_PERIODS = 3
 LEVEL_STEP = 0.1
 CONTROL_MARGIN = 0.15
 STEPS_A_CYCLE = 50
-# Band 8 runs at 3.2 to 9.6 GHz over the corners. A guessed band lies within a band step or two of
-# its target, and its step is a fiftieth of the target's period.
+# Band 8 runs at 3.2 to 9.6 GHz over the corners. Every other band is timed from the frequency
+# expected from its nearest counted band, and its step is a fiftieth of that period.
 SEED_SPAN = (3e9, 10e9)
 GUESS_SPREAD = 1.25
 
@@ -156,12 +156,13 @@ def land(where, folder, pool):
             if pair is not None:
                 pairs[label] = pair
                 continue
+            # the pair expected to bracket the target, then the neighbour that the search asks for
             guess = rates.band_guess(landing.vmid(), target)
-            for band in {guess, guess + 1, *needed}:
-                if 0 <= band < rates.BANDS and band not in landing.counted:
-                    fast = band <= guess
-                    wanted[band] = (landing.mid - LEVEL_STEP if fast else landing.mid + LEVEL_STEP,
-                                    (target / GUESS_SPREAD, target))
+            bands = [band for band in (guess, guess + 1) if 0 <= band < rates.BANDS and band not in landing.counted]
+            for band in bands or [band for band in needed if band not in landing.counted]:
+                expected = rates.expected_frequency(landing.vmid(), band)
+                level = landing.mid - LEVEL_STEP if expected >= target else landing.mid + LEVEL_STEP
+                wanted[band] = (level, (expected / GUESS_SPREAD, expected))
         if len(pairs) == len(rates.RATES):
             break
         if not wanted:
