@@ -41,9 +41,9 @@ GUESS_SPREAD = 1.25
 SETTLE_PERIODS = 4
 FB_DELAY_PERIODS = 3
 WINDOW_MARGIN = 0.15e-9
-# Above 2 ps the chain stalls on a tiny step during start-up at tt, and at ff above 1.5 ps
+# Above 2 ps the chain stalls on a tiny step in its first nanosecond at tt, and at ff at 1.5 ps
 # (rates-chain-timestep). A stalled run is repeated at the next step of the list.
-CHAIN_STEPS = {"ff": (1.5e-12, 1e-12)}
+CHAIN_STEPS = {"ff": (1.2e-12, 0.8e-12)}
 CHAIN_STEPS_DEFAULT = (2e-12, 1.5e-12)
 
 
