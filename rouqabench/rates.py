@@ -223,6 +223,10 @@ def chain_check(figures, rate, target_hz, where="chain"):
         "count": counted_cycles(fb, vco)[0],
         "count_i": counted_cycles(fb, outputs["i"])[0],
     }
+    quarter = max(2, inside.size // 4)
+    early = (quarter - 1) / (inside[quarter - 1] - inside[0])
+    late = (quarter - 1) / (inside[-1] - inside[-quarter])
+    result["vco_drift_pct"] = 100.0 * (late / early - 1)
     lock = quadrature.lock_state(i_inside, f_vco, least=3)
     result["lock_drift_deg"] = 360.0 * lock["drift"]
     spacings = spacing_deg(outputs["i"], q_inside, i_period)

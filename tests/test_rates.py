@@ -44,6 +44,18 @@ def test_locked_chain_reaches_its_rate(rate, output):
     assert figures["f_vco_ghz"] == pytest.approx(2 * output / 1e9, rel=1e-9)
     assert figures["quad_deg"] == pytest.approx(90.0, abs=1e-6)
     assert figures["fb_period_ns"] == pytest.approx(2.5, rel=1e-9)
+    assert figures["vco_drift_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_vco_drift_over_the_window_reads_back():
+    figures = chain_figures()
+    # the VCO period grows by 0.01 % a cycle from the first crossing on
+    period = 1 / 6.4e9
+    first = figures["vco1"]
+    for index in range(1, 41):
+        figures[f"vco{index}"] = first + period * sum(1.0001 ** k for k in range(index - 1))
+    result, _ = rates.chain_check(figures, 2, 3.2e9)
+    assert result["vco_drift_pct"] == pytest.approx(-0.01 * 12, rel=0.05)
 
 
 def test_known_spacing_reads_back():

@@ -37,10 +37,11 @@ SEED_SPAN = (3e9, 10e9)
 GUESS_SPREAD = 1.25
 
 # chain runs: the divider restarts after this many output periods, and the window runs from the
-# first fb edge after the restart, at most three output periods later, to the next
+# first fb edge after the restart, at most three output periods later, to the next. The margin
+# covers the landing tolerance of the fb period (25 ps) and the divider's delay.
 SETTLE_PERIODS = 4
 FB_DELAY_PERIODS = 3
-WINDOW_MARGIN = 0.15e-9
+WINDOW_MARGIN = 0.06e-9
 # Above 2 ps the chain stalls on a tiny step in its first nanosecond at tt, and at ff at 1.5 ps
 # (rates-chain-timestep). A stalled run is repeated at the next step of the list.
 CHAIN_STEPS = {"ff": (1.2e-12, 0.8e-12)}
@@ -263,6 +264,7 @@ def main():
         figures[f"f_out_{label}_ghz"] = found["f_out_ghz"]
         figures[f"quad_{label}_deg"] = found["quad_deg"]
         figures[f"settle_{label}_deg"] = found["settle_deg"]
+        figures[f"vco_drift_{label}_pct"] = found["vco_drift_pct"]
         figures[f"lock_drift_{label}_deg"] = found["lock_drift_deg"]
         figures[f"count_{label}"] = found["count"]
         figures[f"count_i_{label}"] = found["count_i"]
