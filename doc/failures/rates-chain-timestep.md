@@ -13,7 +13,8 @@ not the one in trouble. At tt and 3 ps the run went through its first nanosecond
 and its first 1.2 ns with all six buffers cut to their input stages (coupling capacitors, self-bias resistors, first
 stage and second-stage gates). With the four output buffers whole, or the tap buffer whole, it
 stalled again. The running ILFD together with a buffer's output stages is therefore the trigger, as
-the divider-and-buffer bench found for its quadrature deck (divbuf-timestep).
+the divider-and-buffer bench found for its quadrature deck (failure note "Divider bench stalling at
+a 4 ps step").
 
 **Fix.** None in the bench that keeps the chain whole. The chain runs at 2 ps at tt and ss and at
 1.2 ps at ff, and a stalled run is repeated at 1.5 ps (0.8 ps at ff). The VCO decks, which hold no
@@ -23,7 +24,7 @@ bench.
 
 **Cost.** At tt the chain costs 5.3 CPU seconds a simulated nanosecond at 2 ps (27.4 s for the
 5.15 ns run at 3.2 GHz, 0.6 s of it the operating point), and at ff 9.3 s at 1.2 ps (45 s for
-4.84 ns), so the ff run is over the bench's share of 100 s (rates.md).
+4.84 ns), so the ff run is over the bench's share of 100 s (Rates bench, Results).
 
 **Run.** Copies of the chain deck of `python3 benches/rates/run.py --corner tt` and `--corner ff`,
 run by hand for 1 to 6 ns with each change (outside CI), and the bench at ff with a first step of

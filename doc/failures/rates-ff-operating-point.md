@@ -7,7 +7,8 @@ balance by `.ic`. At tt and ss source stepping alone found it.
 
 **Cause.** The divider. Without it the same deck converged at once by dynamic gmin stepping. At the
 operating point both rings sit balanced, so the tap buffer's output, and with it div_in, rests near
-its trip point. The TSPC counter's dynamic nodes then have no unique DC solution (divider-operating-point),
+its trip point. The TSPC counter's dynamic nodes then have no unique DC solution (failure note "Divider:
+operating point does not converge"),
 and at −40 °C, where the leakage that the shunts must outweigh is smallest, Newton does not find one.
 
 **Fix.** The deck holds div_in low with `.ic v(div_in)=0` while the operating point is found, at every
