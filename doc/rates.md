@@ -24,7 +24,8 @@ which it needs at ff (failure note "Chain without an operating point at ff"). Th
 the four div_in edges that it needs and lets the ILFD lock and the buffers' self-bias settle, and is
 then released, as the controller restarts it before the run. fb rises on the second or third div_in
 edge after the release, and the window runs from that first fb edge (fb1) to the next one (fb2). The
-run ends 60 ps after fb2 is due. The deck measures the rising edges of fb, of vp over vn and of
+run ends 60 ps after fb2 is due. The window holds one fb period, because each further period costs
+2.5 ns of the whole chain, about 12 CPU seconds a rate at tt, which the bench's share does not hold. The deck measures the rising edges of fb, of vp over vn and of
 clk_i and clk_q after the release, and `rouqabench/rates.py` judges them.
 
 The chain runs at a 2 ps step at tt and ss and at 1.2 ps at ff, because every larger step stalled on a
@@ -111,6 +112,8 @@ reads N − 1. An ILFD that runs free moves fb with its own frequency, and it fa
 count or the frequency. Swapped I and Q read 270°. `tests/test_rates.py` holds these cases, a slow
 beat of 0.5 %, a VCO off by a factor of two and by 1.5 %, a spacing that still moves, a wrong divider
 ratio, missing and garbled deck output, and the band rule in both orders and at its ties and ends.
+`tests/test_rates_bench.py` runs the bench's landing around a stand-in for the VCO decks, with a band
+that cannot reach its target inside the control range and a rate that no band reaches.
 
 The VCO's band bank keeps drifting slowly through the run, and the loop would absorb that. The bench
 prints the drift over the window (`vco_drift_*_pct`) without a limit of its own, since the frequency
