@@ -20,12 +20,13 @@ vctrl comes from a source through 100 Ω.
 
 Both rings start from a balanced operating point with a one-shot kick on vp and on ip, each node
 carrying an equal device. The divider's clock input is held low while the operating point is found,
-which it needs at ff (failure note "Chain without an operating point at ff"). The divider is held in `rst` for four output periods, which gives it
-the four div_in edges that it needs and lets the ILFD lock and the buffers' self-bias settle, and is
-then released, as the controller restarts it before the run. fb rises on the second or third div_in
-edge after the release, and the window runs from that first fb edge (fb1) to the next one (fb2). The
-run ends 60 ps after fb2 is due. The window holds one fb period, because each further period costs
-2.5 ns of the whole chain, about 12 CPU seconds a rate at tt, which the bench's share does not hold. The deck measures the rising edges of fb, of vp over vn and of
+which it needs at ff (failure note "Chain without an operating point at ff"). The divider is held in
+`rst` for four output periods, which gives it the four div_in edges that it needs and lets the ILFD
+lock and the buffers' self-bias settle, and is then released, as the controller restarts it before the
+run. fb rises on the second or third div_in edge after the release, and the window runs from that first
+fb edge (fb1) to the next one (fb2). The run ends 60 ps after fb2 is due. The window holds one fb
+period, because each further period costs 2.5 ns of the whole chain, about 12 CPU seconds a rate at tt,
+which the bench's share does not hold. The deck measures the rising edges of fb, of vp over vn and of
 clk_i and clk_q after the release, and `rouqabench/rates.py` judges them.
 
 The chain runs at a 2 ps step at tt and ss and at 1.2 ps at ff, because every larger step stalled on a
