@@ -34,7 +34,7 @@ STEPS_A_CYCLE = 50
 # Band 8 runs at 3.2 to 9.6 GHz over the corners. Every other band is timed from the frequency
 # expected from its nearest counted band, and its step is a fiftieth of that period.
 SEED_SPAN = (3e9, 10e9)
-GUESS_SPREAD = 1.25
+GUESS_SPREAD = 1.2
 
 # chain runs: the divider restarts after this many output periods, and the window runs from the
 # first fb edge after the restart, at most three output periods later, to the next. The margin
@@ -109,21 +109,29 @@ class Landing:
     def count(self, band, second, slowest, fastest):
         """VCO frequency at vmid and at the second level in one band, from one deck.
 
-        The windows hold three periods at slowest, and the step is a fiftieth of a period at fastest.
+        The windows hold three periods at slowest wherever the first crossing falls, and the step is a
+        fiftieth of a period at fastest. A band slower than that is counted again with windows twice as
+        long.
         """
-        period = 1 / slowest
-        t_a = VCO_START
-        t_step = t_a + (VCO_PERIODS + 0.3) * period
-        t_b = t_step + VCO_SETTLE
-        stop = t_b + (VCO_PERIODS + 0.3) * period
-
-        def setup(step):
-            return (f".param band={band} vctrl_a={self.mid:.5f} vctrl_b={second:.5f} t_step={t_step:.6e} "
-                    f"t_a={t_a:.6e} t_b={t_b:.6e}\n.csparam t_a={{t_a}}\n.csparam t_b={{t_b}}\n"
-                    f".tran 1p {stop:.6e} 0 {step:g}\n")
-
         step = 1 / (STEPS_A_CYCLE * fastest)
-        run, _ = simulate(self.where, "vco", self.folder / f"band{band}", self.cells, setup, (step, step / 2))
+        for attempt, slow in enumerate((slowest, slowest / 2)):
+            window = (VCO_PERIODS + 1.1) / slow
+            t_a = VCO_START
+            t_step = t_a + window
+            t_b = t_step + VCO_SETTLE
+            stop = t_b + window
+
+            def setup(step):
+                return (f".param band={band} vctrl_a={self.mid:.5f} vctrl_b={second:.5f} t_step={t_step:.6e} "
+                        f"t_a={t_a:.6e} t_b={t_b:.6e}\n.csparam t_a={{t_a}}\n.csparam t_b={{t_b}}\n"
+                        f".tran 1p {stop:.6e} 0 {step:g}\n")
+
+            folder = self.folder / (f"band{band}" if attempt == 0 else f"band{band}_long")
+            run, _ = simulate(self.where, "vco", folder, self.cells, setup, (step, step / 2))
+            if all(f"{stem}{VCO_PERIODS + 1}" in run.figures for stem in ("a", "b")):
+                break
+            print(f"# VCO deck, band {band}: fewer than {VCO_PERIODS + 1} crossings in a window, counted again "
+                  "with windows twice as long", flush=True)
         result = []
         for stem in ("a", "b"):
             edges = rates.edge_list(run.figures, stem, VCO_PERIODS + 1, f"VCO deck, band {band}")
