@@ -138,28 +138,35 @@ Each rate prints its figures with the rate's label (2g4, 2g8, 3g2).
 
 ## Results
 
-Runs of `taskset -c 0,1 python3 benches/rates/run.py --corner tt`, `ss` and `ff` at f0cbc46
+Runs of `taskset -c 0,1 python3 benches/rates/run.py --corner tt`, `ss` and `ff` at b62b0d2
 (schematic, no mismatch), one corner at a time on two cores.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
 | Rates reached | 3 | 3 | 3 |
 | Band at 2.4 / 2.8 / 3.2 GHz | 9 / 7 / 6 | 4 / 2 / 0 | 15 (alone) / 14 / 12 |
-| vctrl at 2.4 / 2.8 / 3.2 GHz (V) | 0.2855 / 0.2948 / 0.4034 | 0.3561 / 0.3154 / 0.2969 | 0.2143 / 0.3472 / 0.3301 |
+| vctrl at 2.4 / 2.8 / 3.2 GHz (V) | 0.2856 / 0.2950 / 0.4034 | 0.3561 / 0.3154 / 0.2970 | 0.2145 / 0.3472 / 0.3301 |
 | ILFD code (preset) | 8 / 10 / 14 | 9 / 14 / 36 | 7 / 8 / 11 |
-| clk_i (GHz) | 2.3998 / 2.7957 / 3.1977 | 2.4005 / 2.8001 / 3.2008 | 2.3976 / 2.8015 / 3.2040 |
-| clk_q after clk_i (°) | 89.97 / 89.94 / 90.01 | 89.91 / 89.98 / 90.06 | 89.97 / 89.97 / 89.99 |
+| clk_i (GHz) | 2.4000 / 2.7961 / 3.1978 | 2.4005 / 2.8002 / 3.2008 | 2.3981 / 2.8015 / 3.2039 |
+| clk_q after clk_i (°) | 89.97 / 89.93 / 90.01 | 89.91 / 89.98 / 90.06 | 89.97 / 89.97 / 89.99 |
 | VCO and clk_i cycles between fb edges | 12, 6 / 14, 7 / 16, 8 | 12, 6 / 14, 7 / 16, 8 | 12, 6 / 14, 7 / 16, 8 |
-| fb period (ns) | 2.5001 / 2.5036 / 2.5016 | 2.4994 / 2.4998 / 2.4995 | 2.5023 / 2.4985 / 2.4968 |
-| I to Q spacing movement (°) | 0.005 / 0.011 / 0.125 | 0.150 / 0.016 / 0.215 | 0.089 / 0.135 / 0.020 |
-| Phase drift of clk_i against the VCO (°) | 0.22 / 0.48 / 0.46 | 0.12 / 0.20 / 0.15 | 0.17 / 0.20 / 0.18 |
-| VCO drift over the window (%) | −0.042 / −0.125 / −0.119 | −0.037 / −0.038 / −0.007 | −0.054 / −0.060 / −0.055 |
+| fb period (ns) | 2.5000 / 2.5031 / 2.5016 | 2.4994 / 2.4998 / 2.4995 | 2.5019 / 2.4985 / 2.4969 |
+| I to Q spacing movement (°) | 0.016 / 0.156 / 0.123 | 0.150 / 0.017 / 0.213 | 0.041 / 0.128 / 0.018 |
+| Phase drift of clk_i against the VCO (°) | 0.19 / 0.33 / 0.46 | 0.12 / 0.20 / 0.15 | 0.13 / 0.20 / 0.17 |
+| VCO drift over the window (%) | −0.042 / −0.125 / −0.119 | −0.037 / −0.038 / −0.007 | −0.054 / −0.060 / −0.054 |
 | Chain step (ps) | 2 | 2 | 1.2 |
-| CPU, VCO decks / chain / all (s) | 20 / 73 / 93 | 15 / 74 / 89 | 18 / 128 / 146 |
+| CPU, VCO decks / chain / all (s) | 22 / 83 / 104 | 17 / 58 / 75 | 20 / 89 / 109 |
 
-The bench's share is 100 CPU seconds a corner. tt and ss fit it, and ff does not, because its chain
-runs need a 1.2 ps step. The chain costs about 4.8 CPU seconds a simulated nanosecond at tt and 8.4 s
-at ff, its operating point included, and a rate needs 4.75 to 5.48 ns (four output periods before
-the restart, up to three until fb1, the 2.5 ns window and 60 ps). A VCO
-deck costs 2 to 4 s. At ff 2.4 GHz lands in band 15, the slowest band, at 0.214 V, 64 mV above the
-bottom of the control range.
+The same runs on the VCO cell with the footer resistor (7fa52e5 and its regenerated tables, merged
+onto b62b0d2 in a scratch copy) also reached all three rates at every corner. There 3.2 GHz landed in
+band 5 at 0.2799 V (tt), band 0 at 0.2798 V (ss) and band 12 at 0.3736 V (ff), 2.4 GHz at ff in band
+15 at 0.2801 V, and the runs took 76, 96 and 118 CPU seconds.
+
+The bench's share is 100 CPU seconds a corner. The chain's CPU moves with the load of the machine:
+earlier runs of the same chain decks at f0cbc46 took 73, 74 and 128 s of chain CPU at tt, ss and ff
+(93, 89 and 146 s in all) against 83, 58 and 89 s here. tt and ss sit near the share, and ff
+exceeds it in most runs, because its chain runs need a 1.2 ps step. The chain costs about 5 CPU
+seconds a simulated nanosecond at tt and 6 to 8 s at ff, its operating point included, and a rate
+needs 4.75 to 5.48 ns (four output periods before the restart, up to three until fb1, the 2.5 ns
+window and 60 ps). A VCO deck costs 2 to 4 s. At ff 2.4 GHz lands in band 15, the slowest band, at
+0.214 V, 64 mV above the bottom of the control range.
