@@ -8,8 +8,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-import numpy as np
-
 from rouqabench import divbuf, divider, rates, sim
 from rouqabench.sim import SimError
 
@@ -43,7 +41,7 @@ SETTLE_PERIODS = 4
 FB_DELAY_PERIODS = 3
 WINDOW_MARGIN = 0.06e-9
 # Above 2 ps the chain stalls on a tiny step in its first nanosecond at tt, and at ff at 1.5 ps
-# (rates-chain-timestep). A stalled run is repeated at the next step of the list.
+# (failure note "Chain run stalling on a tiny step above 2 ps"). A stalled run is repeated at the next step of the list.
 CHAIN_STEPS = {"ff": (1.2e-12, 0.8e-12)}
 CHAIN_STEPS_DEFAULT = (2e-12, 1.5e-12)
 
@@ -97,6 +95,8 @@ def simulate(where, deck, folder, cells, setup, steps):
 # VCO landing
 
 class Landing:
+    """VCO decks of one run, each counting one band at vmid and at a second level."""
+
     def __init__(self, where, folder):
         self.where = where
         self.folder = folder
@@ -155,7 +155,7 @@ def land(where, folder, pool):
     # the band search starts at band 8
     landing.run_bands({8: (landing.mid - LEVEL_STEP, SEED_SPAN)}, pool)
     pairs = {}
-    for attempt in range(4):
+    for _ in range(4):
         wanted = {}
         for label, (_, output) in rates.RATES.items():
             target = 2 * output
@@ -193,7 +193,7 @@ def land(where, folder, pool):
             found = landing.counted[band]
             volt = rates.landing([(landing.mid, found["mid"]), (found["level"], found["second"])], target, low, high)
             if volt is not None:
-                entry.update(band=band, vctrl=volt, f_mid=found["mid"])
+                entry.update(band=band, vctrl=volt)
                 break
         else:
             entry["failure"] = (f"{target / 1e9:.1f} GHz lies outside the control range of bands "
@@ -206,7 +206,6 @@ def land(where, folder, pool):
 
 def chain(where, folder, entry, output, code):
     rate = entry["rate"]
-    ratio = rates.divide_ratio(rate)
     period = 1 / output
     restart = SETTLE_PERIODS * period
     stop = restart + FB_DELAY_PERIODS * period + 1 / rates.REFERENCE_HZ + WINDOW_MARGIN

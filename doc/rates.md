@@ -51,7 +51,7 @@ deck counts three VCO periods at vmid and three more at a second level 0.1 V awa
 the band is expected to run fast and above where it is expected to run slow. The first deck is
 band 8, where the search starts. From then on the pair expected to bracket each target is guessed at
 8.5 % a code from the nearest counted band, and counted, until every rate has its pair. At every
-corner so far that took six decks, run two at a time.
+corner so far that took six or seven decks, run two at a time.
 
 vctrl is read off the straight line through the band's two levels. When the line puts the target
 outside the control range (0.15 V to vdd − 0.15 V), the loop could not lock in that band, and the
