@@ -164,7 +164,8 @@ band 5 at 0.2799 V (tt), band 0 at 0.2798 V (ss) and band 12 at 0.3736 V (ff), 2
 
 The bench's share is 100 CPU seconds a corner. The chain's CPU moves with the load of the machine:
 earlier runs of the same chain decks at f0cbc46 took 73, 74 and 128 s of chain CPU at tt, ss and ff
-(93, 89 and 146 s in all) against 83, 58 and 89 s here. tt and ss sit near the share, and ff
+(93, 89 and 146 s in all) against 83, 58 and 89 s here, and a tt run at fa29b1c, on a quieter
+machine, took 53 s of chain CPU and 66 s in all. tt and ss sit near the share, and ff
 exceeds it in most runs, because its chain runs need a 1.2 ps step. The chain costs about 5 CPU
 seconds a simulated nanosecond at tt and 6 to 8 s at ff, its operating point included, and a rate
 needs 4.75 to 5.48 ns (four output periods before the restart, up to three until fb1, the 2.5 ns
