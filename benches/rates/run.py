@@ -221,7 +221,11 @@ def chain(where, folder, entry, output, code):
     steps = CHAIN_STEPS.get(where.process, CHAIN_STEPS_DEFAULT)
     copies, _ = divbuf.instance_copies(divider.netlist_text(CHAIN_CELLS), CHAIN_INSTANCES, divbuf.no_offsets)
     run, step = simulate(where, "rates", folder, sim.netlist(CHAIN_CELLS) + copies, setup, steps)
-    figures, failures = rates.chain_check(run.figures, rate, output, f"chain at {output / 1e9:g} GHz")
+    # A chain that gives too few edges to judge has not reached its rate, and the other rates still print.
+    try:
+        figures, failures = rates.chain_check(run.figures, rate, output, f"chain at {output / 1e9:g} GHz")
+    except SimError as error:
+        figures, failures = {}, [f"its edges cannot be judged ({error})"]
     figures["step_ps"] = step * 1e12
     return figures, failures
 
@@ -261,6 +265,10 @@ def main():
             figures[f"reached_{label}"] = 0
             continue
         found, failures = results[label]
+        if "count" not in found:
+            print(f"# {label}: not reached, {'; '.join(failures)}")
+            figures[f"reached_{label}"] = 0
+            continue
         print(f"# {label}: band {entry['band']} of the pair {pair}, vctrl {entry['vctrl']:.4f} V, ILFD code "
               f"{entry['code']} (preset), step {found['step_ps']:g} ps: "
               + ("reached" if not failures else "not reached, " + "; ".join(failures)))
