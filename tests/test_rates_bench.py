@@ -58,3 +58,49 @@ def test_rate_that_no_band_reaches_is_not_reached(monkeypatch, tmp_path):
     assert "failure" in entries["3g2"]
     assert "vctrl" not in entries["3g2"]
     assert "failure" not in entries["2g4"]
+
+
+def fake_run(monkeypatch, tmp_path, chain):
+    """The bench's main around a landing stand-in and the given stand-in for the chain runs."""
+    import sys
+
+    from test_rates import chain_figures
+    from rouqabench import rates
+
+    class Counted:
+        counted = {band: {"mid": 6.6e9 / 1.085 ** (band - 5)} for band in range(5, 10)}
+
+    entries = {label: {"rate": rate, "pair": (band, band + 1), "band": band, "other": band + 1, "vctrl": 0.33}
+               for (label, (rate, _)), band in zip(rates.RATES.items(), (9, 7, 5))}
+    monkeypatch.setattr(bench, "land", lambda where, folder, pool: (entries, Counted()))
+    monkeypatch.setattr(bench, "chain", chain)
+    # the stand-ins write nothing, so the run folder stays empty
+    monkeypatch.setattr(sys, "argv", ["run.py", "--corner", "tt", "--build", "build/rates_test"])
+    return chain_figures
+
+
+def test_chain_without_judgeable_edges_counts_as_not_reached(monkeypatch, tmp_path, capsys):
+    from rouqabench import rates
+
+    def chain(where, folder, entry, output, code):
+        if entry["rate"] == 1:
+            return {"step_ps": 2.0}, ["its edges cannot be judged (no clk_q edge)"]
+        figures, failures = rates.chain_check(figures_of(entry["rate"], output), entry["rate"], output)
+        figures["step_ps"] = 2.0
+        return figures, failures
+
+    figures_of = fake_run(monkeypatch, tmp_path, chain)
+    assert sim.bench_main(bench.main) == 0
+    out = capsys.readouterr().out
+    assert "rates_reached = 2" in out
+    assert "2g8: not reached, its edges cannot be judged" in out
+    assert "reached_2g8 = 0" in out and "quad_3g2_deg = 90" in out
+
+
+def test_failed_simulation_exits_non_zero(monkeypatch, tmp_path, capsys):
+    def chain(where, folder, entry, output, code):
+        raise sim.SimError("rates: ngspice failed (1): Timestep too small")
+
+    fake_run(monkeypatch, tmp_path, chain)
+    assert sim.bench_main(bench.main) == 1
+    assert "rates_reached" not in capsys.readouterr().out
