@@ -114,7 +114,12 @@ count or the frequency. Swapped I and Q read 270°. `tests/test_rates.py` holds 
 beat of 0.5 %, a VCO off by a factor of two and by 1.5 %, a spacing that still moves, a wrong divider
 ratio, missing and garbled deck output, and the band rule in both orders and at its ties and ends.
 `tests/test_rates_bench.py` runs the bench's landing around a stand-in for the VCO decks, with a band
-that cannot reach its target inside the control range and a rate that no band reaches.
+that cannot reach its target inside the control range and a rate that no band reaches, and the bench
+itself around stand-ins for the chain runs.
+
+A rate whose chain gives too few edges to judge is not reached, and the bench prints why and goes on
+with the other rates. A simulation that fails (an ngspice error, or a stall at the last step of the
+list) ends the bench with a non-zero exit and no figures.
 
 The VCO's band bank keeps drifting slowly through the run, and the loop would absorb that. The bench
 prints the drift over the window (`vco_drift_*_pct`) without a limit of its own, since the frequency
