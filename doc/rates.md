@@ -143,8 +143,9 @@ Each rate prints its figures with the rate's label (2g4, 2g8, 3g2).
 
 ## Results
 
-Runs of `taskset -c 0,1 python3 benches/rates/run.py --corner tt`, `ss` and `ff` at b62b0d2
-(schematic, no mismatch), one corner at a time on two cores.
+Runs of `taskset -c 0,1 python3 benches/rates/run.py --corner tt`, `ss` and `ff` at 3c3097b
+(schematic, no mismatch), one corner at a time on two cores. The runs at b62b0d2 printed the same
+figures to the last digit, CPU aside.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
@@ -160,19 +161,25 @@ Runs of `taskset -c 0,1 python3 benches/rates/run.py --corner tt`, `ss` and `ff`
 | Phase drift of clk_i against the VCO (°) | 0.19 / 0.33 / 0.46 | 0.12 / 0.20 / 0.15 | 0.13 / 0.20 / 0.17 |
 | VCO drift over the window (%) | −0.042 / −0.125 / −0.119 | −0.037 / −0.038 / −0.007 | −0.054 / −0.060 / −0.054 |
 | Chain step (ps) | 2 | 2 | 1.2 |
-| CPU, VCO decks / chain / all (s) | 22 / 83 / 104 | 17 / 58 / 75 | 20 / 89 / 109 |
+| CPU, VCO decks / chain / all (s) | 22 / 77 / 99 | 20 / 76 / 96 | 22 / 122 / 144 |
 
 The same runs on the VCO cell with the footer resistor (7fa52e5 and its regenerated tables, merged
 onto b62b0d2 in a scratch copy) also reached all three rates at every corner. There 3.2 GHz landed in
 band 5 at 0.2799 V (tt), band 0 at 0.2798 V (ss) and band 12 at 0.3736 V (ff), 2.4 GHz at ff in band
 15 at 0.2801 V, and the runs took 76, 96 and 118 CPU seconds.
 
-The bench's share is 100 CPU seconds a corner. The chain's CPU moves with the load of the machine:
-earlier runs of the same chain decks at f0cbc46 took 73, 74 and 128 s of chain CPU at tt, ss and ff
-(93, 89 and 146 s in all) against 83, 58 and 89 s here, and a tt run at fa29b1c, on a quieter
-machine, took 53 s of chain CPU and 66 s in all. tt and ss sit near the share, and ff
-exceeds it in most runs, because its chain runs need a 1.2 ps step. The chain costs about 5 CPU
-seconds a simulated nanosecond at tt and 6 to 8 s at ff, its operating point included, and a rate
-needs 4.75 to 5.48 ns (four output periods before the restart, up to three until fb1, the 2.5 ns
-window and 60 ps). A VCO deck costs 2 to 4 s. At ff 2.4 GHz lands in band 15, the slowest band, at
-0.214 V, 64 mV above the bottom of the control range.
+The bench's share is 100 CPU seconds a corner. The bench took these CPU seconds in all, run by run,
+with the other cores of the machine busy with other work (the VCO decks' windows grew at b62b0d2):
+
+| Run | tt | ss | ff |
+| --- | --- | --- | --- |
+| f0cbc46 | 93 | 89 | 146 |
+| b62b0d2 | 104 | 75 | 109 |
+| fa29b1c | 66 | | |
+| 3c3097b | 99 | 96 | 144 |
+
+tt and ss sit at the share, and ff exceeds it, because its chain runs need a 1.2 ps step. The chain
+costs about 5 CPU seconds a simulated nanosecond at tt and 6 to 8 s at ff, its operating point
+included, and a rate needs 4.75 to 5.48 ns (four output periods before the restart, up to three until
+fb1, the 2.5 ns window and 60 ps). A VCO deck costs 2 to 4 s. At ff 2.4 GHz lands in band 15, the
+slowest band, at 0.214 V, 64 mV above the bottom of the control range.
