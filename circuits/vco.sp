@@ -200,21 +200,21 @@ Nrnb2 rxbn bn vss vss nmos_lvt l=20n nfin={rx_nfin} $ as Nrna1
 Nrpb2 rxbn bn vdd vdd pmos_lvt l=20n nfin={rx_nfin} $ as Nrna1
 
 * footer
-* The ring current is the fixed mirror plus Nctl and Nctr minus Nptl. Nptl carries the slope at low
-* vctrl, Nctl at mid-range and the rvt Nctr at the top, where Nctl falls into triode.
-Nfix vs vb vf vss nmos_slvt l=40n nfin=600 $ 60x mirror of Ndio, most of the ring current
-Ndio vb vb vf vss nmos_slvt l=40n nfin=10 $ V/R reference whose current rises with temperature
-Rfix vdd vb {3k*rscale}
-Nctl vs vctrl vf vss nmos_lvt l=40n nfin=50 $ fine path, middle of the control range
-Nctr vs vctrl vf vss nmos_rvt l=40n nfin=30 $ fine path, top of the range, higher threshold
-Nptl vs vctrl vdd vdd pmos_lvt l=40n nfin=60 $ fine path, low end, subtracts from the ring
+* The ring current is the footer resistor's plus Nctl and Nctr minus Nptl. Nptl carries the slope at
+* low vctrl, Nctl at mid-range and the rvt Nctr at the top, where Nctl falls into triode.
+* A resistor in place of a mirrored transistor carries no threshold offset, and the ring's own nmos,
+* which set vs across it, weaken as they warm, so vs and the current rise with temperature and hold
+* the frequency.
+Rfoot vs vf {39.5*rscale}
+Nctl vs vctrl vf vss nmos_lvt l=40n nfin=78 $ fine path, middle of the control range
+Nctr vs vctrl vf vss nmos_rvt l=40n nfin=47 $ fine path, top of the range, higher threshold
+Nptl vs vctrl vdd vdd pmos_lvt l=40n nfin=93 $ fine path, low end, subtracts from the ring
 Nen vf en vss vss nmos_lvt l=20n nfin=1000 $ enable, under 30 mV drop at full current
 Cdec vs vss {0.5p*cscale}
 
 * wire load
 Cwvs vs vss {cwire}
 Cwvf vf vss {cwire}
-Cwvb vb vss {cwire}
 Cwrxap rxap vss {cwire}
 Cwinjap injap vss {cwire}
 Cwinjan injan vss {cwire}

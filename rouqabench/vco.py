@@ -90,6 +90,30 @@ def fine_ranges_pct(table):
     return {band: 100.0 * (table.row(band).max() / table.row(band).min() - 1.0) for band in table.bands}
 
 
+def hold_margin(table, mid):
+    """Smallest fine range, largest band step at mid control, the range less the step, and their ratio.
+
+    Returns (fine_min, step_max, fine less step, step over fine), the first three in percent. The band
+    must still reach a neighbour's frequency after the drift, so the range less the step is what is
+    left for drift in both directions.
+    """
+    fine = min(fine_ranges_pct(table).values())
+    step = max(steps_pct(table, mid).values())
+    if not fine > 0:
+        raise SimError("a band's frequency does not rise with vctrl")
+    if not step > 0:
+        raise SimError("a higher band code does not give a lower frequency at mid control")
+    return fine, step, fine - step, step / fine
+
+
+def drift_pct(cold, hot):
+    """Frequency change from the cold to the hot run at fixed vctrl, in percent of the cold one (signed)."""
+    values = np.array([cold, hot], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise SimError("drift needs a positive cold and hot frequency")
+    return 100.0 * (values[1] - values[0]) / values[0]
+
+
 def local_kvco(table, band):
     """Slope df/dV at every control voltage (second-order differences, also at the ends)."""
     return np.gradient(table.row(band), table.volts, edge_order=2)

@@ -187,3 +187,39 @@ def test_garbled_tables_fail():
         vco.Table(VOLTS, [0, 1], [np.linspace(5e9, 6e9, 5), [4e9, np.nan, 4.5e9, 4.6e9, 4.7e9]])
     with pytest.raises(SimError):
         vco.Table(VOLTS[::-1], [0, 1], [np.linspace(5e9, 6e9, 5)] * 2)
+
+
+def test_hold_margin_known_and_worst_found_in_either_position():
+    # fine ranges 20, 20 and 18 %, steps at 0.35 V of 9.09 and 11.01 %
+    ends = vco.Ends([0.15, 0.55], [0, 1, 2], [6.0e9, 5.5e9, 5.0e9], [7.2e9, 6.6e9, 5.9e9])
+    fine, step, less, ratio = vco.hold_margin(ends, 0.35)
+    assert fine == pytest.approx(18.0)
+    assert step == pytest.approx(100 * (6.05 / 5.45 - 1))
+    assert less == pytest.approx(fine - step)
+    assert ratio == pytest.approx(step / fine)
+    # the narrow band and the large step moved to the fast end
+    ends = vco.Ends([0.15, 0.55], [0, 1, 2], [6.0e9, 5.4e9, 5.0e9], [7.08e9, 6.48e9, 6.0e9])
+    fine, step, _, _ = vco.hold_margin(ends, 0.35)
+    assert fine == pytest.approx(18.0)
+    assert step == pytest.approx(100 * (6.54 / 5.94 - 1))
+
+
+def test_hold_margin_from_ends_agrees_with_a_straight_table():
+    table = linear_table([6.0e9, 5.5e9, 5.0e9], span=0.18)
+    ends = vco.Ends([0.15, 0.55], table.bands, table.freqs[:, 0], table.freqs[:, -1])
+    assert vco.hold_margin(ends, 0.35) == pytest.approx(vco.hold_margin(table, 0.35))
+    assert vco.hold_margin(table, 0.35)[0] == pytest.approx(18.0)
+
+
+def test_hold_margin_rejects_a_reversed_bank():
+    ends = vco.Ends([0.15, 0.55], [0, 1], [5.0e9, 6.0e9], [6.0e9, 7.2e9])
+    with pytest.raises(SimError):
+        vco.hold_margin(ends, 0.35)
+
+
+def test_drift_known_of_either_sign_and_missing_input_fails():
+    assert vco.drift_pct(6.4e9, 6.272e9) == pytest.approx(-2.0)
+    assert vco.drift_pct(6.272e9, 6.4e9) == pytest.approx(100 * (6.4 / 6.272 - 1))
+    for cold, hot in ((np.nan, 6.4e9), (6.4e9, 0.0), (-6.4e9, 6.4e9), (6.4e9, None)):
+        with pytest.raises((SimError, TypeError)):
+            vco.drift_pct(cold, hot)

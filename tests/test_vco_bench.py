@@ -296,3 +296,44 @@ def test_nearest_mid_moves_to_the_band_that_lands_nearer_mid_control(monkeypatch
     count = len(decks)
     assert bench.nearest_mid(where, tmp_path, 6.4e9, moved, 1.085) is moved
     assert len(decks) == count
+
+
+def test_mismatch_spread_of_kvco_over_the_sample_free_cell(monkeypatch, tmp_path):
+    kvco = {None: 3.0e9, 0: 2.4e9, 1: 3.6e9, 2: 3.3e9}
+
+    def sample(where, folder, index):
+        result = {"name": "nominal" if index is None else f"sample{index}", "f_low": 4.4e9, "f_high": 7.1e9,
+                  "reach_4g8": True, "reach_6g4": True, "band": 5, "vctrl": 0.35, "kvco": kvco[index],
+                  "f_tap": 6.4e9, "period": 156e-12, "high_p": 78e-12, "high_n": 78e-12, "offset": 0.0}
+        return result
+
+    monkeypatch.setattr(bench, "mismatch_sample", sample)
+    figures, failed = bench.mismatch(sim.Corner("tt", "tt", 0.7, 25.0, {"sigma_vt": 0.015}), tmp_path, 3)
+    assert not failed
+    assert figures["kvco_ratio_min"] == pytest.approx(0.8)
+    assert figures["kvco_ratio_max"] == pytest.approx(1.2)
+    assert "| 0.800 |" in (tmp_path / "samples.md").read_text()
+
+
+def test_mismatch_without_a_nominal_landing_gives_no_spread(monkeypatch, tmp_path):
+    def sample(where, folder, index):
+        result = {"name": "nominal" if index is None else f"sample{index}", "f_low": 4.4e9, "f_high": 7.1e9,
+                  "reach_4g8": True, "reach_6g4": True, "band": 5, "vctrl": 0.35, "kvco": 3.0e9,
+                  "f_tap": 6.4e9, "period": 156e-12, "high_p": 78e-12, "high_n": 78e-12, "offset": 0.0}
+        if index is None:
+            result = {"name": "nominal", "error": "run failed"}
+        return result
+
+    monkeypatch.setattr(bench, "mismatch_sample", sample)
+    figures, failed = bench.mismatch(sim.Corner("tt", "tt", 0.7, 25.0, {"sigma_vt": 0.015}), tmp_path, 2)
+    assert failed
+    assert "kvco_ratio_min" not in figures
+
+
+def test_hold_figures_name_the_margin():
+    ends = bench.vco.Ends([0.15, 0.55], [0, 1], [6.0e9, 5.5e9], [7.2e9, 6.6e9])
+    figures = bench.hold_figures(ends, 0.35)
+    assert figures["fine_range_min_pct"] == pytest.approx(20.0)
+    assert figures["step_max_pct"] == pytest.approx(100 * (6.6 / 6.05 - 1))
+    assert figures["fine_less_step_pct"] == pytest.approx(20.0 - figures["step_max_pct"])
+    assert figures["step_to_fine_ratio"] == pytest.approx(figures["step_max_pct"] / 20.0)

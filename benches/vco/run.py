@@ -370,9 +370,7 @@ def sweep(corner, folder):
     figures["f_min_ghz"] = table.row(max(table.bands)).min() / 1e9
     figures["f_max_ghz"] = table.row(min(table.bands)).max() / 1e9
     figures["band_overlap_pct"] = min(vco.overlaps_pct(table).values())
-    figures["step_max_pct"] = max(vco.steps_pct(table, mid).values())
-    figures["fine_range_min_pct"] = min(vco.fine_ranges_pct(table).values())
-    figures["step_to_fine_ratio"] = figures["step_max_pct"] / figures["fine_range_min_pct"]
+    figures.update(hold_figures(table, mid))
 
     ratios = []
     for band in table.bands:
@@ -395,7 +393,7 @@ def sweep(corner, folder):
 
 
 def bench(corner, folder):
-    """The sign-off figures: band ends and overlap, and the landing points with their local gain and power."""
+    """The sign-off figures: band ends and overlap, landing points with their local gain and power, and the hold range."""
     figures = {}
     mid = corner.vdd / 2
     began = sim.cpu_seconds()
@@ -428,14 +426,28 @@ def bench(corner, folder):
         figures[f"kvco_{label}_ghz_per_v"] = found["kvco"] / 1e9
         figures[f"kvco_{label}_frac_per_v"] = found["kvco"] / target
     figures["power_mw"] = -landings["6g4"]["supply"] * corner.vdd * 1e3
+
+    # hold range: fine range and step from the band ends, drift in the 6.4 GHz band
+    figures.update(hold_figures(ends, mid))
+    figures.update(drift(corner, folder, int(figures["band_6g4"])))
     return figures
+
+
+def hold_figures(table, mid):
+    """Fine range and band step from a tuning table or from band ends read at the two control extremes.
+
+    From the ends, the step at mid control comes from a straight line through each band's ends.
+    """
+    fine, step, less, ratio = vco.hold_margin(table, mid)
+    return {"step_max_pct": step, "fine_range_min_pct": fine, "fine_less_step_pct": less,
+            "step_to_fine_ratio": ratio}
 
 
 def drift(corner, folder, band):
     """Frequency at mid control in one band at -40 and 110 C, counted cycles only."""
     jobs = [(sim.corner(corner.name, {"temp": -40}), "cold"), (sim.corner(corner.name, {"temp": 110}), "hot")]
     cold, hot = sim.pool_map(lambda job: run_fixed(job[0], band, corner.vdd / 2, folder, job[1], 3e-12)[2], jobs)
-    return {"f_cold_ghz": cold / 1e9, "f_hot_ghz": hot / 1e9, "drift_pct": 100 * (hot - cold) / cold}
+    return {"f_cold_ghz": cold / 1e9, "f_hot_ghz": hot / 1e9, "drift_pct": vco.drift_pct(cold, hot)}
 
 
 def mismatch_sample(corner, folder, index):
@@ -477,7 +489,8 @@ def mismatch_sample(corner, folder, index):
 COLUMNS = [("Sample", "name", None), ("f low (GHz)", "f_low", "{:.3f}", 1e-9),
            ("f high (GHz)", "f_high", "{:.3f}", 1e-9), ("4.8 GHz", "reach_4g8", None),
            ("6.4 GHz", "reach_6g4", None), ("Band", "band", "{:.0f}", 1), ("vctrl (V)", "vctrl", "{:.4f}", 1),
-           ("Kvco (GHz/V)", "kvco", "{:.3f}", 1e-9), ("f tap (GHz)", "f_tap", "{:.4f}", 1e-9),
+           ("Kvco (GHz/V)", "kvco", "{:.3f}", 1e-9), ("Kvco over nominal", "kvco_ratio", "{:.3f}", 1),
+           ("f tap (GHz)", "f_tap", "{:.4f}", 1e-9),
            ("vp high (ps)", "high_p", "{:.2f}", 1e12), ("vn high (ps)", "high_n", "{:.2f}", 1e12),
            ("vp duty (%)", "duty_p", "{:.2f}", 100), ("vn duty (%)", "duty_n", "{:.2f}", 100),
            ("vn offset (ps)", "offset", "{:+.2f}", 1e12)]
@@ -510,6 +523,8 @@ def mismatch(corner, folder, count):
         if "high_p" in result:
             result["duty_p"] = result["high_p"] / result["period"]
             result["duty_n"] = result["high_n"] / result["period"]
+        if "kvco" in result and "kvco" in results[0]:
+            result["kvco_ratio"] = result["kvco"] / results[0]["kvco"]
 
     table = sample_table(results)
     (folder / "samples.md").write_text(table)
@@ -530,6 +545,9 @@ def mismatch(corner, folder, count):
         for key, label in (("kvco", "kvco_ghz_per_v"), ("f_tap", "f_tap_ghz")):
             values = np.array([result[key] for result in landed]) / 1e9
             figures[f"{label}_min"], figures[f"{label}_max"] = values.min(), values.max()
+        if "kvco" in nominal:
+            ratios = [result["kvco_ratio"] for result in landed]
+            figures["kvco_ratio_min"], figures["kvco_ratio_max"] = min(ratios), max(ratios)
         for key, label in (("high_p", "vp_high"), ("high_n", "vn_high"), ("offset", "vn_offset")):
             errors = np.array([result[key] - nominal[key] for result in landed]) * 1e12
             figures[f"{label}_sigma_ps"] = float(np.std(errors, ddof=1)) if errors.size > 1 else float("nan")
