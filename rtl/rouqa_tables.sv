@@ -3,7 +3,7 @@
 //   divbuf: python3 benches/divbuf/run.py --corner <corner>, clean-clone CI run at 150ad31, replayed VCO tap, no mismatch (Rouqa, Results)
 //   ilfd-bench: python3 benches/ilfd/run.py --corner <corner> on the ILFD cell of 106221b, testbench tap, no mismatch (Rouqa, Results)
 //   loop-design: python3 benches/loop/design.py --search --kvco 3.12e9 with the Kvco of vco-sweep at the tt 6.4 GHz landing (Rouqa design notes, Loop)
-//   vco-sweep: make vco-sweep CORNER=<corner> at a54a1b6, schematic VCO, band ends at 0.15 V and vdd - 0.15 V (Rouqa VCO tuning sweep, band-end tables)
+//   vco-sweep: make vco-sweep CORNER=<corner> at 7fa52e5, schematic VCO, band ends at 0.15 V and vdd - 0.15 V (Rouqa VCO tuning sweep, band-end tables)
 
 package rouqa_tables;
 
@@ -12,22 +12,22 @@ package rouqa_tables;
   // pump code by band, Icp = 15 uA + 3 uA x code
   function automatic logic [3:0] icp_code(input logic [3:0] band);
     case (band)
-      4'd0: return 4'd6;
+      4'd0: return 4'd5;
       4'd1: return 4'd4;
       4'd2: return 4'd4;
-      4'd3: return 4'd4;
-      4'd4: return 4'd5;
-      4'd5: return 4'd3;
-      4'd6: return 4'd3;
-      4'd7: return 4'd3;
-      4'd8: return 4'd3;
-      4'd9: return 4'd3;
-      4'd10: return 4'd3;
-      4'd11: return 4'd2;
-      4'd12: return 4'd2;
-      4'd13: return 4'd2;
-      4'd14: return 4'd2;
-      4'd15: return 4'd2;
+      4'd3: return 4'd3;
+      4'd4: return 4'd3;
+      4'd5: return 4'd2;
+      4'd6: return 4'd2;
+      4'd7: return 4'd2;
+      4'd8: return 4'd2;
+      4'd9: return 4'd2;
+      4'd10: return 4'd1;
+      4'd11: return 4'd1;
+      4'd12: return 4'd1;
+      4'd13: return 4'd1;
+      4'd14: return 4'd1;
+      4'd15: return 4'd1;
       default: return 4'd0;
     endcase
   endfunction
@@ -53,8 +53,8 @@ package rouqa_tables;
       {2'd0, 4'd15}: return 6'd7;
       {2'd1, 4'd0}: return 6'd15;
       {2'd1, 4'd1}: return 6'd15;
-      {2'd1, 4'd2}: return 6'd14;
-      {2'd1, 4'd3}: return 6'd13;
+      {2'd1, 4'd2}: return 6'd15;
+      {2'd1, 4'd3}: return 6'd14;
       {2'd1, 4'd4}: return 6'd13;
       {2'd1, 4'd5}: return 6'd12;
       {2'd1, 4'd6}: return 6'd11;
@@ -68,7 +68,7 @@ package rouqa_tables;
       {2'd1, 4'd14}: return 6'd8;
       {2'd1, 4'd15}: return 6'd8;
       {2'd2, 4'd0}: return 6'd36;
-      {2'd2, 4'd1}: return 6'd32;
+      {2'd2, 4'd1}: return 6'd33;
       {2'd2, 4'd2}: return 6'd28;
       {2'd2, 4'd3}: return 6'd24;
       {2'd2, 4'd4}: return 6'd20;
@@ -76,9 +76,9 @@ package rouqa_tables;
       {2'd2, 4'd6}: return 6'd14;
       {2'd2, 4'd7}: return 6'd14;
       {2'd2, 4'd8}: return 6'd13;
-      {2'd2, 4'd9}: return 6'd13;
+      {2'd2, 4'd9}: return 6'd12;
       {2'd2, 4'd10}: return 6'd12;
-      {2'd2, 4'd11}: return 6'd12;
+      {2'd2, 4'd11}: return 6'd11;
       {2'd2, 4'd12}: return 6'd11;
       {2'd2, 4'd13}: return 6'd11;
       {2'd2, 4'd14}: return 6'd11;
