@@ -17,11 +17,10 @@ spreads by 6.8 % σ at ff (5.5 % at tt and 4.3 % at ss), so about a third of the
 
 ## Fix
 
-Not made here, because the VCO cell is outside this work. DR-40 names the two ways: more range at
-the slow end of the bank (band 0 reaches 16.2 GHz at ff, 2.5 times 6.4 GHz, so the bank has range
-to spare at its fast end), or starving devices whose current moves less with a 15 mV offset (more
-overdrive, or resistor degeneration). Either must be checked again with `make vco-mismatch` at
-every corner.
+The slvt mirror footer was replaced by a resistor, which carries no threshold offset (failure note
+"VCO hold range, coverage and spread"). The bottom of band 15 then spreads by 2.1 % σ at ff and
+starts at 4.33 GHz in the sample-free cell, and all 12 ff samples hold 4.8 GHz, the slowest starting
+band 15 at 4.41 GHz (`make vco-mismatch CORNER=ff` on 7fa52e5, VCO mismatch record).
 
 ## Run
 

@@ -1,0 +1,105 @@
+# VCO hold range, coverage and spread
+
+## Symptom
+
+With the slvt mirror footer (Nfix 600 fins and Ndio 10 fins at 40 nm, Rfix 3 kΩ), the frequency at
+fixed vctrl fell by 3.65 % at tt, 4.85 % at ss and 4.67 % at ff from −40 to 110 °C (`make vco-sweep`),
+against 4 % at most. The smallest fine range was 14.4 % at ss against a band step of 8.9 %, so a
+drift of 4 % would have needed 16.9 %. The bank reached 4.56 to 16.2 GHz at ff and 1.84 to 6.94 GHz
+at ss, and under mismatch 4 of 12 ff samples started band 15 above 4.8 GHz (failure note "VCO bank
+misses 4.8 GHz at ff under mismatch").
+
+## Budget
+
+The mismatch budget was taken one device at a time. Each run puts 15 mV of `delvtrand` on one
+device of the sample-free cell and reads the frequency at mid control in the 6.4 GHz band (band 5 at
+tt, 0 at ss, 12 at ff), 4 ns runs at a 3 ps step. A group's σ is one device's change times the root
+of its count, and the groups add as a root sum. The table gives σ of f in percent.
+
+| Group | mirror tt | mirror ss | mirror ff | resistor tt | resistor ss | resistor ff |
+| --- | --- | --- | --- | --- | --- | --- |
+| Nfix | 6.17 | 4.58 | 6.95 | | | |
+| Ndio | 4.68 | 3.33 | 5.49 | | | |
+| fine path (Nctl, Nctr, Nptl) | 0.50 | 0.39 | 0.60 | 0.59 | 0.42 | 0.71 |
+| Nen | 0.08 | 0.10 | 0.06 | 0.08 | 0.10 | 0.05 |
+| ring inverter nmos (6) | 0.87 | 1.09 | 0.66 | 1.25 | 1.37 | 1.02 |
+| ring inverter pmos (6) | 0.85 | 0.80 | 0.85 | 1.20 | 1.04 | 1.27 |
+| latches (12) | 0.44 | 0.38 | 0.38 | 0.34 | 0.32 | 0.29 |
+| root sum | 7.86 | 5.85 | 8.95 | 1.86 | 1.80 | 1.80 |
+
+The mirror pair carried nearly all of the spread. Every instance carries one 15 mV offset whatever its
+size, and Nfix runs at about 6 /V of gm/I, so its offset moved the ring current by about 9 % and the
+frequency by 6 %. Ndio's offset moved vb, and Nfix copied it. Degeneration could not fix this in the
+room there is. The ring holds vs near 0.24 V at tt, Nen takes 30 mV, and Nfix needs most of the rest
+as drain voltage, so a source resistor could take about 70 mV, which lowers gm/I by a third.
+
+The drift budget came from the footer's operating point at −40, 25 and 110 °C, at mid control in the
+6.4 GHz band. With the mirror, vb stayed within 7 mV and the supply current within 1.8 % over
+temperature at every corner, because the reference sat at its zero-temperature-coefficient density.
+So the whole drift was the ring's own, which slows at fixed current as it warms while its virtual
+ground vs rises (by 19 mV at tt). A footer whose current grows with vs turns that rise into current.
+With the resistor the supply current rises by 4.5 % at tt, 4.8 % at ss and 3.7 % at ff from −40 to
+110 °C, and the frequency follows it with a power of about 0.65, which takes back about 3 % of the
+drift.
+
+## Fix
+
+The mirror was replaced by one footer resistor, Rfoot = 39.5 Ω·rscale from vs to vf. The ring's nmos
+set vs across it, 0.24 V at tt, so the ring current is vs/Rfoot plus the fine path. The resistor has
+no threshold offset, and the ring's own devices are many and each moves the frequency by 0.5 % or
+less. Because the footer now gives way, part of the fine path's current is lost to a rise of vs, so
+the fine devices were made 1.55 times wider (Nctl 78, Nctr 47, Nptl 93 fins) to keep the fine range.
+The ring current still follows 1/R, as the mirror's did.
+
+## Attempts
+
+The first five attempts were scratch runs built from the bench's own functions: the band ends of
+bands 0 and 15 (read as the vco bench reads them) and the fixed-vctrl runs at −40 and 110 °C in
+bands 5, 0 and 12, outside the repository.
+
+| Attempt | Footer and fine path | Drift tt / ss / ff (%) | ff band 15 bottom (GHz) | ss band 0 top (GHz) | ss fine range, band 0 (%) |
+| --- | --- | --- | --- | --- | --- |
+| 1 | mirror with 12 Ω under Nfix and 720 Ω under Ndio, Rfix 2.3 kΩ | −4.1 at tt | | | |
+| 2 | Rfoot 42 Ω, fine path as before (50, 30, 60 fins) | +0.16 / −0.98 / −1.02 | 4.461 | 6.762 | 10.6 |
+| 3 | Rfoot 42 Ω, fine path ×1.4 (70, 42, 84) | +0.05 / −1.08 / −1.14 | 4.254 | 6.880 | 15.0 |
+| 4 | Rfoot 39 Ω, fine path ×1.4 | −0.44 / −1.63 / −1.62 | 4.440 | 7.011 | 13.8 |
+| 5 | Rfoot 40 Ω, fine path ×1.7 (85, 51, 102) | −0.37 / −1.53 / −1.55 | 4.224 | 7.048 | 17.4 |
+| 6 | Rfoot 39.5 Ω, fine path ×1.55 (78, 47, 93), kept | −0.40 / −1.57 / −1.58 | 4.333 | 7.032 | 15.6 |
+
+Attempt 1 kept the drift of the mirror and took 70 mV of the footer's room, so it was not taken
+further. Attempt 2 showed the resistor's spread (root sum 1.84 % at tt) and a drift within 1 %, but
+its fine range fell to 10.6 % at ss against a step of 8.2 %, which breaks the two-thirds rule.
+Attempts 3 and 4 either reached 7.0 GHz at ss or 4.4 GHz at ff, not both. Attempt 5 met both with
+more Kvco than needed (fine range 34 % at ff). Attempt 6 lies between them.
+
+## Result
+
+The vco bench and the sweep on the kept cell (7fa52e5), each at tt, ss and ff:
+
+| Figure | tt | ss | ff | Run |
+| --- | --- | --- | --- | --- |
+| Lowest frequency (GHz) | 2.773 | 1.853 | 4.333 | vco bench |
+| Highest frequency (GHz) | 10.516 | 7.032 | 16.063 | vco bench |
+| Least overlap of adjacent bands (%) | 14.49 | 7.44 | 23.01 | vco bench |
+| Drift from −40 to 110 °C at mid control (%) | −0.40 | −1.57 | −1.58 | vco bench |
+| Smallest fine range less largest step (%) | 13.97 | 6.75 | 22.40 | vco bench |
+| Largest step over smallest fine range | 0.376 | 0.568 | 0.263 | vco bench |
+| Kvco at the 6.4 GHz landing (GHz/V) | 3.384 | 2.410 | 4.333 | vco bench |
+| Power at the 6.4 GHz landing (mW) | 3.95 | 2.79 | 5.73 | vco bench |
+| Local Kvco over its mid value, every band | 0.907 to 1.084 | 0.875 to 1.106 | 0.795 to 1.142 | `make vco-sweep` |
+| Samples holding 4.8 and 6.4 GHz, of 12 | 12 | 12 | 12 | `make vco-mismatch` |
+| σ of the bottom of band 15 under mismatch (%) | 1.8 | 1.6 | 2.1 | `make vco-mismatch` |
+
+The frequency is not monotonic in temperature. At fixed vctrl it is lowest near 25 °C, 1.1 % (tt),
+1.7 % (ss) and 1.5 % (ff) below its value at −40 °C, so the largest change between two of the three
+temperatures run is 1.7 %, and the fine range less the step leaves room for twice that at every corner.
+
+Kvco at the landing rose by 15 % at tt, 7 % at ss and 21 % at ff. The pump table is refitted from the
+new band ends by `make tables`, and each corner lands 6.4 GHz in its own bands (5, 0 and 12), so the
+table takes most of that rise back.
+
+## Runs
+
+`taskset -c 2,3,4 python3 benches/vco/run.py --corner tt|ss|ff --build build/vco_new`, `make vco-sweep
+CORNER=tt|ss|ff` and `make vco-mismatch CORNER=tt|ss|ff` (each pinned to three cores) on 7fa52e5. The
+budget, the operating points and the attempts were scratch runs outside the repository.
