@@ -9,89 +9,98 @@ is still settling, so a later level reads a little higher than the same point wo
 
 Corners run: tt, ss, ff.
 
+A band must still reach its neighbour's frequency after the temperature has moved it, so the smallest
+fine range less the largest band step should be at least twice the drift. The sign-off bench gives
+the same three figures (`fine_range_min_pct`, `fine_less_step_pct`, `step_to_fine_ratio`) from the
+band ends it already reads. The fine range is the top over the bottom of each band, and the step
+at mid control is taken on a straight line through the two ends of each band. Its tops are read
+one dwell after the step, so its fine ranges come out a little smaller than the sweep's and its
+margin errs on the safe side. Its drift comes from the same two fixed-vctrl runs as the sweep's.
+
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| Lowest frequency, band 15 at 0.15 V (GHz) | 2.841 | 1.837 | 4.563 |
-| Highest frequency, band 0 at vdd − 0.15 V (GHz) | 10.526 | 6.936 | 16.179 |
-| Least overlap of adjacent bands (%) | 11.73 | 6.42 | 18.30 |
-| Largest band step at mid control (%) | 8.48 | 8.88 | 8.02 |
-| Smallest fine range (%) | 19.46 | 14.42 | 25.03 |
-| Largest band step over smallest fine range | 0.436 | 0.616 | 0.320 |
-| Local Kvco over its mid value, lowest | 0.890 | 0.883 | 0.794 |
-| Local Kvco over its mid value, highest | 1.090 | 1.100 | 1.190 |
+| Lowest frequency, band 15 at 0.15 V (GHz) | 2.773 | 1.853 | 4.333 |
+| Highest frequency, band 0 at vdd − 0.15 V (GHz) | 10.527 | 7.037 | 16.078 |
+| Least overlap of adjacent bands (%) | 14.89 | 7.86 | 23.65 |
+| Largest band step at mid control (%) | 8.42 | 9.09 | 7.99 |
+| Smallest fine range (%) | 22.52 | 15.71 | 30.52 |
+| Largest band step over smallest fine range | 0.374 | 0.578 | 0.262 |
+| Smallest fine range less largest band step (%) | 14.10 | 6.63 | 22.53 |
+| Local Kvco over its mid value, lowest | 0.907 | 0.875 | 0.795 |
+| Local Kvco over its mid value, highest | 1.084 | 1.106 | 1.142 |
 | Band at 6.4 GHz | 5 | 0 | 12 |
-| vctrl at 6.4 GHz (V) | 0.2816 | 0.3025 | 0.3328 |
-| Kvco at 6.4 GHz (GHz/V) | 3.123 | 2.331 | 3.625 |
+| vctrl at 6.4 GHz (V) | 0.3076 | 0.2836 | 0.3763 |
+| Kvco at 6.4 GHz (GHz/V) | 3.558 | 2.461 | 4.342 |
 | Band at 5.6 GHz | 7 | 2 | 14 |
-| vctrl at 5.6 GHz (V) | 0.3269 | 0.3516 | 0.3506 |
-| Kvco at 5.6 GHz (GHz/V) | 2.816 | 2.397 | 3.223 |
+| vctrl at 5.6 GHz (V) | 0.3455 | 0.3231 | 0.3898 |
+| Kvco at 5.6 GHz (GHz/V) | 3.268 | 2.527 | 3.859 |
 | Band at 4.8 GHz | 9 | 4 | 15 |
-| vctrl at 4.8 GHz (V) | 0.3006 | 0.3806 | 0.2215 |
-| Kvco at 4.8 GHz (GHz/V) | 2.238 | 2.091 | 3.192 |
-| Frequency at mid control in the 6.4 GHz band, −40 °C (GHz) | 6.772 | 6.796 | 6.512 |
-| Frequency at mid control in the 6.4 GHz band, 110 °C (GHz) | 6.524 | 6.467 | 6.208 |
-| Drift from −40 to 110 °C at fixed vctrl (%) | -3.65 | -4.85 | -4.67 |
-| ngspice CPU of the sweep (s) | 257 | 150 | 290 |
+| vctrl at 4.8 GHz (V) | 0.3270 | 0.3497 | 0.2778 |
+| Kvco at 4.8 GHz (GHz/V) | 2.612 | 2.209 | 3.473 |
+| Frequency at mid control in the 6.4 GHz band, −40 °C (GHz) | 6.611 | 6.626 | 6.350 |
+| Frequency at mid control in the 6.4 GHz band, 110 °C (GHz) | 6.584 | 6.522 | 6.250 |
+| Drift from −40 to 110 °C at fixed vctrl (%) | -0.40 | -1.57 | -1.58 |
+| ngspice CPU of the sweep (s) | 252 | 170 | 324 |
 
 ## Band ends at tt
 
 | Band | f at the bottom (GHz) | f at the top (GHz) |
 | --- | --- | --- |
-| 0 | 8.8114 | 10.5256 |
-| 1 | 8.1735 | 9.9146 |
-| 2 | 7.5588 | 9.1751 |
-| 3 | 6.9603 | 8.5169 |
-| 4 | 6.4888 | 7.8728 |
-| 5 | 5.9740 | 7.3061 |
-| 6 | 5.5432 | 6.7791 |
-| 7 | 5.1043 | 6.2702 |
-| 8 | 4.8368 | 5.8424 |
-| 9 | 4.4542 | 5.4041 |
-| 10 | 4.1437 | 5.0326 |
-| 11 | 3.8155 | 4.6480 |
-| 12 | 3.5901 | 4.3628 |
-| 13 | 3.3070 | 4.0304 |
-| 14 | 3.0814 | 3.7572 |
-| 15 | 2.8409 | 3.4713 |
+| 0 | 8.5920 | 10.5267 |
+| 1 | 7.9789 | 9.9387 |
+| 2 | 7.3805 | 9.2030 |
+| 3 | 6.7993 | 8.5564 |
+| 4 | 6.3356 | 7.8990 |
+| 5 | 5.8364 | 7.3402 |
+| 6 | 5.4147 | 6.8121 |
+| 7 | 4.9882 | 6.3064 |
+| 8 | 4.7187 | 5.8548 |
+| 9 | 4.3468 | 5.4211 |
+| 10 | 4.0449 | 5.0499 |
+| 11 | 3.7243 | 4.6668 |
+| 12 | 3.5044 | 4.3787 |
+| 13 | 3.2285 | 4.0470 |
+| 14 | 3.0082 | 3.7734 |
+| 15 | 2.7731 | 3.4877 |
 
 ## Band ends at ss
 
 | Band | f at the bottom (GHz) | f at the top (GHz) |
 | --- | --- | --- |
-| 0 | 6.0618 | 6.9357 |
-| 1 | 5.6166 | 6.5297 |
-| 2 | 5.1604 | 6.0022 |
-| 3 | 4.7395 | 5.5530 |
-| 4 | 4.3762 | 5.0791 |
-| 5 | 4.0219 | 4.7028 |
-| 6 | 3.7139 | 4.3427 |
-| 7 | 3.4093 | 4.0077 |
-| 8 | 3.1959 | 3.6886 |
-| 9 | 2.9348 | 3.4011 |
-| 10 | 2.7215 | 3.1563 |
-| 11 | 2.4992 | 2.9059 |
-| 12 | 2.3428 | 2.7177 |
-| 13 | 2.1524 | 2.5029 |
-| 14 | 1.9993 | 2.3272 |
-| 15 | 1.8373 | 2.1440 |
+| 0 | 6.0815 | 7.0370 |
+| 1 | 5.6517 | 6.6481 |
+| 2 | 5.1946 | 6.1188 |
+| 3 | 4.7807 | 5.6744 |
+| 4 | 4.4060 | 5.1784 |
+| 5 | 4.0552 | 4.8056 |
+| 6 | 3.7468 | 4.4385 |
+| 7 | 3.4424 | 4.1022 |
+| 8 | 3.2154 | 3.7559 |
+| 9 | 2.9549 | 3.4683 |
+| 10 | 2.7412 | 3.2193 |
+| 11 | 2.5189 | 2.9665 |
+| 12 | 2.3605 | 2.7725 |
+| 13 | 2.1694 | 2.5555 |
+| 14 | 2.0156 | 2.3764 |
+| 15 | 1.8526 | 2.1902 |
 
 ## Band ends at ff
 
 | Band | f at the bottom (GHz) | f at the top (GHz) |
 | --- | --- | --- |
-| 0 | 12.9399 | 16.1793 |
-| 1 | 12.0619 | 15.3078 |
-| 2 | 11.2549 | 14.3168 |
-| 3 | 10.4125 | 13.3845 |
-| 4 | 9.8221 | 12.5316 |
-| 5 | 9.0833 | 11.6983 |
-| 6 | 8.4765 | 10.9369 |
-| 7 | 7.8396 | 10.1617 |
-| 8 | 7.5397 | 9.5969 |
-| 9 | 6.9769 | 8.9286 |
-| 10 | 6.5202 | 8.3597 |
-| 11 | 6.0255 | 7.7571 |
-| 12 | 5.7005 | 7.3162 |
-| 13 | 5.2719 | 6.7888 |
-| 14 | 4.9304 | 6.3540 |
-| 15 | 4.5629 | 5.8942 |
+| 0 | 12.3189 | 16.0782 |
+| 1 | 11.4838 | 15.2328 |
+| 2 | 10.7131 | 14.2545 |
+| 3 | 9.9090 | 13.3383 |
+| 4 | 9.3434 | 12.4789 |
+| 5 | 8.6395 | 11.6595 |
+| 6 | 8.0620 | 10.9015 |
+| 7 | 7.4532 | 10.1368 |
+| 8 | 7.1645 | 9.5486 |
+| 9 | 6.6289 | 8.8906 |
+| 10 | 6.1954 | 8.3256 |
+| 11 | 5.7232 | 7.7296 |
+| 12 | 5.4152 | 7.2874 |
+| 13 | 5.0072 | 6.7655 |
+| 14 | 4.6822 | 6.3331 |
+| 15 | 4.3326 | 5.8769 |
