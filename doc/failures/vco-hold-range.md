@@ -98,6 +98,33 @@ Kvco at the landing rose by 15 % at tt, 7 % at ss and 21 % at ff. The pump table
 new band ends by `make tables`, and each corner lands 6.4 GHz in its own bands (5, 0 and 12), so the
 table takes most of that rise back.
 
+## Downstream
+
+With the band ends of the sweep in the table figures and the tables regenerated (`make tables`), the
+logic bench gave no failure, and the model bench gave the figures below
+(`python3 benches/model/run.py --corner <corner>`, pinned to three cores), beside those of the mirror
+cell in the clean-clone CI run at 9896d6f.
+
+| Figure | tt | ss | ff | tt before | ss before | ff before |
+| --- | --- | --- | --- | --- | --- | --- |
+| Bandwidth, own passives (MHz) | 9.10 / 10.76 | 6.87 / 10.93 | 10.11 / 11.63 | 8.62 / 11.05 | 6.60 / 10.89 | 9.54 / 12.35 |
+| Peaking, own passives (dB) | 0.76 | 0.70 | 0.98 | 0.79 | 0.72 | 1.02 |
+| Bandwidth, passives crossed (MHz) | 5.92 / 14.86 | 3.19 / 5.39 | 18.51 / 19.50 | 5.43 / 14.95 | 3.81 / 5.88 | 17.58 / 18.98 |
+| Peaking, passives crossed (dB) | 1.43 | 2.35 | 1.13 | 1.52 | 2.02 | 1.04 |
+| Bandwidth at the pump's extreme samples (MHz) | 5.52 / 15.96 | 2.94 / 12.31 | 9.20 / 21.07 | 5.07 / 16.24 | 3.53 / 12.11 | 8.87 / 20.16 |
+| Peaking at the pump's extreme samples (dB) | 1.50 | 2.52 | 1.43 | 1.61 | 2.15 | 1.25 |
+| Loop gain over the design point | ×0.599 to ×1.600 | ×0.283 to ×1.229 | ×0.993 to ×2.220 | ×0.55 to ×1.63 | ×0.36 to ×1.21 | ×0.96 to ×2.10 |
+| Cold start, worst (µs) | 4.26 | 4.72 | 3.68, every case locks | 4.16 | 4.56 | one case fails |
+| vctrl excursion over the temperature ramp, held in lock (mV) | 7.8 to 8.8 | 36.7 to 43.2 | 22.3 to 23.1 | 75 to 82 | 124 to 136 | 76 to 84 |
+
+The rows with the corner's own passives stay met, and the ff cold start now locks in every case. The
+crossed-passive rows (DR-28) move apart. tt meets its crossed bandwidth and peaking now, while ss and
+ff move further out. The footer resistor shares each change of the fine-path current with the ring
+in the ratio g·R/(1 + g·R), where g is the ring's conductance seen from vs. With R low (ss
+transistors, passives at −20 %) less of the fine current reaches the ring and Kvco falls, and with R
+high (ff, +20 %) it rises. So the fine path now follows R the wrong way on top of the ring current's
+1/R, and DR-28 still needs a fine path that follows 1/R.
+
 ## Runs
 
 `taskset -c 2,3,4 python3 benches/vco/run.py --corner tt|ss|ff --build build/vco_new`, `make vco-sweep
