@@ -57,7 +57,7 @@ EXTRAPOLATION_LIMIT = 0.1
 DRIFT_SPAN = 1.5e-9
 # How much faster the settled drive top's VCO runs than the VCO testbench's tuning row at the same
 # vctrl (model_scale_pct of earlier runs). The trim starts there, and elsewhere from an ILFD probe.
-LOOP_TOP_OFFSET = {"tt": 1.25e-2, "ss": 0.23e-2, "ff": 0.18e-2}
+LOOP_TOP_OFFSET = {"tt": 1.18e-2, "ss": 0.23e-2, "ff": 0.18e-2}
 # largest VCO frequency change over the transistor window, projected from the trend before release
 DRIFT_LIMIT = 2e-4
 

@@ -125,8 +125,40 @@ transistors, passives at −20 %) less of the fine current reaches the ring and 
 high (ff, +20 %) it rises. So the fine path now follows R the wrong way on top of the ring current's
 1/R, and DR-28 still needs a fine path that follows 1/R.
 
+The loop bench at tt, ss and ff (`python3 benches/loop/run.py --corner <corner>`) and the divider-and-
+buffer bench at tt, which replays the VCO tap, kept every row they met before:
+
+| Figure | tt | ss | ff | tt, divider wire doubled |
+| --- | --- | --- | --- | --- |
+| Loop lock figure (ps) | 6.83 | 8.83 | 5.69 | 6.84 |
+| Drift of fb before release (ps a cycle) | 0.138 | 0.009 | −0.045 | 0.134 |
+| Model against the settling run (%) | 6.81 | 8.21 | 5.99 | 6.81 |
+| Supply power at 3.2 GHz (mW) | 5.92 | 4.48 | 8.18 | 5.93 |
+| Count error | 0 | 0 | 0 | 0 |
+| ngspice CPU (s) | 574 | 497 | 776 | 583 |
+
+The tt columns are those of the runs with the loop top's offset at 1.18 % (below).
+
+The divider-and-buffer bench at tt gave lock edges 8 to 21, a lock range of −17.5 / +40 %, a worst
+quadrature error of 12.48° and duty 47.55 to 51.70 %, the figures of the mirror cell, in 733 s.
+
+The first loop run with the doubled divider wire stopped before its transistor run. Its hold run saw
+the VCO fall by 6·10⁻⁵ over the 1.5 ns the trend is fitted to, while vctrl held within 5 µV, and the
+projection over the window came to −0.0238 % against 0.02 %. The state it starts from is the end of the
+vctrl trim, and the trim starts from the loop top's known offset above the tuning row
+(`LOOP_TOP_OFFSET`). That offset was set to 1.18 % at tt, the mean of `model_scale_pct` in the two tt
+runs (1.19 and 1.17 %), in place of the mirror cell's 1.25 %. The trim then took four runs, the hold
+run's trend came to +0.0026 %, and the loop locked. The tt loop without the doubled wire was run again
+with the same offset and locked as before (trend −0.0087 %, fb drift 0.138 ps a cycle against 0.072
+with the old offset). The trend check depends on how far the bank has settled at the end of the trim,
+so its margin at tt is small and depends on the trim's path.
+
 ## Runs
 
 `taskset -c 2,3,4 python3 benches/vco/run.py --corner tt|ss|ff --build build/vco_new`, `make vco-sweep
-CORNER=tt|ss|ff` and `make vco-mismatch CORNER=tt|ss|ff` (each pinned to three cores) on 7fa52e5. The
-budget, the operating points and the attempts were scratch runs outside the repository.
+CORNER=tt|ss|ff` and `make vco-mismatch CORNER=tt|ss|ff` (each pinned to three cores) on 7fa52e5. Then
+`make tables` and, each pinned to the same three cores and run one at a time, `benches/logic/run.py`,
+`benches/model/run.py --corner tt|ss|ff`, `benches/loop/run.py --corner tt|ss|ff`,
+`benches/loop/run.py --corner tt --wire-div 2` and `benches/divbuf/run.py --corner tt` on the tables of
+a0df14c, with the tt loop runs repeated after the change of the loop top's offset. The budget, the
+operating points and the attempts were scratch runs outside the repository.
