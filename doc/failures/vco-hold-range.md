@@ -74,25 +74,32 @@ more Kvco than needed (fine range 34 % at ff). Attempt 6 lies between them.
 
 ## Result
 
-The vco bench and the sweep on the kept cell (7fa52e5), each at tt, ss and ff:
+The vco bench and the sweep on the kept cell (7fa52e5), each at tt, ss and ff. The vco bench was also
+run on the mirror cell (that of aa3d272, given to the same bench as its netlist) for the columns
+"before".
 
-| Figure | tt | ss | ff | Run |
-| --- | --- | --- | --- | --- |
-| Lowest frequency (GHz) | 2.773 | 1.853 | 4.333 | vco bench |
-| Highest frequency (GHz) | 10.516 | 7.032 | 16.063 | vco bench |
-| Least overlap of adjacent bands (%) | 14.49 | 7.44 | 23.01 | vco bench |
-| Drift from −40 to 110 °C at mid control (%) | −0.40 | −1.57 | −1.58 | vco bench |
-| Smallest fine range less largest step (%) | 13.97 | 6.75 | 22.40 | vco bench |
-| Largest step over smallest fine range | 0.376 | 0.568 | 0.263 | vco bench |
-| Kvco at the 6.4 GHz landing (GHz/V) | 3.384 | 2.410 | 4.333 | vco bench |
-| Power at the 6.4 GHz landing (mW) | 3.95 | 2.79 | 5.73 | vco bench |
-| Local Kvco over its mid value, every band | 0.907 to 1.084 | 0.875 to 1.106 | 0.795 to 1.142 | `make vco-sweep` |
-| Samples holding 4.8 and 6.4 GHz, of 12 | 12 | 12 | 12 | `make vco-mismatch` |
-| σ of the bottom of band 15 under mismatch (%) | 1.8 | 1.6 | 2.1 | `make vco-mismatch` |
+| Figure | tt | ss | ff | tt before | ss before | ff before | Run |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Lowest frequency (GHz) | 2.773 | 1.853 | 4.333 | 2.841 | 1.837 | 4.563 | vco bench |
+| Highest frequency (GHz) | 10.516 | 7.032 | 16.063 | 10.512 | 6.929 | 16.161 | vco bench |
+| Least overlap of adjacent bands (%) | 14.49 | 7.44 | 23.01 | 11.32 | 6.08 | 17.65 | vco bench |
+| Drift from −40 to 110 °C at mid control (%) | −0.40 | −1.57 | −1.58 | −3.65 | −4.85 | −4.67 | vco bench |
+| Smallest fine range less largest step (%) | 13.97 | 6.75 | 22.40 | 10.83 | 5.50 | 16.87 | vco bench |
+| Largest step over smallest fine range | 0.376 | 0.568 | 0.263 | 0.439 | 0.616 | 0.322 | vco bench |
+| Kvco at the 6.4 GHz landing (GHz/V) | 3.384 | 2.410 | 4.333 | 2.944 | 2.263 | 3.581 | vco bench |
+| Power at the 6.4 GHz landing (mW) | 3.95 | 2.79 | 5.73 | 3.96 | 2.74 | 5.86 | vco bench |
+| ngspice CPU (s) | 70 | 74 | 136 | 80 | 82 | 129 | vco bench |
+| Local Kvco over its mid value, every band | 0.907 to 1.084 | 0.875 to 1.106 | 0.795 to 1.142 | 0.890 to 1.090 | 0.883 to 1.100 | 0.794 to 1.190 | `make vco-sweep` |
+| Samples holding 4.8 and 6.4 GHz, of 12 | 12 | 12 | 12 | 12 | 12 | 8 | `make vco-mismatch` |
+| σ of the bottom of band 15 under mismatch (%) | 1.8 | 1.6 | 2.1 | 5.5 | 4.3 | 6.8 | `make vco-mismatch` |
 
-The frequency is not monotonic in temperature. At fixed vctrl it is lowest near 25 °C, 1.1 % (tt),
-1.7 % (ss) and 1.5 % (ff) below its value at −40 °C, so the largest change between two of the three
-temperatures run is 1.7 %, and the fine range less the step leaves room for twice that at every corner.
+The local Kvco, mismatch and σ rows "before" are those of the earlier sweep and mismatch records of the
+mirror cell.
+
+The frequency need not move one way with temperature. At fixed vctrl at tt and ss it is lowest near
+25 °C, 1.1 % and 1.7 % below its value at −40 °C, and at ff it falls by 1.5 % to 25 °C and 1.6 % to
+110 °C. The largest change between two of the three temperatures run is therefore 1.7 %, and the fine
+range less the step leaves room for twice that at every corner.
 
 Kvco at the landing rose by 15 % at tt, 7 % at ss and 21 % at ff. The pump table is refitted from the
 new band ends by `make tables`, and each corner lands 6.4 GHz in its own bands (5, 0 and 12), so the
@@ -155,7 +162,8 @@ so its margin at tt is small and depends on the trim's path.
 
 ## Runs
 
-`taskset -c 2,3,4 python3 benches/vco/run.py --corner tt|ss|ff --build build/vco_new`, `make vco-sweep
+`taskset -c 2,3,4 python3 benches/vco/run.py --corner tt|ss|ff --build build/vco_new` (and with the mirror
+cell as `SIGNOFF_NETLIST`, `--build build/vco_old`), `make vco-sweep
 CORNER=tt|ss|ff` and `make vco-mismatch CORNER=tt|ss|ff` (each pinned to three cores) on 7fa52e5. Then
 `make tables` and, each pinned to the same three cores and run one at a time, `benches/logic/run.py`,
 `benches/model/run.py --corner tt|ss|ff`, `benches/loop/run.py --corner tt|ss|ff`,
