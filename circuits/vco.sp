@@ -202,9 +202,8 @@ Nrpb2 rxbn bn vdd vdd pmos_lvt l=20n nfin={rx_nfin} $ as Nrna1
 * footer
 * The ring current is the footer resistor's plus Nctl and Nctr minus Nptl. Nptl carries the slope at
 * low vctrl, Nctl at mid-range and the rvt Nctr at the top, where Nctl falls into triode.
-* A resistor in place of a mirrored transistor carries no threshold offset, and the ring's own nmos,
-* which set vs across it, weaken as they warm, so vs and the current rise with temperature and hold
-* the frequency.
+* The footer is a resistor because it carries no threshold offset. The ring's own nmos set vs across
+* it and weaken as they warm, so vs and the current rise with temperature and hold the frequency.
 Rfoot vs vf {39.5*rscale}
 Nctl vs vctrl vf vss nmos_lvt l=40n nfin=78 $ fine path, middle of the control range
 Nctr vs vctrl vf vss nmos_rvt l=40n nfin=47 $ fine path, top of the range, higher threshold

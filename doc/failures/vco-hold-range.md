@@ -45,8 +45,8 @@ drift.
 ## Fix
 
 The mirror was replaced by one footer resistor, Rfoot = 39.5 Ω·rscale from vs to vf. The ring's nmos
-set vs across it, 0.24 V at tt, so the ring current is vs/Rfoot plus the fine path. The resistor has
-no threshold offset, and the ring's own devices are many and each moves the frequency by 0.5 % or
+set vs across it, 0.24 V at tt, so the ring current is (vs − vf)/Rfoot plus the fine path. The resistor has
+no threshold offset, and the ring's own devices are many and each moves the frequency by 0.56 % or
 less. Because the footer now gives way, part of the fine path's current is lost to a rise of vs, so
 the fine devices were made 1.55 times wider (Nctl 78, Nctr 47, Nptl 93 fins) to keep the fine range.
 The ring current still follows 1/R, as the mirror's did.
