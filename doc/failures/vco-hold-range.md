@@ -130,7 +130,9 @@ ff move further out. The footer resistor shares each change of the fine-path cur
 in the ratio g·R/(1 + g·R), where g is the ring's conductance seen from vs. With R low (ss
 transistors, passives at −20 %) less of the fine current reaches the ring and Kvco falls, and with R
 high (ff, +20 %) it rises. So the fine path now follows R the wrong way on top of the ring current's
-1/R, and DR-28 still needs a fine path that follows 1/R.
+1/R. In band 5 at tt and mid control (±50 mV, fixed band), Kvco/f goes from 0.443 to 0.553 and
+0.665 /V for rscale 0.8, 1.0 and 1.2, ×1.50 over the span, against 0.394, 0.482 and 0.568 /V (×1.44)
+for the mirror cell. DR-28 still needs a fine path that follows 1/R.
 
 The loop bench at tt, ss and ff (`python3 benches/loop/run.py --corner <corner>`) and the divider-and-
 buffer bench at tt, which replays the VCO tap, kept every row they met before:
@@ -169,4 +171,4 @@ CORNER=tt|ss|ff` and `make vco-mismatch CORNER=tt|ss|ff` (each pinned to three c
 `benches/model/run.py --corner tt|ss|ff`, `benches/loop/run.py --corner tt|ss|ff`,
 `benches/loop/run.py --corner tt --wire-div 2` and `benches/divbuf/run.py --corner tt` on the tables of
 a0df14c, with the tt loop runs repeated after the change of the loop top's offset. The budget, the
-operating points and the attempts were scratch runs outside the repository.
+operating points, the attempts and the Kvco/f against rscale were scratch runs outside the repository.
