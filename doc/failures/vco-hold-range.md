@@ -67,7 +67,7 @@ bands 5, 0 and 12, outside the repository.
 | 6 | Rfoot 39.5 Ω, fine path ×1.55 (78, 47, 93), kept | −0.40 / −1.57 / −1.58 | 4.333 | 7.032 | 15.6 |
 
 Attempt 1 kept the drift of the mirror and took 70 mV of the footer's room, so it was not taken
-further. Attempt 2 showed the resistor's spread (root sum 1.84 % at tt) and a drift within 1 %, but
+further. Attempt 2 showed the resistor's spread (root sum 1.84 % at tt) and a drift of about 1 %, but
 its fine range fell to 10.6 % at ss against a step of 8.2 %, which breaks the two-thirds rule.
 Attempts 3 and 4 either reached 7.0 GHz at ss or 4.4 GHz at ff, not both. Attempt 5 met both with
 more Kvco than needed (fine range 34 % at ff). Attempt 6 lies between them.
