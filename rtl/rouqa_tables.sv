@@ -3,7 +3,6 @@
 //   divbuf: python3 benches/divbuf/run.py --corner <corner>, clean-clone CI run at 150ad31, replayed VCO tap, no mismatch (Rouqa, Results)
 //   ilfd-bench: python3 benches/ilfd/run.py --corner <corner> on the ILFD cell of 106221b, testbench tap, no mismatch (Rouqa, Results)
 //   loop-design: python3 benches/loop/design.py --search --kvco 3.12e9 with the Kvco of vco-sweep at the tt 6.4 GHz landing (Rouqa design notes, Loop)
-//   vco-mismatch: make vco-mismatch CORNER=<corner> at 7fa52e5, 12 seeded samples of 15 mV, each landed at 6.4 GHz (Rouqa VCO under mismatch)
 //   vco-sweep: make vco-sweep CORNER=<corner> at 7fa52e5, schematic VCO, band ends at 0.15 V and vdd - 0.15 V (Rouqa VCO tuning sweep, band-end tables)
 
 package rouqa_tables;

@@ -72,7 +72,9 @@ is 6.91 GHz, 8 % above 6.4 GHz.
 
 The local Kvco at the landing spreads over −14 % to +20 % of the sample-free value at tt (−10 % to
 +23 % at ss, −16 % to +16 % at ff), about as wide as with the mirror footer (−19 % to +17 % over the
-three corners). This spread belongs in the loop-gain window of DR-38.
+three corners). This spread belongs in the loop-gain window of DR-38, so its lowest and highest ratio at
+each corner are copied into `benches/model/vco_mismatch.txt`, which the model bench reads for its
+mismatch cases.
 
 The tap's high times move by 1.9 to 3.3 ps σ, the same as with the mirror footer within the scatter
 of 12 samples, because they come from the ring's own devices, which are unchanged. In the sample-free
