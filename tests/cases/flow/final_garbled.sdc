@@ -1,0 +1,3 @@
+current_design rouqa_ctrl
+set_timing_derate -early 0,95
+set_timing_derate -late 1.0500

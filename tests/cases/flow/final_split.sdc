@@ -1,0 +1,4 @@
+current_design rouqa_ctrl
+set_timing_derate -cell_delay -early 0.9700
+set_timing_derate -net_delay -early 0.9500
+set_timing_derate -cell_delay -net_delay -late 1.0500
