@@ -24,10 +24,10 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # floorplan and placement
-export CORE_UTILIZATION  = 35
+export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.45
+export PLACE_DENSITY     = 0.60
 
 # timing repair
 export HOLD_SLACK_MARGIN      = 20
