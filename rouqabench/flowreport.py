@@ -7,8 +7,10 @@ from pathlib import Path
 from rouqabench.sim import SimError
 
 CORNERS = ("slow", "fast")
-STEPS = ("1_2_yosys", "2_1_floorplan", "3_3_place_gp", "3_5_place_dp", "4_1_cts", "5_1_grt",
-         "5_2_route", "5_3_fillcell", "6_1_fill", "6_report")
+STEPS = ("1_1_yosys_canonicalize", "1_2_yosys", "1_synth", "2_1_floorplan", "2_2_floorplan_macro",
+         "2_3_floorplan_tapcell", "2_4_floorplan_pdn", "3_1_place_gp_skip_io", "3_2_place_iop",
+         "3_3_place_gp", "3_4_place_resized", "3_5_place_dp", "4_1_cts", "5_1_grt", "5_2_route",
+         "5_3_fillcell", "6_1_fill", "6_report")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -77,7 +79,7 @@ def derate_pct(sdc_text):
                 if early is None or late is None:
                     return 0.0
                 margins.append(min(1.0 - early, late - 1.0))
-    return max(0.0, 100.0 * min(margins))
+    return max(0.0, round(100.0 * min(margins), 6))
 
 
 SECTION = re.compile(r"^==== corner (\S+) path_delay (max|min)\s*$", re.M)
