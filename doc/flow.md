@@ -96,8 +96,10 @@ Bench `flow` at commit 3b73b51 (the configuration above), one run pinned to one 
 The design has 3158 instances, 361 µm² of cells on a 717 µm² core. At the slow corner fb could run at
 2.0 GHz and ref at 470 MHz (`report_clock_min_period` in `6_finish.rpt`).
 
-With `tests/faults/flow_derate_typo.patch` applied to a copy, the derate is typed as 0.005 and the same
-bench prints `derate_pct = 0.50`, so row `derate` fails while every slack row still passes.
+With `tests/faults/flow_derate_typo.patch` applied to a copy of the same commit, the derate is typed as
+0.005 and the bench printed `derate_pct = 0.50`, so row `derate` fails. Every other row still passes
+(0 violations, setup slack 0.2610 and 0.5087 ns, hold slack 0.0409 and 0.0192 ns at slow and fast), which
+is why the derate has a row of its own. That run took 778.0 CPU s.
 
 ### CPU
 
