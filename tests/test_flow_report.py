@@ -173,3 +173,10 @@ def test_garbled_metrics_fail(tmp_path):
     (logs / "6_report.json").write_text("{finish__timing")
     with pytest.raises(FlowError, match="unreadable final metrics"):
         flowreport.figures(work)
+
+
+def test_check_derates_are_left_out_and_unknown_options_fail():
+    with_check = text("final.sdc") + "set_timing_derate -cell_check -late 1.2000\n"
+    assert flowreport.derate_pct(with_check) == pytest.approx(5.0)
+    with pytest.raises(FlowError, match="unknown option"):
+        flowreport.derate_pct(text("final.sdc") + "set_timing_derate -late -scenes slow 1.0500\n")
