@@ -108,6 +108,9 @@ about 55 s, then four iterations of 163, 171, 85 and 27 s (764, 96, 49 and 0 vio
 routing takes 80 s, 58 s of it in its own pin access, and the other steps 120 s together, each about
 4 s of it to read both corners' Liberty. Placement at 35 % utilization made the first routing iteration
 slower (201 s), and at 60 % the router stalled at 3 violations after seven minutes, so 45 % stays.
+Two more bench runs on copies of a5f2ca4 cut little. With `-no_pin_access` in `DETAILED_ROUTE_ARGS` the
+router reuses the access points of global routing and the run took 748.8 s with the same figures.
+With `MAX_ROUTING_LAYER` at M5 it took 786.2 s (setup slack 0.2293 ns at slow). Neither is used.
 
 ## What it does not cover
 
