@@ -103,9 +103,9 @@ is why the derate has a row of its own. That run took 778.0 CPU s.
 
 ### CPU
 
-The run takes 776 CPU seconds, over the 450 s share. Detailed routing alone takes 518 s: pin access
+The run takes 776 CPU seconds, over the 450 s share, of which 741 s are in the steps' own logs. Detailed routing alone takes 518 s: pin access
 about 55 s, then four iterations of 163, 171, 85 and 27 s (764, 96, 49 and 0 violations). Global
-routing takes 80 s, 58 s of it in its own pin access, and the other steps 120 s together, each about
+routing takes 81 s, 65 s of it in its own pin access, and the other sixteen steps 142 s together, each about
 4 s of it to read both corners' Liberty. Placement at 35 % utilization made the first routing iteration
 slower (201 s), and at 60 % the router stalled at 3 violations after seven minutes, so 45 % stays.
 Two more bench runs on copies of a5f2ca4 cut little. With `-no_pin_access` in `DETAILED_ROUTE_ARGS` the
