@@ -114,6 +114,14 @@ def drift_pct(cold, hot):
     return 100.0 * (values[1] - values[0]) / values[0]
 
 
+def hold_room_pct(fine_less_step, drift):
+    """Fine range left after one band step and the drift both ways, in percent (negative when short)."""
+    values = np.array([fine_less_step, drift], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise SimError("hold room needs a finite fine range and drift")
+    return float(values[0] - 2.0 * abs(values[1]))
+
+
 def local_kvco(table, band):
     """Slope df/dV at every control voltage (second-order differences, also at the ends)."""
     return np.gradient(table.row(band), table.volts, edge_order=2)

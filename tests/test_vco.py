@@ -223,3 +223,15 @@ def test_drift_known_of_either_sign_and_missing_input_fails():
     for cold, hot in ((np.nan, 6.4e9), (6.4e9, 0.0), (-6.4e9, 6.4e9), (6.4e9, None)):
         with pytest.raises((SimError, TypeError)):
             vco.drift_pct(cold, hot)
+
+
+def test_hold_room_takes_the_drift_twice_whatever_its_sign():
+    assert vco.hold_room_pct(6.75, -1.57) == pytest.approx(3.61)
+    assert vco.hold_room_pct(6.75, 1.57) == pytest.approx(3.61)
+    assert vco.hold_room_pct(5.0, -4.0) == pytest.approx(-3.0)
+
+
+@pytest.mark.parametrize("values", [(float("nan"), 1.0), (6.0, float("inf")), (None, 1.0)])
+def test_hold_room_fails_on_a_missing_figure(values):
+    with pytest.raises((SimError, TypeError)):
+        vco.hold_room_pct(*values)

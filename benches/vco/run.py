@@ -430,6 +430,7 @@ def bench(corner, folder):
     # hold range: fine range and step from the band ends, drift in the 6.4 GHz band
     figures.update(hold_figures(ends, mid))
     figures.update(drift(corner, folder, int(figures["band_6g4"])))
+    figures["hold_room_pct"] = vco.hold_room_pct(figures["fine_less_step_pct"], figures["drift_pct"])
     return figures
 
 

@@ -19,10 +19,11 @@ code, at each corner's own passives.
 ### Loop gain with the passives crossed
 
 R and C spread by ±20 % on their own, so the model bench also runs each corner's transistors with R
-and C at the other extreme. There the loop gain leaves its ×0.60 to ×1.45 window (×0.36 with ss
-transistors and R and C at −20 %, ×2.10 with ff transistors and +20 %). The pump holds Icp·R, but the
-VCO's fixed current follows 1/R through Rfix while its fine path follows the transistors, so Kvco/f at
-the landing moves about as R. The band found moves by about four codes with the passives, so a pump
+and C at the other extreme. There the loop gain leaves its ×0.60 to ×1.45 window (×0.28 with ss
+transistors and R and C at −20 %, ×2.22 with ff transistors and +20 %, model bench on the
+resistor-footer VCO). The pump holds Icp·R, but the VCO's ring current follows 1/R through its footer
+resistor while its fine path follows the transistors, and the footer resistor passes a share of the
+fine current to the ring that grows with R, so Kvco/f at the landing moves a little faster than R. The band found moves by about four codes with the passives, so a pump
 table indexed by band cannot tell a crossed part from a corner part.
 
 We chose to make Kvco/f track Icp·R in the VCO rather than have the controller measure Kvco. A
@@ -48,12 +49,20 @@ testbench finds, and a PFD that has seen a lone edge pairs every later edge one 
 
 ### VCO
 
-Three pseudo-differential inverter stages with cross-coupled latches share one footer-starved virtual
-ground. A fixed mirror sets most of the current and two control devices on vctrl (an NMOS that adds
-current and a PMOS that takes it away) give the fine tuning. The NMOS carries the slope in the upper
-half of the range and the PMOS in the lower half, so local Kvco stays within 0.89 to 1.09 of its mid
-value at tt over 0.15 V to 0.55 V. The fixed reference is a resistor into a diode whose current rises
-with temperature, which holds the drift at fixed vctrl to 3.7 % from −40 to 110 °C at tt.
+Three pseudo-differential inverter stages with cross-coupled latches share one starved virtual
+ground. A footer resistor (39.5 Ω) from that node sets most of the current, and control devices on
+vctrl (NMOS that add current and a PMOS that takes it away) give the fine tuning. The NMOS carry the
+slope in the upper half of the range and the PMOS in the lower half, so local Kvco stays within 0.91 to
+1.08 of its mid value at tt over 0.15 V to 0.55 V (`make vco-sweep`).
+
+The footer was a mirror of a resistor-fed diode until the hold range was measured. Its two large
+devices then carried nearly all of the frequency spread under mismatch (7.9 % σ at tt), because each
+instance carries one 15 mV offset and the mirror ran at a high gm/I. A resistor has no offset, so the
+spread fell to 1.9 % σ, and every mismatch sample now holds 4.8 and 6.4 GHz at every corner. The ring's
+virtual ground rises as it warms, so the current through the resistor rises by about 4 % from −40 to
+110 °C and cancels most of the ring's own slowing. The drift at fixed vctrl is −0.4 % at tt and −1.6 %
+at ss and ff, against −3.7 % to −4.9 % with the mirror. The attempts are in
+`doc/failures/vco-hold-range.md`.
 
 The band bank differs from the plan. Instead of fifteen thermometer cells and a decoder, each stage
 carries a product-form bank whose capacitance is C·(1 + g3·b3)(1 + g2·b2)(1 + g1·b1)(1 + g0·b0), so

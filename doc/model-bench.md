@@ -39,7 +39,7 @@ is at most half a code wider than the transistors' (DR-35).
 
 R and C spread over ±20 % independently of the transistors, so every run is repeated with R and C at
 the other extreme of their spread: 0.8 at ss, 1.2 at ff and both at tt, which sits between. The
-resistors move the pump current (vdd across an R-type resistor), the VCO's fixed current (Rfix) and the
+resistors move the pump current (vdd across an R-type resistor), the VCO's ring current (its footer resistor) and the
 ILFD bias, and the capacitors move the VCO bank. Under each of these settings the bench measures bands
 0 and 15 at vmid, interpolates their ratio to the corner's bank over the codes, predicts the bands the
 search would keep, and tunes each of them at three levels (0.15 V, vmid, vdd − 0.15 V). A band kept
