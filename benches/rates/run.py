@@ -15,6 +15,9 @@ HERE = Path(__file__).resolve().parent
 CHAIN_CELLS = ["bias", "vco", "ilfd", "outbuf", "calpath", "divider"]
 # The dummy buffer only loads Q as the tap buffer loads I, so it keeps its input stage alone.
 CHAIN_INSTANCES = {"outbuf_dummy": ("outbuf", "buf_dummy", ("inp", "inn"))}
+# chain figures printed for each rate, as stem and unit
+CHAIN_FIGURES = (("f_vco", "_ghz"), ("f_out", "_ghz"), ("quad", "_deg"), ("settle", "_deg"), ("vco_drift", "_pct"),
+                 ("lock_drift", "_deg"), ("count", ""), ("count_i", ""), ("fb_period", "_ns"))
 VCO_CELLS = ["vco", "ilfd", "calpath"]
 # The ILFD is off during the band search, so its ring nodes rest at ground and only its injector
 # gates load the tap. The VCO deck keeps that part of the cell.
@@ -275,15 +278,8 @@ def main():
         figures[f"band_{label}"] = entry["band"]
         figures[f"vctrl_{label}_v"] = entry["vctrl"]
         figures[f"code_{label}"] = entry["code"]
-        figures[f"f_vco_{label}_ghz"] = found["f_vco_ghz"]
-        figures[f"f_out_{label}_ghz"] = found["f_out_ghz"]
-        figures[f"quad_{label}_deg"] = found["quad_deg"]
-        figures[f"settle_{label}_deg"] = found["settle_deg"]
-        figures[f"vco_drift_{label}_pct"] = found["vco_drift_pct"]
-        figures[f"lock_drift_{label}_deg"] = found["lock_drift_deg"]
-        figures[f"count_{label}"] = found["count"]
-        figures[f"count_i_{label}"] = found["count_i"]
-        figures[f"fb_period_{label}_ns"] = found["fb_period_ns"]
+        for stem, unit in CHAIN_FIGURES:
+            figures[f"{stem}_{label}{unit}"] = found[stem + unit]
         figures[f"reached_{label}"] = int(not failures)
         reached += not failures
     figures["rates_reached"] = reached
