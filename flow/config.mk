@@ -29,6 +29,15 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
 
+# Two sites of padding a side in global placement and one in detailed placement keep neighbouring
+# cells from abutting, which cuts the pin-access analysis of each routing step from about a minute
+# to about 15 s. With the padding, global placement raises the density to a uniform 0.76 by itself.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# detailed routing reuses the access points of global routing
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
 # timing repair
 export HOLD_SLACK_MARGIN      = 20
 export SKIP_CTS_REPAIR_TIMING = 1
