@@ -30,8 +30,8 @@ export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
 
 # Two sites of padding a side in global placement and one in detailed placement keep neighbouring
-# cells from abutting, which cuts the pin-access analysis of each routing step from about a minute
-# to about 15 s. With the padding, global placement raises the density to a uniform 0.76 by itself.
+# cells from abutting, which cuts the router's pin-access analysis from about a minute to about
+# 15 s. With the padding, global placement raises the density to a uniform 0.76 by itself.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 

@@ -34,7 +34,9 @@ an `[ERROR`, and when a report it reads is missing or does not parse.
 | `SKIP_CTS_REPAIR_TIMING` | 1 | the flow's own repair after the tree is replaced by `flow/post_cts.tcl` |
 | `POST_CTS_TCL` | `flow/post_cts.tcl` | sets `::clock_tree_built`, reads the SDC again (from `ROUQA_SDC_FILE`, because `SDC_FILE` is gone by then), repairs and legalises |
 | `POST_FINAL_REPORT_TCL` | `flow/corner_report.tcl` | writes the worst paths of each corner after extraction |
-| `CORE_UTILIZATION`, `PLACE_DENSITY` | 45 %, 0.60 | see CPU below |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 45 %, 0.60 | see CPU below. With the padding, global placement raises the density to a uniform 0.76 by itself |
+| `CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`, `CELL_PAD_IN_SITES_DETAIL_PLACEMENT` | 2, 1 | cells that do not abut make pin access four times cheaper (see CPU below) |
+| `DETAILED_ROUTE_ARGS` | the stock arguments and `-no_pin_access` | detailed routing reuses the access points that global routing found on the same placement |
 | `NUM_CORES` | `nproc` | the cores the run may use |
 
 The stock final report gives only the worst slack over both corners. The flow's final step therefore
@@ -81,36 +83,53 @@ Every input is driven by a `BUFx2` and every output carries 4 fF.
 
 ## Results
 
-Bench `flow` at commit 3b73b51 (the configuration above), one run pinned to one core:
+Bench `flow` at commit 4776f6b (the configuration above), one run pinned to one core:
 
 | Figure | Value | Limit |
 | --- | --- | --- |
 | `route_violations` | 0 | max 0 |
 | `derate_pct` | 5.00 % | min 5 |
-| `setup_slack_slow_ns` | 0.2401 (fb count increment) | min 0 |
-| `hold_slack_slow_ns` | 0.0437 | min 0 |
-| `setup_slack_fast_ns` | 0.4985 | min 0 |
-| `hold_slack_fast_ns` | 0.0181 | min 0 |
-| `cpu_s` | 775.9 | share 450 |
+| `setup_slack_slow_ns` | 0.1880 (fb count increment) | min 0 |
+| `hold_slack_slow_ns` | 0.0330 | min 0 |
+| `setup_slack_fast_ns` | 0.4737 | min 0 |
+| `hold_slack_fast_ns` | 0.0192 | min 0 |
+| `cpu_s` | 683.5 | share 450 |
 
-The design has 3158 instances, 361 µm² of cells on a 717 µm² core. At the slow corner fb could run at
-2.0 GHz and ref at 470 MHz (`report_clock_min_period` in `6_finish.rpt`).
+The design has 3112 instances, 359 µm² of cells on a 717 µm² core. At the slow corner fb could run at
+1.8 GHz and ref at 490 MHz (`report_clock_min_period` in `6_finish.rpt`).
 
 With `tests/faults/flow_derate_typo.patch` applied to a copy of the same commit, the derate is typed as
-0.005 and the bench printed `derate_pct = 0.50`, so row `derate` fails. Every other row still passes
-(0 violations, setup slack 0.2610 and 0.5087 ns, hold slack 0.0409 and 0.0192 ns at slow and fast), which
-is why the derate has a row of its own. That run took 778.0 CPU s.
+0.005 and the bench printed `derate_pct = 0.50`, so row `derate` fails. Every other row still
+passes (0 violations, setup slack 0.2224 and 0.4896 ns, hold slack 0.0355 and 0.0192 ns at slow
+and fast), which is why the derate has a row of its own. That run took 692.6 CPU s.
 
 ### CPU
 
-The run takes 776 CPU seconds, over the 450 s share, of which 741 s are in the steps' own logs. Detailed routing alone takes 518 s: pin access
-about 55 s, then four iterations of 163, 171, 85 and 27 s (764, 96, 49 and 0 violations). Global
-routing takes 81 s, 65 s of it in its own pin access, and the other sixteen steps 142 s together, each about
-4 s of it to read both corners' Liberty. Placement at 35 % utilization made the first routing iteration
-slower (201 s), and at 60 % the router stalled at 3 violations after seven minutes, so 45 % stays.
-Two more bench runs on copies of a5f2ca4 cut little. With `-no_pin_access` in `DETAILED_ROUTE_ARGS` the
-router reuses the access points of global routing and the run took 748.8 s with the same figures.
-With `MAX_ROUTING_LAYER` at M5 it took 786.2 s (setup slack 0.2293 ns at slow). Neither is used.
+A run takes about 700 CPU seconds, still over the 450 s share. The table gives each step's own CPU
+seconds for the run above and for the configuration before padding, once at 3b73b51 and once on a
+copy of 21e478c run beside it, which shows how much runs on a loaded machine scatter.
+
+| Step | Before (3b73b51) | Before (21e478c) | Now (4776f6b) |
+| --- | --- | --- | --- |
+| synthesis | 15 | 19 | 20 |
+| floorplan | 24 | 28 | 26 |
+| placement | 54 | 53 | 53 |
+| clock tree | 20 | 20 | 18 |
+| global routing (pin access) | 81 (64) | 72 (57) | 27 (12) |
+| detailed routing (pin access) | 519 (58) | 542 (48) | 476 (none) |
+| fill | 11 | 11 | 10 |
+| final report | 18 | 20 | 19 |
+| steps in all | 741 | 766 | 649 |
+| bench `cpu_s` | 775.9 | 802.1 | 683.5 |
+
+Most of what is left is the detailed router's first three iterations, which reroute every net. On this
+design the first one always ends with about 490 to 790 violations, so all three run, at 140 to 245 s
+for each of the first two and 57 to 85 s for the third. Padding the cells cut pin access from about a
+minute to 15 s, because cells that do not abut leave the router no groups of neighbours to resolve,
+and detailed routing now reuses the access points of global routing. The other settings tried
+(utilization, die size, layer adjustment, abc's area script, via-in-pin layers) are recorded with
+their CPU in the failure note "Flow bench over its CPU share". None of them changed the number of full
+passes.
 
 ## What it does not cover
 
