@@ -34,7 +34,7 @@ an `[ERROR`, and when a report it reads is missing or does not parse.
 | `SKIP_CTS_REPAIR_TIMING` | 1 | the flow's own repair after the tree is replaced by `flow/post_cts.tcl` |
 | `POST_CTS_TCL` | `flow/post_cts.tcl` | sets `::clock_tree_built`, reads the SDC again (from `ROUQA_SDC_FILE`, because `SDC_FILE` is gone by then), repairs and legalises |
 | `POST_FINAL_REPORT_TCL` | `flow/corner_report.tcl` | writes the worst paths of each corner after extraction |
-| `CORE_UTILIZATION`, `PLACE_DENSITY` | 45 %, 0.60 | see CPU below. With the padding, global placement raises the density to a uniform 0.76 by itself |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 45 %, 0.60 | 35 % slowed the router's first pass and 60 % left it stuck at 3 violations. With the padding, global placement raises the density to a uniform 0.76 by itself |
 | `CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`, `CELL_PAD_IN_SITES_DETAIL_PLACEMENT` | 2, 1 | cells that do not abut make pin access four times cheaper (see CPU below) |
 | `DETAILED_ROUTE_ARGS` | the stock arguments and `-no_pin_access` | detailed routing reuses the access points that global routing found on the same placement |
 | `NUM_CORES` | `nproc` | the cores the run may use |
