@@ -13,6 +13,10 @@ export VERILOG_TOP_PARAMS = DAC_BITS 6
 # period at the slow corner, so we leave the adders to abc's speed script.
 export ADDER_MAP_FILE =
 
+# abc's area script gives fewer cell pins than its speed script, and the router's full passes follow
+# the pins, while the repair after placement still meets both corners
+export ABC_AREA = 1
+
 # SDC_FILE is gone by the time POST_CTS_TCL runs, so the script reads ROUQA_SDC_FILE
 export SDC_FILE       = $(ROUQA_ROOT)/flow/constraint.sdc
 export ROUQA_SDC_FILE = $(ROUQA_ROOT)/flow/constraint.sdc
