@@ -10,7 +10,7 @@ export VERILOG_FILES      = $(addprefix $(ROUQA_ROOT)/,$(shell cat $(ROUQA_ROOT)
 export VERILOG_TOP_PARAMS = DAC_BITS 6
 
 # The platform's adder map builds ripple-carry chains of full-adder cells, which miss the reference
-# period at the slow corner, so we leave the adders to abc's speed script.
+# period at the slow corner, so we leave the adders to abc.
 export ADDER_MAP_FILE =
 
 # abc's area script gives fewer cell pins than its speed script, and the router's full passes follow

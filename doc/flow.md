@@ -30,6 +30,7 @@ an `[ERROR`, and when a report it reads is missing or does not parse.
 | `CORNERS` | slow fast | every step from the floorplan on loads both, and the repair works on the worse of the two |
 | `SLOW_LIB_FILES`, `FAST_LIB_FILES` | `$(WC_NLDM_LIB_FILES)`, `$(BC_NLDM_LIB_FILES)` | SS at 0.63 V and 100 °C, FF at 0.77 V and 25 °C |
 | `ADDER_MAP_FILE` | empty | the platform's full-adder chains missed the slow corner (doc/failures/flow-adder-ripple.md) |
+| `ABC_AREA` | 1 | abc's area script leaves fewer cell pins for the router than its speed script (see CPU below) |
 | `HOLD_SLACK_MARGIN` | 20 ps | hold is repaired to 20 ps so that routing and extraction keep it positive |
 | `SKIP_CTS_REPAIR_TIMING` | 1 | the flow's own repair after the tree is replaced by `flow/post_cts.tcl` |
 | `POST_CTS_TCL` | `flow/post_cts.tcl` | sets `::clock_tree_built`, reads the SDC again (from `ROUQA_SDC_FILE`, because `SDC_FILE` is gone by then), repairs and legalises |

@@ -17,3 +17,6 @@ RTL was not changed.
 
 **Runs.** `flow/run.sh` into build/ at 45 % utilization with the adder map, then at 35 % without it
 (the slack after global routing), then bench `flow` at 45 % without it.
+
+abc now runs its area script instead (see "Flow bench over its CPU share"), and the worst ref path,
+from the fb count into the next probe, keeps 289 ps of setup slack at the slow corner.
