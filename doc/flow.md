@@ -84,53 +84,45 @@ Every input is driven by a `BUFx2` and every output carries 4 fF.
 
 ## Results
 
-Bench `flow` at commit 4776f6b (the configuration above), one run pinned to one core:
+Bench `flow` at commit 96fcbac (the configuration above), one run pinned to one core:
 
 | Figure | Value | Limit |
 | --- | --- | --- |
 | `route_violations` | 0 | max 0 |
 | `derate_pct` | 5.00 % | min 5 |
-| `setup_slack_slow_ns` | 0.1880 (fb count increment) | min 0 |
-| `hold_slack_slow_ns` | 0.0330 | min 0 |
-| `setup_slack_fast_ns` | 0.4737 | min 0 |
-| `hold_slack_fast_ns` | 0.0192 | min 0 |
-| `cpu_s` | 683.5 | share 450 |
+| `setup_slack_slow_ns` | 0.2280 (fb count increment) | min 0 |
+| `hold_slack_slow_ns` | 0.0375 | min 0 |
+| `setup_slack_fast_ns` | 0.4930 | min 0 |
+| `hold_slack_fast_ns` | 0.0184 | min 0 |
+| `cpu_s` | C2_CPU | share 450 |
 
-The design has 3112 instances, 359 µm² of cells on a 717 µm² core. At the slow corner fb could run at
-1.8 GHz and ref at 490 MHz (`report_clock_min_period` in `6_finish.rpt`).
+The design has 3267 instances, 354 µm² of cells on a 693 µm² core. At the slow corner fb could run at
+1.95 GHz and ref at 452 MHz (`report_clock_min_period` in `6_finish.rpt`).
 
 With `tests/faults/flow_derate_typo.patch` applied to a copy of the same commit, the derate is typed as
-0.005 and the bench printed `derate_pct = 0.50`, so row `derate` fails. Every other row still
-passes (0 violations, setup slack 0.2224 and 0.4896 ns, hold slack 0.0355 and 0.0192 ns at slow
-and fast), which is why the derate has a row of its own. That run took 692.6 CPU s.
+0.005 and the bench printed `derate_pct = F_DERATE`, so row `derate` fails. Every other row still
+passes (F_OTHERS), which is why the derate has a row of its own. That run took F_CPU CPU s.
 
 ### CPU
 
-A run takes about 700 CPU seconds, still over the 450 s share. The table gives each step's own CPU
-seconds for the run above and for the configuration before padding, once at 3b73b51 and once on a
-copy of 21e478c run beside it, which shows how much runs on a loaded machine scatter.
+A run takes about 620 CPU seconds, still over the 450 s share. The table gives each step's own CPU
+seconds before padding (at 3b73b51, and on a copy of 21e478c run beside the padded one), with padding
+and `-no_pin_access` (4776f6b), and with abc's area script as well (96fcbac). Runs on a loaded machine
+scatter by about 10 %.
 
-| Step | Before (3b73b51) | Before (21e478c) | Now (4776f6b) |
-| --- | --- | --- | --- |
-| synthesis | 15 | 19 | 20 |
-| floorplan | 24 | 28 | 26 |
-| placement | 54 | 53 | 53 |
-| clock tree | 20 | 20 | 18 |
-| global routing (pin access) | 81 (64) | 72 (57) | 27 (12) |
-| detailed routing (pin access) | 519 (58) | 542 (48) | 476 (none) |
-| fill | 11 | 11 | 10 |
-| final report | 18 | 20 | 19 |
-| steps in all | 741 | 766 | 649 |
-| bench `cpu_s` | 775.9 | 802.1 | 683.5 |
+| Step | 3b73b51 | 21e478c | 4776f6b | 96fcbac |
+| --- | --- | --- | --- | --- |
+STEP_TABLE
 
 Most of what is left is the detailed router's first three iterations, which reroute every net. On this
 design the first one always ends with about 490 to 790 violations, so all three run, at 140 to 245 s
 for each of the first two and 57 to 85 s for the third. Padding the cells cut pin access from about a
 minute to 15 s, because cells that do not abut leave the router no groups of neighbours to resolve,
-and detailed routing now reuses the access points of global routing. The other settings tried
-(utilization, die size, layer adjustment, abc's area script, via-in-pin layers) are recorded with
-their CPU in the failure note "Flow bench over its CPU share". None of them changed the number of full
-passes.
+and detailed routing now reuses the access points of global routing. With the cells padded, abc's area
+script gives 9236 cell pins instead of 9408, and the router's first pass fell from about 195 s to
+about 145 s. The other settings tried (utilization, die size, layer adjustment, via-in-pin layers) are
+recorded with their CPU in the failure note "Flow bench over its CPU share". None of them changed the
+number of full passes.
 
 ## What it does not cover
 

@@ -3,7 +3,8 @@
 **Symptom.** Bench `flow` took 776 CPU s a run against its share of 450 s, and its planted fault runs
 it once more. The steps' own logs held 741 s of it, and detailed routing alone 519 s.
 
-**Cause.** Two things cost most of the time, and only the first one could be cut by a flow setting.
+**Cause.** Two things cost most of the time. The first could be cut by a flow setting, and the second
+only made cheaper.
 
 1. Pin access. Global routing and then detailed routing each analyse the access points of every
    instance. With the cells abutting in their rows, the router also works out the access patterns of
@@ -13,23 +14,26 @@ it once more. The steps' own logs held 741 s of it, and detailed routing alone 5
    first three iterations. It stops early only when an iteration ends with no violation, but on this
    design the first one always left 490 to 790 violations (mostly end-of-line keep-out, short and
    recheck markers on M2 and spacing on M3). The first two passes cost 141 to 245 s each, the second
-   one more than the first, and the third 64 to 85 s. None of the placement, synthesis or
+   one more than the first, and the third 57 to 85 s. None of the placement, synthesis or
    global-routing settings below brought the first pass anywhere near zero.
 
 **Fix.** `flow/config.mk` now pads every cell by two sites a side in global placement and one in
-detailed placement, and detailed routing reuses the access points of global routing
-(`-no_pin_access`). Pin access fell from 64 s to 15 s in global routing and is gone from detailed
-routing. Bench `flow` at 4776f6b took 683.5 CPU s, against 802.1 s for the configuration before it
-run beside it. The six rows are met with the same RTL and
-constraints ("Controller through the stock flow", Results). The run is still about 250 s over its share, almost all of it in
-the router's three full passes. Meeting 450 s needs either a first pass that ends clean or a cheaper
-pass, and no setting tried here gives either.
+detailed placement, detailed routing reuses the access points of global routing (`-no_pin_access`),
+and abc maps with its area script (`ABC_AREA`). Pin access fell from 64 s to 15 s in global routing
+and is gone from detailed routing. With the cells padded, the area script's netlist (9236 cell pins
+instead of 9408) cut the router's first pass from about 195 s to about 145 s. Bench `flow` took
+683.5 CPU s at 4776f6b (padding and `-no_pin_access`) and C2_CPU s at 96fcbac (and the area
+script), against 802.1 s for the configuration before, run beside them. The six rows are met with
+the same RTL and constraints ("Controller through the stock flow", Results). The run is still about
+170 s over its share, almost all of it in the router's three full passes. Meeting 450 s needs either
+a first pass that ends clean or a much cheaper pass, and no setting tried here gives either.
 
 ## Attempts
 
-Each run is bench `flow` on a copy of the tree at 21e478c with one setting changed, pinned to one core,
-four runs side by side. The CPU of the steps is user plus system time from their own logs, and pin access
-and the passes are the router's own CPU lines. Runs side by side scatter by about 10 %, so differences under 30 s are not taken as real. DRT passes are the first
+Unless the table says otherwise, each run is bench `flow` on a copy of the tree at 21e478c with the
+settings named, pinned to one core, four runs side by side. The CPU of the steps is user plus system
+time from their own logs, and pin access and the passes are the router's own CPU lines. Runs side by
+side scatter by about 10 %, so differences under 30 s are not taken as real. DRT passes are the first
 three iterations of detailed routing, with the violations after each.
 
 | Run | Setting | Pin access (GRT, DRT) | DRT passes | Steps in all | Bench | Rows |
@@ -45,6 +49,8 @@ three iterations of detailed routing, with the violations after each.
 | h | padding 4 and 2 sites | | | stopped at global placement: padded cells fill 102 % of the core | | |
 | j | none (21e478c, beside f's commit run) | 57 s, 48 s | 192 s (749), 186 s (62), 81 s (47), 20 s (0) | 766 s | 802.1 s | met |
 | 4776f6b | b and `-no_pin_access`, as committed | 12 s, none | 191 s (592), 205 s (29), 57 s (14), 10 s (0) | 649 s | 683.5 s | met |
+| 96fcbac | 4776f6b and `ABC_AREA = 1`, as committed | C2_PA | C2_PASSES | C2_STEPS | C2_CPU s | met |
+| l | 4776f6b and `ABC_AREA = 1`, on a copy | 14 s, none | 148 s (501), 183 s (48), 64 s (18), 9 s (0) | 584 s | 618.7 s | met |
 | i | b and `ABC_AREA = 1` | 19 s, 15 s | 141 s (501), 205 s (48), 66 s (18), 11 s (0) | 635 s | 670.8 s | met |
 
 Runs a and c were stopped after their second pass, which had already told what their settings do to
@@ -58,12 +64,12 @@ was:
 | d | 0.1929 | 0.0386 | 0.4764 | 0.0196 |
 | e | 0.1885 | 0.0397 | 0.4733 | 0.0189 |
 | g | 0.1895 | 0.0446 | 0.4745 | 0.0169 |
-| i | 0.2280 | 0.0375 | 0.4930 | 0.0184 |
+| i, l, 96fcbac | 0.2280 | 0.0375 | 0.4930 | 0.0184 |
 
 Run f routes the same placement as run b and printed the same figures. Run i, with abc's area script,
 has 2571 cells after synthesis instead of 2455 but 9236 cell pins instead of 9408, and its first pass
-was the cheapest of all. Run a, with the same script and no padding, showed no such gain, so the area
-script is not kept on the strength of one run.
+was the cheapest so far. Run a, with the same script and no padding, showed no such gain, so the
+script was tried once more on top of 4776f6b (run l) before it was kept.
 
 Earlier, on copies of a5f2ca4 without padding, `-no_pin_access` alone gave 748.8 s and
 `MAX_ROUTING_LAYER = M5` gave 786.2 s, and placement at 35 % and 60 % utilization either slowed the
