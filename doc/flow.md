@@ -94,25 +94,37 @@ Bench `flow` at commit 96fcbac (the configuration above), one run pinned to one 
 | `hold_slack_slow_ns` | 0.0375 | min 0 |
 | `setup_slack_fast_ns` | 0.4930 | min 0 |
 | `hold_slack_fast_ns` | 0.0184 | min 0 |
-| `cpu_s` | C2_CPU | share 450 |
+| `cpu_s` | 613.7 | share 450 |
 
 The design has 3267 instances, 354 µm² of cells on a 693 µm² core. At the slow corner fb could run at
 1.95 GHz and ref at 452 MHz (`report_clock_min_period` in `6_finish.rpt`).
 
-With `tests/faults/flow_derate_typo.patch` applied to a copy of the same commit, the derate is typed as
-0.005 and the bench printed `derate_pct = F_DERATE`, so row `derate` fails. Every other row still
-passes (F_OTHERS), which is why the derate has a row of its own. That run took F_CPU CPU s.
+With `tests/faults/flow_derate_typo.patch` applied to a copy of the same settings, the derate is typed as
+0.005 and the bench printed `derate_pct = 0.50`, so row `derate` fails. Every other row still
+passes (0 violations, setup slack 0.2523 and 0.5038 ns, hold slack 0.0348 and 0.0186 ns at slow
+and fast), which is why the derate has a row of its own. That run, on a copy of 4776f6b with `ABC_AREA` added
+(the settings of 96fcbac), took 753.0 CPU s, because its different placement left the router 4
+violations after its fourth iteration and it needed two more (the last one 124 s) to clear them.
 
 ### CPU
 
-A run takes about 620 CPU seconds, still over the 450 s share. The table gives each step's own CPU
+A run takes about 615 CPU seconds, still over the 450 s share. The table gives each step's own CPU
 seconds before padding (at 3b73b51, and on a copy of 21e478c run beside the padded one), with padding
 and `-no_pin_access` (4776f6b), and with abc's area script as well (96fcbac). Runs on a loaded machine
 scatter by about 10 %.
 
 | Step | 3b73b51 | 21e478c | 4776f6b | 96fcbac |
 | --- | --- | --- | --- | --- |
-STEP_TABLE
+| synthesis | 15 | 19 | 20 | 11 |
+| floorplan | 24 | 28 | 26 | 26 |
+| placement | 54 | 53 | 53 | 52 |
+| clock tree | 20 | 20 | 18 | 22 |
+| global routing (its pin access) | 81 (64) | 72 (57) | 27 (12) | 36 (18) |
+| detailed routing (its pin access) | 519 (58) | 542 (48) | 476 (none) | 405 (none) |
+| fill | 11 | 11 | 10 | 10 |
+| final report | 18 | 20 | 19 | 18 |
+| steps in all | 741 | 766 | 649 | 579 |
+| bench `cpu_s` | 775.9 | 802.1 | 683.5 | 613.7 |
 
 Most of what is left is the detailed router's first three iterations, which reroute every net. On this
 design the first one always ends with about 490 to 790 violations, so all three run, at 140 to 245 s

@@ -22,10 +22,10 @@ detailed placement, detailed routing reuses the access points of global routing 
 and abc maps with its area script (`ABC_AREA`). Pin access fell from 64 s to 15 s in global routing
 and is gone from detailed routing. With the cells padded, the area script's netlist (9236 cell pins
 instead of 9408) cut the router's first pass from about 195 s to about 145 s. Bench `flow` took
-683.5 CPU s at 4776f6b (padding and `-no_pin_access`) and C2_CPU s at 96fcbac (and the area
+683.5 CPU s at 4776f6b (padding and `-no_pin_access`) and 613.7 s at 96fcbac (and the area
 script), against 802.1 s for the configuration before, run beside them. The six rows are met with
 the same RTL and constraints ("Controller through the stock flow", Results). The run is still about
-170 s over its share, almost all of it in the router's three full passes. Meeting 450 s needs either
+165 s over its share, almost all of it in the router's three full passes. Meeting 450 s needs either
 a first pass that ends clean or a much cheaper pass, and no setting tried here gives either.
 
 ## Attempts
@@ -49,7 +49,7 @@ three iterations of detailed routing, with the violations after each.
 | h | padding 4 and 2 sites | | | stopped at global placement: padded cells fill 102 % of the core | | |
 | j | none (21e478c, beside f's commit run) | 57 s, 48 s | 192 s (749), 186 s (62), 81 s (47), 20 s (0) | 766 s | 802.1 s | met |
 | 4776f6b | b and `-no_pin_access`, as committed | 12 s, none | 191 s (592), 205 s (29), 57 s (14), 10 s (0) | 649 s | 683.5 s | met |
-| 96fcbac | 4776f6b and `ABC_AREA = 1`, as committed | C2_PA | C2_PASSES | C2_STEPS | C2_CPU s | met |
+| 96fcbac | 4776f6b and `ABC_AREA = 1`, as committed | 18 s, none | 18 s, noneSSES | 579 s | 613.7 s | met |
 | l | 4776f6b and `ABC_AREA = 1`, on a copy | 14 s, none | 148 s (501), 183 s (48), 64 s (18), 9 s (0) | 584 s | 618.7 s | met |
 | i | b and `ABC_AREA = 1` | 19 s, 15 s | 141 s (501), 205 s (48), 66 s (18), 11 s (0) | 635 s | 670.8 s | met |
 
@@ -70,6 +70,12 @@ Run f routes the same placement as run b and printed the same figures. Run i, wi
 has 2571 cells after synthesis instead of 2455 but 9236 cell pins instead of 9408, and its first pass
 was the cheapest so far. Run a, with the same script and no padding, showed no such gain, so the
 script was tried once more on top of 4776f6b (run l) before it was kept.
+
+The planted derate fault (`tests/faults/flow_derate_typo.patch`) was run on a copy of 4776f6b and on
+a copy of 4776f6b with `ABC_AREA` added. Both printed `derate_pct = 0.50` and so fail row `derate`,
+and both routed to 0 violations. The first took 692.6 CPU s. In the second the router was left with 4
+violations after its fourth iteration and needed two more (the last one 124 s), so it took
+753.0 s, which shows that the number of passes, and with it the CPU, depends on the placement.
 
 Earlier, on copies of a5f2ca4 without padding, `-no_pin_access` alone gave 748.8 s and
 `MAX_ROUTING_LAYER = M5` gave 786.2 s, and placement at 35 % and 60 % utilization either slowed the
