@@ -88,8 +88,9 @@ access points interfere. Padding breaks the rows into single cells, so that step
 left to do. With padding, global placement finds the 0.60 target density too low for the padded cells
 and spreads them at a uniform 0.76, which is why `PLACE_DENSITY` no longer matters.
 
-`-no_pin_access` is safe here because global routing ran the same analysis on the same placement and
-stored its access points in the database, and detailed routing still checks every connection.
+`-no_pin_access` is safe here because global routing ran the same analysis on this placement and
+stored its access points in the database, and the flow still stops when detailed routing leaves a net
+unrouted.
 
 The router's passes follow the number of nets and pins far more than the die area (run c cut the die
 by 16 % and its first pass by 4 %). In run f the router saw 3112 instances, 2874 nets and 9408 cell
