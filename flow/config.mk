@@ -10,8 +10,12 @@ export VERILOG_FILES      = $(addprefix $(ROUQA_ROOT)/,$(shell cat $(ROUQA_ROOT)
 export VERILOG_TOP_PARAMS = DAC_BITS 6
 
 # The platform's adder map builds ripple-carry chains of full-adder cells, which miss the reference
-# period at the slow corner, so we leave the adders to abc's speed script.
+# period at the slow corner, so we leave the adders to abc.
 export ADDER_MAP_FILE =
+
+# abc's area script gives fewer cell pins than its speed script, and the router's full passes follow
+# the pins, while the repair after placement still meets both corners
+export ABC_AREA = 1
 
 # SDC_FILE is gone by the time POST_CTS_TCL runs, so the script reads ROUQA_SDC_FILE
 export SDC_FILE       = $(ROUQA_ROOT)/flow/constraint.sdc
@@ -28,6 +32,15 @@ export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
+
+# Two sites of padding a side in global placement and one in detailed placement keep neighbouring
+# cells from abutting, which cuts the router's pin-access analysis from about a minute to about
+# 15 s. With the padding, global placement raises the density to a uniform 0.76 by itself.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# detailed routing reuses the access points of global routing
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 # timing repair
 export HOLD_SLACK_MARGIN      = 20
