@@ -150,6 +150,34 @@ def run_one(block, where, folder):
     return done.returncode, cpu
 
 
+def tables(folder, blocks, places):
+    """Markdown tables of the figures kept under folder, a block a table and a column a corner."""
+    lines = []
+    for block in blocks:
+        found, heads = {}, {}
+        for where in places:
+            path = folder / where / f"{block}.out"
+            if path.is_file():
+                text = path.read_text()
+                heads[where] = text.splitlines()[0]
+                found[where] = figures_of(text)
+        if not found:
+            continue
+        shown = [where for where in places if where in found]
+        lines += [f"### {block}", "", "| Figure | " + " | ".join(shown) + " |",
+                  "| --- |" + " --- |" * len(shown)]
+        names = list(dict.fromkeys(name for where in shown for name in found[where]))
+        for name in names:
+            cells = [f"{found[where][name]:.4g}" if name in found[where] else "" for where in shown]
+            lines.append(f"| {name} | " + " | ".join(cells) + " |")
+        status = []
+        for where in shown:
+            words = re.search(r"at (\S+), exit (-?\d+), (\d+) CPU s", heads[where])
+            status.append(f"exit {words.group(2)}, {words.group(3)} s, {words.group(1)}" if words else "unknown")
+        lines += ["| run | " + " | ".join(status) + " |", ""]
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser()
     steps = parser.add_subparsers(dest="step", required=True)
@@ -161,8 +189,16 @@ def main():
     every.add_argument("--blocks", nargs="+", choices=list(BLOCKS), default=list(BLOCKS))
     every.add_argument("--at", nargs="+", choices=list(CROSSINGS) + list(CORNERS), default=list(CROSSINGS))
     every.add_argument("--build", default="build/crossings")
+    table = steps.add_parser("table", help="markdown tables of the kept outputs")
+    table.add_argument("--blocks", nargs="+", choices=list(BLOCKS), default=list(BLOCKS))
+    table.add_argument("--at", nargs="+", choices=list(CROSSINGS) + list(CORNERS),
+                       default=list(CORNERS) + list(CROSSINGS))
+    table.add_argument("--build", default="build/crossings")
     args = parser.parse_args()
 
+    if args.step == "table":
+        print(tables(sim.build_folder(args.build), args.blocks, args.at))
+        return 0
     if args.step == "run":
         return run_here(args.block, args.where, args.extra)
 
