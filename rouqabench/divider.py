@@ -48,7 +48,7 @@ def offset_device(text, cell, device, delvt):
     return text[:block.start()] + body + text[block.end():]
 
 
-# VCO tap: the ring's starved ground (low level, V) at each corner, and the 0 to 100 % edge times
+# VCO tap: the ring's starved ground (low level, V) at each process, and the 0 to 100 % edge times
 # as fractions of the VCO period. Measured on the transistor VCO at its 4.8, 5.6 and 6.4 GHz
 # landings with two injector loads (low level tt 0.240 to 0.249 V, ss 0.229 to 0.233 V, ff 0.265
 # to 0.276 V; rise 0.18 to 0.22, fall 0.17 to 0.18 of the period).
@@ -62,9 +62,9 @@ MIN_SWING_V = 0.1
 
 
 def tap_low(where):
-    if where.name not in TAP_LOW_V:
-        raise sim.SimError(f"no VCO tap level for corner {where.name!r}")
-    return TAP_LOW_V[where.name]
+    if where.process not in TAP_LOW_V:
+        raise sim.SimError(f"no VCO tap level for process {where.process!r}")
+    return TAP_LOW_V[where.process]
 
 
 def drive(where, injection_hz, inject=True, skew=0.0, start=0.0):
@@ -196,13 +196,14 @@ def differential_edges(run, plus="v(ip)", minus="v(in)", start=SETTLE_S):
 
 def free_running_hz(where, folder, code):
     """Free-running output frequency; a ring that sits still (no swing, no edges) gives 0."""
-    # The window reaches down to about 0.25 GHz, which code 0 needs at ss.
+    # The window reaches down to about 0.25 GHz with three edges, which code 0 needs at ss. At ss,
+    # 0.665 V and -40 C code 2 runs at about 0.21 GHz, so one period is enough there.
     run = run_divider(where, folder, code, RATES_HZ[0], inject=False, stop=SETTLE_S + 6e-9)
     data = run.wave("wave")
     start = SETTLE_S / 2
     if differential_swing(run, start) < MIN_SWING_V:
         return 0.0
-    return wave.frequency(data["time"], data["v(ip)"] - data["v(in)"], 0.0, start=start)
+    return wave.frequency(data["time"], data["v(ip)"] - data["v(in)"], 0.0, start=start, least=2)
 
 
 def differential_swing(run, start=SETTLE_S):

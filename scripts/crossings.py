@@ -73,11 +73,6 @@ def use_crossing(name):
         return found
 
     sim.corner = corner
-
-    # The ILFD bench's copy of the VCO tap keeps its low level by corner name. A crossing takes the
-    # level of its process, measured at that process's own supply and temperature.
-    from rouqabench import divider
-    divider.TAP_LOW_V.setdefault(name, divider.TAP_LOW_V[crossing.process])
     return crossing
 
 

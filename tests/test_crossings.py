@@ -1,5 +1,6 @@
 import importlib.util
 
+import numpy as np
 import pytest
 
 from rouqabench import divider, sim
@@ -13,7 +14,6 @@ spec.loader.exec_module(crossings)
 @pytest.fixture
 def restored(monkeypatch):
     monkeypatch.setattr(sim, "corner", sim.corner)
-    monkeypatch.setattr(divider, "TAP_LOW_V", dict(divider.TAP_LOW_V))
 
 
 def test_crossing_values():
@@ -68,3 +68,28 @@ def test_landing(tmp_path):
         crossings.landing(tmp_path, "ss_cold")
     (tmp_path / "ss_cold" / "vco.out").write_text("vctrl_5g6_v = 0.21\nvctrl_6g4_v = 0.3312\n")
     assert crossings.landing(tmp_path, "ss_cold") == 0.3312
+
+
+class Ring:
+    """A free-running ILFD output of one frequency, as run_divider would give it."""
+
+    def __init__(self, hz, swing=0.46):
+        self.time = np.linspace(0, divider.SETTLE_S + 6e-9, 24001)
+        self.diff = swing / 2 * np.sin(2 * np.pi * hz * self.time + 0.3)
+
+    def wave(self, stem):
+        return {"time": self.time, "v(ip)": self.diff / 2, "v(in)": -self.diff / 2}
+
+
+def free(monkeypatch, ring):
+    monkeypatch.setattr(divider, "run_divider", lambda *args, **kwargs: ring)
+    return divider.free_running_hz(None, "unused", 2)
+
+
+def test_slow_free_ring(monkeypatch):
+    # one period in the window at the cold slow crossing, several at the process corners
+    assert free(monkeypatch, Ring(0.2067e9)) == pytest.approx(0.2067e9, rel=1e-3)
+    assert free(monkeypatch, Ring(1.53e9)) == pytest.approx(1.53e9, rel=1e-3)
+    assert free(monkeypatch, Ring(1.53e9, swing=0.02)) == 0.0
+    with pytest.raises(SimError):
+        free(monkeypatch, Ring(0.1e9))

@@ -214,7 +214,7 @@ def test_drive_levels_and_phases():
 
 def test_drive_unknown_corner_fails():
     with pytest.raises(SimError):
-        divider.drive(sim.Corner("nokit", "tt", 0.7, 25.0, {}), RATE)
+        divider.drive(sim.Corner("tt", "nokit", 0.7, 25.0, {}), RATE)
 
 
 def test_start_code_skips_a_still_ring():

@@ -101,9 +101,13 @@ Vhold hold 0 {{vdd}}
 Vpre pre 0 {{vdd}}
 Xfilter vctrl vc1 0 loopfilter
 .ic v(vctrl)={start_v} v(vc1)={start_v}
-.options method=trap rshunt=1e12
+.options method=trap rshunt={shunt}
 .tran 20p {stop} 0 100p
 """
+
+# At ss and -40 C the preset deck's operating point can stop on a tiny time step; the deck is then
+# run again with a 10 GOhm shunt on every node.
+PRESET_SHUNTS = ("1e12", "1e10")
 
 # Each sweep starts from a guess of the latch state of its switch pairs, because an operating
 # point from scratch does not always converge at ff.
@@ -310,9 +314,17 @@ def release_figures(bench, code, tag):
 
 def preset_run(bench, start_v, label):
     stop = START_STEP
-    body = PRESET.format(start_v=f"{start_v:g}", stop=f"{stop:g}")
     control = sim.control("run", f"meas tran vmid_end find v(vmid) at={stop:g}", "wrdata preset.txt v(vctrl) v(vc1) v(vmid)")
-    result = bench.run("preset", f"preset of vctrl and C1 from {label}", body, control, bench.folder / f"preset_{label}")
+    for shunt in PRESET_SHUNTS:
+        body = PRESET.format(start_v=f"{start_v:g}", stop=f"{stop:g}", shunt=shunt)
+        try:
+            result = bench.run("preset", f"preset of vctrl and C1 from {label}", body, control,
+                               bench.folder / f"preset_{label}")
+            break
+        except sim.SimError as error:
+            failure = error
+    else:
+        raise failure
     wave = result.wave("preset")
     vmid = result["vmid_end"]
     figures = {}
