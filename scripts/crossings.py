@@ -145,20 +145,27 @@ def run_one(block, where, folder):
     return done.returncode, cpu
 
 
-def tables(folder, blocks, places):
-    """Markdown tables of the figures kept under folder, a block a table and a column a corner."""
+def tables(folder, blocks, places, skip=None, also=()):
+    """Markdown tables of the figures kept under folder, a block a table and a column a corner.
+
+    also adds the columns of other run folders, each as (folder, label); skip leaves out the figures
+    whose names it matches.
+    """
     lines = []
+    columns = [(where, folder, where) for where in places]
+    columns += [(where, other, f"{where} {label}") for other, label in also for where in places]
     for block in blocks:
         found, heads = {}, {}
-        for where in places:
-            path = folder / where / f"{block}.out"
+        for where, base, column in columns:
+            path = base / where / f"{block}.out"
             if path.is_file():
                 text = path.read_text()
-                heads[where] = text.splitlines()[0]
-                found[where] = figures_of(text)
+                heads[column] = text.splitlines()[0]
+                found[column] = {key: value for key, value in figures_of(text).items()
+                                 if not (skip and re.fullmatch(skip, key))}
         if not found:
             continue
-        shown = [where for where in places if where in found]
+        shown = [column for _, _, column in columns if column in found]
         lines += [f"### {block}", "", "| Figure | " + " | ".join(shown) + " |",
                   "| --- |" + " --- |" * len(shown)]
         names = list(dict.fromkeys(name for where in shown for name in found[where]))
@@ -189,10 +196,14 @@ def main():
     table.add_argument("--at", nargs="+", choices=list(CROSSINGS) + list(CORNERS),
                        default=list(CORNERS) + list(CROSSINGS))
     table.add_argument("--build", default="build/crossings")
+    table.add_argument("--also", nargs=2, action="append", default=[], metavar=("BUILD", "LABEL"),
+                       help="columns of another run folder, headed with the label")
+    table.add_argument("--skip", help="leave out the figures whose names match this expression")
     args = parser.parse_args()
 
     if args.step == "table":
-        print(tables(sim.build_folder(args.build), args.blocks, args.at))
+        also = [(sim.build_folder(other), label) for other, label in args.also]
+        print(tables(sim.build_folder(args.build), args.blocks, args.at, args.skip, also))
         return 0
     if args.step == "run":
         return run_here(args.block, args.where, args.extra)

@@ -93,3 +93,16 @@ def test_slow_free_ring(monkeypatch):
     assert free(monkeypatch, Ring(1.53e9, swing=0.02)) == 0.0
     with pytest.raises(SimError):
         free(monkeypatch, Ring(0.1e9))
+
+
+def test_table(tmp_path):
+    for where, status, value in (("tt", 0, "0.2553"), ("ss_cold", 1, "0.3784")):
+        (tmp_path / where).mkdir()
+        (tmp_path / where / "chargepump.out").write_text(
+            f"# scripts/crossings.py run chargepump {where} at abc1234, exit {status}, 222 CPU s, 230 s\n"
+            f"landing_v = {value}\ni_up_ua_c0_v150 = 12.1\n")
+    text = crossings.tables(tmp_path, ["chargepump", "ilfd"], ["tt", "ss", "ss_cold"], skip=r"i_up_.*")
+    assert "| Figure | tt | ss_cold |" in text
+    assert "| landing_v | 0.2553 | 0.3784 |" in text
+    assert "exit 1, 222 s, abc1234" in text
+    assert "i_up_ua" not in text and "ilfd" not in text
