@@ -10,5 +10,7 @@ at ff. Method gear does not help.
 
 **Fix.** The landing deck runs with the step capped at 3 ps, and the whole testbench with the 3 ps cap
 below 0 °C as well as at ff passes at tt_cold on an uncommitted copy (2.86 to 10.98 GHz, overlap
-14.5 %). The change belongs to the vco testbench, which is not part of this work, so it is proposed
+14.5 %). The resistor-footer cell stalls the same way at tt_cold, in its band-ends deck at 3.0 ns,
+and with the 3 ps cap below 0 °C its testbench passes there too (2.73 to 10.89 GHz, overlap 19.2 %).
+The change belongs to the vco testbench, which is not part of this work, so it is proposed
 and not made.
