@@ -130,7 +130,7 @@ record, and the sign-off was not run.
 The VCO cell with a resistor footer landed during this work (7c76137). Its vco testbench also prints
 the hold range (fine range, step and drift) and was run again at every corner and crossing. The
 calibration path's testbench holds only the calibration path and the divider, driven from sources, so
-the VCO cell does not enter it. It was run again at tt to show that its figures are unchanged.
+the VCO cell does not enter it. It was run again at tt on the merged cells, and every figure is equal to the run before.
 
 On the new cell the band bank again holds 4.8 and 6.4 GHz at every crossing where the testbench ran,
 with 2.8 % or more of overlap. Two figures of the plan are missed at ss_rc_low. The largest band step
@@ -221,7 +221,7 @@ of `scripts/crossings.py all`, `make crossings` or `make crossing`.
 | cpu_s | 75.92 | 61.61 | 134.9 | 102.9 | 108.7 | 70.9 | 102.8 | 112.9 | 51.87 |
 | run | exit 0, 76 s, c5689fa | exit 0, 62 s, c5689fa | exit 0, 135 s, a2ad6ab | exit 0, 103 s, aa3d272 | exit 0, 109 s, 9821471 | exit 0, 71 s, 9821471 | exit 0, 103 s, 6f3dc63 | exit 0, 113 s, c5689fa | exit 0, 52 s, c5689fa |
 
-- tt_cold: a copy with the 3 ps step cap below 0 C (item 6).
+- tt_cold: a copy with the 3 ps step cap below 0 C.
 
 ### vco, resistor-footer cell
 
@@ -287,7 +287,7 @@ of `scripts/crossings.py all`, `make crossings` or `make crossing`.
 | cpu_s | 71.08 | 87.67 | 180.2 | 80.38 | 117.3 | 92.15 | 135.3 | 129.4 | 71.18 |
 | run | exit 0, 71 s, 7c76137 | exit 0, 88 s, 7c76137+ | exit 0, 181 s, 7c76137+ | exit 0, 81 s, 7c76137 | exit 0, 118 s, 7c76137 | exit 0, 93 s, 7c76137 | exit 0, 136 s, 7c76137 | exit 0, 130 s, 7c76137+ | exit 0, 72 s, 7c76137+ |
 
-- tt_cold (resistor-footer cell): a copy with the 3 ps step cap below 0 C.
+- tt_cold: a copy with the 3 ps step cap below 0 C.
 
 ### bias
 
@@ -570,29 +570,29 @@ of `scripts/crossings.py all`, `make crossings` or `make crossing`.
 
 ### calpath
 
-| Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | tt_cold | tt_hot |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| div2_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| div2_f_ghz | 3.201 | 3.201 | 3.201 | 3.2 | 3.201 | 3.201 | 3.201 | 3.201 | 3.201 |
-| mux_cal_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| power_cal_mw | 0.009951 | 0.009449 | 0.01117 | 0.008286 | 0.009922 | 0.008386 | 0.01248 | 0.009503 | 0.0109 |
-| vp_cin_ff | 0.2338 | 0.1957 | 0.2882 | 0.1986 | 0.2691 | 0.1958 | 0.2787 | 0.2339 | 0.2352 |
-| vn_cin_ff | 0.2338 | 0.1958 | 0.2817 | 0.1986 | 0.2691 | 0.1958 | 0.2839 | 0.2336 | 0.2352 |
-| vpvn_cin_diff_ff | -4.261e-06 | -0.0001497 | 0.004748 | -2.323e-05 | -3.018e-06 | -6.731e-05 | -0.005203 | 0.0001764 | -8.642e-06 |
-| vpvn_skew_ps | -0.0001832 | -0.0007527 | -5.686e-05 | -0.0004831 | 2.358e-05 | -0.001156 | -5.366e-05 | -0.0001002 | -0.0001212 |
-| vp_rise_ps | 26.03 | 39.7 | 17.3 | 31.86 | 23.9 | 39.69 | 17.28 | 23.26 | 28.89 |
-| mux_itap_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| run_itap_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| power_mw | 0.00444 | 0.007866 | 0.005136 | 0.003498 | 0.01152 | 0.007601 | 0.005453 | 0.004176 | 0.01122 |
-| vpvn_cin_diff_off_ff | -1.53e-06 | -2.59e-05 | 7.024e-06 | -8.773e-06 | 6.337e-07 | -1.453e-05 | 5.432e-06 | 1.415e-06 | -1.818e-06 |
-| vpvn_skew_off_ps | -0.05045 | -0.1177 | -0.02567 | -0.06779 | -0.04291 | -0.1176 | -0.02568 | -0.03861 | -0.0607 |
-| div2_stopped | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| power_off_uw | 0.557 | 4.597 | 0.3379 | 0.3225 | 7.674 | 4.528 | 0.4213 | 0.3288 | 7.283 |
-| div2_low_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| f_max_ghz | 16 | 12 | 20 | 12 | 18 | 12 | 20 | 18 | 16 |
-| f_max_capped | 0 | 0 | 1 | 0 | 0 | 0 | 1 | 0 | 0 |
-| cpu_s | 147.7 | 172.4 | 174.5 | 125.6 | 211.7 | 158.5 | 138.7 | 131.2 | 178.6 |
-| run | exit 0, 148 s, c5689fa | exit 0, 173 s, a2ad6ab | exit 0, 175 s, 7c76137 | exit 0, 126 s, 0e348e2+ | exit 0, 212 s, 9821471 | exit 0, 159 s, 9821471 | exit 0, 139 s, 6f3dc63 | exit 0, 131 s, c5689fa | exit 0, 179 s, c5689fa |
+| Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | tt_cold | tt_hot | tt merged |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| div2_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| div2_f_ghz | 3.201 | 3.201 | 3.201 | 3.2 | 3.201 | 3.201 | 3.201 | 3.201 | 3.201 | 3.201 |
+| mux_cal_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| power_cal_mw | 0.009951 | 0.009449 | 0.01117 | 0.008286 | 0.009922 | 0.008386 | 0.01248 | 0.009503 | 0.0109 | 0.009951 |
+| vp_cin_ff | 0.2338 | 0.1957 | 0.2882 | 0.1986 | 0.2691 | 0.1958 | 0.2787 | 0.2339 | 0.2352 | 0.2338 |
+| vn_cin_ff | 0.2338 | 0.1958 | 0.2817 | 0.1986 | 0.2691 | 0.1958 | 0.2839 | 0.2336 | 0.2352 | 0.2338 |
+| vpvn_cin_diff_ff | -4.261e-06 | -0.0001497 | 0.004748 | -2.323e-05 | -3.018e-06 | -6.731e-05 | -0.005203 | 0.0001764 | -8.642e-06 | -4.261e-06 |
+| vpvn_skew_ps | -0.0001832 | -0.0007527 | -5.686e-05 | -0.0004831 | 2.358e-05 | -0.001156 | -5.366e-05 | -0.0001002 | -0.0001212 | -0.0001832 |
+| vp_rise_ps | 26.03 | 39.7 | 17.3 | 31.86 | 23.9 | 39.69 | 17.28 | 23.26 | 28.89 | 26.03 |
+| mux_itap_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| run_itap_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| power_mw | 0.00444 | 0.007866 | 0.005136 | 0.003498 | 0.01152 | 0.007601 | 0.005453 | 0.004176 | 0.01122 | 0.00444 |
+| vpvn_cin_diff_off_ff | -1.53e-06 | -2.59e-05 | 7.024e-06 | -8.773e-06 | 6.337e-07 | -1.453e-05 | 5.432e-06 | 1.415e-06 | -1.818e-06 | -1.53e-06 |
+| vpvn_skew_off_ps | -0.05045 | -0.1177 | -0.02567 | -0.06779 | -0.04291 | -0.1176 | -0.02568 | -0.03861 | -0.0607 | -0.05045 |
+| div2_stopped | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| power_off_uw | 0.557 | 4.597 | 0.3379 | 0.3225 | 7.674 | 4.528 | 0.4213 | 0.3288 | 7.283 | 0.557 |
+| div2_low_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| f_max_ghz | 16 | 12 | 20 | 12 | 18 | 12 | 20 | 18 | 16 | 16 |
+| f_max_capped | 0 | 0 | 1 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |
+| cpu_s | 147.7 | 172.4 | 174.5 | 125.6 | 211.7 | 158.5 | 138.7 | 131.2 | 178.6 | 161 |
+| run | exit 0, 148 s, c5689fa | exit 0, 173 s, a2ad6ab | exit 0, 175 s, 7c76137 | exit 0, 126 s, 0e348e2+ | exit 0, 212 s, 9821471 | exit 0, 159 s, 9821471 | exit 0, 139 s, 6f3dc63 | exit 0, 131 s, c5689fa | exit 0, 179 s, c5689fa | exit 0, 161 s, bf222d7 |
 
 
 ### divider
@@ -618,41 +618,41 @@ of `scripts/crossings.py all`, `make crossings` or `make crossing`.
 
 ### ilfd
 
-| Figure | tt | ss | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | tt_cold | tt_hot |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| free_ghz_c2 | 0.6398 | 0.7936 | 0.2067 | 0.9247 | 0.5525 | 0.634 | 0.3742 | 1.043 |
-| free_ghz_c4 | 1.973 | 1.753 | 1.53 | 2.164 | 1.734 | 2.085 | 1.904 | 2.11 |
-| free_ghz_c6 | 2.65 | 2.247 | 2.26 | 2.769 | 2.283 | 2.89 | 2.707 | 2.656 |
-| free_ghz_c8 | 3.078 | 2.561 | 2.737 | 3.155 | 2.618 | 3.414 | 3.219 | 3.002 |
-| free_ghz_c11 | 3.498 | 2.87 | 3.215 | 3.537 | 2.938 | 3.938 | 3.727 | 3.341 |
-| free_ghz_c16 | 3.918 | 3.178 | 3.69 | 3.92 | 3.251 | 4.476 | 4.234 | 3.678 |
-| free_ghz_c24 | 4.282 | 3.447 | 4.086 | 4.258 | 3.517 | 4.95 | 4.656 | 3.971 |
-| free_ghz_c32 | 4.482 | 3.6 | 4.298 | 4.451 | 3.665 | 5.212 | 4.881 | 4.137 |
-| free_ghz_c63 | 4.8 | 3.851 | 4.624 | 4.771 | 3.904 | 5.622 | 5.224 | 4.412 |
-| lock_lo_code | 5 | 5 | 6 | 4 | 5 | 5 | 5 | 4 |
-| lock_hi_code | 19 | 45 | 23 | 18 | 39 | 16 | 17 | 22 |
-| lock_mid_code | 12 | 25 | 14 | 11 | 22 | 10 | 11 | 13 |
-| lock_edges_inside | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| lock_lo_code_5p6 | 5 | 5 | 6 | 4 | 5 | 5 | 5 | 4 |
-| lock_hi_code_5p6 | 14 | 24 | 17 | 13 | 21 | 13 | 13 | 15 |
-| lock_mid_code_5p6 | 9 | 14 | 11 | 8 | 13 | 9 | 9 | 9 |
-| lock_edges_inside_5p6 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| lock_lo_code_4p8 | 4 | 4 | 5 | 4 | 5 | 4 | 5 | 4 |
-| lock_hi_code_4p8 | 11 | 15 | 14 | 10 | 14 | 11 | 11 | 11 |
-| lock_mid_code_4p8 | 7 | 9 | 9 | 7 | 9 | 7 | 8 | 7 |
-| lock_edges_inside_4p8 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| lock_edges_inside_all | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| free_mid_ghz | 3.602 | 3.471 | 3.533 | 3.537 | 3.465 | 3.787 | 3.727 | 3.499 |
-| lock_range_lo_pct | -22.5 | -10.5 | -24 | -21 | -12 | -36 | -28.5 | -18 |
-| lock_range_hi_pct | 48 | 48 | 48 | 48 | 48 | 48 | 48 | 48 |
-| lock_range_capped | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| power_mw | 0.8278 | 0.747 | 0.6409 | 0.8919 | 0.9568 | 0.8076 | 0.8081 | 0.8544 |
-| swing_v | 0.4265 | 0.4678 | 0.453 | 0.3612 | 0.4587 | 0.4084 | 0.4314 | 0.4085 |
-| centre_period_error_pct | 0.0003 | 0.0003 | 0.0003 | 0.0003 | 0.0003 | 0.0002 | 0.0003 | 0.0003 |
-| centre_phase_drift_pct | 0.0003 | 0.0003 | 0.0005 | 0.0003 | 0.0003 | 0.0002 | 0.0003 | 0.0003 |
-| centre_quad_error_deg | 0.0004 | 0.001 | 0.0011 | 0.0002 | 0.0002 | 0.0007 | 0.0005 | 0.0003 |
-| cpu_s | 395 | 471 | 391 | 427 | 450 | 628 | 471 | 416 |
-| run | exit 0, 397 s, c5689fa | exit 0, 473 s, a2ad6ab | exit 0, 393 s, 6f3dc63 | exit 0, 429 s, 9821471 | exit 0, 452 s, 6f3dc63 | exit 0, 631 s, c5689fa | exit 0, 473 s, c5689fa | exit 0, 418 s, c5689fa |
+| Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | tt_cold | tt_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| free_ghz_c2 | 0.6398 | 0.7936 | 0.5358 | 0.2067 | 0.9247 | 0.5525 | 0.634 | 0.3742 | 1.043 |
+| free_ghz_c4 | 1.973 | 1.753 | 2.231 | 1.53 | 2.164 | 1.734 | 2.085 | 1.904 | 2.11 |
+| free_ghz_c6 | 2.65 | 2.247 | 3.102 | 2.26 | 2.769 | 2.283 | 2.89 | 2.707 | 2.656 |
+| free_ghz_c8 | 3.078 | 2.561 | 3.645 | 2.737 | 3.155 | 2.618 | 3.414 | 3.219 | 3.002 |
+| free_ghz_c11 | 3.498 | 2.87 | 4.174 | 3.215 | 3.537 | 2.938 | 3.938 | 3.727 | 3.341 |
+| free_ghz_c16 | 3.918 | 3.178 | 4.699 | 3.69 | 3.92 | 3.251 | 4.476 | 4.234 | 3.678 |
+| free_ghz_c24 | 4.282 | 3.447 | 5.138 | 4.086 | 4.258 | 3.517 | 4.95 | 4.656 | 3.971 |
+| free_ghz_c32 | 4.482 | 3.6 | 5.371 | 4.298 | 4.451 | 3.665 | 5.212 | 4.881 | 4.137 |
+| free_ghz_c63 | 4.8 | 3.851 | 5.725 | 4.624 | 4.771 | 3.904 | 5.622 | 5.224 | 4.412 |
+| lock_lo_code | 5 | 5 | 5 | 6 | 4 | 5 | 5 | 5 | 4 |
+| lock_hi_code | 19 | 45 | 13 | 23 | 18 | 39 | 16 | 17 | 22 |
+| lock_mid_code | 12 | 25 | 9 | 14 | 11 | 22 | 10 | 11 | 13 |
+| lock_edges_inside | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| lock_lo_code_5p6 | 5 | 5 | 5 | 6 | 4 | 5 | 5 | 5 | 4 |
+| lock_hi_code_5p6 | 14 | 24 | 11 | 17 | 13 | 21 | 13 | 13 | 15 |
+| lock_mid_code_5p6 | 9 | 14 | 8 | 11 | 8 | 13 | 9 | 9 | 9 |
+| lock_edges_inside_5p6 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| lock_lo_code_4p8 | 4 | 4 | 4 | 5 | 4 | 5 | 4 | 5 | 4 |
+| lock_hi_code_4p8 | 11 | 15 | 9 | 14 | 10 | 14 | 11 | 11 | 11 |
+| lock_mid_code_4p8 | 7 | 9 | 6 | 9 | 7 | 9 | 7 | 8 | 7 |
+| lock_edges_inside_4p8 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| lock_edges_inside_all | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| free_mid_ghz | 3.602 | 3.471 | 3.849 | 3.533 | 3.537 | 3.465 | 3.787 | 3.727 | 3.499 |
+| lock_range_lo_pct | -22.5 | -10.5 | -34.5 | -24 | -21 | -12 | -36 | -28.5 | -18 |
+| lock_range_hi_pct | 48 | 48 | 48 | 48 | 48 | 48 | 48 | 48 | 48 |
+| lock_range_capped | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| power_mw | 0.8278 | 0.747 | 1.046 | 0.6409 | 0.8919 | 0.9568 | 0.8076 | 0.8081 | 0.8544 |
+| swing_v | 0.4265 | 0.4678 | 0.409 | 0.453 | 0.3612 | 0.4587 | 0.4084 | 0.4314 | 0.4085 |
+| centre_period_error_pct | 0.0003 | 0.0003 | 0.0002 | 0.0003 | 0.0003 | 0.0003 | 0.0002 | 0.0003 | 0.0003 |
+| centre_phase_drift_pct | 0.0003 | 0.0003 | 0.0002 | 0.0005 | 0.0003 | 0.0003 | 0.0002 | 0.0003 | 0.0003 |
+| centre_quad_error_deg | 0.0004 | 0.001 | -0 | 0.0011 | 0.0002 | 0.0002 | 0.0007 | 0.0005 | 0.0003 |
+| cpu_s | 395 | 471 | 647 | 391 | 427 | 450 | 628 | 471 | 416 |
+| run | exit 0, 397 s, c5689fa | exit 0, 473 s, a2ad6ab | exit 0, 650 s, bf222d7+ | exit 0, 393 s, 6f3dc63 | exit 0, 429 s, 9821471 | exit 0, 452 s, 6f3dc63 | exit 0, 631 s, c5689fa | exit 0, 473 s, c5689fa | exit 0, 418 s, c5689fa |
 
 - ss_cold: a copy with the divider deck retried with a 10 GOhm shunt.
 - tt_cold: a copy with the divider deck retried at 1 ps, then at 1 ps with a 10 GOhm shunt.
