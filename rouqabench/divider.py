@@ -175,18 +175,22 @@ def run_divider(where, folder, code, injection_hz, inject=True, stop=None, buffe
     stop = stop or SETTLE_S + (WINDOW_CYCLES + 2) / out_hz
     probes = probes or ["v(ip)", "v(in)", "v(qp)", "v(qn)", "i(vdddiv)"]
 
-    def attempt(max_step):
-        return sim.run(deck(where, code, injection_hz, stop, probes, buffers, inject, cells_text, folder,
-                            max_step, skew, source), folder, "divider")
+    def attempt(max_step, options=""):
+        text = deck(where, code, injection_hz, stop, probes, buffers, inject, cells_text, folder, max_step, skew,
+                    source)
+        return sim.run(text.replace(".options method=trap\n", f".options method=trap{options}\n"), folder, "divider")
 
     try:
         return attempt(step)
     except sim.SimError as error:
-        # The OSDI devices now and then stall trap at a coarse step; one retry at 1 ps is allowed
-        # for that error alone.
-        if "Timestep too small" not in str(error) or step <= 1e-12:
+        # The OSDI devices now and then stall trap at a coarse step, and at -40 C the operating point
+        # can fail too, so that error alone is retried at 1 ps and then with a 10 GOhm shunt.
+        if "timestep too small" not in str(error).lower():
             raise
-        return attempt(1e-12)
+    try:
+        return attempt(min(step, 1e-12))
+    except sim.SimError:
+        return attempt(min(step, 1e-12), " rshunt=1e10")
 
 
 def differential_edges(run, plus="v(ip)", minus="v(in)", start=SETTLE_S):

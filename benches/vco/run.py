@@ -46,8 +46,9 @@ def timing(band, corner):
     start = max(1.2e-9, 2.0e-9 * scale)
     dwell = SETTLE + 1.65e-9 * scale
     # At ff the calibration divider aborted on "Timestep too small" with steps of 3.9 ps and
-    # above, so the cap there is 3 ps.
-    cap = 3e-12 if corner.process == "ff" else 6e-12
+    # above, so the cap there is 3 ps. At tt and -40 C the enable node stalled at 6 ps, so cold
+    # runs take the same cap.
+    cap = 3e-12 if corner.process == "ff" or corner.temp < 0 else 6e-12
     step = min(max(9e-12 * scale, 2.5e-12), cap)
     return start, dwell, step
 
