@@ -104,11 +104,12 @@ none of them is a fault of a cell.
 | --- | --- | --- | --- | --- |
 | chargepump | ss_cold | "Transient op failed" in the preset deck, so the testbench printed nothing | Newton from scratch at −40 °C, as for the ff DC decks | the preset deck is retried with a 10 GΩ shunt (`doc/failures/crossings-chargepump.md`) |
 | ilfd | ss_cold | "only 2 rising edges in the window" on the free-running curve | code 2 runs at 0.21 GHz there, below the 0.25 GHz that three edges in the window can read | one period is read where the window holds only two edges (`doc/failures/crossings-ilfd.md`) |
-| ilfd | ss_cold, tt_cold | "Transient op failed" at the centre code (ss_cold) and at code 63 (tt_cold), then a stall at 2.5 ps | the divider deck's operating point at −40 °C, and its 1 ps retry does not apply to an operating-point failure | a retry at 1 ps and then with a 10 GΩ shunt was run on an uncommitted copy and passes at both (`doc/failures/crossings-ilfd.md`) |
-| vco | tt_cold | "Timestep too small ... trouble with node en" in the 4.8 GHz landing under both operating-point options | the time-step stall of `doc/failures/vco-bench-timestep.md`, at the 6 ps cap | the 3 ps cap of ff, applied below 0 °C, was run on an uncommitted copy and passes (`doc/failures/crossings-vco.md`) |
+| ilfd | ss_cold, tt_cold | "Transient op failed" at the centre code (ss_cold) and at code 63 (tt_cold), then a stall at 2.5 ps | the divider deck's operating point at −40 °C, and its 1 ps retry does not apply to an operating-point failure | the divider deck is retried at 1 ps and then with a 10 GΩ shunt (`doc/failures/crossings-ilfd.md`) |
+| vco | tt_cold | "Timestep too small ... trouble with node en" in the 4.8 GHz landing under both operating-point options | the time-step stall of `doc/failures/vco-bench-timestep.md`, at the 6 ps cap | the 3 ps cap of ff now applies below 0 °C too (`doc/failures/crossings-vco.md`) |
 
-The pump at tt_cold needs the VCO's landing, so it ran after the VCO's run on the copy and takes its
-`vctrl_6g4_v`. Where a figure below comes from a copy, its run line says so.
+The last two mends were made after most runs. The figures of the ilfd at ss_cold and tt_cold and of
+the vco at tt_cold below come from uncommitted copies that carried the same change, and their run
+lines say so. The pump at tt_cold takes the landing of the VCO's run on the copy.
 
 ## Figures at tt, ss and ff before and after the testbench changes
 
@@ -676,3 +677,11 @@ of `scripts/crossings.py all`, `make crossings` or `make crossing`.
 | cpu_s | 4 | 8 | 6 | 4 | 8 | 5 | 3 | 4 | 6 |
 | run | exit 0, 5 s, c5689fa | exit 0, 8 s, a2ad6ab | exit 0, 7 s, 7c76137 | exit 0, 4 s, 0e348e2+ | exit 0, 8 s, 9821471 | exit 0, 6 s, 9821471 | exit 0, 4 s, 6f3dc63+ | exit 0, 5 s, c5689fa | exit 0, 6 s, c5689fa |
 
+
+## Runs after the last mends
+
+With the step cap and the divider retry committed (1c27dc0, main merged at f586945), the vco testbench
+was run again at tt, ss and ff on the resistor-footer cell. Every figure equals the run at 7c76137
+except `hold_room_pct`, which the merged main added to the testbench (tt 98, ss 82 and ff 136 CPU s).
+At tt_cold the committed testbench gives the same figures as the copy (2.73 to 10.89 GHz, overlap
+19.2 %, 6.4 GHz at 0.2952 V). These runs are kept in `build/crossings_final`.

@@ -13,7 +13,10 @@ source stepping at the centre code (14) with singular-matrix warnings on the gat
 The deck's 1 ps retry does not apply to an operating-point failure.
 
 **Fix.** The free-running frequency is now taken from one period when the window holds only two
-rising edges, which gives the same figure wherever it holds three or more. For the operating point,
-a retry of the deck with a 10 GΩ shunt on every node was run on an uncommitted copy. With it the
-testbench passes at ss_cold (windows 6 to 23, 6 to 17 and 5 to 14 at 6.4, 5.6 and 4.8 GHz, lock range
-−24.0 % and +48.0 % at the centre code), and every deck at code 14 needed the retry.
+rising edges, which gives the same figure wherever it holds three or more. A divider deck that stops
+on a tiny time step, in the transient or in its operating point, is now run again at 1 ps and then
+once more at 1 ps with a 10 GΩ shunt on every node. At tt_cold the shunted deck still stalled at
+2.5 ps and ran at 1 ps, hence the order. With both changes the testbench passes at ss_cold (windows
+6 to 23, 6 to 17 and 5 to 14 at 6.4, 5.6 and 4.8 GHz, lock range −24.0 % and +48.0 % at the centre
+code) and at tt_cold. No caller keeps going after a failed divider deck, so no figure at tt, ss or ff
+can change.
