@@ -685,3 +685,5 @@ was run again at tt, ss and ff on the resistor-footer cell. Every figure equals 
 except `hold_room_pct`, which the merged main added to the testbench (tt 98, ss 82 and ff 136 CPU s).
 At tt_cold the committed testbench gives the same figures as the copy (2.73 to 10.89 GHz, overlap
 19.2 %, 6.4 GHz at 0.2952 V). These runs are kept in `build/crossings_final`.
+The ilfd testbench, committed with both mends, was run again at ss_cold (516 CPU s) and tt_cold
+(524 CPU s), and every figure equals the copy's run in the ilfd table above.
