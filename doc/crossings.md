@@ -687,3 +687,7 @@ At tt_cold the committed testbench gives the same figures as the copy (2.73 to 1
 19.2 %, 6.4 GHz at 0.2952 V). These runs are kept in `build/crossings_final`.
 The ilfd testbench, committed with both mends, was run again at ss_cold (516 CPU s) and tt_cold
 (524 CPU s), and every figure equals the copy's run in the ilfd table above.
+The pump at ss_rc_low was run again with the resistor-footer cell's landing (0.4100 V, 215 CPU s). Its
+range figures are unchanged (−10.6 % at code 15 and 0.515 V, −35.2 % at 0.15 V), and up and down agree
+within 0.2 % at the new landing (28.92 and 28.86 µA). The pump at the other crossings keeps the previous
+cell's landing, since its run at ff_rc_high was stopped unfinished for time and the others were not run.
