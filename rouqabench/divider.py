@@ -48,7 +48,7 @@ def offset_device(text, cell, device, delvt):
     return text[:block.start()] + body + text[block.end():]
 
 
-# VCO tap: the ring's starved ground (low level, V) at each corner, and the 0 to 100 % edge times
+# VCO tap: the ring's starved ground (low level, V) at each process, and the 0 to 100 % edge times
 # as fractions of the VCO period. Measured on the transistor VCO at its 4.8, 5.6 and 6.4 GHz
 # landings with two injector loads (low level tt 0.240 to 0.249 V, ss 0.229 to 0.233 V, ff 0.265
 # to 0.276 V; rise 0.18 to 0.22, fall 0.17 to 0.18 of the period).
@@ -62,9 +62,9 @@ MIN_SWING_V = 0.1
 
 
 def tap_low(where):
-    if where.name not in TAP_LOW_V:
-        raise sim.SimError(f"no VCO tap level for corner {where.name!r}")
-    return TAP_LOW_V[where.name]
+    if where.process not in TAP_LOW_V:
+        raise sim.SimError(f"no VCO tap level for process {where.process!r}")
+    return TAP_LOW_V[where.process]
 
 
 def drive(where, injection_hz, inject=True, skew=0.0, start=0.0):
@@ -175,18 +175,22 @@ def run_divider(where, folder, code, injection_hz, inject=True, stop=None, buffe
     stop = stop or SETTLE_S + (WINDOW_CYCLES + 2) / out_hz
     probes = probes or ["v(ip)", "v(in)", "v(qp)", "v(qn)", "i(vdddiv)"]
 
-    def attempt(max_step):
-        return sim.run(deck(where, code, injection_hz, stop, probes, buffers, inject, cells_text, folder,
-                            max_step, skew, source), folder, "divider")
+    def attempt(max_step, options=""):
+        text = deck(where, code, injection_hz, stop, probes, buffers, inject, cells_text, folder, max_step, skew,
+                    source)
+        return sim.run(text.replace(".options method=trap\n", f".options method=trap{options}\n"), folder, "divider")
 
     try:
         return attempt(step)
     except sim.SimError as error:
-        # The OSDI devices now and then stall trap at a coarse step; one retry at 1 ps is allowed
-        # for that error alone.
-        if "Timestep too small" not in str(error) or step <= 1e-12:
+        # The OSDI devices now and then stall trap at a coarse step, and at -40 C the operating point
+        # can fail too, so that error alone is retried at 1 ps and then with a 10 GOhm shunt.
+        if "timestep too small" not in str(error).lower():
             raise
-        return attempt(1e-12)
+    try:
+        return attempt(min(step, 1e-12))
+    except sim.SimError:
+        return attempt(min(step, 1e-12), " rshunt=1e10")
 
 
 def differential_edges(run, plus="v(ip)", minus="v(in)", start=SETTLE_S):
@@ -196,13 +200,14 @@ def differential_edges(run, plus="v(ip)", minus="v(in)", start=SETTLE_S):
 
 def free_running_hz(where, folder, code):
     """Free-running output frequency; a ring that sits still (no swing, no edges) gives 0."""
-    # The window reaches down to about 0.25 GHz, which code 0 needs at ss.
+    # The window reaches down to about 0.25 GHz with three edges, which code 0 needs at ss. At ss,
+    # 0.665 V and -40 C code 2 runs at about 0.21 GHz, so one period is enough there.
     run = run_divider(where, folder, code, RATES_HZ[0], inject=False, stop=SETTLE_S + 6e-9)
     data = run.wave("wave")
     start = SETTLE_S / 2
     if differential_swing(run, start) < MIN_SWING_V:
         return 0.0
-    return wave.frequency(data["time"], data["v(ip)"] - data["v(in)"], 0.0, start=start)
+    return wave.frequency(data["time"], data["v(ip)"] - data["v(in)"], 0.0, start=start, least=2)
 
 
 def differential_swing(run, start=SETTLE_S):
