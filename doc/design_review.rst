@@ -114,9 +114,11 @@ Findings of the first review
    * - DR-14
      - An uncompensated ring drifts about 10 % from −40 to 110 °C at fixed vctrl.
      - medium
-     - Temperature-compensating ring bias, with drift stated in the datasheet.
-     - ``vco`` bench prints ``drift_pct``. The ``model`` bench ramps the fitted VCO from −40 to 110 °C and
-       back in lock at every rate and prints the vctrl excursion and whether lock held.
+     - The ring is starved through a footer resistor. Its virtual ground rises as it warms, so the
+       current rises by about 4 % over the range and cancels most of the ring's own slowing.
+     - ``vco`` bench prints ``drift_pct`` at every corner, held by the project's row ``vco_drift``
+       (±4 %). The ``model`` bench ramps the fitted VCO from −40 to 110 °C and back in lock at every
+       rate and prints the vctrl excursion and whether lock held.
    * - DR-15
      - Loss of lock armed during acquisition restarts the sequence, a slow ILFD beat escapes a 32-cycle
        count, and a ÷2 clocked from vp alone skews vp against vn.
@@ -253,10 +255,14 @@ Findings of the review of the first closed loop
    * - DR-25
      - The VCO drifts −4.85 % from −40 to 110 °C at ss, more than a bracketing band leaves.
      - medium
-     - Not fixed in this revision.
-     - ``make vco-sweep`` prints ``drift_pct`` (recorded in ``doc/vco-sweep.md``). The ``model`` bench
-       ramps the fitted VCO from −40 to 110 °C and back in lock at every rate: lock held in every ramp
-       at tt, ss and ff, with vctrl moving up to 82 mV at tt (CI run).
+     - The footer resistor of DR-14 brings the drift to −0.40, −1.57 and −1.58 % at tt, ss and ff, and the
+       wider fine path keeps the fine range at least one band step plus twice the drift
+       (``doc/failures/vco-hold-range.md``).
+     - ``vco`` bench prints ``drift_pct``, ``fine_less_step_pct`` and ``hold_room_pct`` (fine range less
+       one step and twice the drift) at every corner, held by the project's rows ``vco_drift``,
+       ``vco_hold_room`` and ``vco_step_to_fine``. The ``model`` bench ramps the fitted VCO from −40 to
+       110 °C and back in lock at every rate (CI run, README). At the crossing ss_rc_low the step is
+       0.81 of the fine range (``doc/crossings.md``), on the pending list.
    * - DR-26
      - The loop bench used 58 CPU minutes at tt and CI took 3040 s with two benches.
      - medium
@@ -278,15 +284,18 @@ Findings of the review of the first closed loop
      - Not fixed in this revision. A VCO whose fine path follows 1/R was tried and not landed, and the
        controller measurement was set aside (``doc/design.md``, ``doc/failures/vco-gain-tracking.md``).
      - Open: the ``model`` bench's rows ``bw_low_crossed``, ``bw_high_crossed`` and ``peaking_crossed``
-       (the project's own) read 3.81 to 18.98 MHz and up to 2.02 dB in the clean-clone CI run and stand
-       on the pending list.
+       (the project's own) read 3.19 to 19.50 MHz and up to 2.35 dB in the clean-clone CI run at 3a61a36
+       (3.81 to 18.98 MHz and 2.02 dB with the mirror footer) and stand on the pending list. The footer
+       resistor of DR-14 passes a share of the fine current to the ring that grows with R, so the
+       crossed cases moved apart at ss and ff while tt now meets them. The crossings record the VCO's
+       Kvco/f at 0.30 and 1.04 per volt with the passives crossed (``doc/crossings.md``).
 
 Findings of the review of the quadrature repairs
 ------------------------------------------------
 
 A second review read the pump, the loop and divider-and-buffer figures and the CPU of the sign-off after
-the quadrature repairs, and a study followed on the VCO tap and the ILFD drivers. DR-34, DR-37, DR-39,
-DR-40 and DR-41 stay open. The quadrature rows wait for the next ILFD, which is chosen once the rest of the
+the quadrature repairs, and a study followed on the VCO tap and the ILFD drivers. DR-34, DR-37, DR-39
+and DR-41 stay open. The quadrature rows wait for the next ILFD, which is chosen once the rest of the
 design is built. The controller of DR-39 is built and its logic bench case passes.
 
 .. list-table::
@@ -411,8 +420,9 @@ design is built. The controller of DR-39 is built and its logic bench case passe
      - ``chargepump`` bench with ``--mismatch``: the up and down currents of all 12 samples lie within
        −7.9 % and +11.7 % of nominal at tt, ss and ff, inside the ±15 % that the loop-gain window leaves
        the pump. Open: the ``model`` bench prints bandwidth and peaking at the extreme samples with R and
-       C at both extremes and the loop gain of every case (``loop_gain_low``, ``loop_gain_high``):
-       ×0.36 to ×2.10 in the clean-clone CI run, outside the window because of DR-28.
+       C at both extremes and the loop gain of every case (``loop_gain_low``, ``loop_gain_high``),
+       including the pump's and the VCO's extreme mismatch samples together (DR-40): ×0.25 to ×2.58 in
+       the clean-clone CI run at 3a61a36, outside the window because of DR-28.
    * - DR-39
      - The controller was sized for a 6-bit DAC.
      - low
@@ -423,11 +433,13 @@ design is built. The controller of DR-39 is built and its logic bench case passe
    * - DR-40
      - At ss two VCO mismatch samples of a study topped out below 6.4 GHz.
      - high
-     - Open.
-     - ``make vco-mismatch`` at tt, ss and ff (``doc/vco-mismatch.md``): 6.4 GHz is inside the control
-       range in 12 of 12 samples at every corner (lowest top 6.75 GHz at ss), and 4.8 GHz in 12 of 12 at
-       tt and ss but only 8 of 12 at ff, where four samples start band 15 at 4.87 to 5.23 GHz. Kvco at
-       the 6.4 GHz landing spreads over −19 % to +17 %. On the pending list.
+     - The mirror footer, whose two devices carried nearly all of the spread, is replaced by a resistor,
+       and the bank reaches 4.33 GHz at ff and 7.03 GHz at ss. The frequency spread under 15 mV on every
+       device fell from 7.9 % to 1.9 % σ at tt.
+     - ``make vco-mismatch`` at tt, ss and ff (``doc/vco-mismatch.md``): 4.8 and 6.4 GHz lie inside the
+       control range in 12 of 12 samples at every corner (slowest ff band 15 starts at 4.41 GHz, lowest
+       ss top 6.91 GHz). Kvco at the 6.4 GHz landing spreads over −16 % to +23 % of the sample-free cell,
+       and the ``model`` bench takes those extremes with the pump's into its loop-gain cases.
    * - DR-41
      - The VCO's own mismatch moves the quadrature, which the replayed tap does not show.
      - high

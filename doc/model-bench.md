@@ -166,6 +166,10 @@ The bench's `cpu_s` is the CPU of all its child processes, ngspice, iverilog and
 | ss | 277 | 130 | 236, 96 |
 | ff | 398 | 170 | 349, 139 |
 
+In the clean-clone CI run at 3a61a36, with every bench side by side on eight cores and the
+resistor-footer VCO, the bench took 145, 140 and 201 s at tt, ss and ff, and its planted fault 128, 112
+and 149 s.
+
 The split below comes from the tt runs of the table, with the CPU of each ngspice run read from its
 process. Before the change every VCO and PFD deck ran twice: with `.meas` lines in the deck, `ngspice -b`
 runs the `.tran` once for the control block's `run` command and again on its own, and the second run,
