@@ -69,6 +69,11 @@ def corner(name=None, overrides=None):
         row = rows[name]
         found = Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]),
                        {key: float(value) for key, value in row["params"].items()})
+    return with_overrides(found, overrides)
+
+
+def with_overrides(found, overrides):
+    """The corner with supply, temperature or parameters replaced (the corner is changed in place)."""
     for key, value in (overrides or {}).items():
         if key in ("vdd", "temp"):
             setattr(found, key, float(value))
@@ -128,6 +133,13 @@ def cpu_seconds():
     """User and system CPU of the finished child processes (ngspice, iverilog, vvp)."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return used.ru_utime + used.ru_stime
+
+
+def bench_folder(name, build):
+    """A bench's run folder: NAME under signoff's $SIGNOFF_DIR when it runs us, else the --build folder."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / name
+    return build_folder(build)
 
 
 def build_folder(name):

@@ -64,13 +64,7 @@ def use_crossing(name):
     def corner(asked=None, overrides=None):
         if asked not in (None, crossing.name):
             return limits_corner(asked, overrides)
-        found = copy.deepcopy(crossing)
-        for key, value in (overrides or {}).items():
-            if key in ("vdd", "temp"):
-                setattr(found, key, float(value))
-            else:
-                found.params[key] = float(value)
-        return found
+        return sim.with_overrides(copy.deepcopy(crossing), overrides)
 
     sim.corner = corner
     return crossing

@@ -283,7 +283,26 @@ def test_preset_table_known_entries():
     assert table[(1, 15)] == 8
 
 
-@pytest.mark.parametrize("name", ["preset_missing_entry.sv", "preset_garbled.sv", "no_such_file.sv"])
-def test_preset_table_missing_or_garbled_fails(name):
+# each case edits one line of the known table: an entry left out, a code garbled, an entry given twice
+BROKEN_TABLES = {
+    "missing": ("      {2'd1, 4'd7}: return 6'd10;\n", ""),
+    "garbled": ("{2'd2, 4'd9}: return 6'd13;", "{2'd2, 4'd9}: return 6'dx3;"),
+    "repeated": ("      {2'd0, 4'd3}: return 6'd10;\n",
+                 "      {2'd0, 4'd3}: return 6'd10;\n      {2'd0, 4'd3}: return 6'd11;\n"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BROKEN_TABLES))
+def test_preset_table_missing_garbled_or_repeated_entry_fails(case, tmp_path):
+    text = (CASES / "preset_table.sv").read_text()
+    old, new = BROKEN_TABLES[case]
+    assert text.count(old) == 1
+    path = tmp_path / "table.sv"
+    path.write_text(text.replace(old, new))
     with pytest.raises(SimError):
-        rates.preset_table(CASES / name)
+        rates.preset_table(path)
+
+
+def test_preset_table_missing_file_fails():
+    with pytest.raises(SimError):
+        rates.preset_table(CASES / "no_such_file.sv")

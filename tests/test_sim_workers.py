@@ -1,5 +1,7 @@
 import os
 
+import pytest
+
 from rouqabench import sim
 
 
@@ -16,3 +18,12 @@ def test_workers_never_zero(monkeypatch):
     monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(8)))
     assert sim.workers(3) == 3
     assert sim.workers() == 8
+
+
+def test_bench_folder_is_signoffs_when_it_runs_us(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert sim.bench_folder("flow", "build/flow") == tmp_path / "flow"
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert sim.bench_folder("flow", "build/flow") == sim.ROOT / "build" / "flow"
+    with pytest.raises(sim.SimError):
+        sim.bench_folder("flow", "elsewhere")

@@ -2,7 +2,6 @@
 """Flow bench: the controller through the stock OpenROAD flow, with figures read from the flow's reports."""
 
 import argparse
-import os
 import resource
 import shutil
 import subprocess
@@ -22,10 +21,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default="build/flow", help="run folder under build/")
     args = parser.parse_args()
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"]) / "flow"
-    else:
-        folder = sim.build_folder(args.build)
+    folder = sim.bench_folder("flow", args.build)
 
     # The flow skips steps whose outputs look current, so every run starts from an empty folder.
     if folder.exists():

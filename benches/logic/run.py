@@ -2,7 +2,6 @@
 """Logic bench: the controller's self-checking cases around the real-number model, and the reset test."""
 
 import argparse
-import os
 import resource
 import sys
 import time
@@ -185,10 +184,7 @@ def main():
     parser.add_argument("--build", default="build/logic", help="run folder under build/")
     parser.add_argument("--only", nargs="*", help="run only these cases")
     args = parser.parse_args()
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"]) / "logic"
-    else:
-        folder = sim.build_folder(args.build)
+    folder = sim.bench_folder("logic", args.build)
     folder.mkdir(parents=True, exist_ok=True)
     cases = [case for case in CASES if not args.only or case.name in args.only]
     if args.only and len(cases) != len(args.only):
