@@ -136,10 +136,11 @@ Xdum_qb qn qp dum_qb vddbuf 0 outbuf
 
 
 def deck(where, code, injection_hz, stop, probes, buffers=False, inject=True, cells_text=None,
-         folder=None, step=3e-12, skew=0.0, source=None):
+         folder=None, step=3e-12, skew=0.0, source=None, options=""):
     """One divider run: VCO tap drive, code, and either the eight real buffers or their lumped inputs.
 
-    source is (text, gates) of another injection source, such as vco_drive.
+    source is (text, gates) of another injection source, such as vco_drive, and options is added to the
+    deck's .options line.
     """
     # The ring starts free-running from the kick before the tap moves: an injector that shorts the
     # outputs during the kick would leave a noiseless ring on its balanced point.
@@ -164,7 +165,7 @@ def deck(where, code, injection_hz, stop, probes, buffers=False, inject=True, ce
     text += loads
     # a short kick so a free-running ring never waits on its metastable point
     text += "ikick 0 ip pulse(0 50u 20p 10p 10p 60p 1)\n"
-    text += f".tran {step:g} {stop:g}\n.options method=trap\n"
+    text += f".tran {step:g} {stop:g}\n.options method=trap{options}\n"
     text += sim.control("run", "wrdata wave.txt " + " ".join(probes))
     return text
 
@@ -176,9 +177,8 @@ def run_divider(where, folder, code, injection_hz, inject=True, stop=None, buffe
     probes = probes or ["v(ip)", "v(in)", "v(qp)", "v(qn)", "i(vdddiv)"]
 
     def attempt(max_step, options=""):
-        text = deck(where, code, injection_hz, stop, probes, buffers, inject, cells_text, folder, max_step, skew,
-                    source)
-        return sim.run(text.replace(".options method=trap\n", f".options method=trap{options}\n"), folder, "divider")
+        return sim.run(deck(where, code, injection_hz, stop, probes, buffers, inject, cells_text, folder, max_step,
+                            skew, source, options), folder, "divider")
 
     try:
         return attempt(step)
@@ -187,10 +187,12 @@ def run_divider(where, folder, code, injection_hz, inject=True, stop=None, buffe
         # can fail too, so that error alone is retried at 1 ps and then with a 10 GOhm shunt.
         if "timestep too small" not in str(error).lower():
             raise
-    try:
-        return attempt(min(step, 1e-12))
-    except sim.SimError:
-        return attempt(min(step, 1e-12), " rshunt=1e10")
+    if step > 1e-12:
+        try:
+            return attempt(1e-12)
+        except sim.SimError:
+            pass
+    return attempt(min(step, 1e-12), " rshunt=1e10")
 
 
 def differential_edges(run, plus="v(ip)", minus="v(in)", start=SETTLE_S):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import quadrature, wave
+from . import divbuf, quadrature, wave
 from .sim import SimError
 
 REFERENCE_HZ = 400e6
@@ -146,15 +146,12 @@ def edge_list(figures, stem, least, where="deck"):
     A measure past the end of the run fails in ngspice and leaves its name out of the figures, so
     the list stops there.
     """
-    values = []
-    while f"{stem}{len(values) + 1}" in figures:
-        values.append(figures[f"{stem}{len(values) + 1}"])
-    values = np.asarray(values, dtype=float)
-    if values.size < least:
-        raise SimError(f"{where}: {values.size} edges {stem}1.., {least} needed")
-    if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
-        raise SimError(f"{where}: edges {stem}1..{values.size} are not finite and rising")
-    return values
+    count = 0
+    while f"{stem}{count + 1}" in figures:
+        count += 1
+    if count < least:
+        raise SimError(f"{where}: {count} edges {stem}1.., {least} needed")
+    return divbuf.edges(figures, stem, count, where)
 
 
 def counted_cycles(starts, crossings):

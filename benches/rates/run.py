@@ -2,7 +2,6 @@
 """Output rates on transistors: the chain from the VCO to fb at 2.4, 2.8 and 3.2 GHz, at one corner."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -51,11 +50,8 @@ CHAIN_STEPS_DEFAULT = (2e-12, 1.5e-12)
 
 def run_folder(where, build=None):
     """The folder given by --build, else signoff's working folder when it runs the bench, else build/rates."""
-    name = f"{where.name}_wire{where.wire_div:g}"
-    if build is not None:
-        return sim.build_folder(build) / name
-    base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else sim.ROOT / "build"
-    return base / "rates" / name
+    base = sim.build_folder(build) if build is not None else sim.bench_folder("rates", "build/rates")
+    return base / f"{where.name}_wire{where.wire_div:g}"
 
 
 def op_options(where):
