@@ -182,8 +182,9 @@ The pump table keeps Icp·Kvco/N at the loop's design point, 24 µA with 3.12 GH
 Because f = N · 400 MHz, Icp·Kvco/N is Icp times the band's Kvco/f, times 400 MHz. A band's Kvco/f is
 its average slope over the control range, 0.15 V to vdd − 0.15 V, over its mid frequency, from the band
 ends of `make vco-sweep` at tt, ss and ff. Each band uses the corners where it brackets one of the three
-VCO frequencies (ss uses bands 0 to 4, tt bands 5 to 10 and ff bands 12 to 15), and band 11, which no
-corner uses, takes all three. The code is Icp/3 µA − 5, rounded and held within 0 to 15.
+VCO frequencies (ss uses bands 0 to 5, tt bands 4 to 10 and ff bands 10 to 15, so bands 4, 5 and 10
+average two corners), and a band that no corner uses would take all three. The code is Icp/3 µA − 5,
+rounded and held within 0 to 15.
 
 The preset table gives the centre of the ILFD lock window for each rate and band found. The band found
 at a corner measures how fast the rings run there. For each corner and rate the generator finds the
@@ -198,18 +199,23 @@ upward.
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Pump code | 6 | 4 | 4 | 4 | 5 | 3 | 3 | 3 | 3 | 3 | 3 | 2 | 2 | 2 | 2 | 2 |
+| Pump code | 5 | 4 | 4 | 3 | 3 | 2 | 2 | 2 | 2 | 2 | 1 | 1 | 1 | 1 | 1 | 1 |
 | Preset, 2.4 GHz | 10 | 10 | 10 | 10 | 9 | 9 | 9 | 8 | 8 | 8 | 7 | 7 | 7 | 7 | 7 | 7 |
-| Preset, 2.8 GHz | 15 | 15 | 14 | 13 | 13 | 12 | 11 | 10 | 9 | 9 | 9 | 9 | 8 | 8 | 8 | 8 |
-| Preset, 3.2 GHz | 36 | 32 | 28 | 24 | 20 | 16 | 14 | 14 | 13 | 13 | 12 | 12 | 11 | 11 | 11 | 11 |
+| Preset, 2.8 GHz | 15 | 15 | 15 | 14 | 13 | 12 | 11 | 10 | 9 | 9 | 9 | 9 | 8 | 8 | 8 | 8 |
+| Preset, 3.2 GHz | 36 | 33 | 28 | 24 | 20 | 16 | 14 | 14 | 13 | 12 | 12 | 11 | 11 | 11 | 11 | 11 |
 
-The pump codes above 3 in bands 0 to 4 raise the loop gain at ss, where Kvco/f is lower, and the codes
-of 2 in bands 11 to 15 lower it at ff. At tt alone the bands differ by under half a code, so every band
-but band 0 would take code 3. The trim therefore works only while the band found follows the
-transistors. With the passives crossed against them the band moves with R instead, because the VCO's
-fixed current follows 1/R. At tt the model bench found bands 9, 11 and 13 with R and C at −20 % and
-bands 3, 5 and 6 with them at +20 % (`benches/model/run.py --corner tt`, model bench at 7a847ba), so
-there the table applies a neighbouring corner's trim, one code off in bands 3, 11 and 13.
+The vco testbench lands the VCO's 6.4, 5.6 and 4.8 GHz (the 3.2, 2.8 and 2.4 GHz rates) in bands 5, 7
+and 9 at tt, 0, 2 and 4 at ss, and 12, 14 and 15 at ff (its runs by `scripts/crossings.py` at 7c76137;
+Block testbenches at the crossings, Figures, vco, resistor-footer cell). At tt those bands take code 2
+(21 µA). Bands 0 to 4 take codes 5 to 3 to raise the loop gain at ss, where Kvco/f is lower, and bands
+10 to 15 take code 1 to lower it at ff. The table tells the corners apart only through the band found,
+so the trim works only while the band found follows the transistors. With the passives crossed
+against them the band moves with R instead, because the VCO's fixed current follows 1/R. In the same
+runs ss_rc_low (ss transistors, R and C at −20 %) lands the three frequencies in bands 6, 8 and 10,
+which take codes 2, 2 and 1 against ss's 5, 4 and 3, and ff_rc_high (ff transistors, +20 %) lands them
+in bands 5, 7 and 9, which take code 2 against ff's 1. There the table lowers the loop gain where Kvco/f
+at the 6.4 GHz landing is lowest (0.304 per volt at ss_rc_low) and raises it where it is highest (1.044
+per volt at ff_rc_high).
 
 ## Verification
 
