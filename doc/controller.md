@@ -205,8 +205,8 @@ upward.
 | Preset, 3.2 GHz | 36 | 33 | 28 | 24 | 20 | 16 | 14 | 14 | 13 | 12 | 12 | 11 | 11 | 11 | 11 | 11 |
 
 The vco testbench lands the VCO's 6.4, 5.6 and 4.8 GHz (the 3.2, 2.8 and 2.4 GHz rates) in bands 5, 7
-and 9 at tt, 0, 2 and 4 at ss, and 12, 14 and 15 at ff (its runs by `scripts/crossings.py` at 7c76137;
-Block testbenches at the crossings, Figures, vco, resistor-footer cell). At tt those bands take code 2
+and 9 at tt, 0, 2 and 4 at ss, and 12, 14 and 15 at ff (schematic, its runs by `scripts/crossings.py` at
+7c76137; Block testbenches at the crossings, Figures, vco, resistor-footer cell). At tt those bands take code 2
 (21 µA). Bands 0 to 4 take codes 5 to 3 to raise the loop gain at ss, where Kvco/f is lower, and bands
 10 to 15 take code 1 to lower it at ff. The table tells the corners apart only through the band found,
 so the trim works only while the band found follows the transistors. With the passives crossed
